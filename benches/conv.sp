@@ -1,0 +1,62 @@
+golnt conversion gain and supply power, range H and range L
+
+.include spice/golnt.spice
+
+.param f_lo=1g f_rf=1.01g rf_emf=2m
+
+* SUPPLIES AND STATIC PINS
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vtrim_hi trim_hi 0 {vdd}                 ; trim code 3, trim2 at vss
+Vrange range_h 0 {vdd}
+Iref 0 iref 100u
+
+* RF PORT
+* 2 mV EMF into a 50 ohm port gives about 1 mV at the pin.
+Vrf rf_src 0 dc 0 sin(0 {rf_emf} {f_rf})
+Rsrc rf_src rf_block 50
+Cblock rf_block rf_in 100p
+
+* LO
+* 37.5 ps from 0 to 100% is 30 ps from 10 to 90%.
+Vlo_p lo_p_src 0 pulse(0 {vdd} 0 37.5p 37.5p {0.5/f_lo-37.5p} {1/f_lo})
+Vlo_n lo_n_src 0 pulse({vdd} 0 0 37.5p 37.5p {0.5/f_lo-37.5p} {1/f_lo})
+Rlo_p lo_p_src lo_p 25
+Rlo_n lo_n_src lo_n 25
+
+* LOAD
+Rload bb_p bb_n 10k
+Cload bb_p bb_n 1p
+
+* DUT
+Xdut rf_in lo_p lo_n iref range_h trim_hi trim_hi vss bb_p bb_n vdd vss golnt
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+
+* CG HEADROOM AT THE OPERATING POINT
+op
+let cg_n_vds = @n.xdut.xcore.xcg.xmn.nsg13_lv_nmos[vds]
+let cg_n_vdsat = @n.xdut.xcore.xcg.xmn.nsg13_lv_nmos[vdss]
+let cg_p_vds = abs(@n.xdut.xcore.xcg.xmp.nsg13_lv_pmos[vds])
+let cg_p_vdsat = abs(@n.xdut.xcore.xcg.xmp.nsg13_lv_pmos[vdss])
+wrdata conv_op.dat cg_n_vds cg_n_vdsat cg_p_vds cg_p_vdsat
+
+* RANGE H
+* The 100 ns window after 150 ns of settling holds whole periods of the LO, RF and IF tones.
+save rf_in bb_p bb_n vdd i(vdd)
+tran 5p 250n 150n 4p
+linearize rf_in bb_p bb_n vdd i(vdd)
+wrdata conv_h.dat rf_in bb_p bb_n vdd i(vdd)
+destroy all
+
+* RANGE L
+alter vrange dc=0
+tran 5p 250n 150n 4p
+linearize rf_in bb_p bb_n vdd i(vdd)
+wrdata conv_l.dat rf_in bb_p bb_n vdd i(vdd)
+.endc
+
+.end

@@ -1,0 +1,117 @@
+* golnt TIA loop gain, differential and common mode, trim codes 0 and 7
+
+* The OTA is included for its core and sense cells, which the loop break needs apart.
+.include spice/ota.spice
+.include spice/tia_cg.spice
+.include spice/tia_cs.spice
+
+.param trim_high=0
+
+* SUPPLIES AND CONTROLS
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {0.375*vdd}
+Icg ib_tcg 0 50u
+Ics ib_tcs 0 50u
+Vrange range_h 0 {range_h*vdd}
+Vtrim0 trim0 0 {trim_high*vdd}
+Vtrim1 trim1 0 {trim_high*vdd}
+Vtrim2 trim2 0 {trim_high*vdd}
+
+* STATIC LO, ONE SWITCH OF EACH MIXER ON
+Vlo_p lo_p_src 0 {vdd}
+Vlo_n lo_n_src 0 0
+Rlo_p lo_p_src lo_p 25
+Rlo_n lo_n_src lo_n 25
+
+* LNTA OUTPUTS
+Rcg_out cg_rf 0 2k
+Ccg_out cg_rf 0 0.15p
+Rcs_out cs_rf 0 300
+Ccs_out cs_rf 0 0.45p
+
+* MIXERS
+Xmix_cg cg_rf cg_sw lo_p lo_n cg_ip cg_in 0 mixer side=45u
+Xmix_cs cs_rf cs_sw lo_p lo_n cs_ip cs_in 0 mixer side=73u
+
+* TIAS, BROKEN AT THE OTA CORE OUTPUTS
+* The ota_core sizes must follow the Xota lines of tia_cg and tia_cs.
+Xcore_cg cg_in cg_ip cgx_p cgx_n cg_cm vcm ib_tcg vdd 0 ota_core ntail=50 nout=20 cside=54u lzero=2u
+Xsense_cg cg_op cg_on cg_cm 0 ota_sense
+Xnet_cg cg_ip cg_in cg_op cg_on range_h vdd 0 tia_cg_network
+Vcg_p cg_op cgx_p dc 0 ac 0
+Vcg_n cg_on cgx_n dc 0 ac 0
+Icg_p 0 cgx_p dc 0 ac 0
+Icg_n 0 cgx_n dc 0 ac 0
+
+Xcore_cs cs_in cs_ip csx_p csx_n cs_cm vcm ib_tcs vdd 0 ota_core ntail=80 nout=24 cside=70u lzero=2u
+Xsense_cs cs_op cs_on cs_cm 0 ota_sense
+Xnet_cs cs_ip cs_in cs_op cs_on range_h trim0 trim1 trim2 vdd 0 tia_cs_network
+Vcs_p cs_op csx_p dc 0 ac 0
+Vcs_n cs_on csx_n dc 0 ac 0
+Ics_p 0 csx_p dc 0 ac 0
+Ics_n 0 csx_n dc 0 ac 0
+
+* SUMMING NETWORK AND LOAD
+Xsum cg_op cg_on cs_op cs_on bb_p bb_n 0 sum_network
+Rload bb_p bb_n 10k
+Cload bb_p bb_n 1p
+
+* Each case is a voltage and a current injection (Middlebrook's double injection),
+* balanced across the two sides. The post combines them into the loop gain.
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code 0 7
+  if $code = 7
+    alterparam trim_high=1
+    reset
+  end
+  foreach phase 180 0
+    if $phase = 180
+      set mode = dm
+      set sign = -1
+    else
+      set mode = cm
+      set sign = 1
+    end
+
+    alter @vcg_p[acmag] = 0.5
+    alter @vcg_n[acmag] = 0.5
+    alter @vcg_n[acphase] = $phase
+    ac dec 20 1k 10g
+    let vx = v(cgx_p) + $sign*v(cgx_n)
+    let vy = v(cg_op) + $sign*v(cg_on)
+    wrdata stb_cg_{$code}_{$mode}_v.dat vx vy
+    alter @vcg_p[acmag] = 0
+    alter @vcg_n[acmag] = 0
+    alter @icg_p[acmag] = 0.5
+    alter @icg_n[acmag] = 0.5
+    alter @icg_n[acphase] = $phase
+    ac dec 20 1k 10g
+    let iy = -(i(vcg_p) + $sign*i(vcg_n))
+    wrdata stb_cg_{$code}_{$mode}_i.dat iy
+    alter @icg_p[acmag] = 0
+    alter @icg_n[acmag] = 0
+
+    alter @vcs_p[acmag] = 0.5
+    alter @vcs_n[acmag] = 0.5
+    alter @vcs_n[acphase] = $phase
+    ac dec 20 1k 10g
+    let vx = v(csx_p) + $sign*v(csx_n)
+    let vy = v(cs_op) + $sign*v(cs_on)
+    wrdata stb_cs_{$code}_{$mode}_v.dat vx vy
+    alter @vcs_p[acmag] = 0
+    alter @vcs_n[acmag] = 0
+    alter @ics_p[acmag] = 0.5
+    alter @ics_n[acmag] = 0.5
+    alter @ics_n[acphase] = $phase
+    ac dec 20 1k 10g
+    let iy = -(i(vcs_p) + $sign*i(vcs_n))
+    wrdata stb_cs_{$code}_{$mode}_i.dat iy
+    alter @ics_p[acmag] = 0
+    alter @ics_n[acmag] = 0
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""Measurement, noise estimate and trim code for the golnt RF front end."""

@@ -1,0 +1,341 @@
+"""Production trim of the cancellation code from the NF estimate, one ngspice run a sample.
+
+Signoff starts this once for each corner and mismatch sample, with the corner
+in $SIGNOFF_HEADER, the leaf cells in $SIGNOFF_NETLIST and a fresh run folder
+in $SIGNOFF_DIR. The run writes one deck with two harnesses:
+
+- RF: the LNTA core behind the 50 ohm port, each output through its mixer with
+  the LO held static into the baseband capacitance, the two path currents
+  sensed. .noise at the odd LO harmonics of i_cg, i_cs and their sum gives the
+  path densities and the real part of their cross density.
+- Baseband: both TIAs and the summing network, each TIA input fed through a
+  switch held on from the LNTA output resistance and the switched-capacitor
+  resistance 1/(4 f_LO C) of the mixer input node. .ac gives the path weights
+  and .noise the switch, TIA and summing noise at the IF.
+
+The code loop keeps the mismatch sample, since it only alters sources.
+"""
+
+import csv
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from golnt import noise
+from golnt.ngdata import DataError, print_figure, read_table
+from golnt.ngspice import run, write_spiceinit
+
+ROOT = Path(__file__).resolve().parent.parent
+LO_HZ = (0.5e9, 1.0e9, 1.5e9, 2.0e9)
+IF_HZ = 10e6
+CODES = range(8)
+NOMINAL_CODE = 3
+REFERENCE_LO_HZ = 1.0e9
+PATHS = ("cg", "cs")
+
+BASEBAND_F = 20e-12  # bench capacitance of each TIA input at RF, per side
+DC_RETURN = 1e6      # noiseless return that sets the DC of the bench capacitors
+
+
+def mixer_parameters(path):
+    """Instance parameters of a path's mixer, as the top level sets them."""
+    text = (ROOT / "spice" / "golnt.spice").read_text()
+    match = re.search(rf"^Xmix_{path}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise DataError(f"golnt.spice has no Xmix_{path} line")
+    words = match.group(1).split()
+    return " ".join(word for word in words if "=" in word)
+
+
+def cg_device():
+    """Name of the NMOS CG device in lnta_cg: the NMOS whose source is rf_in."""
+    text = (ROOT / "spice" / "lnta_cg.spice").read_text()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "xX" and words[5] == "sg13_lv_nmos" and words[3] == "rf_in":
+            return words[0].lower()
+    raise DataError("lnta_cg has no NMOS with its source at rf_in")
+
+
+def netlist(header, cells):
+    mix_cg, mix_cs = mixer_parameters("cg"), mixer_parameters("cs")
+    includes = "\n".join(
+        f".include {ROOT / 'spice' / name}.spice" for name in ("lnta_cs", "lnta_core", "tia_cg", "tia_cs"))
+    return f"""* golnt noise estimate and trim
+.include {header}
+.include {cells}
+{includes}
+
+* SUPPLY
+Vdd vdd 0 {{vdd}}
+Vhigh high 0 {{vdd}}
+Vrange range_h 0 {{vdd}}
+
+* RF HARNESS
+Iref_rf vdd iref_rf 100u
+Xbias_rf iref_rf ib_cg_rf ib_cs_rf ib_tcg_rf ib_tcs_rf vcm_rf vdd 0 bias
+Rtcg_rf vdd ib_tcg_rf 10k
+Rtcs_rf vdd ib_tcs_rf 10k
+Vs src 0 dc 0 ac 1
+Rs src port 50 noisy=0
+Cblock port rf_in 1u
+Xcore rf_in cg_rf cs_rf ib_cg_rf ib_cs_rf range_h vdd 0 lnta_core
+Vlo_p lo_p 0 {{vdd}}
+Vlo_n lo_n 0 0
+Xmix_cg cg_rf cg_sw lo_p lo_n cg_p cg_n 0 mixer {mix_cg}
+Xmix_cs cs_rf cs_sw lo_p lo_n cs_p cs_n 0 mixer {mix_cs}
+Itest_cg 0 cg_sw dc 0 ac 0
+Itest_cs 0 cs_sw dc 0 ac 0
+Vsense_cg cg_p cg_load 0
+Vsense_cs cs_p cs_load 0
+Ccg_p cg_load 0 {BASEBAND_F}
+Ccg_n cg_n 0 {BASEBAND_F}
+Ccs_p cs_load 0 {BASEBAND_F}
+Ccs_n cs_n 0 {BASEBAND_F}
+Rcg_p cg_load vcm_rf {DC_RETURN} noisy=0
+Rcg_n cg_n vcm_rf {DC_RETURN} noisy=0
+Rcs_p cs_load vcm_rf {DC_RETURN} noisy=0
+Rcs_n cs_n vcm_rf {DC_RETURN} noisy=0
+Hout_cg out_cg 0 Vsense_cg 1
+Hout_cs out_cs 0 Vsense_cs 1
+Hout_sum out_sum 0 poly(2) Vsense_cg Vsense_cs 0 1 1
+
+* BASEBAND HARNESS
+Iref_bb vdd iref_bb 100u
+Xbias_bb iref_bb ib_cg_bb ib_cs_bb ib_tcg_bb ib_tcs_bb vcm_bb vdd 0 bias
+Rlcg_bb ib_cg_bb 0 10k
+Rlcs_bb ib_cs_bb 0 10k
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+{baseband_path("cg", mix_cg)}
+{baseband_path("cs", mix_cs)}
+Xtia_cg bcg_ip bcg_in bcg_op bcg_on range_h vcm_bb ib_tcg_bb vdd 0 tia_cg
+Xtia_cs bcs_ip bcs_in bcs_op bcs_on range_h trim0 trim1 trim2 vcm_bb ib_tcs_bb vdd 0 tia_cs
+Xsum bcg_op bcg_on bcs_op bcs_on bb_p bb_n 0 sum_network
+Rload bb_p bb_n 10k noisy=0
+Cload bb_p bb_n 1p
+Vdummy dummy 0 dc 0 ac 1
+Rdummy dummy 0 1k noisy=0
+"""
+
+
+def baseband_path(path, parameters):
+    """Two copies of the mixer, one switch of each held on, from the LNTA-side shunts."""
+    lines = []
+    for side, gates in (("p", "high 0"), ("n", "0 high")):
+        node = f"b{path}_{side}x"
+        lines += [
+            f"Xbmix_{path}_{side} {node} {node} {gates} b{path}_ip b{path}_in 0 mixer {parameters}",
+            f"Rout_{path}_{side} {node} b{path}_{side}r 1k noisy=0",
+            f"Rsc_{path}_{side} {node} b{path}_{side}r 1k",
+            f"Cret_{path}_{side} b{path}_{side}r 0 1u",
+        ]
+    lines += [
+        f"Iinj_{path}_p 0 b{path}_ip dc 0 ac 0",
+        f"Iinj_{path}_n b{path}_in 0 dc 0 ac 0",
+    ]
+    return "\n".join(lines)
+
+
+class Control:
+    """Builds the control block of the deck."""
+
+    def __init__(self):
+        self.lines = ["set wr_singlescale", "set wr_vecnames", "op"]
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def noise(self, output, source, points, start, stop, table, vectors=()):
+        detail = " 1" if vectors else ""
+        self.add(f"noise {output} {source} lin {points} {start:.6g} {stop:.6g}{detail}")
+        # ngspice makes the integrated-noise plot current, and makes none for a single point
+        if points > 1:
+            self.add("setplot previous")
+        self.add(f"wrdata {table} onoise_spectrum inoise_spectrum {' '.join(vectors)}".rstrip())
+
+    def ac(self, points, start, stop, table, vectors):
+        self.add(f"ac lin {points} {start:.6g} {stop:.6g}",
+                 f"wrdata {table} {' '.join(vectors)}")
+
+    def text(self):
+        return ".control\n" + "\n".join(self.lines) + "\nquit\n.endc\n.end\n"
+
+
+def control(device, vdd):
+    """Every analysis of one sample, in order."""
+    points = len(noise.HARMONICS)
+    idid = f"onoise_n.xcore.xcg.{device}.nsg13_lv_nmos_idid"
+    steps = Control()
+
+    # RF part at the odd harmonics of each LO
+    for index, lo in enumerate(LO_HZ):
+        stop = noise.LAST_HARMONIC * lo
+        for output in ("cg", "cs", "sum"):
+            vectors = (idid,) if output != "sum" and lo == REFERENCE_LO_HZ else ()
+            steps.noise(f"v(out_{output})", "vs", points, lo, stop, f"rf_{output}_{index}.dat", vectors)
+        steps.ac(points, lo, stop, f"transfer_{index}.dat", ("i(vsense_cg)", "i(vsense_cs)"))
+
+    # Mixer input node with both switches off, seen from the test sources. Its
+    # conductance and capacitance at each LO become the baseband shunts, kept
+    # in variables because vectors do not outlive their plot.
+    steps.add("alter vlo_p dc = 0", "alter @vs[acmag] = 0")
+    for path in PATHS:
+        steps.add(f"alter @itest_{path}[acmag] = 1")
+        steps.ac(len(LO_HZ), LO_HZ[0], LO_HZ[-1], f"node_{path}.dat", (f"v({path}_sw)",))
+        steps.add(f"let admittance = 1/v({path}_sw)")
+        for index, lo in enumerate(LO_HZ):
+            steps.add(f"let shunt = 1/real(admittance[{index}])",
+                      f'set rout_{path}_{index} = "$&shunt"',
+                      f"let shunt = 2*pi/(4*imag(admittance[{index}]))",
+                      f'set rsc_{path}_{index} = "$&shunt"')
+        steps.add(f"alter @itest_{path}[acmag] = 0")
+    steps.add(f"alter vlo_p dc = {vdd}", "alter @vs[acmag] = 1")
+    return steps
+
+
+def baseband_control(steps, code, vdd):
+    """Weights and baseband noise of one trim code at every LO."""
+    for bit in range(3):
+        level = vdd if (code >> bit) & 1 else 0
+        steps.add(f"alter vtrim{bit} dc = {level}")
+    for index, lo in enumerate(LO_HZ):
+        for path in PATHS:
+            for side in ("p", "n"):
+                steps.add(f"alter rout_{path}_{side} = $rout_{path}_{index}",
+                          f"alter rsc_{path}_{side} = $rsc_{path}_{index}")
+        for path in PATHS:
+            for side in ("p", "n"):
+                steps.add(f"alter @iinj_{path}_{side}[acmag] = 0.5")
+            steps.ac(1, IF_HZ, IF_HZ, f"weight_{path}_{code}_{index}.dat", ("v(bb_p,bb_n)",))
+            for side in ("p", "n"):
+                steps.add(f"alter @iinj_{path}_{side}[acmag] = 0")
+        steps.noise("v(bb_p,bb_n)", "vdummy", 1, IF_HZ, IF_HZ, f"baseband_{code}_{index}.dat")
+
+
+def node_shunts(folder):
+    """Per path and LO: (LNTA output resistance, switched-capacitor resistance) at the mixer input."""
+    shunts = {}
+    for path in PATHS:
+        table = read_table(folder / f"node_{path}.dat", required=("frequency", f"v({path}_sw)"))
+        frequency = table["frequency"].real
+        admittance = 1.0 / table[f"v({path}_sw)"]
+        rows = []
+        for lo in LO_HZ:
+            index = int(np.argmin(np.abs(frequency - lo)))
+            if abs(frequency[index] - lo) > 1e-6 * lo:
+                raise DataError(f"node_{path}.dat has no point at {lo:.3g} Hz")
+            conductance = admittance[index].real
+            capacitance = admittance[index].imag / (2 * np.pi * lo)
+            if conductance <= 0 or capacitance <= 0:
+                raise DataError(f"{path} mixer input at {lo:.3g} Hz is not an RC shunt ({admittance[index]})")
+            rows.append((1.0 / conductance, 1.0 / (4.0 * lo * capacitance)))
+        shunts[path] = rows
+    return shunts
+
+
+def rf_results(folder, device):
+    """Per LO: ({n: densities}, {n: transfers}) and the CG device's path densities at the reference LO."""
+    idid = f"onoise_n.xcore.xcg.{device}.nsg13_lv_nmos_idid"
+    results, device_noise = [], None
+    for index, lo in enumerate(LO_HZ):
+        density = {}
+        for output in ("cg", "cs", "sum"):
+            table = read_table(folder / f"rf_{output}_{index}.dat", required=("frequency", "onoise_spectrum"))
+            check_harmonics(table["frequency"], lo, f"rf_{output}_{index}.dat")
+            density[output] = table["onoise_spectrum"] ** 2
+            if idid in table and output != "sum":
+                device_noise = device_noise or {}
+                device_noise[output] = float(table[idid][0] ** 2)
+        table = read_table(folder / f"transfer_{index}.dat",
+                           required=("frequency", "i(vsense_cg)", "i(vsense_cs)"))
+        check_harmonics(table["frequency"].real, lo, f"transfer_{index}.dat")
+        lnta, transfer = {}, {}
+        for row, n in enumerate(noise.HARMONICS):
+            s_cg, s_cs, s_sum = density["cg"][row], density["cs"][row], density["sum"][row]
+            lnta[n] = (s_cg, s_cs, 0.5 * (s_sum - s_cg - s_cs))
+            transfer[n] = (table["i(vsense_cg)"][row], table["i(vsense_cs)"][row])
+        results.append((lnta, transfer))
+    if not device_noise or set(device_noise) != {"cg", "cs"}:
+        raise DataError(f"no channel noise of the CG device ({idid}) in the RF tables")
+    return results, device_noise
+
+
+def check_harmonics(frequency, lo, name):
+    expected = np.array([n * lo for n in noise.HARMONICS])
+    if len(frequency) != len(expected) or np.max(np.abs(np.asarray(frequency) - expected)) > 1e-6 * lo:
+        raise DataError(f"{name}: frequencies are not the odd harmonics of {lo:.3g} Hz")
+
+
+def code_results(folder, code, rf, device_noise):
+    """NF estimate at each LO and the cancellation offset of one code."""
+    figures = []
+    weights_at_reference = None
+    for index, lo in enumerate(LO_HZ):
+        w = {}
+        for path in PATHS:
+            table = read_table(folder / f"weight_{path}_{code}_{index}.dat", required=("v(bb_p,bb_n)",))
+            w[path] = complex(table["v(bb_p,bb_n)"][0])
+        table = read_table(folder / f"baseband_{code}_{index}.dat", required=("onoise_spectrum",))
+        baseband = float(table["onoise_spectrum"][0] ** 2)
+        lnta, transfer = rf[index]
+        factor = noise.noise_factor(lnta, transfer, w["cg"], w["cs"], baseband)
+        figures.append(noise.noise_figure_db(factor))
+        if lo == REFERENCE_LO_HZ:
+            weights_at_reference = w
+    offset = noise.cancellation_offset_pct(
+        device_noise["cg"], device_noise["cs"], weights_at_reference["cg"], weights_at_reference["cs"])
+    return figures, offset
+
+
+def choose(worst_by_code):
+    """Code with the lowest worst-case NF; the lower code wins a tie."""
+    return min(worst_by_code, key=lambda code: (worst_by_code[code], code))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    device = cg_device()
+
+    steps = control(device, vdd)
+    for code in CODES:
+        baseband_control(steps, code, vdd)
+    write_spiceinit(folder, ROOT)
+    deck = folder / "trim.sp"
+    deck.write_text(netlist(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]) + steps.text())
+    run(deck, folder)
+    shunts = node_shunts(folder)
+    rf, device_noise = rf_results(folder, device)
+
+    worst, offsets, rows = {}, {}, []
+    for code in CODES:
+        figures, offsets[code] = code_results(folder, code, rf, device_noise)
+        worst[code] = max(figures)
+        rows.append([code] + [f"{value:.4f}" for value in figures] + [f"{offsets[code]:.3f}"])
+    chosen = choose(worst)
+
+    with open(folder / "trim.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["code"] + [f"nf_{lo / 1e9:g}ghz_db" for lo in LO_HZ] + ["cancel_offset_pct"])
+        writer.writerows(rows)
+    for index, lo in enumerate(LO_HZ):
+        out, sc = shunts["cg"][index]
+        print(f"# mixer node at {lo / 1e9:g} GHz: cg {out:.0f} ohm, {sc:.0f} ohm switched; "
+              f"cs {shunts['cs'][index][0]:.0f} ohm, {shunts['cs'][index][1]:.0f} ohm switched")
+    print_figure("nf_db", worst[chosen])
+    print_figure("nf_untrimmed_db", worst[NOMINAL_CODE])
+    print_figure("trim_code", chosen)
+    print_figure("cancel_offset_untrimmed_pct", offsets[NOMINAL_CODE])
+    print_figure("cancel_offset_pct", offsets[chosen])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DataError, ValueError, KeyError) as error:
+        sys.exit(f"trim: {error}")

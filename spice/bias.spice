@@ -1,0 +1,41 @@
+.subckt bias iref ib_cg ib_cs ib_tcg ib_tcs vcm vdd vss
+
+* Every mirror leg is a self-cascode pair with a shared gate: a long lower device
+* and a wide upper one. Plain L = 2u legs were 8% off at tt from the Vds mismatch
+* between diode and output, and a true cascode leaves no room at 1.14 V.
+
+* NMOS MIRROR
+* Lower finger 4u/2u at 10 uA (gm/Id near 10), upper finger 16u/1u.
+Xn_ref_cas iref iref n_ref vss sg13_lv_nmos w=160u l=1u ng=10      ; 100 uA reference diode
+Xn_ref n_ref iref vss vss sg13_lv_nmos w=40u l=2u ng=10
+Xn_tcg_cas ib_tcg iref n_tcg vss sg13_lv_nmos w=80u l=1u ng=5      ; 50 uA OTA tail, tia_cg
+Xn_tcg n_tcg iref vss vss sg13_lv_nmos w=20u l=2u ng=5
+Xn_tcs_cas ib_tcs iref n_tcs vss sg13_lv_nmos w=80u l=1u ng=5      ; 50 uA OTA tail, tia_cs
+Xn_tcs n_tcs iref vss vss sg13_lv_nmos w=20u l=2u ng=5
+Xn_pref_cas pgate iref n_pref vss sg13_lv_nmos w=64u l=1u ng=4     ; 40 uA into the PMOS diode
+Xn_pref n_pref iref vss vss sg13_lv_nmos w=16u l=2u ng=4
+Xc_ngate iref vss cap_cmim w=36.5u l=36.5u                         ; 2 pF, filters reference noise above 80 MHz
+
+* PMOS MIRROR
+* Lower finger 8u/2u at 5 uA keeps Vsg near 0.57 V at ss_cold, upper finger 16u/0.5u.
+Xp_ref_cas pgate pgate p_ref vdd sg13_lv_pmos w=128u l=0.5u ng=8   ; 40 uA diode
+Xp_ref p_ref pgate vdd vdd sg13_lv_pmos w=64u l=2u ng=8
+Xp_cg_cas ib_cg pgate p_cg vdd sg13_lv_pmos w=128u l=0.5u ng=8     ; 40 uA into the CG gate replica
+Xp_cg p_cg pgate vdd vdd sg13_lv_pmos w=64u l=2u ng=8
+Xp_cs_cas ib_cs pgate p_cs vdd sg13_lv_pmos w=320u l=0.5u ng=20    ; 100 uA into the CS gate replica
+Xp_cs p_cs pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=20
+Xc_pgate pgate vdd cap_cmim w=36.5u l=36.5u                        ; 2 pF, filters mirror noise above 25 MHz
+
+* COMMON-MODE REFERENCE
+* A 3/8 divider of equal units, so vcm follows vdd alone (0.428 V at 1.14 V, 0.473 V at 1.26 V).
+Xr_top1 vdd vcm_t1 vss rppd w=0.5u l=20u                           ; 10.4 kohm unit, 14 uA in all
+Xr_top2 vcm_t1 vcm_t2 vss rppd w=0.5u l=20u
+Xr_top3 vcm_t2 vcm_t3 vss rppd w=0.5u l=20u
+Xr_top4 vcm_t3 vcm_t4 vss rppd w=0.5u l=20u
+Xr_top5 vcm_t4 vcm vss rppd w=0.5u l=20u
+Xr_bot1 vcm vcm_b1 vss rppd w=0.5u l=20u
+Xr_bot2 vcm_b1 vcm_b2 vss rppd w=0.5u l=20u
+Xr_bot3 vcm_b2 vss vss rppd w=0.5u l=20u
+Xc_vcm vcm vss cap_cmim w=36.5u l=36.5u                            ; 2 pF, holds vcm against CMFB gate kickback
+
+.ends bias

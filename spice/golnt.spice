@@ -1,0 +1,27 @@
+* golnt top level
+
+.include lnta_cs.spice
+.include lnta_core.spice
+.include tia_cg.spice
+.include tia_cs.spice
+
+.subckt golnt rf_in lo_p lo_n iref range_h trim0 trim1 trim2 bb_p bb_n vdd vss
+
+* LNTA
+Xcore rf_in cg_rf cs_rf ib_cg ib_cs range_h vdd vss lnta_core
+
+* MIXERS
+Xmix_cg cg_rf cg_sw lo_p lo_n cg_ip cg_in vss mixer side=45u
+Xmix_cs cs_rf cs_sw lo_p lo_n cs_ip cs_in vss mixer side=73u
+
+* TIAS
+Xtia_cg cg_ip cg_in cg_op cg_on range_h vcm ib_tcg vdd vss tia_cg
+Xtia_cs cs_ip cs_in cs_op cs_on range_h trim0 trim1 trim2 vcm ib_tcs vdd vss tia_cs
+
+* OUTPUT
+Xsum cg_op cg_on cs_op cs_on bb_p bb_n vss sum_network
+
+* BIAS
+Xbias iref ib_cg ib_cs ib_tcg ib_tcs vcm vdd vss bias
+
+.ends golnt

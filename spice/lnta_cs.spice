@@ -1,0 +1,15 @@
+.subckt lnta_cs gn gp cs_rf ib_cs vdd vss
+
+* CS UNITS
+Xunit1 cs_rf gn gp vdd vss lnta_cs_unit
+Xunit2 cs_rf gn gp vdd vss lnta_cs_unit
+Xunit3 cs_rf gn gp vdd vss lnta_cs_unit
+Xunit4 cs_rf gn gp vdd vss lnta_cs_unit
+
+* NMOS GATE BIAS
+XMrep ib_cs ib_cs vss vss sg13_lv_nmos w=2.85u l=0.13u ng=2    ; 1:52.6 of the unit NMOS, 100 uA gives 5 mA at the higher unit Vds
+XRgn ib_cs gn vss rppd w=0.5u l=97u                            ; 50 kohm, keeps replica noise off gn
+
+* PMOS GATE SELF-BIAS
+XRgp cs_rf gp vss rppd w=0.5u l=97u                            ; 50 kohm, diode-connected at DC only
+.ends lnta_cs

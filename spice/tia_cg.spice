@@ -1,0 +1,34 @@
+* golnt CG-path TIA
+
+.subckt tia_cg inp inn outp outn range_h vcm ib vdd vss
+Xota inn inp outp outn vcm ib vdd vss ota ntail=50 nout=20 cside=54u lzero=2u
+Xnet inp inn outp outn range_h vdd vss tia_cg_network
+.ends tia_cg
+
+.subckt tia_cg_network inp inn outp outn range_h vdd vss
+
+* BASEBAND INPUT CAPS
+Xcb_p inp vss cap_cmim w=81.6u l=81.6u              ; 10 pF, low impedance at RF
+Xcb_n inn vss cap_cmim w=81.6u l=81.6u
+Xcb_d inp inn cap_cmim w=40.8u l=40.8u              ; 2.5 pF differential
+
+* FEEDBACK, RANGE H
+Xr1_p inp outp vss rppd w=2u l=18.2u                ; R1 2.4 kohm
+Xr1_n inn outn vss rppd w=2u l=18.2u
+Xcf_p inp outp cap_cmim w=40.8u l=40.8u             ; 2.5 pF, puts the feedback zero below the loop crossover
+Xcf_n inn outn cap_cmim w=40.8u l=40.8u
+
+* RANGE L BRANCH
+* Switches sit on the virtual-ground side so that their overdrive does not follow the signal.
+Xsw_l_p inp range_l lp vss sg13_lv_nmos w=200u l=0.2u ng=20    ; 13 ohm at tt
+Xsw_l_n inn range_l ln vss sg13_lv_nmos w=200u l=0.2u ng=20
+Xr1l_p lp outp vss rppd w=2u l=4.2u                 ; 580 ohm, R1 near 480 ohm in range L
+Xr1l_n ln outn vss rppd w=2u l=4.2u
+Xcfl_p lp outp cap_cmim w=70.7u l=70.7u             ; 7.5 pF, holds the feedback zero below the range L crossover
+Xcfl_n ln outn cap_cmim w=70.7u l=70.7u
+
+* RANGE DECODE
+Xinv_n range_l range_h vss vss sg13_lv_nmos w=1u l=0.13u
+Xinv_p range_l range_h vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+.ends tia_cg_network

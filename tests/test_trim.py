@@ -1,0 +1,62 @@
+import numpy as np
+import pytest
+
+from golnt import trim
+from golnt.ngdata import DataError
+
+
+def write_node_table(folder, path, conductance, capacitance, frequencies=trim.LO_HZ):
+    frequency = np.array(frequencies)
+    voltage = 1.0 / (conductance + 2j * np.pi * frequency * capacitance)
+    with open(folder / f"node_{path}.dat", "w") as stream:
+        stream.write(f" frequency v({path}_sw) v({path}_sw)\n")
+        for f, v in zip(frequency, voltage):
+            stream.write(f" {f:.10e} {v.real:.10e} {v.imag:.10e}\n")
+
+
+def test_node_shunts_from_known_rc(tmp_path):
+    # 300 ohm and 0.5 pF: 1/(4 f C) is 250 ohm at 2 GHz and 1 kohm at 0.5 GHz
+    write_node_table(tmp_path, "cg", 1 / 300.0, 0.5e-12)
+    write_node_table(tmp_path, "cs", 1 / 150.0, 1.0e-12)
+    shunts = trim.node_shunts(tmp_path)
+    assert shunts["cg"][0] == pytest.approx((300.0, 1000.0), rel=1e-6)
+    assert shunts["cg"][3] == pytest.approx((300.0, 250.0), rel=1e-6)
+    assert shunts["cs"][3] == pytest.approx((150.0, 125.0), rel=1e-6)
+
+
+def test_inductive_node_fails(tmp_path):
+    write_node_table(tmp_path, "cg", 1 / 300.0, -0.5e-12)
+    write_node_table(tmp_path, "cs", 1 / 150.0, 1.0e-12)
+    with pytest.raises(DataError):
+        trim.node_shunts(tmp_path)
+
+
+def test_node_table_without_the_lo_points_fails(tmp_path):
+    write_node_table(tmp_path, "cg", 1 / 300.0, 0.5e-12, frequencies=(0.4e9, 0.9e9, 1.4e9, 1.9e9))
+    write_node_table(tmp_path, "cs", 1 / 150.0, 1.0e-12)
+    with pytest.raises(DataError):
+        trim.node_shunts(tmp_path)
+
+
+def test_missing_node_table_fails(tmp_path):
+    with pytest.raises(DataError):
+        trim.node_shunts(tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_worst_case_wins_in_either_order(order):
+    worst = dict(zip(range(8), [5.2, 4.9, 4.7, 4.8, 4.6, 4.75, 5.0, 5.3][::order]))
+    expected = 4 if order == 1 else 3
+    assert trim.choose(worst) == expected
+
+
+def test_tie_goes_to_the_lower_code():
+    assert trim.choose({5: 4.5, 2: 4.5, 7: 4.9}) == 2
+
+
+def test_harmonic_frequencies_are_checked():
+    trim.check_harmonics([n * 1e9 for n in range(1, 16, 2)], 1e9, "ok")
+    with pytest.raises(DataError):
+        trim.check_harmonics([n * 1e9 for n in range(1, 16, 2)], 0.5e9, "wrong LO")
+    with pytest.raises(DataError):
+        trim.check_harmonics([n * 1e9 for n in range(1, 14, 2)], 1e9, "short")
