@@ -34,7 +34,9 @@ def run(deck, folder, timeout=1800):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise DataError(f"ngspice exited {result.returncode}, see {log}")
-    for marker in ("Error:", "error:", "ERROR", "Timestep too small", "singular matrix"):
+    # ngspice reports a singular matrix as a warning and then steps gmin, so
+    # only a stepping or analysis failure counts here.
+    for marker in ("Error", "error:", "Timestep too small", "stepping failed", "aborted", "no convergence"):
         if marker in text:
             raise DataError(f"ngspice reported '{marker}', see {log}")
     return text

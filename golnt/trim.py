@@ -118,9 +118,16 @@ Xtia_cs bcs_ip bcs_in bcs_op bcs_on range_h trim0 trim1 trim2 vcm_bb ib_tcs_bb v
 Xsum bcg_op bcg_on bcs_op bcs_on bb_p bb_n 0 sum_network
 Rload bb_p bb_n 10k noisy=0
 Cload bb_p bb_n 1p
+{nodesets()}
 Vdummy dummy 0 dc 0 ac 1
 Rdummy dummy 0 1k noisy=0
 """
+
+
+def nodesets():
+    """Every TIA node at the common mode, so each operating point finds the working state."""
+    nodes = [f"b{path}_{node}" for path in PATHS for node in ("ip", "in", "op", "on", "px", "nx")]
+    return ".nodeset " + " ".join(f"v({node})={{0.375*vdd}}" for node in nodes)
 
 
 def baseband_path(path, parameters):
@@ -145,7 +152,8 @@ class Control:
     """Builds the control block of the deck."""
 
     def __init__(self):
-        self.lines = ["set wr_singlescale", "set wr_vecnames", "op"]
+        self.lines = ["set wr_singlescale", "set wr_vecnames", "op",
+                      "wrdata operating.dat v(bcg_op) v(bcg_on) v(bcs_op) v(bcs_on) v(vcm_bb)"]
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -265,6 +273,16 @@ def rf_results(folder, device):
     return results, device_noise
 
 
+def check_operating_point(folder, tolerance=0.1):
+    """Both TIA outputs within 100 mV of vcm, so the harness is not in a stuck state."""
+    table = read_table(folder / "operating.dat", required=("v(bcg_op)", "v(bcs_op)", "v(vcm_bb)"))
+    reference = float(table["v(vcm_bb)"][0])
+    for name in ("v(bcg_op)", "v(bcg_on)", "v(bcs_op)", "v(bcs_on)"):
+        level = float(table[name][0])
+        if abs(level - reference) > tolerance:
+            raise DataError(f"baseband harness {name} at {level:.3f} V against vcm {reference:.3f} V")
+
+
 def check_harmonics(frequency, lo, name):
     expected = np.array([n * lo for n in noise.HARMONICS])
     if len(frequency) != len(expected) or np.max(np.abs(np.asarray(frequency) - expected)) > 1e-6 * lo:
@@ -309,6 +327,7 @@ def main():
     deck = folder / "trim.sp"
     deck.write_text(netlist(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]) + steps.text())
     run(deck, folder)
+    check_operating_point(folder)
     shunts = node_shunts(folder)
     rf, device_noise = rf_results(folder, device)
 

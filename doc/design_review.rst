@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+requirements and the plan. They worked concrete cases through it by hand and
+reported only faults they could show. A second reading of the plan added two
+cases (13 and 14). The table keeps each failing case, its severity, the fix,
+and what covers it in the project as it now stands. "Not covered yet" means
+that no test or run exists for it so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The NF sum gave each RF density one sideband while the baseband
+       density is a true baseband one. A 4.4 dB design printed 5.1 dB.
+     - serious
+     - Each RF density at n f_LO counts 2 (2/(n pi))^2 w^2, and the source
+       reference is DSB at the fundamental.
+     - ``tests/test_noise.py``: a case that gives F = 3 and would give 4
+       with one sideband, and the harmonic weight itself. The transient
+       check of folding through the switching mixer is not built yet
+       (pending).
+   * - 2
+     - The ss_hot NF budget used 290 K sums. At 85 C every circuit source
+       is 1.235 times noisier, rppd moves and gm_cs falls.
+     - serious
+     - Budget redone at 358 K with low rppd. Levers: alpha 0.95, more OTA
+       gm, more gain ahead of the summing network.
+     - The nf row at ss_hot in CI (the trim bench). Not met yet, see
+       ``signoff/pending``.
+   * - 3
+     - The harmonic sum stopped at 7 f_LO, which reads 0.05 to 0.17 dB
+       low at a 0.5 GHz LO.
+     - moderate
+     - Sum to 15 f_LO and add the analytic tail.
+     - ``tests/test_noise.py``: a flat density folds to pi^2/8, and the
+       tail equals pi^2/8 less the sum to 15.
+   * - 4
+     - CG stack at ss_cold with high rppd at 0.5 mA left Vds_n at Vdsat
+       before any signal swing.
+     - serious
+     - Stack near 0.4 mA. The PMOS CG gate sits about 0.1 V below cg_rf
+       through an rppd divider, which hands Vds margin to the NMOS.
+     - Project row ``cg_headroom`` (conv bench, at least 100 mV) at every
+       CI corner. The crossing runs outside CI are not done yet.
+   * - 5
+     - Under cancellation the gain follows R1 and R2. At ss, 85 C, 1.14 V
+       with low resistors it fell to 23.0 dB, and no CI corner had that
+       combination.
+     - serious
+     - ss_hot uses bcs resistors. R1 and R2 sized above the bare gain need.
+     - conversion_gain at ss_hot in CI.
+   * - 6
+     - A source resistor at 290 K by ``temp=`` relies on ngspice applying
+       instance temperature in .noise.
+     - serious
+     - The source resistor is noiseless (``noisy=0``) and its 290 K noise
+       is added from the simulated transfer.
+     - ``tests/test_noise.py``: an ngspice deck with a noiseless 50 ohm
+       source into a 50 ohm termination at 85 C and -20 C gives
+       F = 1 + T/290 through the project's NF code.
+   * - 7
+     - Range L was judged on the model alone and agreement compared range H
+       only. A 20% alpha error in range L would go unseen.
+     - moderate
+     - Agreement prints a gain error for each range. A second fault entry
+       fails gain_step.
+     - Not covered yet: the model, its benches and the faults are pending.
+   * - 8
+     - The start-up row read only the baseband common mode, which the TIAs
+       hold whatever the AC-coupled LNTA does.
+     - moderate
+     - settle_error_mv is printed for every self-biased node.
+     - startup bench in CI: the baseband common mode, both CG gates, the
+       CS PMOS gates, xp, cg_rf, cs_rf and the TIA outputs.
+   * - 9
+     - The range-L bank switch carries most of the CS coupling current but
+       was in neither budget. Its noise is not cancelled.
+     - serious
+     - Series switch on the rf_in side with a bootstrapped gate, counted in
+       the S11 and NF budgets.
+     - s11 and nf rows in CI, which simulate the switch. The switch is
+       3.8 ohm at tt, above the 2 ohm aim, because a wider one costs S11.
+   * - 10
+     - The input capacitance budget left out the CS Miller capacitance,
+       and S11 at 2 GHz came to -9.7 dB.
+     - serious
+     - CS units at gm/Id near 8 with a narrower PMOS, a narrower range
+       switch, input conductance near 20 mS.
+     - s11 row in CI, both ranges, every corner. The margin is 0.5 to
+       0.8 dB in range H.
+   * - 11
+     - The TIA power lines were half of what the OTAs need.
+     - moderate
+     - OTA currents budgeted from gm and bandwidth, a smaller pair for
+       tia_cg.
+     - power row in CI.
+   * - 12
+     - In range L at 1.14 V tia_cs clips near -19 dBm a tone, which a
+       model with linear TIAs cannot show.
+     - moderate
+     - The model holds the TIA output limit. Range-L step near 14 dB.
+     - Not covered yet: the model and the transistor two-tone point are
+       pending.
+   * - 13
+     - The baseband .noise left out the capacitance at the mixer inputs.
+       Each LO period it moves charge between the two TIA inputs, which
+       raises the OTA noise gain and adds kT/C noise. The 2 GHz estimate
+       could pass while the receiver fails.
+     - serious
+     - The baseband .noise puts a noisy resistor of 1/(4 f_LO C) from each
+       mixer switch-side node to ground, with C taken at each LO from the
+       node's simulated admittance, and the LNTA output resistance from
+       its real part.
+     - The trim bench, every corner. It is the largest baseband term at
+       2 GHz, see the design notes.
+   * - 14
+     - A TIA can rest with inputs and outputs at vdd. The pair is off and
+       the CMFB can only remove current, so a supply dip or a late bias
+       current can leave the receiver dead.
+     - serious
+     - A long-channel inverter on the sensed output common mode turns on
+       PMOS pull-downs at the OTA inputs while both outputs sit near vdd.
+     - startup bench in CI: a start with every TIA input and output at
+       vdd, and a start with iref arriving after vdd, both judged against
+       the operating point. Without the pull-downs the TIAs stayed at vdd.

@@ -1,0 +1,100 @@
+# golnt
+
+golnt is the RF front end of a SAW-less wideband receiver on IHP SG13G2
+`sg13_lv` devices. A noise-cancelling complementary CS-CG low-noise
+transconductance amplifier (LNTA) drives two current-driven single-balanced
+NMOS passive mixers, one for each path. Each mixer feeds a fully
+differential Miller-compensated TIA, and a cross-wired rppd network forms
+the CG-path output minus the CS-path output into the 1 pF, 10 kohm load.
+The CG device's channel noise appears with opposite signs at its source and
+drain while the CS stage inverts, so the difference cancels it and adds the
+two signal paths.
+
+```
+              +---------------- lnta_core -----------------+
+ 50 ohm       |  lnta_cg (Mn, Mp, Rbn, Rbp) ---------------|-- cg_rf -- mixer -- tia_cg (R1) --+
+ rf_in -------|                                            |            lo_p/lo_n              +-- sum_network -- bb_p/bb_n
+              |  coupling_bank -- lnta_cs (4 x lnta_cs_unit)|-- cs_rf -- mixer -- tia_cs (R2) --+    (1 pF, 10 kohm)
+              +--------------------------------------------+            lo_p/lo_n   trim[2:0]
+ iref -- bias (mirrors) -- CG and CS gate replicas, OTA bias, vcm         range_h -- coupling_bank, tia_cg, tia_cs
+```
+
+The range bit and the trim code are static pins that drive switch gates
+directly or through local inverters inside the blocks. golnt contains no
+synthesised logic, so there is no RTL, logic bench or digital flow.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf_in | input | RF input, 50 ohm, DC-coupled to the NMOS CG source near 0.18 V (the port needs a DC block) |
+| lo_p, lo_n | input | LO, complementary 0 to VDD squares, 50% duty |
+| iref | input | reference current, 100 uA into the pin |
+| range_h | input | 1 selects range H (high gain), 0 range L (high linearity) |
+| trim0, trim1, trim2 | input | cancellation trim, binary, trim2 most significant |
+| bb_p, bb_n | output | differential baseband output |
+| vdd, vss | supply | 1.14 to 1.26 V |
+
+## Results
+
+RESULTS_TABLE
+
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every NF figure of golnt is an estimate and is printed as one.
+The trim bench (`golnt/trim.py`) builds it from two harnesses in one ngspice
+run a mismatch sample:
+
+- RF part. `.noise` of the LNTA core at the odd harmonics 1 to 15 of each LO,
+  with each output driving its mixer (LO held static, one switch on) into the
+  baseband capacitance. The densities of the two path currents and of their
+  sum give the real part of the cross density, so cancellation is kept.
+- Baseband part. `.noise` at 10 MHz of the switches, both TIAs and the
+  summing network. Each TIA input is fed through its on switch from the LNTA
+  output resistance and from a noisy resistor of 1/(4 f_LO C), which stands
+  for the charge that the mixer input capacitance moves between the two TIA
+  inputs each LO period. Both are read from the simulated admittance of the
+  mixer input node at each LO.
+- Weights. A `.ac` of the baseband harness gives the transimpedance w of each
+  path at 10 MHz. An RF density at n f_LO reaches the IF from both sidebands
+  with a weight 2 (2/(n pi))^2 |w|^2. Harmonics past the 15th are added as a
+  flat tail.
+- The 50 ohm source is noiseless in the deck, and its 290 K noise is added
+  from the simulated transfer, so the figure follows the IEEE definition at
+  every corner. F is DSB, referred to the source share at the fundamental.
+
+The production trim runs every code 0 to 7 and keeps the one with the lowest
+worst-case NF over LO frequencies of 0.5, 1.0, 1.5 and 2.0 GHz. The
+cancellation offset is the CG NMOS channel-noise transfer to the CS-path term
+over its transfer to the CG-path term, less one. The term with the imaginary
+parts of both the weight product and the cross density is left out, which
+holds while the two TIAs have nearly the same phase at 10 MHz (within a few
+degrees here).
+
+## Tools
+
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`,
+Python 3 with numpy and pytest, and the sign-off command `signoff`, which
+judges every row of `signoff/golnt.toml` against the locked limits in
+`signoff/golnt.limits.toml`. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | runs every bench once at the typical corner through `signoff sim` and prints its figures (`CORNER=ss_hot make` for another corner) |
+| `make check` | the test command: pytest, then `signoff run signoff/golnt.toml` whole, then the pending list |
+
+`.ci/run` installs what the checks use and calls `make check`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `spice/` | one subcircuit a block, the top `golnt` in `golnt.spice` |
+| `benches/` | ngspice testbenches (s11, conv, tia_stb, startup) |
+| `golnt/` | measurement, NF estimate and trim code in Python |
+| `tests/` | pytest cases, inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
