@@ -1,7 +1,7 @@
 * golnt fully differential two-stage Miller OTA
 
-.subckt ota inp inn outp outn vcm ib vdd vss ntail=80 nout=24 cside=70u lzero=2u
-Xcore inp inn outp outn cm vcm ib vdd vss ota_core ntail={ntail} nout={nout} cside={cside} lzero={lzero}
+.subckt ota inp inn outp outn vcm ib vdd vss ntail=80 npair=80 nout=24 cside=70u lzero=2u
+Xcore inp inn outp outn cm vcm ib vdd vss ota_core ntail={ntail} npair={npair} nout={nout} cside={cside} lzero={lzero}
 Xsense outp outn cm vss ota_sense
 .ends ota
 
@@ -15,7 +15,7 @@ Xcs_n outn cm cap_cmim w=11.5u l=11.5u
 .ends ota_sense
 
 * Unit current is 25 uA for every 10u PMOS finger at L = 0.5u.
-.subckt ota_core inp inn outp outn cm vcm ib vdd vss ntail=80 nout=24 cside=70u lzero=2u
+.subckt ota_core inp inn outp outn cm vcm ib vdd vss ntail=80 npair=80 nout=24 cside=70u lzero=2u
 
 * BIAS
 Xp_ib ib ib vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2                          ; 50 uA from the bias block
@@ -23,12 +23,14 @@ Xp_ib ib ib vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2                          ; 50
 * INPUT STAGE
 * The pair sits in its own well tied to the tail to save headroom at 1.14 V.
 Xp_tail tail ib vdd vdd sg13_lv_pmos w={ntail*10u} l=0.5u ng={ntail}            ; Vsd near 0.3 V at tt
-Xp_in_p x1p inp tail tail sg13_lv_pmos w={ntail*10u} l=0.2u ng={ntail}   ; gm/Id near 18
-Xp_in_n x1n inn tail tail sg13_lv_pmos w={ntail*10u} l=0.2u ng={ntail}
-* The whole load follows the CMFB. With a fixed share the loop can rest near
-* 0.75 V, where the starved pair cannot lift x1 above that share.
-Xn_cm_p x1p ncm vss vss sg13_lv_nmos w={ntail*2.5u} l=0.3u ng={ntail/2}    ; ntail/4 times the ncm diode, short for a fast ncm node
-Xn_cm_n x1n ncm vss vss sg13_lv_nmos w={ntail*2.5u} l=0.3u ng={ntail/2}
+Xp_in_p x1p inp tail tail sg13_lv_pmos w={npair*10u} l=0.2u ng={npair}   ; gm/Id near 18 at ss_hot with npair = 2 ntail
+Xp_in_n x1n inn tail tail sg13_lv_pmos w={npair*10u} l=0.2u ng={npair}
+* The loads run at gm/Id near 10 (half-width fingers) to keep their noise
+* below that of the pair. The whole load follows the CMFB. With a fixed
+* share the loop can rest near 0.75 V, where the starved pair cannot lift x1
+* above that share.
+Xn_cm_p x1p ncm vss vss sg13_lv_nmos w={ntail*1.25u} l=0.3u ng={ntail/2}    ; ntail/4 times the ncm diode, short for a fast ncm node
+Xn_cm_n x1n ncm vss vss sg13_lv_nmos w={ntail*1.25u} l=0.3u ng={ntail/2}
 
 * OUTPUT STAGE
 Xp_out_p outp ib vdd vdd sg13_lv_pmos w={nout*10u} l=0.5u ng={nout}         ; nout units of 25 uA
@@ -48,8 +50,8 @@ Xr_csense csense ctail vss rppd w=1u l=7.6u          ; 2 kohm degeneration sets 
 Xr_cref cref ctail vss rppd w=1u l=7.6u
 Xp_csense ncm cm csense csense sg13_lv_pmos w=40u l=0.2u ng=4
 Xp_cref nref vcm cref cref sg13_lv_pmos w=40u l=0.2u ng=4
-Xn_csense ncm ncm vss vss sg13_lv_nmos w=10u l=0.3u ng=2
-Xn_cref nref nref vss vss sg13_lv_nmos w=10u l=0.3u ng=2
+Xn_csense ncm ncm vss vss sg13_lv_nmos w=5u l=0.3u ng=2
+Xn_cref nref nref vss vss sg13_lv_nmos w=5u l=0.3u ng=2
 
 * LATCH RELEASE
 * AC-coupled inputs let the loop rest with inputs and outputs at vdd, where the

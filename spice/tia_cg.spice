@@ -1,7 +1,7 @@
 * golnt CG-path TIA
 
 .subckt tia_cg inp inn outp outn range_h vcm ib vdd vss
-Xota inn inp outp outn vcm ib vdd vss ota ntail=50 nout=20 cside=54u lzero=2u
+Xota inn inp outp outn vcm ib vdd vss ota ntail=64 npair=128 nout=24 cside=60u lzero=2u   ; 1.6 mA tail
 Xnet inp inn outp outn range_h vdd vss tia_cg_network
 .ends tia_cg
 
@@ -22,8 +22,8 @@ Xcf_n inn outn cap_cmim w=40.8u l=40.8u
 * Switches sit on the virtual-ground side so that their overdrive does not follow the signal.
 Xsw_l_p inp range_l lp vss sg13_lv_nmos w=200u l=0.2u ng=20    ; 13 ohm at tt
 Xsw_l_n inn range_l ln vss sg13_lv_nmos w=200u l=0.2u ng=20
-Xr1l_p lp outp vss rppd w=2u l=4.2u                 ; 580 ohm, R1 near 480 ohm in range L
-Xr1l_n ln outn vss rppd w=2u l=4.2u
+Xr1l_p lp outp vss rppd w=2u l=4.63u                ; 640 ohm, R1 near 520 ohm in range L for a 14 dB step
+Xr1l_n ln outn vss rppd w=2u l=4.63u
 Xcfl_p lp outp cap_cmim w=70.7u l=70.7u             ; 7.5 pF, holds the feedback zero below the range L crossover
 Xcfl_n ln outn cap_cmim w=70.7u l=70.7u
 
