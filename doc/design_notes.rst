@@ -44,6 +44,13 @@ Mixers and TIAs
 - tia_cg in range L had 38 degrees of differential margin because the
   feedback zero sat above the crossover. The feedback cap is 2.5 pF, and
   7.5 pF more is switched in with the range-L resistor.
+- Doubling the OTA input pair for noise dropped the tia_cg range-L
+  differential margin at ss_hot to 56.6 degrees. A larger output stage
+  (nout 24) and Miller cap (cside 60u) with the larger tail brought it to
+  64.7 degrees (tia_stb, ss_hot).
+- After R2 was re-centred, the gain step at ff_cold was 14.83 dB against the
+  15 dB limit. The range-L R1 leg went from 580 to 640 ohm and the range-L
+  R2 bank up by 1.25, which gives 14.48 dB (conv, ff_cold).
 
 Bias and summing network
 ------------------------
@@ -57,4 +64,36 @@ Bias and summing network
 
 Noise estimate
 --------------
+
+- The first trim deck looked up the noise spectra by plot name. ngspice
+  numbers its plots across analysis types, so the names did not follow the
+  count of noise runs. The deck now steps back one plot after each
+  multi-point noise analysis and stays on the current plot after a
+  single-point one, for which ngspice makes no integrated-noise plot.
+- The baseband harness of the trim deck needed gmin and source stepping for
+  most operating points, and at ff_cold a run ended on a singular matrix.
+  Nodesets at the common mode on every TIA node settle it at once, and the
+  deck now checks that the TIA outputs sit within 100 mV of vcm before any
+  figure is taken.
+- The first integrated estimate was 10.0 dB at ss_hot (trim, 2 GHz LO,
+  code 7), with F = 10.7 made of 1.08 from the source, 2.65 from the LNTA
+  and 6.95 from the baseband. Two causes dominated. The switched-capacitor
+  noise of the CG mixer input node (0.59 pF, 211 ohm at 2 GHz) and the
+  tia_cg OTA noise that this low shunt amplifies, and a cancellation
+  offset of -42% at code 3, which left the NF optimum outside the trim
+  range. The fix was smaller mixer switches (3 fingers of 10u on the CG
+  path, 12 on the CS path), R2 scaled by 1.87 in range H and 2.35 in range L
+  with Cf scaled to keep R2 Cf, and OTA input pairs twice the tail width
+  with half-width loads. The estimate after trim became 6.61 dB at ss_hot
+  and 5.49 dB at tt (trim, schematic). Source plus LNTA alone give F = 2.8
+  at ss_hot and 2 GHz, so the 5.0 dB row needs LNTA work as well.
+- The NF-optimal trim code is not the cancellation code. More CS-path gain
+  keeps lowering the baseband share at a 2 GHz LO, so the search picks
+  code 7 even at +12% offset at tt. One LSB moves the offset by about 2%
+  although R2 steps 3.4%, because the mixer-node shunts take current from
+  the tia_cs input and Cf stays fixed. The offset spreads about 16% between
+  tt and ss_hot, more than the code range covers.
+- Smaller mixer switches raised the load impedance of both LNTA outputs.
+  The CS Miller capacitance rose, the CG input conductance fell, and S11 in
+  range H went from -10.58 to -9.69 dB at ss_hot (s11 bench).
 

@@ -119,8 +119,10 @@ that no test or run exists for it so far.
        mixer switch-side node to ground, with C taken at each LO from the
        node's simulated admittance, and the LNTA output resistance from
        its real part.
-     - The trim bench, every corner. It is the largest baseband term at
-       2 GHz, see the design notes.
+     - The trim bench, every corner. The case held: at ss_hot and a 2 GHz
+       LO the estimate after trim is 6.61 dB with the shunts and 5.44 dB
+       with them removed (trim bench, schematic, the shunt set to 1 Tohm in
+       a copy of the project).
    * - 14
      - A TIA can rest with inputs and outputs at vdd. The pair is off and
        the CMFB can only remove current, so a supply dip or a late bias
@@ -129,5 +131,6 @@ that no test or run exists for it so far.
      - A long-channel inverter on the sensed output common mode turns on
        PMOS pull-downs at the OTA inputs while both outputs sit near vdd.
      - startup bench in CI: a start with every TIA input and output at
-       vdd, and a start with iref arriving after vdd, both judged against
-       the operating point. Without the pull-downs the TIAs stayed at vdd.
+       vdd, and a start with iref arriving 2 us after the ramp, both judged
+       against the operating point. The case held: with the pull-downs
+       removed in a copy, the startup bench at tt misses by up to 1017 mV.
