@@ -35,6 +35,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 op
+
+* RANGE SWITCH ON-RESISTANCE
+* Printed in range H only, because the switch is open in range L.
+let ron = 1/@n.xdut.xcore.xbank.xmsw.nsg13_lv_nmos[gds]
+if v(range_h) > 0.5*v(vdd)
+  echo "range_switch_ron_ohm = $&ron"
+end
+
 ac lin 31 0.5g 2.0g
 wrdata s11.dat v(port)
 .endc

@@ -1,12 +1,12 @@
 .subckt lnta_cg rf_in cg_rf ib_cg vdd vss
 
 * NMOS CG
-XMn cg_rf vbn rf_in vss sg13_lv_nmos w=100u l=0.13u ng=50      ; 6.5 mS at 0.4 mA, gm/Id 16.5, wider costs input capacitance
-XRbn rf_in vss vss rppd w=4u l=6.7u                            ; 450 ohm, 0.18 V at 0.4 mA
+XMn cg_rf vbn rf_in vss sg13_lv_nmos w=100u l=0.13u ng=50      ; 7.1 mS at 0.44 mA, gm/Id 16, wider costs input capacitance
+XRbn rf_in vss vss rppd w=4u l=6.7u                            ; 450 ohm, 0.2 V at 0.44 mA
 
 * NMOS GATE BIAS
-* The replica source resistor is ten Rbn units in series, so the CG current follows ib_cg at every rppd corner.
-XMrep ib_cg ib_cg rep1 vss sg13_lv_nmos w=10u l=0.13u ng=5     ; 1:10 of Mn, 40 uA gives 0.4 mA
+* The replica source resistor is eleven Rbn units in series, so the CG current follows ib_cg at every rppd corner.
+XMrep ib_cg ib_cg rep1 vss sg13_lv_nmos w=9.09u l=0.13u ng=5   ; 1:11 of Mn, 40 uA gives 0.44 mA for input conductance
 XRrep1 rep1 rep2 vss rppd w=4u l=6.7u
 XRrep2 rep2 rep3 vss rppd w=4u l=6.7u
 XRrep3 rep3 rep4 vss rppd w=4u l=6.7u
@@ -16,21 +16,22 @@ XRrep6 rep6 rep7 vss rppd w=4u l=6.7u
 XRrep7 rep7 rep8 vss rppd w=4u l=6.7u
 XRrep8 rep8 rep9 vss rppd w=4u l=6.7u
 XRrep9 rep9 rep10 vss rppd w=4u l=6.7u
-XRrep10 rep10 vss vss rppd w=4u l=6.7u
+XRrep10 rep10 rep11 vss rppd w=4u l=6.7u
+XRrep11 rep11 vss vss rppd w=4u l=6.7u
 XRfn ib_cg vbn vss rppd w=0.5u l=39u                           ; 20 kohm, filters replica noise with Cbn
 XCbn vbn vss cap_cmim w=40u l=40u                              ; 2.4 pF
 
 * PMOS CG
-XMp cg_rf vbp xp vdd sg13_lv_pmos w=140u l=0.13u ng=70         ; 6.2 mS at 0.4 mA, gm/Id 15.7
+XMp cg_rf vbp xp vdd sg13_lv_pmos w=90u l=0.13u ng=45          ; 5.7 mS, gm/Id 13, narrow for input and cg_rf capacitance
 XRbp vdd xp vss rppd w=4u l=6.7u                               ; 450 ohm
 XCxp1 rf_in xp cap_cmim w=70u l=70u                            ; 14.7 pF with Cxp2, 22 ohm at 0.5 GHz
 XCxp2 rf_in xp cap_cmim w=70u l=70u
 Xwire_xp xp vss cparasitic c=20f
 
 * PMOS GATE SELF-BIAS
-* The divider holds vbp about 0.1 V below cg_rf. Mp keeps over 0.15 V of Vds margin and hands that
-* 0.1 V to Mn, which is short of headroom at ss_cold when Mp is a plain diode at DC.
-XRfp cg_rf vbp vss rppd w=0.5u l=78u                           ; 40 kohm
-XRdn vbp vss vss rppd w=0.5u l=288u                            ; 148 kohm, 3 uA
+* The divider holds vbp 31% of cg_rf below it (0.14 V at ss_cold, 0.25 V at ff_cold). Mp keeps over
+* 0.11 V of Vds margin at ff_cold and hands the rest to Mn, which is short of headroom at ss_cold.
+XRfp cg_rf vbp vss rppd w=0.5u l=129u                          ; 66 kohm
+XRdn vbp vss vss rppd w=0.5u l=288u                            ; 148 kohm, 2 to 4 uA
 XCbp vbp vdd cap_cmim w=40u l=40u                              ; 2.4 pF
 .ends lnta_cg

@@ -7,8 +7,8 @@ Xunit3 cs_rf gn gp vdd vss lnta_cs_unit
 Xunit4 cs_rf gn gp vdd vss lnta_cs_unit
 
 * NMOS GATE BIAS
-XMrep ib_cs ib_cs vss vss sg13_lv_nmos w=2.85u l=0.13u ng=2    ; 1:52.6 of the unit NMOS, 100 uA gives 5 mA at the higher unit Vds
-XRgn ib_cs gn vss rppd w=0.5u l=97u                            ; 50 kohm, keeps replica noise off gn
+XMrep ib_cs ib_cs vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2     ; 1:60 of the unit NMOS, holds gm_cs with the narrow PMOS
+XRgn ib_cs gn vss rppd w=0.5u l=194u                           ; 100 kohm, keeps replica and resistor noise off gn
 
 * PMOS GATE SELF-BIAS
 XRgp cs_rf gp vss rppd w=0.5u l=97u                            ; 50 kohm, diode-connected at DC only
