@@ -22,6 +22,20 @@ LNTA core
   range H. No single CG size holds 18 to 22 mS in both ranges at every
   corner. At ff_cold the range-H conductance at 2 GHz is 25.5 mS.
 
+- After the mixer switches were made smaller, S11 in range H missed at
+  ss_hot and ss_cold (-9.69 and -9.83 dB) with 1.09 pF at rf_in. The CS unit
+  PMOS went from 56u to 40u with 14% more CS current to hold gm_cs, the range
+  switch from 240u to 200u, and the PMOS CG device from 140u to 90u with the
+  CG current raised from 0.40 to 0.44 mA. The input capacitance at 2 GHz is
+  0.94 pF and S11 is -10.68 dB at ss_hot (s11 bench).
+- A 20% rise of the CG current raised G by 1.5 mS but left 50 mV of NMOS CG
+  headroom at ss_cold, from the larger I Rb and Vsg. A narrower NMOS CG
+  device (80u) with the 90u PMOS lowered the NF but left 92 mV. The current
+  rose by 10% only, the NMOS stayed at 100u, and the PMOS gate divider went
+  to 66 kohm over 148 kohm. The divider holds a fixed fraction, so it trades
+  the NMOS margin at ss_cold against the PMOS margin at ff_cold. Both sit
+  near 116 mV now (conv, project row cg_headroom).
+
 Mixers and TIAs
 ---------------
 
@@ -96,4 +110,14 @@ Noise estimate
 - Smaller mixer switches raised the load impedance of both LNTA outputs.
   The CS Miller capacitance rose, the CG input conductance fell, and S11 in
   range H went from -10.58 to -9.69 dB at ss_hot (s11 bench).
+- The LNTA pass lowered the estimate to 6.50 dB at ss_hot and 5.35 dB at tt
+  (signoff run, schematic). At ss_hot and a 2 GHz LO F = 4.51 is 1.06 from
+  the source, 1.73 from the LNTA and 1.73 from the baseband. In the LNTA
+  part the CS devices give 51%, the range switch 15% (6.2 ohm at ss_hot)
+  and the two Rb 22%. The noise of the CG devices is cancelled to 3%.
+- The trim picks code 7 at tt and ss_hot, which looks like an R2 range set
+  too low. A trial with the range-H R2 bank 15% higher moved the choice to
+  code 4 at tt but changed the estimate by 0.01 dB at tt and 0.04 dB at
+  ss_hot (trim, schematic), so the NF is flat in R2 there and R2 was left
+  as it is.
 

@@ -27,7 +27,7 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 
 | Pin | Direction | Function |
 |---|---|---|
-| rf_in | input | RF input, 50 ohm, DC-coupled to the NMOS CG source near 0.18 V (the port needs a DC block) |
+| rf_in | input | RF input, 50 ohm, DC-coupled to the NMOS CG source near 0.2 V (the port needs a DC block) |
 | lo_p, lo_n | input | LO, complementary 0 to VDD squares, 50% duty |
 | iref | input | reference current, 100 uA into the pin |
 | range_h | input | 1 selects range H (high gain), 0 range L (high linearity) |
@@ -35,9 +35,65 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 | bb_p, bb_n | output | differential baseband output |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| lnta_cg | `spice/lnta_cg.spice` | NMOS CG (100u) with Rbn, PMOS CG (90u) with Rbp, 0.44 mA, gate replica from ib_cg |
+| coupling_bank | `spice/coupling_bank.spice` | cap_cmim to the CS gates, series range switch (200u, bootstrapped gate) for range L |
+| lnta_cs_unit | `spice/lnta_cs_unit.spice` | one 20 mS inverter-type unit at minimum length |
+| lnta_cs | `spice/lnta_cs.spice` | four units, NMOS gates from a replica, PMOS gates self-biased from cs_rf |
+| lnta_core | `spice/lnta_core.spice` | the three blocks above and the wire-load estimates |
+| mixer | `spice/mixer.spice` | coupling cap and two NMOS switches, switch fingers set per path |
+| ota | `spice/ota.spice` | two-stage Miller OTA, PMOS pair, resistive-sense CMFB, release of the stuck state |
+| tia_cg, tia_cs | `spice/tia_cg.spice`, `spice/tia_cs.spice` | OTA with R1 or R2, feedback and baseband caps, range-L steps, 3-bit R2 trim |
+| sum_network | `spice/sum_network.spice` | four 2 kohm rppd, CS outputs crossed |
+| bias | `spice/bias.spice` | self-cascode mirrors from iref, vcm divider at 3/8 of vdd |
+| golnt | `spice/golnt.spice` | top level, connections only |
+
 ## Results
 
-RESULTS_TABLE
+Every figure below is the worst at its corner from one `signoff run
+signoff/golnt.toml` (the `make check` job) on 2026-12-23, simulated on the
+schematic with estimated wire loads. The LNTA core is not drawn yet and the
+equivalent-baseband model is not written yet, so no figure comes from an
+extracted layout or from the model, and the rows `iip3_l` and
+`model_agreement` have no value. NF figures are estimates (see below). The
+table was written by `python3 -m golnt.results build/signoff/golnt/spec/values.csv
+signoff/golnt.limits.toml signoff/golnt.toml`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| s11 | at most -10 dB | -11.06 | -10.68 | -10.83 | -11.26 | schematic |
+| conversion_gain_tt | at least 24 dB | 27.85 |  |  |  | schematic |
+| conversion_gain | at least 24 dB | 27.85 | 25.98 | 28.18 | 28.31 | schematic |
+| gain_step | 11 to 15 dB | 13.45 | 13.1 | 13.06 | 14 | schematic |
+| power | at most 16 mW | 15.45 |  |  |  | schematic |
+| nf | at most 5 dB | 5.346 | 6.502 | 4.852 | 4.7 | schematic |
+| nf_mismatch | at most 5 dB | 5.416 |  |  |  | schematic |
+| tia_pm_dm | at least 55 deg | 72.88 | 64.73 | 80.46 | 71.87 | schematic |
+| tia_pm_cm | at least 55 deg | 72.58 | 68.05 | 75.68 | 69.54 | schematic |
+| startup | at most 30 mV | 0.003065 | 0.003558 | 0.0256 | 0.0001753 | schematic |
+| cg_headroom | at least 100 mV | 185.1 | 224.7 | 115.6 | 117.6 | schematic |
+
+Rows that are not met are listed with their reasons in `signoff/pending`.
+The NF estimate misses 5.0 dB at tt and ss_hot, and the stretch rows (S11 of
+-14 dB, NF of 4.0 dB) are not met. The design notes in
+`doc/design_notes.rst` hold the noise breakdown.
+
+| Datasheet figure (tt, schematic) | Value | Bench |
+|---|---|---|
+| range switch on-resistance | 4.8 ohm (6.2 ohm at ss_hot) | s11 |
+| range-L conversion gain | 14.4 dB | conv |
+| trim code chosen | 7 (code 3 is nominal) | trim |
+| cancellation offset at code 3 | +3.4% | trim |
+
+The two curves below come from `make plots` (the s11 and trim benches through
+`signoff sim` at each corner, schematic, no mismatch).
+
+![S11 over frequency at every corner, both ranges](doc/s11.png)
+
+![NF estimate after trim over LO frequency at every corner](doc/nf.png)
 
 ## Noise estimate
 
