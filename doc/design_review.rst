@@ -86,16 +86,19 @@ that no test or run exists for it so far.
      - serious
      - Series switch on the rf_in side with a bootstrapped gate, counted in
        the S11 and NF budgets.
-     - s11 and nf rows in CI, which simulate the switch. The switch is
-       3.8 ohm at tt, above the 2 ohm aim, because a wider one costs S11.
+     - s11 and nf rows in CI, which simulate the switch, and the s11 bench
+       prints its on-resistance. It is 4.8 ohm at tt and 6.2 ohm at ss_hot,
+       above the 2 ohm aim, because a wider switch costs S11. It gives 15%
+       of the LNTA noise at ss_hot.
    * - 10
      - The input capacitance budget left out the CS Miller capacitance,
        and S11 at 2 GHz came to -9.7 dB.
      - serious
      - CS units at gm/Id near 8 with a narrower PMOS, a narrower range
        switch, input conductance near 20 mS.
-     - s11 row in CI, both ranges, every corner. The margin is 0.5 to
-       0.8 dB in range H.
+     - s11 row in CI, both ranges, every corner. The input capacitance is
+       0.94 pF at 2 GHz, above the 0.9 pF budget, and the worst S11 is
+       -10.68 dB (range H, ss_hot).
    * - 11
      - The TIA power lines were half of what the OTAs need.
      - moderate

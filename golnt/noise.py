@@ -1,10 +1,4 @@
-"""Noise figure estimate of the LNTA, mixers and TIAs from .noise and .ac results.
-
-ngspice has no periodic noise analysis, so the figure is an estimate. The LNTA
-noise is simulated at the odd LO harmonics into the switch-on resistance and
-the baseband capacitance, weighted by the baseband transimpedances of the two
-paths and folded to the IF. Switch and TIA noise comes from a baseband .noise.
-"""
+"""Noise factor estimate of the receiver from .noise and .ac results."""
 
 import math
 

@@ -1,19 +1,9 @@
 """Production trim of the cancellation code from the NF estimate, one ngspice run a sample.
 
-Signoff starts this once for each corner and mismatch sample, with the corner
-in $SIGNOFF_HEADER, the leaf cells in $SIGNOFF_NETLIST and a fresh run folder
-in $SIGNOFF_DIR. The run writes one deck with two harnesses:
-
-- RF: the LNTA core behind the 50 ohm port, each output through its mixer with
-  the LO held static into the baseband capacitance, the two path currents
-  sensed. .noise at the odd LO harmonics of i_cg, i_cs and their sum gives the
-  path densities and the real part of their cross density.
-- Baseband: both TIAs and the summing network, each TIA input fed through a
-  switch held on from the LNTA output resistance and the switched-capacitor
-  resistance 1/(4 f_LO C) of the mixer input node. .ac gives the path weights
-  and .noise the switch, TIA and summing noise at the IF.
-
-The code loop keeps the mismatch sample, since it only alters sources.
+Every analysis of a sample, the RF harness and the baseband harness with all
+eight codes, shares one deck, because separate ngspice runs need not draw the
+same mismatch sample. The code loop only alters sources and resistors for the
+same reason.
 """
 
 import csv

@@ -125,8 +125,9 @@ worst-case NF over LO frequencies of 0.5, 1.0, 1.5 and 2.0 GHz. The
 cancellation offset is the CG NMOS channel-noise transfer to the CS-path term
 over its transfer to the CG-path term, less one. The term with the imaginary
 parts of both the weight product and the cross density is left out, which
-holds while the two TIAs have nearly the same phase at 10 MHz (within a few
-degrees here).
+holds while the two TIAs have nearly the same phase at 10 MHz. The two
+weights are 172 degrees apart here, so the term left out carries a factor of
+sin 8 degrees = 0.14 against the one that is kept.
 
 ## Tools
 
