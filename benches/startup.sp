@@ -64,7 +64,7 @@ let last = length(time) - 1
 let k = 0
 foreach node $nodes
   let error = 1000*abs(v($node)[last] - {$reference_plot}.reference[k])
-  echo "settle_error_mv = $&error"
+  echo "restart_error_mv = $&error"
   let k = k + 1
 end
 
@@ -80,7 +80,7 @@ let last = length(time) - 1
 let k = 0
 foreach node $nodes
   let error = 1000*abs(v($node)[last] - {$reference_plot}.reference[k])
-  echo "settle_error_mv = $&error"
+  echo "restart_error_mv = $&error"
   let k = k + 1
 end
 .endc

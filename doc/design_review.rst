@@ -133,7 +133,9 @@ that no test or run exists for it so far.
      - serious
      - A long-channel inverter on the sensed output common mode turns on
        PMOS pull-downs at the OTA inputs while both outputs sit near vdd.
-     - startup bench in CI: a start with every TIA input and output at
-       vdd, and a start with iref arriving 2 us after the ramp, both judged
-       against the operating point. The case held: with the pull-downs
-       removed in a copy, the startup bench at tt misses by up to 1017 mV.
+     - Project row ``restart`` (startup bench in CI): a start with every
+       TIA input and output at vdd, and a start with iref arriving 2 us
+       after the ramp, both judged against the operating point. The case
+       held: with the pull-downs removed in a copy, even the plain supply
+       ramp ends with the TIAs at vdd, and the startup and restart rows miss
+       by up to 1017 mV at tt.
