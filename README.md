@@ -54,8 +54,8 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 ## Results
 
 Every figure below is the worst at its corner from one `signoff run
-signoff/golnt.toml` (the `make check` job) on 2026-12-23, simulated on the
-schematic with estimated wire loads. The LNTA core is not drawn yet and the
+signoff/golnt.toml` (the `make check` job of `.ci/run` in a clean clone) on
+2026-12-23, simulated on the schematic with estimated wire loads. The LNTA core is not drawn yet and the
 equivalent-baseband model is not written yet, so no figure comes from an
 extracted layout or from the model, and the rows `iip3_l` and
 `model_agreement` have no value. NF figures are estimates (see below). The
@@ -73,8 +73,9 @@ signoff/golnt.limits.toml signoff/golnt.toml`.
 | nf_mismatch | at most 5 dB | 5.416 |  |  |  | schematic |
 | tia_pm_dm | at least 55 deg | 72.88 | 64.73 | 80.46 | 71.87 | schematic |
 | tia_pm_cm | at least 55 deg | 72.58 | 68.05 | 75.68 | 69.54 | schematic |
-| startup | at most 30 mV | 0.003065 | 0.003558 | 0.0256 | 0.0001753 | schematic |
+| startup | at most 30 mV | 0.0002348 | 0.0003869 | 0.003878 | 5.446e-06 | schematic |
 | cg_headroom | at least 100 mV | 185.1 | 224.7 | 115.6 | 117.6 | schematic |
+| restart | at most 30 mV | 0.003065 | 0.003558 | 0.0256 | 0.0001753 | schematic |
 
 Rows that are not met are listed with their reasons in `signoff/pending`.
 The NF estimate misses 5.0 dB at tt and ss_hot, and the stretch rows (S11 of
