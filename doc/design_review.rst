@@ -123,9 +123,9 @@ that no test or run exists for it so far.
        node's simulated admittance, and the LNTA output resistance from
        its real part.
      - The trim bench, every corner. The case held: at ss_hot and a 2 GHz
-       LO the estimate after trim is 6.61 dB with the shunts and 5.44 dB
+       LO the estimate after trim was 6.61 dB with the shunts and 5.44 dB
        with them removed (trim bench, schematic, the shunt set to 1 Tohm in
-       a copy of the project).
+       a copy of the project, run before the second LNTA pass).
    * - 14
      - A TIA can rest with inputs and outputs at vdd. The pair is off and
        the CMFB can only remove current, so a supply dip or a late bias
