@@ -11,9 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from golnt.ngdata import read_table  # noqa: E402
+from golnt.results import CORNERS  # noqa: E402
 from golnt.s11 import reflection  # noqa: E402
-
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
 def s11_plot(runs, output):

@@ -265,9 +265,10 @@ def rf_results(folder, device):
 
 def check_operating_point(folder, tolerance=0.1):
     """Both TIA outputs within 100 mV of vcm, so the harness is not in a stuck state."""
-    table = read_table(folder / "operating.dat", required=("v(bcg_op)", "v(bcs_op)", "v(vcm_bb)"))
+    outputs = ("v(bcg_op)", "v(bcg_on)", "v(bcs_op)", "v(bcs_on)")
+    table = read_table(folder / "operating.dat", required=outputs + ("v(vcm_bb)",))
     reference = float(table["v(vcm_bb)"][0])
-    for name in ("v(bcg_op)", "v(bcg_on)", "v(bcs_op)", "v(bcs_on)"):
+    for name in outputs:
         level = float(table[name][0])
         if abs(level - reference) > tolerance:
             raise DataError(f"baseband harness {name} at {level:.3f} V against vcm {reference:.3f} V")
