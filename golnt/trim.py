@@ -29,6 +29,11 @@ PATHS = ("cg", "cs")
 BASEBAND_F = 20e-12  # bench capacitance of each TIA input at RF, per side
 DC_RETURN = 1e6      # noiseless return that sets the DC of the bench capacitors
 
+# Each baseband node sees the LNTA output half of each LO period, and the mixer
+# input capacitance moves C (v_p - v_n) between the two TIA inputs once a period.
+OUTPUT_SHARE = 0.5
+TRANSFERS_PER_PERIOD = 1.0
+
 
 def mixer_parameters(path):
     """Instance parameters of a path's mixer, as the top level sets them."""
@@ -187,10 +192,11 @@ def control(device, vdd):
         steps.ac(len(LO_HZ), LO_HZ[0], LO_HZ[-1], f"node_{path}.dat", (f"v({path}_sw)",))
         steps.add(f"let admittance = 1/v({path}_sw)")
         for index, lo in enumerate(LO_HZ):
-            steps.add(f"let shunt = 1/real(admittance[{index}])",
+            steps.add(f"let shunt = 1/({OUTPUT_SHARE}*real(admittance[{index}]))",
                       f'set rout_{path}_{index} = "$&shunt"',
-                      f"let shunt = 2*pi/(4*imag(admittance[{index}]))",
-                      f'set rsc_{path}_{index} = "$&shunt"')
+                      f"let shunt = pi/({TRANSFERS_PER_PERIOD}*imag(admittance[{index}]))",
+                      f'set rsc_{path}_{index} = "$&shunt"',
+                      f'echo "shunt {path} {index} $rout_{path}_{index} $rsc_{path}_{index}"')
         steps.add(f"alter @itest_{path}[acmag] = 0")
     steps.add(f"alter vlo_p dc = {vdd}", "alter @vs[acmag] = 1")
     return steps
@@ -231,9 +237,32 @@ def node_shunts(folder):
             capacitance = admittance[index].imag / (2 * np.pi * lo)
             if conductance <= 0 or capacitance <= 0:
                 raise DataError(f"{path} mixer input at {lo:.3g} Hz is not an RC shunt ({admittance[index]})")
-            rows.append((1.0 / conductance, 1.0 / (4.0 * lo * capacitance)))
+            rows.append(mixer_shunts(conductance, capacitance, lo))
         shunts[path] = rows
     return shunts
+
+
+def mixer_shunts(conductance, capacitance, lo):
+    """Resistances that each TIA input sees through its on switch from the mixer input node.
+
+    conductance and capacitance are those of the node with both switches off.
+    """
+    return 1.0 / (OUTPUT_SHARE * conductance), 1.0 / (2.0 * TRANSFERS_PER_PERIOD * lo * capacitance)
+
+
+def check_shunts_used(log, shunts, tolerance=1e-4):
+    """The shunts that the deck set in ngspice equal the ones computed here from its node tables."""
+    used = {}
+    for words in (line.split() for line in log.splitlines()):
+        if len(words) == 5 and words[0] == "shunt" and words[1] in PATHS:
+            used[(words[1], int(words[2]))] = (float(words[3]), float(words[4]))
+    for path in PATHS:
+        for index, expected in enumerate(shunts[path]):
+            if (path, index) not in used:
+                raise DataError(f"the run log does not say which shunts it used for {path} at LO {index}")
+            for value, reference in zip(used[(path, index)], expected):
+                if abs(value - reference) > tolerance * reference:
+                    raise DataError(f"{path} shunt {value:.6g} ohm in the deck against {reference:.6g} ohm here")
 
 
 def rf_results(folder, device):
@@ -317,9 +346,10 @@ def main():
     write_spiceinit(folder, ROOT)
     deck = folder / "trim.sp"
     deck.write_text(netlist(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]) + steps.text())
-    run(deck, folder)
+    log = run(deck, folder)
     check_operating_point(folder)
     shunts = node_shunts(folder)
+    check_shunts_used(log, shunts)
     rf, device_noise = rf_results(folder, device)
 
     worst, offsets, rows = {}, {}, []

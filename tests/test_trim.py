@@ -1,8 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from golnt import trim
 from golnt.ngdata import DataError
+from golnt.ngspice import run, write_spiceinit
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def write_node_table(folder, path, conductance, capacitance, frequencies=trim.LO_HZ):
@@ -15,13 +20,49 @@ def write_node_table(folder, path, conductance, capacitance, frequencies=trim.LO
 
 
 def test_node_shunts_from_known_rc(tmp_path):
-    # 300 ohm and 0.5 pF: 1/(4 f C) is 250 ohm at 2 GHz and 1 kohm at 0.5 GHz
+    # 300 ohm and 0.5 pF: 2 R is 600 ohm, 1/(2 f C) is 500 ohm at 2 GHz and 2 kohm at 0.5 GHz
     write_node_table(tmp_path, "cg", 1 / 300.0, 0.5e-12)
     write_node_table(tmp_path, "cs", 1 / 150.0, 1.0e-12)
     shunts = trim.node_shunts(tmp_path)
-    assert shunts["cg"][0] == pytest.approx((300.0, 1000.0), rel=1e-6)
-    assert shunts["cg"][3] == pytest.approx((300.0, 250.0), rel=1e-6)
-    assert shunts["cs"][3] == pytest.approx((150.0, 125.0), rel=1e-6)
+    assert shunts["cg"][0] == pytest.approx((600.0, 2000.0), rel=1e-6)
+    assert shunts["cg"][3] == pytest.approx((600.0, 500.0), rel=1e-6)
+    assert shunts["cs"][3] == pytest.approx((300.0, 250.0), rel=1e-6)
+
+
+def held_node_resistance(folder):
+    """Per LO frequency: resistance that each held node of the switched-node deck sees, from the transient."""
+    deck = CASES / "switched_node.sp"
+    write_spiceinit(folder)
+    log = run(deck, folder)
+    resistance = {}
+    for words in (line.split() for line in log.splitlines()):
+        if len(words) == 4 and words[0] == "held_current":
+            frequency = float(words[1].replace("g", "e9"))
+            i_p, i_n = float(words[2]), float(words[3])
+            resistance[frequency] = (0.1 / -i_p, 0.1 / i_n)
+    return resistance
+
+
+def test_shunts_against_an_ideal_switch_transient(tmp_path):
+    # 1 kohm and 0.5 pF toggled between +-0.1 V by 20 ohm switches: about 414 ohm a side at 2 GHz
+    measured = held_node_resistance(tmp_path)
+    assert set(measured) == {2e9, 0.5e9}
+    for lo, sides in measured.items():
+        out, switched = trim.mixer_shunts(1e-3, 0.5e-12, lo)
+        expected = out * switched / (out + switched)
+        for value in sides:
+            assert value == pytest.approx(expected, rel=0.1)
+    assert measured[2e9][0] == pytest.approx(414, rel=0.02)
+
+
+def test_shunt_log_must_match_the_tables():
+    shunts = {"cg": [(600.0, 500.0)], "cs": [(300.0, 250.0)]}
+    good = "shunt cg 0 6.000000e+02 5.000000e+02\nshunt cs 0 3.0e+02 2.5e+02\n"
+    trim.check_shunts_used(good, shunts)
+    with pytest.raises(DataError):
+        trim.check_shunts_used(good.replace("5.000000e+02", "2.500000e+02"), shunts)
+    with pytest.raises(DataError):
+        trim.check_shunts_used("shunt cg 0 6.0e+02 5.0e+02\n", shunts)
 
 
 def test_inductive_node_fails(tmp_path):
