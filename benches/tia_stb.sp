@@ -1,6 +1,5 @@
 * golnt TIA loop gain, differential and common mode, trim codes 0 and 7
 
-* The OTA is included for its core and sense cells, which the loop break needs apart.
 .include spice/ota.spice
 .include spice/tia_cg.spice
 .include spice/tia_cs.spice
@@ -34,17 +33,14 @@ Xmix_cg cg_rf cg_sw lo_p lo_n cg_ip cg_in 0 mixer side=45u fingers=3
 Xmix_cs cs_rf cs_sw lo_p lo_n cs_ip cs_in 0 mixer side=73u fingers=12
 
 * TIAS, BROKEN AT THE OTA CORE OUTPUTS
-* The ota_core sizes must follow the Xota lines of tia_cg and tia_cs.
-Xcore_cg cg_in cg_ip cgx_p cgx_n cg_cm vcm ib_tcg vdd 0 ota_core ntail=64 npair=128 nout=24 cside=60u lzero=2u
-Xsense_cg cg_op cg_on cg_cm 0 ota_sense
+Xota_cg cg_in cg_ip cgx_p cgx_n cg_op cg_on vcm ib_tcg vdd 0 tia_cg_ota
 Xnet_cg cg_ip cg_in cg_op cg_on range_h vdd 0 tia_cg_network
 Vcg_p cg_op cgx_p dc 0 ac 0
 Vcg_n cg_on cgx_n dc 0 ac 0
 Icg_p 0 cgx_p dc 0 ac 0
 Icg_n 0 cgx_n dc 0 ac 0
 
-Xcore_cs cs_in cs_ip csx_p csx_n cs_cm vcm ib_tcs vdd 0 ota_core ntail=88 npair=176 nout=24 cside=70u lzero=2u
-Xsense_cs cs_op cs_on cs_cm 0 ota_sense
+Xota_cs cs_in cs_ip csx_p csx_n cs_op cs_on vcm ib_tcs vdd 0 tia_cs_ota
 Xnet_cs cs_ip cs_in cs_op cs_on range_h trim0 trim1 trim2 vdd 0 tia_cs_network
 Vcs_p cs_op csx_p dc 0 ac 0
 Vcs_n cs_on csx_n dc 0 ac 0

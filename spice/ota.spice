@@ -1,12 +1,13 @@
 * golnt fully differential two-stage Miller OTA
 
-.subckt ota inp inn outp outn vcm ib vdd vss ntail=80 npair=80 nout=24 cside=70u lzero=2u
+* The core outputs and the sense inputs are separate ports, joined by each
+* TIA, so that the stability bench can break both the differential and the
+* common-mode loop between them.
+.subckt ota inp inn outp outn sense_p sense_n vcm ib vdd vss ntail=80 npair=80 nout=24 cside=70u lzero=2u
 Xcore inp inn outp outn cm vcm ib vdd vss ota_core ntail={ntail} npair={npair} nout={nout} cside={cside} lzero={lzero}
-Xsense outp outn cm vss ota_sense
+Xsense sense_p sense_n cm vss ota_sense
 .ends ota
 
-* The sense network is a separate cell so that the stability bench can break
-* both the differential and the common-mode loop at the core outputs.
 .subckt ota_sense outp outn cm vss
 Xrs_p outp cm vss rppd w=0.5u l=38u                ; 20 kohm, light against the 2 kohm summing load
 Xrs_n outn cm vss rppd w=0.5u l=38u
