@@ -88,14 +88,14 @@ def noise_figure_db(factor):
     return 10.0 * math.log10(factor)
 
 
-def cancellation_offset_pct(a_cg, a_cs, w_cg, w_cs):
+def cancellation_offset_pct(h_cg, h_cs, w_cg, w_cs):
     """CG channel-noise transfer to the CS-path term over that to the CG-path term, less one.
 
-    a_cg and a_cs are the device's noise densities in the two sensed path
-    currents. Zero means exact cancellation; a positive offset means the CS
-    path is too strong.
+    h_cg and h_cs are the two sensed path currents per amp of a test current in
+    the CG channel-noise position. Zero means exact cancellation, and a
+    positive offset means the CS path is too strong.
     """
-    if a_cg <= 0.0:
-        raise ValueError("the CG device makes no noise in the CG path")
-    ratio = abs(w_cs) * math.sqrt(a_cs) / (abs(w_cg) * math.sqrt(a_cg))
+    if abs(h_cg) == 0.0:
+        raise ValueError("the CG channel-noise position does not reach the CG path")
+    ratio = abs(w_cs * h_cs) / abs(w_cg * h_cg)
     return 100.0 * (ratio - 1.0)

@@ -25,9 +25,8 @@ CODES = range(8)
 NOMINAL_CODE = 3
 REFERENCE_LO_HZ = 1.0e9
 PATHS = ("cg", "cs")
-
-BASEBAND_F = 20e-12  # bench capacitance of each TIA input at RF, per side
-DC_RETURN = 1e6      # noiseless return that sets the DC of the bench capacitors
+HARNESS = ROOT / "benches" / "trim_harness.sp"
+CORE_BLOCKS = ("lnta_cg", "lnta_cs", "coupling_bank")
 
 # Each baseband node sees the LNTA output half of each LO period, and the mixer
 # input capacitance moves C (v_p - v_n) between the two TIA inputs once a period.
@@ -36,118 +35,51 @@ TRANSFERS_PER_PERIOD = 1.0
 
 
 def mixer_parameters(path):
-    """Instance parameters of a path's mixer, as the top level sets them."""
+    """(side, fingers) of a path's mixer, as the top level sets them."""
     text = (ROOT / "spice" / "golnt.spice").read_text()
     match = re.search(rf"^Xmix_{path}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise DataError(f"golnt.spice has no Xmix_{path} line")
-    words = match.group(1).split()
-    return " ".join(word for word in words if "=" in word)
+    values = dict(word.split("=", 1) for word in match.group(1).split(";")[0].split() if "=" in word)
+    if set(values) != {"side", "fingers"}:
+        raise DataError(f"Xmix_{path} sets {sorted(values)}, the harness expects side and fingers")
+    return values["side"], values["fingers"]
 
 
-def cg_device():
-    """Name of the NMOS CG device in lnta_cg: the NMOS whose source is rf_in."""
-    text = (ROOT / "spice" / "lnta_cg.spice").read_text()
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 6 and words[0][0] in "xX" and words[5] == "sg13_lv_nmos" and words[3] == "rf_in":
-            return words[0].lower()
-    raise DataError("lnta_cg has no NMOS with its source at rf_in")
+def core_source(cells_text):
+    """How lnta_core is defined in the cell netlist: 'schematic' or 'extracted'.
+
+    The schematic core instantiates its blocks, while an extracted one is flat.
+    A second definition, or none, fails, because ngspice would quietly keep the first.
+    """
+    bodies = re.findall(r"^\s*\.subckt\s+lnta_core\s.*?^\s*\.ends", cells_text,
+                        re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if len(bodies) != 1:
+        raise DataError(f"the cell netlist defines lnta_core {len(bodies)} times; "
+                        "the trim bench must list lnta_core in its cells")
+    models = set()
+    for line in bodies[0].splitlines()[1:]:
+        words = [word for word in line.split(";")[0].split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX":
+            models.add(words[-1].lower())
+    return "schematic" if models & set(CORE_BLOCKS) else "extracted"
 
 
 def netlist(header, cells):
-    mix_cg, mix_cs = mixer_parameters("cg"), mixer_parameters("cs")
-    includes = "\n".join(
-        f".include {ROOT / 'spice' / name}.spice" for name in ("lnta_cs", "lnta_core", "tia_cg", "tia_cs"))
-    return f"""* golnt noise estimate and trim
-.include {header}
-.include {cells}
-{includes}
-
-* SUPPLY
-Vdd vdd 0 {{vdd}}
-Vhigh high 0 {{vdd}}
-Vrange range_h 0 {{vdd}}
-
-* RF HARNESS
-Iref_rf vdd iref_rf 100u
-Xbias_rf iref_rf ib_cg_rf ib_cs_rf ib_tcg_rf ib_tcs_rf vcm_rf vdd 0 bias
-Rtcg_rf vdd ib_tcg_rf 10k
-Rtcs_rf vdd ib_tcs_rf 10k
-Vs src 0 dc 0 ac 1
-Rs src port 50 noisy=0
-Cblock port rf_in 1u
-Xcore rf_in cg_rf cs_rf ib_cg_rf ib_cs_rf range_h vdd 0 lnta_core
-Vlo_p lo_p 0 {{vdd}}
-Vlo_n lo_n 0 0
-Xmix_cg cg_rf cg_sw lo_p lo_n cg_p cg_n 0 mixer {mix_cg}
-Xmix_cs cs_rf cs_sw lo_p lo_n cs_p cs_n 0 mixer {mix_cs}
-Itest_cg 0 cg_sw dc 0 ac 0
-Itest_cs 0 cs_sw dc 0 ac 0
-Vsense_cg cg_p cg_load 0
-Vsense_cs cs_p cs_load 0
-Ccg_p cg_load 0 {BASEBAND_F}
-Ccg_n cg_n 0 {BASEBAND_F}
-Ccs_p cs_load 0 {BASEBAND_F}
-Ccs_n cs_n 0 {BASEBAND_F}
-Rcg_p cg_load vcm_rf {DC_RETURN} noisy=0
-Rcg_n cg_n vcm_rf {DC_RETURN} noisy=0
-Rcs_p cs_load vcm_rf {DC_RETURN} noisy=0
-Rcs_n cs_n vcm_rf {DC_RETURN} noisy=0
-Hout_cg out_cg 0 Vsense_cg 1
-Hout_cs out_cs 0 Vsense_cs 1
-Hout_sum out_sum 0 poly(2) Vsense_cg Vsense_cs 0 1 1
-
-* BASEBAND HARNESS
-Iref_bb vdd iref_bb 100u
-Xbias_bb iref_bb ib_cg_bb ib_cs_bb ib_tcg_bb ib_tcs_bb vcm_bb vdd 0 bias
-Rlcg_bb ib_cg_bb 0 10k
-Rlcs_bb ib_cs_bb 0 10k
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-{baseband_path("cg", mix_cg)}
-{baseband_path("cs", mix_cs)}
-Xtia_cg bcg_ip bcg_in bcg_op bcg_on range_h vcm_bb ib_tcg_bb vdd 0 tia_cg
-Xtia_cs bcs_ip bcs_in bcs_op bcs_on range_h trim0 trim1 trim2 vcm_bb ib_tcs_bb vdd 0 tia_cs
-Xsum bcg_op bcg_on bcs_op bcs_on bb_p bb_n 0 sum_network
-Rload bb_p bb_n 10k noisy=0
-Cload bb_p bb_n 1p
-{nodesets()}
-Vdummy dummy 0 dc 0 ac 1
-Rdummy dummy 0 1k noisy=0
-"""
-
-
-def nodesets():
-    """Every TIA node at the common mode, so each operating point finds the working state."""
-    nodes = [f"b{path}_{node}" for path in PATHS for node in ("ip", "in", "op", "on", "px", "nx")]
-    return ".nodeset " + " ".join(f"v({node})={{0.375*vdd}}" for node in nodes)
-
-
-def baseband_path(path, parameters):
-    """Two copies of the mixer, one switch of each held on, from the LNTA-side shunts."""
-    lines = []
-    for side, gates in (("p", "high 0"), ("n", "0 high")):
-        node = f"b{path}_{side}x"
-        lines += [
-            f"Xbmix_{path}_{side} {node} {node} {gates} b{path}_ip b{path}_in 0 mixer {parameters}",
-            f"Rout_{path}_{side} {node} b{path}_{side}r 1k noisy=0",
-            f"Rsc_{path}_{side} {node} b{path}_{side}r 1k",
-            f"Cret_{path}_{side} b{path}_{side}r 0 1u",
-        ]
-    lines += [
-        f"Iinj_{path}_p 0 b{path}_ip dc 0 ac 0",
-        f"Iinj_{path}_n b{path}_in 0 dc 0 ac 0",
-    ]
-    return "\n".join(lines)
+    """Includes and parameters ahead of the harness netlist."""
+    lines = ["* golnt noise estimate and trim", f".include {header}", f".include {cells}"]
+    for path in PATHS:
+        side, fingers = mixer_parameters(path)
+        lines.append(f".param mix_{path}_side={side} mix_{path}_fingers={fingers}")
+    lines.append(f".include {HARNESS}")
+    return "\n".join(lines) + "\n\n"
 
 
 class Control:
     """Builds the control block of the deck."""
 
-    def __init__(self):
-        self.lines = ["set wr_singlescale", "set wr_vecnames", "op",
+    def __init__(self, source):
+        self.lines = ["set wr_singlescale", "set wr_vecnames", f'echo "lnta_core: {source}"', "op",
                       "wrdata operating.dat v(bcg_op) v(bcg_on) v(bcs_op) v(bcs_on) v(vcm_bb)"]
 
     def add(self, *lines):
@@ -169,24 +101,27 @@ class Control:
         return ".control\n" + "\n".join(self.lines) + "\nquit\n.endc\n.end\n"
 
 
-def control(device, vdd):
+def control(source, vdd):
     """Every analysis of one sample, in order."""
     points = len(noise.HARMONICS)
-    idid = f"onoise_n.xcore.xcg.{device}.nsg13_lv_nmos_idid"
-    steps = Control()
+    steps = Control(source)
 
     # RF part at the odd harmonics of each LO
     for index, lo in enumerate(LO_HZ):
         stop = noise.LAST_HARMONIC * lo
         for output in ("cg", "cs", "sum"):
-            vectors = (idid,) if output != "sum" and lo == REFERENCE_LO_HZ else ()
-            steps.noise(f"v(out_{output})", "vs", points, lo, stop, f"rf_{output}_{index}.dat", vectors)
+            steps.noise(f"v(out_{output})", "vs", points, lo, stop, f"rf_{output}_{index}.dat")
         steps.ac(points, lo, stop, f"transfer_{index}.dat", ("i(vsense_cg)", "i(vsense_cs)"))
+
+    # CG channel-noise position, at the fundamental of the reference LO
+    steps.add("alter @vs[acmag] = 0", "alter @icancel[acmag] = 1")
+    steps.ac(1, REFERENCE_LO_HZ, REFERENCE_LO_HZ, "cancel.dat", ("i(vsense_cg)", "i(vsense_cs)"))
+    steps.add("alter @icancel[acmag] = 0")
 
     # Mixer input node with both switches off, seen from the test sources. Its
     # conductance and capacitance at each LO become the baseband shunts, kept
     # in variables because vectors do not outlive their plot.
-    steps.add("alter vlo_p dc = 0", "alter @vs[acmag] = 0")
+    steps.add("alter vlo_p dc = 0")
     for path in PATHS:
         steps.add(f"alter @itest_{path}[acmag] = 1")
         steps.ac(len(LO_HZ), LO_HZ[0], LO_HZ[-1], f"node_{path}.dat", (f"v({path}_sw)",))
@@ -265,19 +200,15 @@ def check_shunts_used(log, shunts, tolerance=1e-4):
                     raise DataError(f"{path} shunt {value:.6g} ohm in the deck against {reference:.6g} ohm here")
 
 
-def rf_results(folder, device):
-    """Per LO: ({n: densities}, {n: transfers}) and the CG device's path densities at the reference LO."""
-    idid = f"onoise_n.xcore.xcg.{device}.nsg13_lv_nmos_idid"
-    results, device_noise = [], None
+def rf_results(folder):
+    """Per LO: ({n: densities}, {n: transfers})."""
+    results = []
     for index, lo in enumerate(LO_HZ):
         density = {}
         for output in ("cg", "cs", "sum"):
             table = read_table(folder / f"rf_{output}_{index}.dat", required=("frequency", "onoise_spectrum"))
             check_harmonics(table["frequency"], lo, f"rf_{output}_{index}.dat")
             density[output] = table["onoise_spectrum"] ** 2
-            if idid in table and output != "sum":
-                device_noise = device_noise or {}
-                device_noise[output] = float(table[idid][0] ** 2)
         table = read_table(folder / f"transfer_{index}.dat",
                            required=("frequency", "i(vsense_cg)", "i(vsense_cs)"))
         check_harmonics(table["frequency"].real, lo, f"transfer_{index}.dat")
@@ -287,9 +218,14 @@ def rf_results(folder, device):
             lnta[n] = (s_cg, s_cs, 0.5 * (s_sum - s_cg - s_cs))
             transfer[n] = (table["i(vsense_cg)"][row], table["i(vsense_cs)"][row])
         results.append((lnta, transfer))
-    if not device_noise or set(device_noise) != {"cg", "cs"}:
-        raise DataError(f"no channel noise of the CG device ({idid}) in the RF tables")
-    return results, device_noise
+    return results
+
+
+def cancel_transfers(folder):
+    """Path currents per amp of the CG channel-noise test current, at the reference LO."""
+    table = read_table(folder / "cancel.dat", required=("frequency", "i(vsense_cg)", "i(vsense_cs)"))
+    check_harmonics(table["frequency"].real[:1], REFERENCE_LO_HZ, "cancel.dat", harmonics=(1,))
+    return complex(table["i(vsense_cg)"][0]), complex(table["i(vsense_cs)"][0])
 
 
 def check_operating_point(folder, tolerance=0.1):
@@ -303,13 +239,13 @@ def check_operating_point(folder, tolerance=0.1):
             raise DataError(f"baseband harness {name} at {level:.3f} V against vcm {reference:.3f} V")
 
 
-def check_harmonics(frequency, lo, name):
-    expected = np.array([n * lo for n in noise.HARMONICS])
+def check_harmonics(frequency, lo, name, harmonics=noise.HARMONICS):
+    expected = np.array([n * lo for n in harmonics])
     if len(frequency) != len(expected) or np.max(np.abs(np.asarray(frequency) - expected)) > 1e-6 * lo:
         raise DataError(f"{name}: frequencies are not the odd harmonics of {lo:.3g} Hz")
 
 
-def code_results(folder, code, rf, device_noise):
+def code_results(folder, code, rf, cancel):
     """NF estimate at each LO and the cancellation offset of one code."""
     figures = []
     weights_at_reference = None
@@ -325,8 +261,7 @@ def code_results(folder, code, rf, device_noise):
         figures.append(noise.noise_figure_db(factor))
         if lo == REFERENCE_LO_HZ:
             weights_at_reference = w
-    offset = noise.cancellation_offset_pct(
-        device_noise["cg"], device_noise["cs"], weights_at_reference["cg"], weights_at_reference["cs"])
+    offset = noise.cancellation_offset_pct(cancel[0], cancel[1], weights_at_reference["cg"], weights_at_reference["cs"])
     return figures, offset
 
 
@@ -338,23 +273,28 @@ def choose(worst_by_code):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    device = cg_device()
+    cells = os.environ["SIGNOFF_NETLIST"]
+    source = core_source(Path(cells).read_text())
+    print(f"# lnta_core from the {source} netlist in {cells}")
 
-    steps = control(device, vdd)
+    steps = control(source, vdd)
     for code in CODES:
         baseband_control(steps, code, vdd)
     write_spiceinit(folder, ROOT)
     deck = folder / "trim.sp"
-    deck.write_text(netlist(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]) + steps.text())
+    deck.write_text(netlist(os.environ["SIGNOFF_HEADER"], cells) + steps.text())
     log = run(deck, folder)
+    if f"lnta_core: {source}" not in log:
+        raise DataError("the run log does not say which lnta_core was simulated")
     check_operating_point(folder)
     shunts = node_shunts(folder)
     check_shunts_used(log, shunts)
-    rf, device_noise = rf_results(folder, device)
+    rf = rf_results(folder)
+    cancel = cancel_transfers(folder)
 
     worst, offsets, rows = {}, {}, []
     for code in CODES:
-        figures, offsets[code] = code_results(folder, code, rf, device_noise)
+        figures, offsets[code] = code_results(folder, code, rf, cancel)
         worst[code] = max(figures)
         rows.append([code] + [f"{value:.4f}" for value in figures] + [f"{offsets[code]:.3f}"])
     chosen = choose(worst)

@@ -71,10 +71,17 @@ def test_cross_term_cancels():
 
 
 def test_cancellation_offset_sign():
-    w_cg, w_cs = 1000.0, 250.0
-    assert noise.cancellation_offset_pct(1.0, 16.0, w_cg, w_cs) == pytest.approx(0.0, abs=1e-12)
-    assert noise.cancellation_offset_pct(1.0, 16.0 * 1.1 ** 2, w_cg, w_cs) == pytest.approx(10.0)
-    assert noise.cancellation_offset_pct(1.0, 16.0 * 0.9 ** 2, w_cg, w_cs) == pytest.approx(-10.0)
+    # the CS path carries 4 times the CG-path current at a quarter of the weight
+    w_cg, w_cs = 1000.0 + 50j, -250.0 - 12.5j
+    h_cg = -0.5 + 0.01j
+    assert noise.cancellation_offset_pct(h_cg, 4 * h_cg, w_cg, w_cs) == pytest.approx(0.0, abs=1e-9)
+    assert noise.cancellation_offset_pct(h_cg, 4.4 * h_cg, w_cg, w_cs) == pytest.approx(10.0)
+    assert noise.cancellation_offset_pct(h_cg, -3.6 * h_cg, w_cg, w_cs) == pytest.approx(-10.0)
+
+
+def test_cancellation_offset_without_cg_transfer_fails():
+    with pytest.raises(ValueError):
+        noise.cancellation_offset_pct(0j, 1.0, 1.0, 1.0)
 
 
 def test_noise_figure_below_one_fails():

@@ -101,3 +101,68 @@ def test_harmonic_frequencies_are_checked():
         trim.check_harmonics([n * 1e9 for n in range(1, 16, 2)], 0.5e9, "wrong LO")
     with pytest.raises(DataError):
         trim.check_harmonics([n * 1e9 for n in range(1, 14, 2)], 1e9, "short")
+
+
+# CORE NETLIST
+
+SCHEMATIC_CORE = """* lnta_core
+.subckt lnta_core rf_in cg_rf cs_rf ib_cg ib_cs range_h vdd vss
+Xcg rf_in cg_rf ib_cg vdd vss lnta_cg
+Xbank rf_in gn gp range_h vdd vss coupling_bank
+Xcs gn gp cs_rf ib_cs vdd vss lnta_cs
+.ends lnta_core
+"""
+
+EXTRACTED_CORE = """* lnta_core
+.subckt lnta_core rf_in cg_rf cs_rf ib_cg ib_cs range_h vdd vss
+Xxcg_Mn cg_rf xcg_vbn rf_in vss sg13_lv_nmos w=100u l=0.13u ng=50
+Xxbank_Cn_fix rf_in gn cap_cmim w=8u l=8u
+C1 rf_in vss 41.2f
+.ends lnta_core
+"""
+
+
+def test_core_source_tells_schematic_from_extracted():
+    assert trim.core_source(SCHEMATIC_CORE) == "schematic"
+    assert trim.core_source(EXTRACTED_CORE) == "extracted"
+
+
+def test_core_missing_or_defined_twice_fails():
+    with pytest.raises(DataError):
+        trim.core_source(".subckt mixer rf sw lo_p lo_n bb_p bb_n vss\n.ends mixer\n")
+    with pytest.raises(DataError):
+        trim.core_source(EXTRACTED_CORE + SCHEMATIC_CORE)
+
+
+def test_harness_never_includes_the_core():
+    text = trim.HARNESS.read_text().lower()
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes == ["spice/tia_cg.spice", "spice/tia_cs.spice"]
+    assert ".subckt" not in text
+
+
+def test_deck_header_takes_the_mixer_sizes_from_the_top_level():
+    header = trim.netlist("/run/header.spice", "/run/cells.spice")
+    lines = header.strip().splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert lines[-1] == f".include {trim.HARNESS}"
+    for path in trim.PATHS:
+        side, fingers = trim.mixer_parameters(path)
+        assert f".param mix_{path}_side={side} mix_{path}_fingers={fingers}" in lines
+
+
+def test_cancel_transfers_from_table(tmp_path):
+    (tmp_path / "cancel.dat").write_text(
+        " frequency i(vsense_cg) i(vsense_cg) i(vsense_cs) i(vsense_cs)\n"
+        " 1.0e+09 -5.0e-01 -1.0e-02 -1.5e+00 5.0e-02\n")
+    h_cg, h_cs = trim.cancel_transfers(tmp_path)
+    assert h_cg == pytest.approx(-0.5 - 0.01j)
+    assert h_cs == pytest.approx(-1.5 + 0.05j)
+
+
+def test_cancel_table_at_the_wrong_frequency_fails(tmp_path):
+    (tmp_path / "cancel.dat").write_text(
+        " frequency i(vsense_cg) i(vsense_cg) i(vsense_cs) i(vsense_cs)\n"
+        " 0.5e+09 -5.0e-01 -1.0e-02 -1.5e+00 5.0e-02\n")
+    with pytest.raises(DataError):
+        trim.cancel_transfers(tmp_path)
