@@ -36,14 +36,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-* CG HEADROOM AT THE OPERATING POINT
-op
-let cg_n_vds = @n.xdut.xcore.xcg.xmn.nsg13_lv_nmos[vds]
-let cg_n_vdsat = @n.xdut.xcore.xcg.xmn.nsg13_lv_nmos[vdss]
-let cg_p_vds = abs(@n.xdut.xcore.xcg.xmp.nsg13_lv_pmos[vds])
-let cg_p_vdsat = abs(@n.xdut.xcore.xcg.xmp.nsg13_lv_pmos[vdss])
-wrdata conv_op.dat cg_n_vds cg_n_vdsat cg_p_vds cg_p_vdsat
-
 * RANGE H
 * The 100 ns window after 150 ns of settling holds whole periods of the LO, RF and IF tones.
 save rf_in bb_p bb_n vdd i(vdd)

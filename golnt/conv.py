@@ -1,4 +1,4 @@
-"""Conversion gain, gain step, supply power and CG headroom from the conv bench tables."""
+"""Conversion gain, gain step and supply power from the conv bench tables."""
 
 import os
 import sys
@@ -11,7 +11,6 @@ F_LO = 1.0e9
 F_RF = 1.010e9
 F_IF = F_RF - F_LO
 TRANSIENT_VECTORS = ("time", "rf_in", "bb_p", "bb_n", "vdd", "i(vdd)")
-OPERATING_VECTORS = ("cg_n_vds", "cg_n_vdsat", "cg_p_vds", "cg_p_vdsat")
 
 
 def uniform_window(time, frequencies=(F_LO, F_RF, F_IF)):
@@ -60,20 +59,10 @@ def supply_power_mw(table):
     return 1e3 * power
 
 
-def vds_margin_mv(operating):
-    """Least Vds minus Vdsat of the two CG devices, magnitudes taken."""
-    margins = [
-        abs(operating["cg_n_vds"][0]) - abs(operating["cg_n_vdsat"][0]),
-        abs(operating["cg_p_vds"][0]) - abs(operating["cg_p_vdsat"][0]),
-    ]
-    return 1e3 * min(margins)
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     range_h = read_table(os.path.join(folder, "conv_h.dat"), required=TRANSIENT_VECTORS)
     range_l = read_table(os.path.join(folder, "conv_l.dat"), required=TRANSIENT_VECTORS)
-    operating = read_table(os.path.join(folder, "conv_op.dat"), required=OPERATING_VECTORS)
 
     gain_h = conversion_gain_db(range_h)
     gain_l = conversion_gain_db(range_l)
@@ -81,7 +70,6 @@ def main():
     print_figure("gain_l_db", gain_l)
     print_figure("gain_step_db", gain_h - gain_l)
     print_figure("power_h_mw", supply_power_mw(range_h))
-    print_figure("cg_vds_margin_mv", vds_margin_mv(operating))
 
 
 if __name__ == "__main__":

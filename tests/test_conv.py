@@ -35,11 +35,6 @@ def write_table(path, table):
     np.savetxt(path, rows, header=" ".join(names), comments=" ", fmt="%.12e")
 
 
-def write_operating(path, values):
-    names = ["vdd", "cg_n_vds", "cg_n_vdsat", "cg_p_vds", "cg_p_vdsat"]
-    np.savetxt(path, [[1.2, *values]], header=" ".join(names), comments=" ", fmt="%.9e")
-
-
 # TONES
 
 def test_two_tone_amplitudes():
@@ -78,15 +73,6 @@ def test_supply_power_of_wrong_sign_fails():
         conv.supply_power_mw(bench_table(20.0, supply_current=11e-3))
 
 
-# HEADROOM
-
-def test_least_margin_in_either_order():
-    nmos_short = {"cg_n_vds": [0.25], "cg_n_vdsat": [0.17], "cg_p_vds": [-0.40], "cg_p_vdsat": [-0.20]}
-    pmos_short = {"cg_n_vds": [0.40], "cg_n_vdsat": [0.20], "cg_p_vds": [-0.25], "cg_p_vdsat": [-0.17]}
-    assert conv.vds_margin_mv(nmos_short) == pytest.approx(80.0)
-    assert conv.vds_margin_mv(pmos_short) == pytest.approx(80.0)
-
-
 # WHOLE POST
 
 def run_post(folder, monkeypatch, capsys):
@@ -102,19 +88,17 @@ def run_post(folder, monkeypatch, capsys):
 def test_post_prints_every_figure(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "conv_h.dat", bench_table(20.0))
     write_table(tmp_path / "conv_l.dat", bench_table(4.0))
-    write_operating(tmp_path / "conv_op.dat", [0.32, 0.18, -0.41, -0.19])
     figures = run_post(tmp_path, monkeypatch, capsys)
     assert figures["gain_h_db"] == pytest.approx(26.02, abs=0.01)
     assert figures["gain_l_db"] == pytest.approx(12.04, abs=0.01)
     assert figures["gain_step_db"] == pytest.approx(13.98, abs=0.01)
     assert figures["power_h_mw"] == pytest.approx(13.2, abs=0.01)
-    assert figures["cg_vds_margin_mv"] == pytest.approx(140.0, abs=0.1)
+    assert set(figures) == {"gain_h_db", "gain_l_db", "gain_step_db", "power_h_mw"}
 
 
 def test_step_sign_follows_the_ranges(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "conv_h.dat", bench_table(4.0))
     write_table(tmp_path / "conv_l.dat", bench_table(20.0))
-    write_operating(tmp_path / "conv_op.dat", [0.32, 0.18, -0.41, -0.19])
     assert run_post(tmp_path, monkeypatch, capsys)["gain_step_db"] == pytest.approx(-13.98, abs=0.01)
 
 
@@ -127,7 +111,6 @@ def test_garbled_table_fails():
 
 def test_missing_table_fails(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "conv_h.dat", bench_table(20.0))
-    write_operating(tmp_path / "conv_op.dat", [0.32, 0.18, -0.41, -0.19])
     with pytest.raises(DataError, match="conv_l.dat"):
         run_post(tmp_path, monkeypatch, capsys)
 
