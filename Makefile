@@ -1,9 +1,14 @@
 CONFIG := signoff/golnt.toml
+CHECKS := checks/golnt_checks.toml
 CORNER ?= tt
-BENCHES := s11 conv trim tia_stb startup
+BENCHES := s11 conv trim tia_stb startup core_op
+CI_CORNERS := tt ss_hot ss_cold ff_cold
+CROSSINGS := ss_hot_wcs ff_hot_low ff_cold_wcs ss_cold_bcs
+CROSSING_BENCHES := core_op tia_stb startup s11 trim conv
+FOLDING_LO_GHZ := 0.5 2
 PYTHON ?= python3
 
-.PHONY: all sim test signoff pending check plots clean
+.PHONY: all sim test signoff pending check plots crossings folding clean
 
 all: sim
 
@@ -35,6 +40,25 @@ plots:
 		signoff sim $(CONFIG) trim --corner $$corner --samples 0 --out build/plots/trim_$$corner >/dev/null; \
 	done
 	$(PYTHON) -m golnt.plots build/plots doc
+
+# Outside CI: the shortest bench of each block at the crossings, two runs at a time.
+# Every run goes ahead, and the exit code says whether any missed a row or failed.
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	xargs -P 2 -L 1 sh -c 'signoff sim $(CHECKS) $$0 --corner $$1 --samples 0 --out build/crossings/$${0}_$$1 \
+		> build/crossings/$${0}_$$1.txt 2>&1; echo "$$0 $$1 exit $$?"' | tee build/crossings/summary.txt
+	@! grep -qv 'exit 0$$' build/crossings/summary.txt
+
+# Outside CI: shunts and noise folding of the running mixers at every CI corner and two LO frequencies.
+folding:
+	@mkdir -p build/folding
+	@status=0; for lo in $(FOLDING_LO_GHZ); do \
+		$(PYTHON) -m golnt.folding sources $$lo build/folding/noise.sp || exit 1; \
+		for corner in $(CI_CORNERS); do echo $$corner; done | \
+		xargs -P 2 -I CORNER sh -c 'signoff sim $(CHECKS) folding --corner CORNER --out build/folding/CORNER_'$$lo'ghz \
+			> build/folding/CORNER_'$$lo'ghz.txt 2>&1 || exit 1' || status=1; \
+	done; cat build/folding/*ghz.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -34,9 +34,11 @@ def run(deck, folder, timeout=1800):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise DataError(f"ngspice exited {result.returncode}, see {log}")
-    # ngspice reports a singular matrix as a warning and then steps gmin, so
-    # only a stepping or analysis failure counts here.
-    for marker in ("Error", "error:", "Timestep too small", "stepping failed", "aborted", "no convergence"):
+    # ngspice reports a singular matrix as a warning and then steps gmin, and a
+    # failed gmin stepping hands over to source stepping, so only the failure
+    # of the last stepping method or of an analysis counts here.
+    for marker in ("Error", "error:", "Timestep too small", "source stepping failed",
+                   "spice3 gmin stepping failed", "aborted", "no convergence"):
         if marker in text:
             raise DataError(f"ngspice reported '{marker}', see {log}")
     return text

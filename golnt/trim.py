@@ -27,6 +27,7 @@ REFERENCE_LO_HZ = 1.0e9
 PATHS = ("cg", "cs")
 HARNESS = ROOT / "benches" / "trim_harness.sp"
 CORE_BLOCKS = ("lnta_cg", "lnta_cs", "coupling_bank")
+OPERATING_VECTORS = ("v(bcg_op)", "v(bcg_on)", "v(bcs_op)", "v(bcs_on)", "v(vcm_bb)")
 
 # Each baseband node sees the LNTA output half of each LO period, and the mixer
 # input capacitance moves C (v_p - v_n) between the two TIA inputs once a period.
@@ -80,7 +81,7 @@ class Control:
 
     def __init__(self, source):
         self.lines = ["set wr_singlescale", "set wr_vecnames", f'echo "lnta_core: {source}"', "op",
-                      "wrdata operating.dat v(bcg_op) v(bcg_on) v(bcs_op) v(bcs_on) v(vcm_bb)"]
+                      f"wrdata operating.dat {' '.join(OPERATING_VECTORS)}"]
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -147,6 +148,7 @@ def baseband_control(steps, code, vdd):
             for side in ("p", "n"):
                 steps.add(f"alter rout_{path}_{side} = $rout_{path}_{index}",
                           f"alter rsc_{path}_{side} = $rsc_{path}_{index}")
+        steps.add("op", f"wrdata operating_{code}_{index}.dat {' '.join(OPERATING_VECTORS)}")
         for path in PATHS:
             for side in ("p", "n"):
                 steps.add(f"alter @iinj_{path}_{side}[acmag] = 0.5")
@@ -228,15 +230,14 @@ def cancel_transfers(folder):
     return complex(table["i(vsense_cg)"][0]), complex(table["i(vsense_cs)"][0])
 
 
-def check_operating_point(folder, tolerance=0.1):
+def check_operating_point(folder, name="operating.dat", tolerance=0.1):
     """Both TIA outputs within 100 mV of vcm, so the harness is not in a stuck state."""
-    outputs = ("v(bcg_op)", "v(bcg_on)", "v(bcs_op)", "v(bcs_on)")
-    table = read_table(folder / "operating.dat", required=outputs + ("v(vcm_bb)",))
+    table = read_table(folder / name, required=OPERATING_VECTORS)
     reference = float(table["v(vcm_bb)"][0])
-    for name in outputs:
-        level = float(table[name][0])
+    for vector in OPERATING_VECTORS[:-1]:
+        level = float(table[vector][0])
         if abs(level - reference) > tolerance:
-            raise DataError(f"baseband harness {name} at {level:.3f} V against vcm {reference:.3f} V")
+            raise DataError(f"{name}: baseband harness {vector} at {level:.3f} V against vcm {reference:.3f} V")
 
 
 def check_harmonics(frequency, lo, name, harmonics=noise.HARMONICS):
@@ -287,6 +288,9 @@ def main():
     if f"lnta_core: {source}" not in log:
         raise DataError("the run log does not say which lnta_core was simulated")
     check_operating_point(folder)
+    for code in CODES:
+        for index in range(len(LO_HZ)):
+            check_operating_point(folder, f"operating_{code}_{index}.dat")
     shunts = node_shunts(folder)
     check_shunts_used(log, shunts)
     rf = rf_results(folder)

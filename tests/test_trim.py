@@ -166,3 +166,20 @@ def test_cancel_table_at_the_wrong_frequency_fails(tmp_path):
         " 0.5e+09 -5.0e-01 -1.0e-02 -1.5e+00 5.0e-02\n")
     with pytest.raises(DataError):
         trim.cancel_transfers(tmp_path)
+
+
+# OPERATING POINT
+
+def write_operating(folder, name, outputs, vcm=0.45):
+    header = " ".join(trim.OPERATING_VECTORS)
+    (folder / name).write_text(f" {header}\n " + " ".join(f"{v:.6e}" for v in (*outputs, vcm)) + "\n")
+
+
+def test_operating_point_near_vcm_passes_and_a_stuck_output_fails(tmp_path):
+    write_operating(tmp_path, "operating.dat", (0.46, 0.44, 0.45, 0.47))
+    trim.check_operating_point(tmp_path)
+    write_operating(tmp_path, "operating_7_3.dat", (0.46, 0.44, 1.19, 0.47))
+    with pytest.raises(DataError, match="bcs_op"):
+        trim.check_operating_point(tmp_path, "operating_7_3.dat")
+    with pytest.raises(DataError):
+        trim.check_operating_point(tmp_path, "operating_0_0.dat")
