@@ -66,6 +66,15 @@ Mixers and TIAs
   15 dB limit. The range-L R1 leg went from 580 to 640 ohm and the range-L
   R2 bank up by 1.25, which gives 14.48 dB (conv, ff_cold).
 
+- The stability bench carried its own copy of the OTA sizes of both TIAs,
+  so a change in one file would have left it judging another OTA. Each TIA
+  now takes its OTA from one cell (``tia_cg_ota`` and ``tia_cs_ota``), and
+  ``ota`` has its sense inputs as separate ports, which each TIA joins to its
+  outputs. The stability bench instantiates the same two cells with the
+  loops broken between the ports. Its tables at tt are identical byte for
+  byte to those before the change, with 72.88 and 72.58 degrees (dm and cm)
+  in range L and 73.88 and 72.86 degrees in range H (tia_stb, tt).
+
 Bias and summing network
 ------------------------
 
@@ -120,4 +129,164 @@ Noise estimate
   code 4 at tt but changed the estimate by 0.01 dB at tt and 0.04 dB at
   ss_hot (trim, schematic), so the NF is flat in R2 there and R2 was left
   as it is.
+- The cancellation offset took the channel-noise vector of the NMOS CG
+  device by its device name, which an extracted core no longer has. It now
+  comes from a test current between cg_rf and rf_in, the channel-noise
+  position of both CG devices at RF (the PMOS source is bypassed to rf_in by
+  Cxp), and its transfers to the two sensed path currents at the 1 GHz
+  fundamental. At tt and code 3 the two give 10.728067% and 10.728067%, with
+  CS-to-CG transfer ratios of 2.5655653 either way (trim, schematic, one run
+  each).
+- The trim harness is a netlist (``benches/trim_harness.sp``) that the trim
+  command includes after the kit header and the cell netlist, and lnta_core
+  comes from the cell netlist alone. The run log names the core that was
+  simulated (``lnta_core: schematic`` or ``lnta_core: extracted``), and a
+  netlist that defines lnta_core twice or not at all fails. The mixer sizes
+  still come from the Xmix lines of the top level, as ``.param`` lines
+  written by the command. At tt the per-code table is unchanged to its last
+  digit, with nf_db 4.709 dB, nf_untrimmed_db 4.709 dB, trim_code 3 and
+  cancel_offset_pct 10.73% (trim, schematic core listed as a cell).
+- At ff_cold_wcs (a crossing, see below) every operating point of the trim
+  deck needed gmin stepping, and the baseband ones after some code changes
+  converged only by source stepping. The run check took any failed gmin
+  stepping as a failed run. It now fails only when source stepping fails
+  too, and the trim command checks that both TIA outputs sit within 100 mV
+  of vcm at every code and LO, not only at the first operating point.
 
+Crossings
+---------
+
+The CI corners take each row to its worst case, but the specification's
+ranges also allow four crossings of process, supply, temperature and the
+passives. ``make crossings`` runs the shortest bench of each block once at
+each of them through ``checks/golnt_checks.toml``, a configuration outside
+``signoff/`` that includes ``signoff/golnt.toml`` and adds the four corners,
+so CI never runs it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 8 16
+
+   * - Corner
+     - Process
+     - VDD
+     - Temp
+     - res, cap, hbt
+   * - ss_hot_wcs
+     - ss
+     - 1.14 V
+     - 85 C
+     - wcs, wcs, wcs
+   * - ff_hot_low
+     - ff
+     - 1.14 V
+     - 85 C
+     - typ
+   * - ff_cold_wcs
+     - ff
+     - 1.26 V
+     - -20 C
+     - wcs, wcs, wcs
+   * - ss_cold_bcs
+     - ss
+     - 1.14 V
+     - -20 C
+     - bcs, bcs, bcs
+
+We ran it once on the schematic, with the LNTA core as it stands on this
+branch. The s11 bench was the one with the LO held static. The trim bench
+ran with lnta_core listed as a cell from its schematic, because the trim
+command takes the core from the cell netlist alone. Each figure is the worst
+of the run (both ranges for s11 and tia_stb).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12
+
+   * - Figure (bench)
+     - ss_hot_wcs
+     - ff_hot_low
+     - ff_cold_wcs
+     - ss_cold_bcs
+   * - cg_vds_margin_mv (core_op)
+     - 141.4
+     - **54.6**
+     - 136.7
+     - 199.2
+   * - range_switch_ron_ohm (core_op)
+     - 6.85
+     - 5.48
+     - 4.01
+     - 5.56
+   * - s11_worst_db (s11, LO static)
+     - -10.48
+     - -10.88
+     - -11.15
+     - -10.98
+   * - gain_h_db (conv)
+     - 26.99
+     - 27.47
+     - 29.36
+     - 27.07
+   * - gain_step_db (conv)
+     - 12.98
+     - 13.51
+     - 13.08
+     - 13.95
+   * - power_h_mw (conv)
+     - 14.05
+     - 15.16
+     - 16.94
+     - 13.74
+   * - pm_dm_deg (tia_stb)
+     - 72.82
+     - 69.21
+     - 81.65
+     - 70.51
+   * - pm_cm_deg (tia_stb)
+     - 72.81
+     - 70.69
+     - 78.98
+     - 66.72
+   * - settle_error_mv (startup)
+     - 0.0036
+     - 0.00011
+     - 0.0015
+     - 0.000019
+   * - restart_error_mv (startup)
+     - 0.026
+     - 0.0018
+     - 0.016
+     - 0.00027
+   * - nf_db, estimate (trim)
+     - 5.518
+     - 5.328
+     - 3.970
+     - 4.429
+   * - trim_code (trim)
+     - 7
+     - 6
+     - 0
+     - 3
+   * - cancel_offset_pct after trim (trim)
+     - 1.4
+     - 13.0
+     - 20.1
+     - 5.5
+
+- The CG headroom misses at ff_hot_low. The PMOS CG device has 253 mV of Vds
+  against 198 mV of Vdsat, so 55 mV of margin against the 100 mV row, while
+  the NMOS keeps 306 mV (core_op, ff_hot_low). No CI corner combines a fast
+  process with the low supply and the hot end. The core is being resized,
+  so the case is listed in the pending file for that work.
+- The power row is judged at typical only, so 16.94 mW at ff_cold_wcs does
+  not count against it, although ``signoff sim`` prints it as missed there.
+- The NF estimate at ss_hot_wcs (5.52 dB) and ff_hot_low (5.33 dB) is above
+  the 5.0 dB row, as it is at the ss_hot CI corner (5.73 dB). At
+  ff_cold_wcs the offset stays at +20% with the trim at code 0, the end of
+  its range, because the CS output resistance moves the cancellation more
+  than the trim spans. The NF there is 3.97 dB.
+- The OTAs and TIAs keep at least 66.7 degrees of margin at every crossing,
+  and start-up settles within 0.03 mV, so nothing in them needed mending.
+  The trim deck itself failed at ff_cold_wcs at first, which is recorded
+  under the noise estimate above.
