@@ -87,6 +87,7 @@ set t_noise_from = "$&value"
 let value = v(unit_density)
 set unit_density = "$&value"
 echo "folding_lo_hz $f_lo"
+echo "folding_periods $&v(settle) $&v(fold)"
 
 * ON-SWITCH RESISTANCE
 let ron_cg = 1/@n.xmix_cg.xsw_p.nsg13_lv_nmos[gds]
@@ -122,11 +123,20 @@ ac lin 8 $f_lo $f_last
 wrdata folding_node_cs.dat v(cs_sw)
 alter @itest_cs[acmag] = 0
 
-* SHUNT TRANSIENT, NO NOISE
+* SHUNT TRANSIENTS, NO NOISE
+* The held offsets are applied both ways, because the settling core draws a
+* common current through both switches that would skew a single run.
 save i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
 tran $t_step $t_shunt $t_shunt_from $t_step
 linearize i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
-wrdata folding_shunt.dat i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+wrdata folding_shunt_plus.dat i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+destroy all
+alterparam hold_offset = -10m
+reset
+save i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+tran $t_step $t_shunt $t_shunt_from $t_step
+linearize i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+wrdata folding_shunt_minus.dat i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
 destroy all
 
 * NOISE TRANSIENT, NO OFFSET

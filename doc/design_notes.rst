@@ -153,6 +153,114 @@ Noise estimate
   too, and the trim command checks that both TIA outputs sit within 100 mV
   of vcm at every code and LO, not only at the first operating point.
 
+- The folding check (``make folding``) drives the kit's mixer switches
+  from the biased core at its operating point, with both mixers loaded as in
+  golnt and the four TIA inputs held at 3/8 vdd by ideal sources, at the
+  four CI corners and at 0.5 and 2 GHz LO. Two 90-period transients with
+  the held inputs 10 mV apart, once each way, give each side's baseband
+  shunt from the change of its mean current over the last 60 periods. We
+  compare it with the harness's shunt, 2 R_out in parallel with
+  1/(2 f_LO C), plus the on-resistance of the switch that the harness keeps
+  in series. The two sides agree within 2%, so one figure a path is given.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 12 8 16 16 16 16
+
+     * - Corner
+       - LO
+       - CG transient
+       - CG estimate
+       - CS transient
+       - CS estimate
+     * - tt
+       - 0.5 GHz
+       - 2028 ohm
+       - 1765 ohm
+       - 259 ohm
+       - 265 ohm
+     * - tt
+       - 2 GHz
+       - 999 ohm
+       - 847 ohm
+       - 199 ohm
+       - 179 ohm
+     * - ss_hot
+       - 0.5 GHz
+       - 2092 ohm
+       - 1820 ohm
+       - 284 ohm
+       - 280 ohm
+     * - ss_hot
+       - 2 GHz
+       - 1000 ohm
+       - 877 ohm
+       - 223 ohm
+       - 192 ohm
+     * - ss_cold
+       - 0.5 GHz
+       - 2129 ohm
+       - 1788 ohm
+       - 275 ohm
+       - 272 ohm
+     * - ss_cold
+       - 2 GHz
+       - 1007 ohm
+       - 855 ohm
+       - 215 ohm
+       - 184 ohm
+     * - ff_cold
+       - 0.5 GHz
+       - 2000 ohm
+       - 1734 ohm
+       - 241 ohm
+       - 250 ohm
+     * - ff_cold
+       - 2 GHz
+       - 1010 ohm
+       - 834 ohm
+       - 182 ohm
+       - 168 ohm
+
+- The check asks for agreement within 10%. The CS path meets it at 0.5 GHz
+  (1 to 3.5%) and at ff_cold and 2 GHz (8.5%), and misses at 2 GHz at tt,
+  ss_hot and ss_cold (11 to 17%). The CG path misses everywhere, with the
+  transient 15 to 23% above the estimate. Three trials at tt and 2 GHz
+  narrowed this down. With ideal 65 and 16 ohm switches and no junctions the
+  CS gap closed to 2% while the CG gap stayed at 24%, so the CS gap at 2 GHz
+  comes from the kit's switches and their edges and the CG gap does not.
+  Summing the CG node conductance over the odd harmonics to 15 f_LO, with
+  the charge of its capacitance at 15 f_LO, moved the CG estimate by 1.5%
+  only. Holding the CS mixer on while the CG node is measured, as the
+  running LO does, raised the CG estimate by 3.5%. The rest of the CG gap
+  is not explained yet, and it is listed in the pending file. The
+  estimate's shunts are the lower ones at every point that misses, so they
+  overstate the switched-capacitor noise current and the OTA noise gain
+  there.
+- The same bench then injects a seeded noise current at each mixer input
+  in a 420-period transient with the held inputs at the common mode. The
+  current is a PWL at 64 f_LO from fixed seeds, white to 16 f_LO, at 100
+  times the density that .noise gives for the circuit's own noise at that
+  input (1.3e-10 A/rtHz on the CG path and 6.4e-10 A/rtHz on the CS path at
+  tt and 2 GHz), so that the transient's numerical noise stays far below
+  it. The density of i_p - i_n is averaged over 0.02 to 0.25 f_LO (92
+  bins). The same noise, passed in Python through the held-LO transfer of
+  the bench and an ideal +-1 square wave, removes the spread of one
+  realization. Against it the transient reads 1.026 to 1.058 on the CG path
+  and 0.998 to 1.030 on the CS path at every corner and both LOs. Against
+  the estimate's weights 2 (2/(n pi))^2 to 15 f_LO with the tail it reads
+  0.75 to 0.81 (CG) and 0.83 to 0.95 (CS), and the ideal switches read
+  nearly the same fractions of it, so that spread belongs to the seeded
+  realization (13% one sigma over 92 bins) and not to the folding. The tail
+  adds 0.3 to 1.4% to the harmonics up to 15 f_LO, and the injected noise
+  has none by construction. The harmonic weights therefore hold, with the
+  running switches folding up to 6% more than ideal ones.
+- An earlier short run of 100 periods at tt and 2 GHz read 2.0 on the CG
+  path against the weights, from 23 bins. The same realization through
+  ideal switches gave 1.01 of the transient, so the high reading came from
+  the seeded noise and not from the mixer. We compare against the same
+  noise for that reason.
+
 Crossings
 ---------
 

@@ -23,10 +23,9 @@ SAMPLES_PER_PERIOD = 64     # noise sample rate, 64 f_LO
 BAND_PERIODS = 16           # noise white to 16 f_LO
 SETTLE_PERIODS = 20
 FOLD_PERIODS = 400
-SHUNT_PERIODS = 60          # averaged after 30 periods of settling
 HOLD_OFFSET = 10e-3
 IF_BAND = (0.02, 0.25)      # analysed IF band, in units of f_LO
-SHUNT_TOLERANCE_PCT = 10.0
+LO_DELAY = 18.75e-12        # lo_p crosses half the supply here, midway up its first edge
 DECK = Path(__file__).resolve().parent.parent / "benches" / "folding.sp"
 
 
@@ -99,6 +98,14 @@ def log_lo(log):
     raise DataError("the run log does not give the LO frequency")
 
 
+def log_periods(log):
+    """(settle, fold) periods of the noise transient, from the run log."""
+    for words in (line.split() for line in log.splitlines()):
+        if len(words) == 3 and words[0] == "folding_periods":
+            return int(round(float(words[1]))), int(round(float(words[2])))
+    raise DataError("the run log does not give the noise transient's periods")
+
+
 def check_mixer_sizes(deck_text):
     """The bench's mixers carry the sizes of the top level."""
     for path in PATHS:
@@ -114,7 +121,7 @@ def check_mixer_sizes(deck_text):
 # SHUNTS
 
 def whole_periods(time, lo, periods=None):
-    """Index range of the samples that span whole LO periods from the first sample."""
+    """Number of samples from the first that span whole LO periods (all of them by default)."""
     time = np.asarray(time, dtype=float)
     steps = np.diff(time)
     if time.size < 3 or np.max(np.abs(steps - steps.mean())) > 1e-3 * steps.mean():
@@ -127,20 +134,25 @@ def whole_periods(time, lo, periods=None):
     return count
 
 
-def held_resistances(table, lo, offset=HOLD_OFFSET):
-    """{(path, side): ohm} from the mean currents of the held TIA inputs.
+def held_resistances(plus, minus, lo, offset=HOLD_OFFSET):
+    """{(path, side): ohm} from the mean currents of the held TIA inputs in two runs.
 
-    The p side sits offset above the common mode and the n side offset below,
-    so each draws offset/R from the mixer node.
+    In `plus` the p side sits offset above the common mode and the n side
+    offset below, and `minus` swaps them. Each side's current moves by
+    2 offset/R between the runs, while a current common to both runs drops out.
     """
-    count = whole_periods(table["time"], lo)
+    means = []
+    for table in (plus, minus):
+        count = whole_periods(table["time"], lo)
+        means.append({name: np.mean(table[name][:count]) for name in table if name != "time"})
     resistance = {}
     for path in PATHS:
-        for side, sign in (("p", -1.0), ("n", 1.0)):
-            current = sign * np.mean(table[f"i(v{path}_{side})"][:count])
-            if current <= 0:
-                raise DataError(f"{path} {side} side draws {current:.3g} A, not from its held offset")
-            resistance[(path, side)] = offset / current
+        for side, sign in (("p", 1.0), ("n", -1.0)):
+            name = f"i(v{path}_{side})"
+            step = sign * (means[1][name] - means[0][name])
+            if step <= 0:
+                raise DataError(f"{path} {side} side current moves by {step:.3g} A, not with its held offset")
+            resistance[(path, side)] = 2.0 * offset / step
     return resistance
 
 
@@ -196,6 +208,31 @@ def differential_density(time, i_p, i_n, lo, band=IF_BAND):
     return float(np.mean(density[inside])), frequency[inside]
 
 
+def injected_current(time, lo, seed, gain, settle, periods):
+    """The seeded noise current of the bench at the given times, A."""
+    count = (settle + periods) * SAMPLES_PER_PERIOD + 1
+    samples = band_limited_noise(count, seed)
+    return gain * np.interp(time, np.arange(count) / (SAMPLES_PER_PERIOD * lo), samples)
+
+
+def commutated_prediction(time, injected, transfer_frequency, transfer, lo, delay=0.0):
+    """i_p - i_n of ideal switches: the held-LO path current times a +-1 square wave.
+
+    `time` is a uniform grid from zero, the path current is the injected
+    current filtered by the held-LO transfer (taken as zero below its first
+    point, which no odd harmonic brings into the IF band), and the square wave
+    is +1 while lo_p is high, from `delay` on.
+    """
+    time = np.asarray(time, dtype=float)
+    step = time[1] - time[0]
+    frequency = np.fft.rfftfreq(time.size, step)
+    response = np.interp(frequency, transfer_frequency, transfer.real, left=0.0, right=0.0) \
+        + 1j * np.interp(frequency, transfer_frequency, transfer.imag, left=0.0, right=0.0)
+    current = np.fft.irfft(np.fft.rfft(injected) * response, time.size)
+    square = np.where(((time - delay) * lo) % 1.0 < 0.5, 1.0, -1.0)
+    return square * current
+
+
 def transfer_power(table, path):
     frequency = table["frequency"].real
     return frequency, np.abs(table[f"i(v{path}_p)"]) ** 2
@@ -238,9 +275,9 @@ def main():
     gains = log_values(log, "noise_gain")
 
     ron = read_table(folder / "folding_ron.dat", required=("ron_cg", "ron_cs"))
-    shunt = read_table(folder / "folding_shunt.dat",
-                       required=("time",) + tuple(f"i(v{p}_{s})" for p in PATHS for s in SIDES))
-    measured = held_resistances(shunt, lo)
+    vectors = ("time",) + tuple(f"i(v{p}_{s})" for p in PATHS for s in SIDES)
+    measured = held_resistances(read_table(folder / "folding_shunt_plus.dat", required=vectors),
+                                read_table(folder / "folding_shunt_minus.dat", required=vectors), lo)
     for path in PATHS:
         node = node_admittance(read_table(folder / f"folding_node_{path}.dat",
                                           required=("frequency", f"v({path}_sw)")), path, lo)
@@ -254,22 +291,33 @@ def main():
                   f"{harmonic:.1f} ohm from every harmonic")
             print_figure("shunt_error_pct", abs(error))
 
-    table = read_table(folder / "folding_noise.dat",
-                       required=("time",) + tuple(f"i(v{p}_{s})" for p in PATHS for s in SIDES))
+    table = read_table(folder / "folding_noise.dat", required=vectors)
+    settle, periods = log_periods(log)
+    time = table["time"]
+    full = np.arange(int(round(time[-1] / (time[1] - time[0]))) + 1) * (time[1] - time[0])
+    first = int(round(time[0] / (time[1] - time[0])))
     for path in PATHS:
         transfer = read_table(folder / f"folding_transfer_{path}.dat", required=("frequency", f"i(v{path}_p)"))
         frequency, power = transfer_power(transfer, path)
         measured_density, intermediate = differential_density(
-            table["time"], table[f"i(v{path}_p)"], table[f"i(v{path}_n)"], lo)
+            time, table[f"i(v{path}_p)"], table[f"i(v{path}_n)"], lo)
         predicted = predicted_density(frequency, power, lo, gains[path], intermediate)
         harmonics = estimate_density(frequency, power, lo, gains[path], tail=False)
         estimate = estimate_density(frequency, power, lo, gains[path])
+
+        # The same noise through ideal switches, which removes the spread of one realization
+        injected = injected_current(full, lo, SEEDS[path], gains[path], settle, periods)
+        commutated = commutated_prediction(full, injected, frequency, transfer[f"i(v{path}_p)"], lo, LO_DELAY)
+        ideal_density, _ = differential_density(time, commutated[first:first + time.size], 0.0 * time, lo)
+
         uncertainty = 100.0 * math.sqrt(1.5 / len(intermediate))
         print(f"# {path} IF density {measured_density:.4g} A^2/Hz in transient over {len(intermediate)} bins "
               f"(about {uncertainty:.0f}% one sigma), {predicted:.4g} from the weights across the band, "
-              f"{harmonics:.4g} from the weights at n f_LO, {estimate:.4g} with the tail")
+              f"{harmonics:.4g} from the weights at n f_LO, {estimate:.4g} with the tail, "
+              f"{ideal_density:.4g} from the same noise through ideal switches")
         print_figure(f"fold_{path}_ratio", measured_density / predicted)
         print_figure(f"fold_{path}_estimate_ratio", measured_density / estimate)
+        print_figure(f"fold_{path}_same_noise_ratio", measured_density / ideal_density)
 
 
 if __name__ == "__main__":

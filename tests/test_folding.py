@@ -51,28 +51,29 @@ def test_sources_file(tmp_path):
 
 # SHUNTS
 
-def shunt_table(resistance, periods=60):
+def shunt_table(resistance, sign=1.0, common=0.0, periods=60):
     time = uniform_time(periods)
     ripple = 1e-4 * np.sin(2 * np.pi * 3 * LO * time)
     table = {"time": time}
     for path in folding.PATHS:
-        table[f"i(v{path}_p)"] = -folding.HOLD_OFFSET / resistance[(path, "p")] + ripple
-        table[f"i(v{path}_n)"] = folding.HOLD_OFFSET / resistance[(path, "n")] + ripple
+        table[f"i(v{path}_p)"] = -sign * folding.HOLD_OFFSET / resistance[(path, "p")] + common + ripple
+        table[f"i(v{path}_n)"] = sign * folding.HOLD_OFFSET / resistance[(path, "n")] + common + ripple
     return table
 
 
 def test_held_resistances_each_side():
     expected = {("cg", "p"): 1200.0, ("cg", "n"): 1100.0, ("cs", "p"): 160.0, ("cs", "n"): 170.0}
-    measured = folding.held_resistances(shunt_table(expected), LO)
+    plus = shunt_table(expected, 1.0, common=-3e-7)
+    minus = shunt_table(expected, -1.0, common=-3e-7)
+    measured = folding.held_resistances(plus, minus, LO)
     for key, value in expected.items():
         assert measured[key] == pytest.approx(value, rel=1e-6)
 
 
-def test_held_current_of_the_wrong_sign_fails():
-    table = shunt_table({(p, s): 400.0 for p in folding.PATHS for s in folding.SIDES})
-    table["i(vcs_n)"] = -table["i(vcs_n)"]
+def test_runs_in_the_wrong_order_fail():
+    resistance = {(p, s): 400.0 for p in folding.PATHS for s in folding.SIDES}
     with pytest.raises(DataError):
-        folding.held_resistances(table, LO)
+        folding.held_resistances(shunt_table(resistance, -1.0), shunt_table(resistance, 1.0), LO)
 
 
 def node_table(conductance, capacitance, path="cg", lo=LO):
@@ -166,3 +167,24 @@ def test_mixer_sizes_must_follow_the_top_level():
     wrong = folding.DECK.read_text().replace(f"fingers={fingers}", f"fingers={int(fingers) + 1}")
     with pytest.raises(DataError):
         folding.check_mixer_sizes(wrong)
+
+
+def test_commutated_tone_lands_at_the_if_with_2_over_pi():
+    # a unit tone at f_LO + f_IF through a transfer of 0.5, times a +-1 square: 0.5 (2/pi) at f_IF
+    step = 1 / (128 * LO)
+    time = np.arange(128 * 400) * step
+    intermediate = LO / 20
+    tone = np.cos(2 * np.pi * (LO + intermediate) * time)
+    frequency = np.linspace(0.5 * LO, 16 * LO, 125)
+    prediction = folding.commutated_prediction(time, tone, frequency, 0.5 + 0j * frequency, LO)
+    amplitude = 2 * abs(np.sum(prediction * np.exp(-2j * np.pi * intermediate * time))) / time.size
+    assert amplitude == pytest.approx(0.5 * 2 / np.pi, rel=1e-3)
+
+
+def test_injected_current_follows_the_seeded_samples():
+    time = np.arange(0, 30 * 64 + 1) / (64 * LO)
+    current = folding.injected_current(time, LO, 1, 2e-5, 20, 10)
+    assert np.allclose(current, 2e-5 * folding.band_limited_noise(30 * 64 + 1, 1))
+    with pytest.raises(DataError):
+        folding.log_periods("folding_lo_hz 2e9\n")
+    assert folding.log_periods("folding_periods 20 400\n") == (20, 400)
