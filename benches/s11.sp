@@ -1,25 +1,28 @@
-golnt input reflection, 0.5 to 2.0 GHz, LO static
+golnt input reflection, 0.5 to 2.0 GHz, LO running and LO static
 
 .include spice/golnt.spice
 
-.param range_h=1
+.param range_h=1 f_lo=1g f_if=10meg rf_emf=10m
 
 * SUPPLIES AND STATIC PINS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrange range_h 0 {range_h*vdd}
-Vtrim_hi trim_hi 0 {vdd}
-Iref vdd iref 100u
+Vtrim_hi trim_hi 0 {vdd}                 ; trim code 3, trim2 at vss
+Iref 0 iref 100u
 
 * RF PORT
-* S11 is 2 v(port) - 1 with a 1 V source behind the 50 ohm reference.
-Vs src 0 dc 0 ac 1
-Rs src port 50
-Cblock port rf_in 1u
+* The port is the rf_in pin. Vport senses the current into it, so that both
+* analyses take S11 from the pin voltage and current.
+Vrf rf_src 0 dc 0 ac 1 sin(0 {rf_emf} {f_lo+f_if})
+Rsrc rf_src rf_block 50
+Cblock rf_block rf_port 100p
+Vport rf_port rf_in 0
 
-* LO HELD STATIC
-Vlo_p lo_p_src 0 {vdd}
-Vlo_n lo_n_src 0 0
+* LO
+* 37.5 ps from 0 to 100% is 30 ps from 10 to 90%. The .ac sees the t = 0 levels.
+Vlo_p lo_p_src 0 pulse(0 {vdd} 0 37.5p 37.5p {0.5/f_lo-37.5p} {1/f_lo})
+Vlo_n lo_n_src 0 pulse({vdd} 0 0 37.5p 37.5p {0.5/f_lo-37.5p} {1/f_lo})
 Rlo_p lo_p_src lo_p 25
 Rlo_n lo_n_src lo_n 25
 
@@ -33,18 +36,30 @@ Xdut rf_in lo_p lo_n iref range_h trim_hi trim_hi vss bb_p bb_n vdd vss golnt
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+set numdgt=10
+
+* LO STATIC
 op
-
-* RANGE SWITCH ON-RESISTANCE
-* Printed in range H only, because the switch is open in range L.
-let ron = 1/@n.xdut.xcore.xbank.xmsw.nsg13_lv_nmos[gds]
-if v(range_h) > 0.5*v(vdd)
-  echo "range_switch_ron_ohm = $&ron"
-end
-
 ac lin 31 0.5g 2.0g
-wrdata s11.dat v(port)
+wrdata s11_ac.dat rf_in i(vport)
+destroy all
+
+* LO RUNNING
+* Each point starts from the static-LO operating point, settles for 20 ns and
+* keeps one IF period, which holds whole periods of the LO, the tone and the image.
+* The step limit is a 40th of the LO period.
+foreach f 0.5e9 1e9 1.5e9 2e9
+  alterparam f_lo = $f
+  reset
+  let settle = 20e-9
+  let stop = settle + 100e-9
+  let step = 0.025/$f
+  save rf_in i(vport)
+  tran $&step $&stop $&settle $&step
+  linearize rf_in i(vport)
+  wrdata s11_tran_{$f}.dat rf_in i(vport)
+  destroy all
+end
 .endc
 
 .end
