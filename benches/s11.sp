@@ -14,7 +14,7 @@ Iref 0 iref 100u
 * RF PORT
 * The port is the rf_in pin. Vport senses the current into it, so that both
 * analyses take S11 from the pin voltage and current.
-Vrf rf_src 0 dc 0 ac 1 sin(0 {rf_emf} {f_lo+f_if})
+Vrf rf_src 0 dc 0 ac 1 sin(0 {rf_emf} {f_lo+f_if})   ; 5 mV at the pin, well above the LO kickback there and inside the range-H baseband swing
 Rsrc rf_src rf_block 50
 Cblock rf_block rf_port 100p
 Vport rf_port rf_in 0

@@ -36,6 +36,243 @@ LNTA core
   the NMOS margin at ss_cold against the PMOS margin at ff_cold. Both sit
   near 116 mV now (conv, project row cg_headroom).
 
+- S11 with the LO held static read 0.8 dB better than in operation. The
+  static-LO s11 bench gave -10.68 dB at ss_hot in range H, while the tone
+  10 MHz above a running 2 GHz LO saw 35.9 - j24.8 ohm at the pin
+  (1.03 pF with 18.8 mS), which is -9.92 dB (s11 bench with the LO running,
+  ss_hot, main design). With the LO running, each LNTA output sees the TIA
+  input at the IF through its switch, so the CS stage has more voltage gain
+  and more Miller capacitance. The s11 bench now takes S11 from the pin
+  phasors of that tone at LO frequencies of 0.5, 1.0, 1.5 and 2.0 GHz, and
+  prints the worse of the static-LO sweep and the LO-running points.
+- The LO-running points settle from the static-LO operating point. At
+  ss_hot, range H and a 2 GHz LO, 20 ns and 40 ns of settling gave S11
+  within 0.003 dB (-9.919 and -9.916 dB), and a step limit of an 80th of
+  the LO period instead of a 40th moved it by 0.01 dB (the s11 deck run on
+  its own, main design). On the chosen core, 40 ns instead of 20 ns moved
+  the four points at ss_hot in range H by 0.01 dB at most (-16.49, -14.83,
+  -12.52, -10.61 dB against -16.49, -14.82, -12.51, -10.60 dB, s11 bench and
+  a copy with 40 ns). One s11 run with four LO points and the .ac takes
+  3.7 CPU minutes (s11 bench, ss_hot, either range).
+- The NF estimate at ss_hot was 5.73 dB, against 5.0 dB. At a 2 GHz LO and
+  code 7, F = 3.74 splits into 1.06 from the source, 1.79 from the LNTA and
+  the RF side of the mixer switches, and 0.88 from the baseband (trim bench,
+  ss_hot). The LNTA part is the four CS units (0.87), both Rb (0.32), the
+  range switch (0.24), the CG mixer switch on-resistance (0.20), the CS
+  mixer switch (0.11) and the CG devices (0.04). Each candidate below was
+  tried on the schematic with the trim bench and with the s11 deck cut to
+  the 2 GHz point, both at ss_hot in range H.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 56 14 16
+
+     * - Change from the main design
+       - NF (dB)
+       - S11 at 2 GHz (dB)
+     * - none
+       - 5.73
+       - -9.92
+     * - switched bank caps doubled (alpha 0.91 to 0.96 on gn)
+       - 5.65
+       - -9.79
+     * - range switch 400u instead of 200u
+       - 5.61
+       - -9.09
+     * - CS current 14% higher (1 mW more at tt)
+       - 5.67
+       - not run
+     * - CS unit PMOS 60u instead of 40u
+       - 5.68
+       - not run
+     * - CG current 10% higher
+       - 5.73
+       - not run
+     * - CG current 20% higher with Rb 17% lower
+       - 5.91
+       - -10.17
+     * - CG and CS mixer switches 5 and 18 fingers
+       - 5.84
+       - not run
+     * - CG mixer switch 2 fingers
+       - 5.71
+       - not run
+     * - CS mixer switch 18, 24 and 32 fingers
+       - 5.75, 5.79, 5.85
+       - -10.20, -10.36, -10.48
+     * - NMOS cascode in each CS unit, ideal gate and level-shift sources
+       - 5.77
+       - -10.30
+     * - bank doubled, CS mixer 24 fingers
+       - 5.71
+       - -10.24
+     * - the same with the bank tripled
+       - 5.69
+       - -10.20
+     * - bank doubled, CS mixer 24, NMOS cascode biased from rppd dividers
+       - 5.83
+       - -10.30
+     * - bank doubled, CS mixer 24, CG mixer 4 fingers
+       - 5.76
+       - -10.37
+     * - bank doubled, CS mixer 24, CG current 8% higher with Rb 7% lower
+       - 5.79
+       - -10.36
+     * - bank doubled, CS mixer 24, CS unit PMOS 32u (chosen)
+       - 5.79
+       - -10.61
+
+- The full cascode does not fit the supply. With ideal gate biases at
+  ss_hot the four devices need 1.03 V of Vdsat in all (PMOS 0.34 V, PMOS
+  cascode 0.26 V, NMOS 0.23 V, NMOS cascode 0.20 V) against 1.14 V, and the
+  main PMOS sat in triode (operating point, ss_hot). An NMOS-only cascode
+  fits, with its gate on a 0.875 vdd divider and the CS PMOS gate at 0.61
+  of the output, but it moved the output up and the PMOS Vsd down, and the
+  PMOS noise rose by 20%. It bought less S11 than a narrower PMOS and cost
+  NF, so the units stay single devices.
+- Every change that lowers the NF estimate adds input capacitance or lowers
+  the input conductance, and every S11 gain costs NF, with the bank caps
+  the one change that helps both enough to keep. We took the bank caps
+  doubled (alpha 0.96 on gn and 0.97 on gp at ss_hot and 1 GHz), the CS
+  mixer switch doubled to 24 fingers (11 ohm at ss_hot), which cuts the CS
+  voltage gain at the IF, and the CS unit PMOS narrowed from 40u to 32u,
+  which removes Miller capacitance. S11 with the LO running is -10.61 dB at
+  ss_hot and the NF estimate 5.79 dB (trim and s11 benches, ss_hot).
+- The NF row still misses. On the chosen core the estimate is 5.79 dB at
+  ss_hot, worst at the 2 GHz LO. There, at code 7, F = 3.79 splits into
+  1.07 from the source, 1.84 from the LNTA with the RF side of the mixer
+  switches, and 0.88 from the baseband (trim bench, ss_hot, and .noise
+  runs of its deck at code 7 with every device listed).
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 50 12
+
+     * - Source of noise, ss_hot, 2 GHz LO, code 7
+       - Share of F
+     * - CS unit PMOS, four units
+       - 0.50
+     * - CS unit NMOS, four units
+       - 0.42
+     * - Rbn and Rbp
+       - 0.32
+     * - range switch
+       - 0.26
+     * - CG mixer switch, RF side
+       - 0.20
+     * - CS mixer switch, RF side
+       - 0.12
+     * - CG devices (cancelled)
+       - 0.03
+     * - tia_cs OTA
+       - 0.20
+     * - summing network
+       - 0.16
+     * - switched-capacitor shunt, CG path
+       - 0.14
+     * - tia_cg OTA
+       - 0.13
+     * - switched-capacitor shunt, CS path
+       - 0.10
+     * - tia_cg feedback network
+       - 0.09
+     * - tia_cs feedback network and the baseband sides of the switches
+       - 0.08
+
+  The row needs F = 3.16. The levers left are CS transconductance, which
+  the 16 mW at tt does not leave room for, the baseband OTA noise, and
+  the range switch and Rb, both of which cost S11 that the row cannot give.
+- The cancellation offset still spreads more than the trim spans. The
+  search picks the ends of the code range at ss_hot and ff_cold, and the
+  offset after trim is +3% to +19% (table below). The CS output resistance
+  is 150 to 190 ohm, and the cascode that would raise it was dropped above.
+  The trim span was left as it is in this pass.
+
+The chosen core gives these figures on the schematic with the wire-load
+estimates (trim with ``--samples 0``, conv, s11, tia_stb and startup, one
+``signoff sim`` run each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - NF estimate after trim (dB)
+     - 4.74
+     - 5.79
+     - 4.31
+     - 4.17
+   * - trim code
+     - 2
+     - 7
+     - 1
+     - 0
+   * - cancellation offset at code 3 (%)
+     - +12.8
+     - -6.2
+     - +10.2
+     - +27.7
+   * - cancellation offset after trim (%)
+     - +10.3
+     - +3.2
+     - +5.6
+     - +18.5
+   * - S11 range H, LO running (dB)
+     - -11.00
+     - -10.61
+     - -10.73
+     - -11.37
+   * - S11 range H, LO static (dB)
+     - -11.77
+     - -11.42
+     - -11.57
+     - -11.89
+   * - S11 range L, LO running (dB)
+     - -14.84
+     - -14.10
+     - -14.47
+     - -15.57
+   * - conversion gain range H (dB)
+     - 27.96
+     - 26.07
+     - 28.27
+     - 28.45
+   * - gain step (dB)
+     - 13.01
+     - 12.61
+     - 12.59
+     - 13.62
+   * - supply power range H (mW)
+     - 15.33
+     - 13.91
+     - 13.63
+     - 16.84
+   * - CG headroom (mV)
+     - 185
+     - 225
+     - 116
+     - 118
+   * - least phase margin, dm and cm (deg)
+     - 72.6
+     - 64.7
+     - 75.7
+     - 69.5
+   * - largest settle and restart error (mV)
+     - 1.1, 3.0
+     - 1.4, 3.4
+     - 3.9, 8.3
+     - 0.2, 0.8
+
+The eight fixed-seed mismatch samples of the trim bench at tt give NF
+estimates of 4.68 to 4.81 dB after trim, with offsets after trim of +7.7% to
++11.6% (trim, tt, 8 samples). Supply power is judged at tt only. The static-LO sweep reads 0.5 to 0.8 dB
+better than the LO-running points in range H, so the printed S11 is the
+LO-running one at every corner.
+
 Mixers and TIAs
 ---------------
 
