@@ -186,7 +186,12 @@ LNTA core
   search picks the ends of the code range at ss_hot and ff_cold, and the
   offset after trim is +3% to +19% (table below). The CS output resistance
   is 150 to 190 ohm, and the cascode that would raise it was dropped above.
-  The trim span was left as it is in this pass.
+  A trial with the range-H R2 bank spanning 0.85 to 1.55 kohm instead of
+  1.08 to 1.34 kohm, and the range-L bank scaled with it, left every NF
+  estimate within 0.001 dB, and the search then picked codes with +6% to
+  +11% of offset at all four corners (trim, every corner, schematic). The
+  estimate is flat within 0.01 dB over about 10% of offset, so the search
+  does not steer the offset to zero, and the trim span was kept.
 
 The chosen core gives these figures on the schematic with the wire-load
 estimates (trim with ``--samples 0``, conv, s11, tia_stb and startup, one
