@@ -6,9 +6,11 @@ Xbank rf_in gn gp range_h vdd vss coupling_bank
 Xcs gn gp cs_rf ib_cs vdd vss lnta_cs
 
 * WIRE LOADS
-Xwire_rf rf_in vss cparasitic c=40f                            ; trunk to the CG sources and the bank
+* From the extraction of the drawn core. Those on gn and gp hold the bank bottom plates, about
+* 6 fF a pF, which the PDK capacitor model leaves out.
+Xwire_rf rf_in vss cparasitic c=34f                            ; trunk to the CG sources and the bank
 Xwire_cg cg_rf vss cparasitic c=30f
 Xwire_cs cs_rf vss cparasitic c=30f
-Xwire_gn gn vss cparasitic c=20f
-Xwire_gp gp vss cparasitic c=20f
+Xwire_gn gn vss cparasitic c=90f
+Xwire_gp gp vss cparasitic c=101f
 .ends lnta_core
