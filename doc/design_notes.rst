@@ -49,8 +49,8 @@ LNTA core
   ss_hot, range H and a 2 GHz LO, 20 ns and 40 ns of settling gave S11
   within 0.003 dB (-9.919 and -9.916 dB), and a step limit of an 80th of
   the LO period instead of a 40th moved it by 0.01 dB (the s11 deck run on
-  its own, main design). On the chosen core, 40 ns instead of 20 ns moved
-  the four points at ss_hot in range H by 0.01 dB at most (-16.49, -14.83,
+  its own, main design). On the first-pass core below, 40 ns instead of
+  20 ns moved the four points at ss_hot in range H by 0.01 dB at most (-16.49, -14.83,
   -12.52, -10.61 dB against -16.49, -14.82, -12.51, -10.60 dB, s11 bench and
   a copy with 40 ns). One s11 run with four LO points and the .ac takes
   3.7 CPU minutes (s11 bench, ss_hot, either range).
@@ -60,8 +60,9 @@ LNTA core
   ss_hot). The LNTA part is the four CS units (0.87), both Rb (0.32), the
   range switch (0.24), the CG mixer switch on-resistance (0.20), the CS
   mixer switch (0.11) and the CG devices (0.04). Each candidate below was
-  tried on the schematic with the trim bench and with the s11 deck cut to
-  the 2 GHz point, both at ss_hot in range H.
+  tried on the schematic with the first wire-load estimates (40 fF on
+  rf_in, 20 fF on gn, gp and xp), with the trim bench and with the s11 deck
+  cut to the 2 GHz point, both at ss_hot in range H.
 
   .. list-table::
      :header-rows: 1
@@ -130,72 +131,132 @@ LNTA core
   of the output, but it moved the output up and the PMOS Vsd down, and the
   PMOS noise rose by 20%. It bought less S11 than a narrower PMOS and cost
   NF, so the units stay single devices.
-- Every change that lowers the NF estimate adds input capacitance or lowers
-  the input conductance, and every S11 gain costs NF, with the bank caps
-  the one change that helps both enough to keep. We took the bank caps
-  doubled (alpha 0.96 on gn and 0.97 on gp at ss_hot and 1 GHz), the CS
-  mixer switch doubled to 24 fingers (11 ohm at ss_hot), which cuts the CS
-  voltage gain at the IF, and the CS unit PMOS narrowed from 40u to 32u,
-  which removes Miller capacitance. S11 with the LO running is -10.61 dB at
-  ss_hot and the NF estimate 5.79 dB (trim and s11 benches, ss_hot).
-- The NF row still misses. On the chosen core the estimate is 5.79 dB at
-  ss_hot, worst at the 2 GHz LO. There, at code 7, F = 3.79 splits into
-  1.07 from the source, 1.84 from the LNTA with the RF side of the mixer
-  switches, and 0.88 from the baseband (trim bench, ss_hot, and .noise
-  runs of its deck at code 7 with every device listed).
+- The first pass, on the first wire-load estimates, settled on the bank
+  caps doubled (alpha 0.96 on gn and 0.97 on gp at ss_hot and 1 GHz), the
+  CS mixer switch at 24 fingers and the CS unit PMOS at 32u. S11 with the
+  LO running was -10.61 dB and the NF estimate 5.79 dB at ss_hot (s11 and
+  trim benches, schematic).
+- The first S11 budget missed the MIM bottom plates. The extraction of the
+  drawn core put 34 fF on rf_in, 86 fF on xp (the Cxp bottom plates), and
+  90 and 101 fF on gn and gp (the bank bottom plates and the gate feeds),
+  where the schematic carried 40, 20, 20 and 20 fF. The PDK capacitor model
+  leaves the bottom plate out, and it comes to about 6 fF a pF. With these
+  loads, scaled to its cap sizes, the first-pass core gave -8.72 dB at
+  ss_hot with the LO running instead of -10.61 dB (s11 deck cut to the
+  2 GHz point, ss_hot). The schematic now carries the extracted loads, and
+  the second pass below was run on it, at ss_hot in range H as before.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 56 14 16
+
+     * - Change, with the extracted wire loads
+       - NF (dB)
+       - S11 at 2 GHz (dB)
+     * - first-pass core
+       - not run
+       - -8.72
+     * - Cxp halved to one 7.4 pF cap
+       - 5.96
+       - -8.84
+     * - and the bank caps back to their first size
+       - 6.02
+       - -9.30
+     * - and CS unit PMOS 24u, CS mixer 32 fingers, CG mixer 4 fingers
+       - 6.29
+       - -9.79
+     * - and CG current 20% higher with every Rb unit 17% lower
+       - 6.47
+       - -10.05
+     * - the same with Cxp at 3.75 pF
+       - 6.46
+       - -9.76
+     * - and range switch 150u
+       - 6.55
+       - -10.30
+     * - and 5u fingers on the CG devices and the switch, 3.75u and 4u on the CS units
+       - 6.51
+       - -10.22
+     * - and range switch 120u
+       - 6.58
+       - -10.38
+     * - and replicas with the finger widths of their mirrors, CS PMOS gate at 0.75 of cs_rf (chosen)
+       - 6.50
+       - -10.38
+     * - the chosen core with R2 and its trim bank 20% higher
+       - 6.50
+       - -10.34
+
+- Wider fingers on the CS NMOS with the old two-finger replica raised the
+  CS current by 13% at tt, which put the supply power over 16 mW, because
+  the replica fingers were 1.25u against 3.75u. With the 24u PMOS the CS
+  output also sat 9 mV above the NMOS Vdsat at ss_hot (operating point,
+  ss_hot and tt). The units now have 2.5u NMOS fingers and the replica is
+  one such finger, the CG replica has the finger width of Mn over a chain
+  of 13 Rb units, and the CS PMOS gate sits at 0.75 of cs_rf through an
+  rppd divider. The CS NMOS then keeps 0.13 V above Vdsat at ss_hot and
+  0.14 V at ss_cold (operating point), and the CG devices keep 110 mV or
+  more (conv, ss_cold).
+- The NF row misses by more on this core. The estimate is 6.50 dB at
+  ss_hot and 5.36 dB at tt, worst at the 2 GHz LO. At ss_hot, a 2 GHz LO
+  and code 5, F = 4.47 splits into 1.07 from the source, 2.27 from the
+  LNTA with the RF side of the mixer switches, and 1.14 from the baseband
+  (trim bench, ss_hot, and .noise runs of its deck with every device
+  listed).
 
   .. list-table::
      :header-rows: 1
      :widths: 50 12
 
-     * - Source of noise, ss_hot, 2 GHz LO, code 7
+     * - Source of noise, ss_hot, 2 GHz LO, code 5
        - Share of F
      * - CS unit PMOS, four units
-       - 0.50
+       - 0.53
      * - CS unit NMOS, four units
-       - 0.42
+       - 0.50
      * - Rbn and Rbp
-       - 0.32
+       - 0.38
      * - range switch
-       - 0.26
+       - 0.34
      * - CG mixer switch, RF side
-       - 0.20
+       - 0.27
      * - CS mixer switch, RF side
-       - 0.12
+       - 0.15
      * - CG devices (cancelled)
-       - 0.03
+       - 0.08
      * - tia_cs OTA
-       - 0.20
+       - 0.25
      * - summing network
-       - 0.16
+       - 0.20
      * - switched-capacitor shunt, CG path
-       - 0.14
+       - 0.19
      * - tia_cg OTA
-       - 0.13
+       - 0.17
      * - switched-capacitor shunt, CS path
-       - 0.10
+       - 0.12
      * - tia_cg feedback network
-       - 0.09
+       - 0.11
      * - tia_cs feedback network and the baseband sides of the switches
        - 0.08
 
-  The row needs F = 3.16. The levers left are CS transconductance, which
-  the 16 mW at tt does not leave room for, the baseband OTA noise, and
-  the range switch and Rb, both of which cost S11 that the row cannot give.
-- The cancellation offset still spreads more than the trim spans. The
-  search picks the ends of the code range at ss_hot and ff_cold, and the
-  offset after trim is +3% to +19% (table below). The CS output resistance
-  is 150 to 190 ohm, and the cascode that would raise it was dropped above.
-  A trial with the range-H R2 bank spanning 0.85 to 1.55 kohm instead of
-  1.08 to 1.34 kohm, and the range-L bank scaled with it, left every NF
-  estimate within 0.001 dB, and the search then picked codes with +6% to
-  +11% of offset at all four corners (trim, every corner, schematic). The
-  estimate is flat within 0.01 dB over about 10% of offset, so the search
-  does not steer the offset to zero, and the trim span was kept.
+  Every step of the second pass that bought S11 cost NF, at 0.3 to 0.7 dB
+  of NF for each dB of S11. The row needs F = 3.16 at ss_hot, and none of
+  the sizings tried meets both rows with the extracted bottom plates.
+- The cancellation offset still spreads more than the trim spans. At
+  code 3 it runs from -17.7% at ss_hot to +12.4% at ff_cold, and the
+  search picks code 0 at three corners (table below). A trial with the
+  range-H R2 bank spanning 0.85 to 1.55 kohm instead of 1.08 to
+  1.34 kohm, and the range-L bank scaled with it, left every NF estimate
+  within 0.001 dB on the first-pass core, and the search then picked codes
+  with +6% to +11% of offset at all four corners (trim, every corner).
+  R2 and its bank 20% higher on this core gave 6.50 dB at ss_hot as well.
+  The estimate is flat within 0.01 dB over about 10% of offset, so the
+  search does not steer the offset to zero. R2 and the trim span were kept.
 
-The chosen core gives these figures on the schematic with the wire-load
-estimates (trim with ``--samples 0``, conv, s11, tia_stb and startup, one
-``signoff sim`` run each).
+The chosen core gives these figures on the schematic with the extracted
+wire loads (trim with ``--samples 0``, conv, s11 and startup, one
+``signoff sim`` run each). tia_stb does not include the core, and its
+margins are those of the TIAs as they stand.
 
 .. list-table::
    :header-rows: 1
@@ -207,76 +268,78 @@ estimates (trim with ``--samples 0``, conv, s11, tia_stb and startup, one
      - ss_cold
      - ff_cold
    * - NF estimate after trim (dB)
-     - 4.74
-     - 5.79
-     - 4.31
-     - 4.17
+     - 5.36
+     - 6.50
+     - 4.86
+     - 4.73
    * - trim code
-     - 2
-     - 7
-     - 1
+     - 0
+     - 5
+     - 0
      - 0
    * - cancellation offset at code 3 (%)
-     - +12.8
-     - -6.2
-     - +10.2
-     - +27.7
+     - -0.6
+     - -17.7
+     - -2.2
+     - +12.4
    * - cancellation offset after trim (%)
-     - +10.3
-     - +3.2
-     - +5.6
-     - +18.5
+     - -7.1
+     - -13.8
+     - -8.3
+     - +4.4
    * - S11 range H, LO running (dB)
-     - -11.00
      - -10.61
-     - -10.73
-     - -11.37
+     - -10.38
+     - -10.33
+     - -10.67
    * - S11 range H, LO static (dB)
-     - -11.77
-     - -11.42
-     - -11.57
-     - -11.89
-   * - S11 range L, LO running (dB)
-     - -14.84
-     - -14.10
-     - -14.47
-     - -15.57
+     - -11.06
+     - -10.91
+     - -10.85
+     - -10.91
+   * - S11 range L, worse of static and running (dB)
+     - -14.81
+     - -14.51
+     - -14.46
+     - -14.29
    * - conversion gain range H (dB)
-     - 27.96
-     - 26.07
-     - 28.27
-     - 28.45
+     - 27.67
+     - 25.86
+     - 28.05
+     - 28.10
    * - gain step (dB)
-     - 13.01
-     - 12.61
-     - 12.59
-     - 13.62
+     - 13.34
+     - 13.02
+     - 12.94
+     - 13.81
    * - supply power range H (mW)
-     - 15.33
-     - 13.91
-     - 13.63
-     - 16.84
+     - 15.46
+     - 13.95
+     - 13.66
+     - 17.09
    * - CG headroom (mV)
-     - 185
-     - 225
-     - 116
-     - 118
+     - 194
+     - 216
+     - 110
+     - 126
    * - least phase margin, dm and cm (deg)
      - 72.6
      - 64.7
      - 75.7
      - 69.5
    * - largest settle and restart error (mV)
-     - 1.1, 3.0
-     - 1.4, 3.4
-     - 3.9, 8.3
-     - 0.2, 0.8
+     - 0.0004, 0.006
+     - 0.0007, 0.006
+     - 0.007, 0.044
+     - 0.00001, 0.0004
 
 The eight fixed-seed mismatch samples of the trim bench at tt give NF
-estimates of 4.68 to 4.81 dB after trim, with offsets after trim of +7.7% to
-+11.6% (trim, tt, 8 samples). Supply power is judged at tt only. The static-LO sweep reads 0.5 to 0.8 dB
+estimates of 5.30 to 5.43 dB after trim (trim, tt, 8 samples). Supply
+power is judged at tt only. The static-LO sweep reads 0.4 to 0.5 dB
 better than the LO-running points in range H, so the printed S11 is the
-LO-running one at every corner.
+LO-running one at every corner. These S11 figures come from the schematic
+with the extracted loads of the first drawing, so a new drawing of these
+sizes must be extracted and simulated before the row counts as met.
 
 Mixers and TIAs
 ---------------
