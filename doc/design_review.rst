@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before design work by readers who had only the
 requirements and the plan. They worked concrete cases through it by hand and
-reported only faults they could show. A second reading of the plan added two
-cases (13 and 14). The table keeps each failing case, its severity, the fix,
+reported only faults they could show (cases 1 to 12). A second reading of the
+plan added case 18. The first working circuit was then reviewed by reading
+its netlists and benches and rerunning them (cases 13 to 17). Case 13 takes
+the place of an earlier case on the mixer-input capacitance, whose fix had
+halved the shunts. The table keeps each failing case, its severity, the fix,
 and what covers it in the project as it now stands. "Not covered yet" means
 that no test or run exists for it so far.
 
@@ -113,20 +116,65 @@ that no test or run exists for it so far.
      - Not covered yet: the model and the transistor two-tone point are
        pending.
    * - 13
-     - The baseband .noise left out the capacitance at the mixer inputs.
-       Each LO period it moves charge between the two TIA inputs, which
-       raises the OTA noise gain and adds kT/C noise. The 2 GHz estimate
-       could pass while the receiver fails.
+     - The NF estimate halved the shunts at the mixer inputs. It put R_out
+       in parallel with 1/(4 f_LO C) on each side, where a 1 kohm, 0.5 pF
+       node toggled at 2 GHz by ideal 20 ohm switches between nodes held
+       at +-0.1 V draws 0.241 mA from each, 414 ohm per side. Both the
+       switched-capacitor noise current and the OTA noise gain were
+       overstated, and the printed 6.50 dB at ss_hot was 5.73 dB with the
+       corrected shunts.
      - serious
-     - The baseband .noise puts a noisy resistor of 1/(4 f_LO C) from each
-       mixer switch-side node to ground, with C taken at each LO from the
-       node's simulated admittance, and the LNTA output resistance from
-       its real part.
-     - The trim bench, every corner. The case held: at ss_hot and a 2 GHz
-       LO the estimate after trim was 6.61 dB with the shunts and 5.44 dB
-       with them removed (trim bench, schematic, the shunt set to 1 Tohm in
-       a copy of the project, run before the second LNTA pass).
+     - Each TIA input sees, through its on switch, 2 R_out in parallel
+       with a noisy 1/(2 f_LO C), both read at each LO from the node's
+       simulated admittance with the switches off.
+     - ``tests/test_trim.py``: the shunt formula against the transient of
+       ``tests/cases/switched_node.sp`` (414 ohm at 2 GHz, 1030 ohm at
+       0.5 GHz), so a formula off by 2 fails, and the deck's echoed shunts
+       against the tables. FOLDING
    * - 14
+     - The s11 bench held the LO static, so each LNTA output saw a switch
+       into 10 pF at RF. With the LO running it sees the TIA input at the
+       IF, the CS voltage gain rises and its Miller capacitance with it.
+       At ss_hot, range H and a 2 GHz LO, S11 from the port phasor was
+       -9.75 dB against -10.68 dB on the bench.
+     - serious
+     - S11 from the port phasor of a tone 10 MHz above a running LO,
+       at LO frequencies from 0.5 to 2.0 GHz in both ranges, judged as
+       the worse of this and the static .ac.
+     - S11ROW
+   * - 15
+     - The CS path is not a current source. Its output resistance at the
+       mixer input is 142 to 176 ohm against 60 to 80 ohm of switch and
+       TIA input at the IF, so gain, cancellation and Miller capacitance
+       move with the IF impedance, and the cancellation offset at code 3
+       spread from -8% (ss_hot) to +25% (ff_cold), more than the trim spans.
+     - moderate
+     - CS15
+     - ``cancel_offset_pct`` printed by the trim bench before and after
+       trim at every corner. OFFSETS
+   * - 16
+     - Probes by device name break on the extracted core, whose devices are
+       renumbered: the CG headroom, the range-switch on-resistance and the
+       CG channel-noise vector of the trim bench. The trim deck also
+       included the core's schematic, which ngspice would have kept in
+       place of an extracted one with only a warning.
+     - moderate
+     - The headroom and the on-resistance come from a ``core_op`` bench on
+       the core's schematic, whose DC operating point the capacitance-only
+       extraction keeps. The cancellation offset comes from a test current
+       between the core's ports cg_rf and rf_in. The trim harness takes
+       lnta_core from the cell netlist alone and names the core it ran in
+       its log.
+     - PROBES16
+   * - 17
+     - The stability bench copied the OTA sizes of both TIAs to break the
+       loops at the OTA outputs, so a change in one file left the bench
+       judging another OTA.
+     - moderate
+     - One cell a TIA holds its OTA sizes, and the TIAs and the stability
+       bench instantiate it.
+     - tia_stb in CI, both TIAs, both ranges, every corner.
+   * - 18
      - A TIA can rest with inputs and outputs at vdd. The pair is off and
        the CMFB can only remove current, so a supply dip or a late bias
        current can leave the receiver dead.
