@@ -1,6 +1,5 @@
 * golnt top level
 
-.include lnta_cs.spice
 .include lnta_core.spice
 .include tia_cg.spice
 .include tia_cs.spice

@@ -26,7 +26,6 @@ XMp cg_rf vbp xp vdd sg13_lv_pmos w=90u l=0.13u ng=45          ; 5.7 mS, gm/Id 1
 XRbp vdd xp vss rppd w=4u l=6.7u                               ; 450 ohm
 XCxp1 rf_in xp cap_cmim w=70u l=70u                            ; 14.7 pF with Cxp2, 22 ohm at 0.5 GHz
 XCxp2 rf_in xp cap_cmim w=70u l=70u
-Xwire_xp xp vss cparasitic c=20f
 
 * PMOS GATE SELF-BIAS
 * The divider holds vbp 31% of cg_rf below it (0.14 V at ss_cold, 0.25 V at ff_cold). Mp keeps over

@@ -1,3 +1,5 @@
+.include lnta_cs_unit.spice
+
 .subckt lnta_cs gn gp cs_rf ib_cs vdd vss
 
 * CS UNITS

@@ -1,0 +1,609 @@
+import math
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+
+# DEVICE SIZES
+# Sizes in um as in the schematic. A long rppd is drawn as straight segments in series, and a
+# large MOS as parallel parts, which LVS merges back. The bank caps are counted in units.
+SIZES = {
+    "Mn": dict(w=100, l=0.13, ng=50),
+    "Mp": dict(w=90, l=0.13, ng=45),
+    "Mrep_cg": dict(w=9.09, l=0.13, ng=5),
+    "Rbn": dict(w=4, l=6.7),
+    "Rbp": dict(w=4, l=6.7),
+    "Rrep": dict(w=4, l=6.7, count=11),
+    "Rfn": dict(w=0.5, l=39, segments=1),
+    "Rfp": dict(w=0.5, l=129, segments=5),
+    "Rdn": dict(w=0.5, l=288, segments=12),
+    "Cbn": dict(w=40, l=40),
+    "Cbp": dict(w=40, l=40),
+    "Cxp": dict(w=70, l=70, count=2),
+    "Msw": dict(w=200, l=0.13, ng=100, parts=2),
+    "Rsw": dict(w=0.5, l=78, segments=4),
+    "Rbank": dict(w=0.5, l=97, segments=4),
+    "Cn_fix": dict(w=8, l=8),
+    "Cp_fix": dict(w=10, l=10),
+    "bank_unit": dict(w=20, l=20),
+    "Cn_sw": dict(area=40 * 40 + 20 * 20),
+    "Cp_sw": dict(area=2 * 40 * 40),
+    "MN": dict(w=37.5, l=0.13, ng=25),
+    "MP": dict(w=40, l=0.13, ng=20),
+    "cs_units": 4,
+    "Mrep_cs": dict(w=2.5, l=0.13, ng=2),
+    "Rgn": dict(w=0.5, l=194, segments=8),
+    "Rgp": dict(w=0.5, l=97, segments=4),
+}
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "topvia2": (133, 0), "tm2": (134, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+CUTS = {  # cut layer, size, space, enclosure by the lower metal, by the upper metal
+    "m1": ("via1", 0.19, 0.29, 0.05, 0.05),
+    "m2": ("via2", 0.19, 0.29, 0.05, 0.05),
+    "m3": ("via3", 0.19, 0.29, 0.05, 0.05),
+    "m4": ("via4", 0.19, 0.29, 0.05, 0.05),
+    "m5": ("topvia1", 0.42, 0.42, 0.10, 0.42),
+    "tm1": ("topvia2", 0.9, 1.06, 0.5, 0.5),
+}
+
+technology = db.Technology()
+technology.load(os.path.join(KIT, "tech", "sg13g2.lyt"))
+db.Technology.register_technology(technology)
+layout = db.Layout()
+layout.technology_name = technology.name
+layout.dbu = 0.001
+top = layout.create_cell("lnta_core")
+
+
+def grid(value):
+    return int(round(value * 200)) * 5
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = db.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
+    return box
+
+
+def label(layer, text, x, y):
+    number = LAYERS[layer][0]
+    top.shapes(layout.layer(number, 25)).insert(db.Text(text, db.Trans(grid(x), grid(y))))
+
+
+def cuts(lower, x1, y1, x2, y2, side=None):
+    """Fill a rectangle with cuts from lower to the metal above, and draw both metals.
+
+    side narrows the enclosure across x, where the metal runs on in y (a Metal1 stripe).
+    """
+    cut, size, space, enclosure, upper_enclosure = CUTS[lower]
+    upper = METALS[METALS.index(lower) + 1]
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    counts = []
+    for extent, enclosure in ((x2 - x1, side if side is not None else enclosure), (y2 - y1, enclosure)):
+        if extent - 2 * upper_enclosure >= size:
+            enclosure = max(enclosure, upper_enclosure)
+        room = extent - 2 * enclosure
+        if room < size - 1e-6:
+            raise ValueError(f"{cut} does not fit in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
+        counts.append(max(1, int((room + space + 1e-6) // (size + space))))
+    width = [n * size + (n - 1) * space for n in counts]
+    left, bottom = (x1 + x2 - width[0]) / 2, (y1 + y2 - width[1]) / 2
+    left, bottom = grid(left) / 1000, grid(bottom) / 1000
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            x, y = left + i * (size + space), bottom + j * (size + space)
+            rect(cut, x, y, x + size, y + size)
+    rect(lower, x1, y1, x2, y2)
+    rect(upper, x1, y1, x2, y2)
+    if upper == "tm1":
+        rect("tm1", left - upper_enclosure, bottom - upper_enclosure,
+             left + width[0] + upper_enclosure, bottom + width[1] + upper_enclosure)
+
+
+def stack(lower, upper, x1, y1, x2, y2):
+    for layer in METALS[METALS.index(lower):METALS.index(upper)]:
+        cuts(layer, x1, y1, x2, y2)
+
+
+def place(name, params, x, y, rotation=0):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, False, grid(x), grid(y))))
+    return cell
+
+
+def shapes_of(cell, layer):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer])))
+    return sorted((box.bbox() for box in region.merged().each()), key=lambda box: (box.left, box.bottom))
+
+
+def um(value):
+    return value / 1000
+
+
+# DEVICES
+
+class Mos:
+    """One PCell transistor with its diffusions strapped on Metal2 and its gates on a Metal1 strap.
+
+    Even diffusion stripes go to the lower strap and odd ones to the upper strap, unless swapped.
+    """
+
+    def __init__(self, kind, w, l, ng, x, y, gate="top", tie=None, extend=(0, 0), extend_upper=None, swap=False):
+        cell = place(kind, dict(w=f"{w}u", l=f"{l}u", ng=ng), x, y)
+        active = shapes_of(cell, "activ")[0]
+        self.finger = um(active.height())
+        self.x1, self.x2 = x + um(active.left), x + um(active.right)
+        self.y1, self.y2 = y, y + self.finger
+        stripes = [x + um(box.center().x) for box in shapes_of(cell, "m1")]
+        gates = [(x + um(box.left), x + um(box.right)) for box in shapes_of(cell, "gatpoly")]
+        half = um(grid(self.finger / 2))
+        lower = (y + 0.05, y + half - 0.15)
+        upper = (y + half + 0.15, y + self.finger - 0.05)
+        for index, stripe in enumerate(stripes):
+            side = upper if (index % 2 == 1) != swap else lower
+            if tie is not None:
+                side = lower if tie == "lower" else upper
+            cuts("m1", stripe - 0.105, side[0], stripe + 0.105, side[1], side=0.01)
+        extend_upper = extend if extend_upper is None else extend_upper
+        if tie != "upper":
+            self.lower = rect("m2", self.x1 - extend[0], lower[0], self.x2 + extend[1], lower[1])
+        if tie != "lower":
+            self.upper = rect("m2", self.x1 - extend_upper[0], upper[0], self.x2 + extend_upper[1], upper[1])
+        self.lower_y, self.upper_y = lower, upper
+
+        # GATE STRAP
+        g1, g2 = gates[0][0], gates[-1][1]
+        if gate == "top":
+            poly, contact, metal = (self.y2 + 0.10, self.y2 + 0.55), (self.y2 + 0.25, self.y2 + 0.41), (self.y2 + 0.20, self.y2 + 0.50)
+        else:
+            poly, contact, metal = (self.y1 - 0.55, self.y1 - 0.10), (self.y1 - 0.41, self.y1 - 0.25), (self.y1 - 0.50, self.y1 - 0.20)
+        rect("gatpoly", g1 - 0.1, poly[0], g2 + 0.1, poly[1])
+        count = max(1, int((g2 - g1 + 0.2 - 0.14 + 0.2) // 0.36))
+        start = (g1 + g2) / 2 - (count * 0.36 - 0.2) / 2
+        for i in range(count):
+            rect("cont", start + i * 0.36, contact[0], start + i * 0.36 + 0.16, contact[1])
+        metal_left = stripes[0] - 0.08 if tie is not None else start - 0.05
+        self.gate = rect("m1", metal_left, metal[0], start + count * 0.36 - 0.2 + 0.05, metal[1])
+        self.gate_y = metal
+        if tie is not None:
+            # A dummy's gate is tied to its first stripe, so it is a shorted device.
+            edge = self.y2 if gate == "top" else self.y1
+            rect("m1", stripes[0] - 0.08, edge, stripes[0] + 0.08, metal[0] if gate == "top" else metal[1])
+        self.gate_vias = []
+        if tie is None:
+            for i in range(0, count, 3):
+                xc = start + i * 0.36 + 0.08
+                self.gate_vias.append((xc - 0.145, metal[0], xc + 0.145, metal[1]))
+
+    def connect_gate(self, skip=()):
+        for index, box in enumerate(self.gate_vias):
+            if index not in skip:
+                cuts("m1", *box)
+
+
+class Resistor:
+    """An rppd drawn as straight segments in series. Returns the free heads as (x1, y1, x2, y2) on Metal1."""
+
+    def __init__(self, w, l, segments, x, y, horizontal=False, pitch=0.3, first_joint="far"):
+        lengths = [round(l / segments, 2)] * (segments - 1)
+        lengths.append(round(l - sum(lengths), 3))
+        self.heads = []
+        step = w + pitch
+        for index, length in enumerate(lengths):
+            if horizontal:
+                cell = place("rppd", dict(w=f"{w}u", l=f"{length}u", b=0), x + length, y + index * step, rotation=1)
+                near = (x - 0.43, y + index * step + 0.02, x - 0.13, y + index * step + w - 0.02)
+                far = (x + length + 0.13, y + index * step + 0.02, x + length + 0.43, y + index * step + w - 0.02)
+            else:
+                cell = place("rppd", dict(w=f"{w}u", l=f"{length}u", b=0), x + index * step, y)
+                near = (x + index * step + 0.02, y - 0.43, x + index * step + w - 0.02, y - 0.13)
+                far = (x + index * step + 0.02, y + length + 0.13, x + index * step + w - 0.02, y + length + 0.43)
+            self.heads.append((near, far))
+        self.length = max(lengths)
+        flip = first_joint != "far"
+        for index in range(segments - 1):
+            end = 1 if (index % 2 == 0) != flip else 0
+            a, b = self.heads[index][end], self.heads[index + 1][end]
+            rect("m1", min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+        self.start = self.heads[0][1 if flip else 0]
+        self.end = self.heads[-1][(1 if segments % 2 == 1 else 0) != flip]
+
+
+def mim(w, l, x, y):
+    place("cmim", dict(w=f"{w}u", l=f"{l}u"), x, y)
+    return (x, y, x + w, y + l)
+
+
+def top_plate(box, region=None):
+    """Reach a MIM top plate from TopMetal2. TopMetal1 may not cross the MIM edge, so the plate is
+    only ever contacted from above."""
+    x1, y1, x2, y2 = box[0] + 0.55, box[1] + 0.55, box[2] - 0.55, box[3] - 0.55
+    if region:
+        x1, y1, x2, y2 = max(x1, region[0]), max(y1, region[1]), min(x2, region[2]), min(y2, region[3])
+    cuts("tm1", x1, y1, x2, y2)
+
+
+def tap(kind, x, y, w, l):
+    place(kind, dict(w=f"{w}u", l=f"{l}u"), x, y)
+    return (x + 0.23, y + 0.03, x + w - 0.23, y + l - 0.03) if w > l else (x + 0.08, y + 0.18, x + w - 0.08, y + l - 0.18)
+
+
+def span(fingers):
+    return fingers * 0.51 + 0.3
+
+
+S = SIZES
+TRUNK = (120.0, 124.8)  # rf_in, TopMetal1
+TRUNK_TOP = 176.0
+RIGHT = 234.0
+
+# SUBSTRATE RAIL
+rect("m1", -3, 0, RIGHT, 1)
+rect("m2", -3, 0.05, RIGHT, 0.95)
+tap("ptap1", -3, 0, RIGHT + 3, 1)
+for x in range(-2, int(RIGHT) - 2, 4):
+    cuts("m1", x, 0.2, x + 2, 0.8)
+label("m2", "vss", 1, 0.5)
+
+# RF INPUT TRUNK
+rect("tm1", TRUNK[0], 0, TRUNK[1], TRUNK_TOP)
+rect("tm2", TRUNK[0], 0, TRUNK[1], TRUNK_TOP)
+for y in range(4, int(TRUNK_TOP) - 4, 12):
+    cuts("tm1", TRUNK[0], y, TRUNK[1], y + 3)
+label("tm1", "rf_in", (TRUNK[0] + TRUNK[1]) / 2, 1)
+
+# CG DEVICES
+# Mn sits on the trunk side of the cg_rf strap and Mp above it, each with its Rb beside the trunk.
+y_mn = 11.0
+x_cg = TRUNK[0] - 12 - span(S["Mn"]["ng"])
+mn = Mos("nmos", S["Mn"]["w"], S["Mn"]["l"], S["Mn"]["ng"], x_cg, y_mn, gate="bottom",
+         extend=(0, TRUNK[1] - x_cg - span(S["Mn"]["ng"])), extend_upper=(0, 0))
+mn.connect_gate()
+stack("m2", "tm1", TRUNK[0] + 0.5, mn.lower_y[0] - 0.5, TRUNK[1] - 0.5, mn.lower_y[1] + 0.5)
+
+y_mp = y_mn + 5.0
+mp = Mos("pmos", S["Mp"]["w"], S["Mp"]["l"], S["Mp"]["ng"], x_cg, y_mp, gate="top", swap=True,
+         extend=(0, 0), extend_upper=(0, TRUNK[0] - 4 - x_cg - span(S["Mp"]["ng"])))
+mp.connect_gate()
+
+axis = (mn.y2 + mp.y1) / 2
+for x in [x_cg + 1 + 3 * i for i in range(int((mp.x2 - x_cg - 1.6) // 3) + 1)]:
+    rect("m3", x, mn.upper_y[0], x + 0.6, mp.lower_y[1])
+    cuts("m2", x, mn.upper_y[0], x + 0.6, mn.upper_y[1])
+    cuts("m2", x, mp.lower_y[0], x + 0.6, mp.lower_y[1])
+    cuts("m3", x, axis - 0.6, x + 0.6, axis + 0.6)
+cg_rf = rect("m4", 28.0, axis - 0.6, mp.x2, axis + 0.6)
+label("m4", "cg_rf", 60, axis)
+
+x_rb = TRUNK[0] - 6.5
+rbn = Resistor(S["Rbn"]["w"], S["Rbn"]["l"], 1, x_rb, 2.5)
+rect("m1", rbn.start[0], 0.5, rbn.start[2], rbn.start[3])
+rect("m1", x_rb + 1.5, rbn.end[1], x_rb + 2.5, mn.lower_y[1])
+cuts("m1", x_rb + 1.5, mn.lower_y[0], x_rb + 2.5, mn.lower_y[1])
+rbp = Resistor(S["Rbp"]["w"], S["Rbp"]["l"], 1, x_rb, 2 * axis - 2.5 - S["Rbp"]["l"])
+rect("m1", x_rb + 1.5, mp.upper_y[0], x_rb + 2.5, rbp.start[3])
+cuts("m1", x_rb + 1.5, mp.upper_y[0], x_rb + 2.5, mp.upper_y[1])
+
+# CG SUPPLY RAIL
+y_vdd = 2 * axis - 1
+rect("m1", -3, y_vdd, 130, y_vdd + 1)
+rect("m2", -3, y_vdd + 0.05, 130, y_vdd + 0.95)
+for x in range(-2, 126, 4):
+    cuts("m1", x, y_vdd + 0.2, x + 2, y_vdd + 0.8)
+rect("m1", rbp.end[0], rbp.end[1], rbp.end[2], y_vdd + 0.5)
+label("m2", "vdd", 1, y_vdd + 0.5)
+
+y_ntap = mp.gate_y[1] + 0.9
+tap("ntap1", mp.x1, y_ntap, mp.x2 - mp.x1, 1)
+rect("nwell", mp.x1 - 0.6, y_mp - 0.6, mp.x2 + 0.6, y_ntap + 1.4)
+rect("m2", mp.x1 + 0.3, y_ntap + 0.1, mp.x2 - 0.3, y_ntap + 0.9)
+for x in [mp.x1 + 1 + 4 * i for i in range(int((mp.x2 - mp.x1 - 2) // 4) + 1)]:
+    cuts("m1", x, y_ntap + 0.2, x + 0.6, y_ntap + 0.8)
+    rect("m3", x, y_ntap + 0.2, x + 0.6, y_vdd + 0.9)
+    cuts("m2", x, y_ntap + 0.2, x + 0.6, y_ntap + 0.8)
+    cuts("m2", x, y_vdd + 0.1, x + 0.6, y_vdd + 0.9)
+
+# XP CAPS
+x_xp = mp.x2 + 1.2
+stack("m2", "m5", x_xp, mp.upper_y[0], x_xp + 3.0, mp.upper_y[1])
+cxp = []
+y = 35.0
+for index in range(S["Cxp"]["count"]):
+    cxp.append(mim(S["Cxp"]["w"], S["Cxp"]["l"], TRUNK[0] - 1.5 - S["Cxp"]["w"], y))
+    y += S["Cxp"]["l"] + 1.0
+rect("m5", x_xp, mp.upper_y[0], x_xp + 3.0, cxp[0][1])
+rect("m5", cxp[0][0] - 0.6, cxp[0][1] - 0.6, cxp[-1][2] + 0.6, cxp[-1][3] + 0.6)
+label("m5", "xp", x_xp + 1.5, y_vdd - 2)
+# TopMetal2 over a plate is combed, because a solid sheet would need slits.
+x_cxp_tm2 = cxp[0][0] + 4.0
+for box in cxp:
+    for y in [box[1] + 2 + 8 * i for i in range(int((box[3] - box[1] - 4) // 8) + 1)]:
+        top_plate(box, (x_cxp_tm2, y, box[2], y + 4))
+        rect("tm2", x_cxp_tm2, y, TRUNK[0] + 1, y + 4)
+
+# VBN BIAS
+# The replica string is drawn as Rrep segments side by side; its top end feeds the replica source.
+rrep = Resistor(S["Rrep"]["w"], S["Rrep"]["l"] * S["Rrep"]["count"], S["Rrep"]["count"], 0, 2.5, first_joint="near")
+rect("m1", rrep.end[0], 0.5, rrep.end[2], rrep.end[3])
+mrep = Mos("nmos", S["Mrep_cg"]["w"], S["Mrep_cg"]["l"], S["Mrep_cg"]["ng"], 1.5, y_mn, gate="top",
+           extend=(1.5, 0), extend_upper=(0, 0))
+rect("m1", 0.2, rrep.start[1], 0.9, mrep.lower_y[1])
+cuts("m1", 0.2, mrep.lower_y[0], 0.9, mrep.lower_y[1])
+rect("m2", mrep.x1, mrep.upper_y[0], mrep.x2, mrep.gate_y[1])
+mrep.connect_gate()
+label("m2", "ib_cg", mrep.x1 + 0.5, mrep.gate_y[0] + 0.15)
+
+rfn = Resistor(S["Rfn"]["w"], S["Rfn"]["l"], S["Rfn"]["segments"], 6.0, 15.0, horizontal=True)
+rect("m1", mrep.gate.left / 1000, mrep.gate_y[0], rfn.start[2], rfn.start[3])
+x_vbn = rfn.end[0]
+rect("m1", x_vbn, mn.gate_y[0], rfn.end[2] + 0.2, rfn.end[3])
+cuts("m1", x_vbn, mn.gate_y[0], rfn.end[2] + 0.2, mn.gate_y[1])
+
+y_cbp = 34.0
+cbp = mim(S["Cbp"]["w"], S["Cbp"]["l"], 2.0, y_cbp)
+cbn = mim(S["Cbn"]["w"], S["Cbn"]["l"], 2.0, cbp[3] + 2.0)
+x_vbn_tm2 = cbn[2] + 0.5
+rect("m2", cbn[2] + 0.5, mn.gate_y[0], mn.x2, mn.gate_y[1])
+label("m2", "vbn", 60, (mn.gate_y[0] + mn.gate_y[1]) / 2)
+stack("m2", "tm2", x_vbn_tm2, mn.gate_y[0], x_vbn_tm2 + 2.2, mn.gate_y[0] + 2.2)
+rect("tm2", x_vbn_tm2, mn.gate_y[0], x_vbn_tm2 + 2.2, (cbn[1] + cbn[3]) / 2 + 2.2)
+middle = (cbn[0] + cbn[2]) / 2
+rect("tm2", middle - 2.2, (cbn[1] + cbn[3]) / 2 - 2.2, x_vbn_tm2 + 2.2, (cbn[1] + cbn[3]) / 2 + 2.2)
+top_plate(cbn, (middle - 2.2, cbn[1] + 2, middle + 2.2, cbn[3] - 2))
+stack("m2", "m5", -2.5, 0.05, -0.5, 0.95)
+rect("m5", -2.5, 0.05, -0.5, cbn[3])
+rect("m5", -2.5, cbn[1] + 2, cbn[0], cbn[3] - 2)
+
+# VBP BIAS
+rdn = Resistor(S["Rdn"]["w"], S["Rdn"]["l"], S["Rdn"]["segments"], 1.5, 16.8, horizontal=True)
+rect("m1", -2.5, rdn.start[1], rdn.start[2], rdn.start[3])
+rect("m1", -2.5, 0.5, -1.5, rdn.start[3])
+rect("m1", 0.4, rdn.end[1], rdn.end[2], rdn.end[3])
+rect("m1", 0.4, mp.gate_y[0], 0.85, rdn.end[3])
+cuts("m1", 0.4, mp.gate_y[0], 0.85, mp.gate_y[1])
+rect("m2", 0.4, mp.gate_y[0], mp.x2, mp.gate_y[1])
+label("m2", "vbp", 60, (mp.gate_y[0] + mp.gate_y[1]) / 2)
+
+rfp = Resistor(S["Rfp"]["w"], S["Rfp"]["l"], S["Rfp"]["segments"], 30.0, 20.0, horizontal=True)
+stack("m1", "m4", 28.0, rfp.start[1] - 0.5, 29.6, rfp.start[3])
+rect("m1", 28.0, rfp.start[1], rfp.start[2], rfp.start[3])
+rect("m3", 28.0, axis - 0.6, 28.8, rfp.start[3])
+cuts("m3", 28.0, axis - 0.6, 28.8, axis + 0.6)
+cuts("m1", *rfp.end)
+rect("m2", rfp.end[0], mp.gate_y[0], rfp.end[2], rfp.end[3])
+
+middle = (cbp[0] + cbp[2]) / 2
+rect("m3", middle - 0.4, mp.gate_y[0], middle + 0.4, y_vdd + 2.6)
+cuts("m2", middle - 0.4, mp.gate_y[0], middle + 0.4, mp.gate_y[1] + 0.2)
+stack("m3", "tm2", middle - 1.1, y_vdd + 2.0, middle + 1.1, y_vdd + 4.2)
+rect("tm2", middle - 2.2, y_vdd + 2.0, middle + 2.2, cbp[3] - 2)
+top_plate(cbp, (middle - 2.2, cbp[1] + 2, middle + 2.2, cbp[3] - 2))
+for x in (6.0, 30.0):
+    stack("m2", "m5", x, y_vdd + 0.05, x + 4, y_vdd + 0.95)
+    rect("m5", x, y_vdd + 0.05, x + 4, cbp[1])
+
+# CS ROW
+# Each row holds the four units with a shorted dummy at both ends. Rows are listed bottom up with
+# the nets of their lower strap, upper strap and gate bus; a cascode row slots in the same way.
+X_CS = 134.0
+X_TIE = X_CS - 2.5  # supply ties of the CS rows
+CS_PITCH = 14.5
+CS_ROWS = [
+    dict(name="MN", kind="nmos", y=3.5, gate="bottom", nets=("vss", "cs_rf", "gn"), tie="lower", dummy_w=3.0),
+    dict(name="MP", kind="pmos", y=8.0, gate="top", nets=("cs_rf", "vdd", "gp"), tie="upper", dummy_w=4.0),
+]
+row_of = {}
+for row in CS_ROWS:
+    size = S[row["name"]]
+    offset = (span(S["MN"]["ng"]) - span(size["ng"])) / 2
+    x_first = X_CS + 2.0
+    units = []
+    for index in range(S["cs_units"]):
+        units.append(Mos(row["kind"], size["w"], size["l"], size["ng"], x_first + offset + index * CS_PITCH, row["y"],
+                         gate=row["gate"], extend=((CS_PITCH - span(size["ng"])) / 2 + 0.05,) * 2))
+    x_dummy = units[0].x1 - 0.7 - span(2)
+    left = Mos(row["kind"], row["dummy_w"], size["l"], 2, x_dummy, row["y"], gate=row["gate"],
+               tie=row["tie"], extend=(x_dummy - X_TIE, 0.8))
+    right = Mos(row["kind"], row["dummy_w"], size["l"], 2, units[-1].x2 + 0.7, row["y"], gate=row["gate"],
+                tie=row["tie"], extend=(0.8, 0.8))
+    row.update(units=units, left=left, right=right)
+    row_of[row["name"]] = row
+
+    # GATE BUS
+    bus = units[0].gate_y
+    rect("m2", left.x1, bus[0], right.x2 + 10, bus[1])
+    for index, unit in enumerate(units):
+        unit.connect_gate()
+    label("m2", row["nets"][2], left.x1 + 0.5, (bus[0] + bus[1]) / 2)
+
+mn_row, mp_row = row_of["MN"], row_of["MP"]
+cs_left, cs_right = mn_row["left"].x1, max(mn_row["right"].x2, mp_row["right"].x2)
+
+# cs_rf joins the facing drain straps of the two rows
+y_csrf = (mn_row["units"][0].y2 + mp_row["units"][0].y1) / 2
+for unit in mn_row["units"]:
+    for x in [unit.x1 + 1.0 + 3.0 * i for i in range(4)]:
+        rect("m3", x, mn_row["units"][0].upper_y[0], x + 0.6, mp_row["units"][0].lower_y[1])
+        cuts("m2", x, mn_row["units"][0].upper_y[0], x + 0.6, mn_row["units"][0].upper_y[1])
+        cuts("m2", x, mp_row["units"][0].lower_y[0], x + 0.6, mp_row["units"][0].lower_y[1])
+        cuts("m3", x, y_csrf - 0.6, x + 0.6, y_csrf + 0.6)
+rect("m4", cs_left, y_csrf - 0.6, RIGHT - 0.5, y_csrf + 0.6)
+label("m4", "cs_rf", cs_left + 1, y_csrf)
+
+# CS SUPPLIES
+x_tie = X_TIE
+y_cs_ntap = mp_row["units"][0].gate_y[1] + 0.9
+tap("ntap1", x_tie, y_cs_ntap, cs_right - x_tie, 1)
+rect("nwell", x_tie - 0.6, mp_row["y"] - 0.6, cs_right + 0.6, y_cs_ntap + 1.4)
+rect("m2", 128.0, y_cs_ntap + 0.1, cs_right - 0.3, y_cs_ntap + 0.9)
+for x in [x_tie + 1 + 4 * i for i in range(int((cs_right - x_tie - 2) // 4) + 1)]:
+    cuts("m1", x, y_cs_ntap + 0.2, x + 0.6, y_cs_ntap + 0.8)
+rect("m3", x_tie, 0.1, x_tie + 0.6, mn_row["left"].lower_y[1])
+cuts("m2", x_tie, 0.1, x_tie + 0.6, 0.9)
+cuts("m2", x_tie, mn_row["left"].lower_y[0], x_tie + 0.6, mn_row["left"].lower_y[1])
+rect("m3", x_tie, mp_row["left"].upper_y[0], x_tie + 0.6, y_cs_ntap + 0.9)
+cuts("m2", x_tie, mp_row["left"].upper_y[0], x_tie + 0.6, mp_row["left"].upper_y[1])
+cuts("m2", x_tie, y_cs_ntap + 0.1, x_tie + 0.6, y_cs_ntap + 0.9)
+rect("m3", 128.0, y_cs_ntap + 0.1, 128.8, y_vdd + 0.95)
+cuts("m2", 128.0, y_cs_ntap + 0.1, 128.8, y_cs_ntap + 0.9)
+cuts("m2", 128.0, y_vdd + 0.05, 128.8, y_vdd + 0.95)
+
+# RANGE SWITCH
+# Drain strap on rf_in runs left into the trunk, source strap rises to the bank bar on TopMetal1.
+y_sw = 16.0
+sw_parts = []
+size = S["Msw"]
+part_w, part_ng = size["w"] / size["parts"], size["ng"] // size["parts"]
+for index in range(size["parts"]):
+    x = X_CS + index * (span(part_ng) + 1.0)
+    sw_parts.append(Mos("nmos", part_w, size["l"], part_ng, x, y_sw, gate="bottom",
+                        extend=(x - TRUNK[0] if index == 0 else 0.6, 0.6), extend_upper=(0.6, 0.6)))
+for part in sw_parts:
+    part.connect_gate()
+sw_left, sw_right = sw_parts[0].x1, sw_parts[-1].x2
+rect("m2", sw_left, sw_parts[0].gate_y[0], 210.0, sw_parts[0].gate_y[1])
+label("m2", "vsw", sw_left + 1, sum(sw_parts[0].gate_y) / 2)
+stack("m2", "tm1", TRUNK[0] + 0.3, sw_parts[0].lower_y[0] - 0.6, TRUNK[1] - 0.3, sw_parts[0].lower_y[1] + 0.1)
+
+y_bar = (22.0, 24.0)
+rect("tm1", X_CS - 4.0, y_bar[0], 206.0, y_bar[1])
+label("tm1", "bank", X_CS, sum(y_bar) / 2)
+for x in [sw_left + 0.5 + 6.0 * i for i in range(int((sw_right - sw_left - 2.5) // 6.0) + 1)]:
+    stack("m2", "tm1", x, sw_parts[0].upper_y[0], x + 2.0, sw_parts[0].upper_y[1] + 0.6)
+    rect("tm1", x, sw_parts[0].upper_y[0], x + 2.0, y_bar[1])
+
+# COUPLING BANK
+# Three columns of unit MIMs. The PMOS-gate part fills the lower rows and the NMOS-gate part the
+# upper rows, each with its fixed cap in the middle column next to the rf_in channel between them.
+unit = S["bank_unit"]["w"]
+UNIT_AREA = S["bank_unit"]["w"] * S["bank_unit"]["l"]
+counts = {name: S[name]["area"] / UNIT_AREA for name in ("Cn_sw", "Cp_sw")}
+assert all(abs(n - round(n)) < 1e-9 for n in counts.values()), "bank areas must be whole units"
+GAP, CHANNEL = 4.0, 6.0
+X_BANK, Y_BANK = 136.0, 27.0
+p_rows = math.ceil((round(counts["Cp_sw"]) + 1) / 3)
+n_rows = math.ceil((round(counts["Cn_sw"]) + 1) / 3)
+slots = {}
+y = Y_BANK
+for row in range(p_rows + n_rows):
+    if row == p_rows:
+        y += CHANNEL - GAP
+    for column in range(3):
+        slots[row, column] = (X_BANK + column * (unit + GAP), y)
+    y += unit + GAP
+fixed = {(p_rows - 1, 1): "Cp_fix", (p_rows, 1): "Cn_fix"}
+left_over = {"p": round(counts["Cp_sw"]), "n": round(counts["Cn_sw"])}
+units_of = {}
+for (row, column), (x, y) in sorted(slots.items()):
+    side = "p" if row < p_rows else "n"
+    if (row, column) in fixed:
+        size = S[fixed[row, column]]
+        box = mim(size["w"], size["l"], x + (unit - size["w"]) / 2, y + (unit - size["l"]) / 2)
+        units_of[row, column] = ("fixed", box)
+    elif left_over[side] > 0:
+        left_over[side] -= 1
+        units_of[row, column] = ("switched", mim(unit, unit, x, y))
+assert not any(left_over.values()), "bank does not fit in its rows"
+bank_right = X_BANK + 3 * unit + 2 * GAP
+y_p_top = slots[p_rows - 1, 0][1] + unit
+y_n_bottom = slots[p_rows, 0][1]
+plate_p = rect("m5", X_BANK - 0.6, Y_BANK - 0.6, bank_right + 0.6, y_p_top + 0.6)
+y_n_top = slots[p_rows + n_rows - 1, 0][1] + unit
+plate_n = rect("m5", X_BANK - 0.6, y_n_bottom - 0.6, bank_right + 0.6, y_n_top + 0.6)
+label("m5", "gp", X_BANK, Y_BANK + 1)
+
+# bank straps on TopMetal2 run down each column; the middle one stops short of the fixed caps
+for column in range(3):
+    x = X_BANK + column * (unit + GAP) + unit / 2
+    rows = [row for row in range(p_rows + n_rows) if units_of.get((row, column), ("",))[0] == "switched"]
+    for row in rows:
+        top_plate(units_of[row, column][1], (x - 2.0, 0, x + 2.0, 1e9))
+    runs, run = [], [rows[0]]
+    for row in rows[1:]:
+        if row == run[-1] + 1:
+            run.append(row)
+        else:
+            runs.append(run)
+            run = [row]
+    runs.append(run)
+    for run in runs:
+        y1 = slots[run[0], column][1] + 1 if run[0] else y_bar[0]
+        rect("tm2", x - 2.0, y1, x + 2.0, slots[run[-1], column][1] + unit - 1)
+    cuts("tm1", x - 2.0, y_bar[0], x + 2.0, y_bar[1])
+for row in (0, p_rows + n_rows - 1):
+    y_row = slots[row, 0][1] + unit / 2
+    rect("tm2", X_BANK + unit / 2 - 2.0, y_row - 2.0, bank_right - unit / 2 + 2.0, y_row + 2.0)
+
+# fixed caps reach the rf_in channel through one TopMetal2 island
+x_mid = X_BANK + unit + GAP + unit / 2
+box_p, box_n = units_of[p_rows - 1, 1][1], units_of[p_rows, 1][1]
+for box in (box_p, box_n):
+    top_plate(box, (x_mid - 2.0, 0, x_mid + 2.0, 1e9))
+rect("tm2", x_mid - 2.0, box_p[1] + 1.0, x_mid + 2.0, box_n[3] - 1.0)
+y_channel = (y_p_top + y_n_bottom) / 2
+rect("tm1", TRUNK[0], y_channel - 1.2, x_mid + 2.0, y_channel + 1.2)
+cuts("tm1", x_mid - 2.0, y_channel - 1.2, x_mid + 2.0, y_channel + 1.2)
+
+# Rbank sits between the trunk and the bank
+rbank = Resistor(S["Rbank"]["w"], S["Rbank"]["l"], S["Rbank"]["segments"], 128.6, y_bar[1] + 2.5)
+rect("m1", TRUNK[0] + 0.3, rbank.start[1], rbank.start[2], rbank.start[3])
+stack("m1", "tm1", TRUNK[0] + 0.3, rbank.start[1] - 0.7, TRUNK[1] - 0.3, rbank.start[3] + 0.7)
+rect("m1", rbank.end[0], y_bar[0], rbank.end[2] + 1.2, rbank.end[3])
+stack("m1", "tm1", rbank.end[0], y_bar[0], rbank.end[2] + 1.2, y_bar[1])
+
+# GATE BIAS FEEDS
+# gp climbs to the lower bank plate at the row end, gn runs right and climbs past the bank.
+gp_bus = mp_row["units"][0].gate_y
+stack("m2", "m5", 196.0, gp_bus[0] - 0.2, 198.0, gp_bus[1] + 0.3)
+rect("m2", mp_row["right"].x2, gp_bus[0], 196.0, gp_bus[1])
+rect("m5", 196.0, gp_bus[0] - 0.2, 198.0, Y_BANK)
+
+gn_bus = mn_row["units"][0].gate_y
+rect("m2", mn_row["right"].x2, gn_bus[0], 232.9, gn_bus[1])
+stack("m2", "m5", 224.0, gn_bus[0] - 0.3, 226.0, gn_bus[1] + 0.3)
+rect("m5", 224.0, gn_bus[0] - 0.3, 226.0, y_n_bottom + 9.0)
+rect("m5", bank_right, y_n_bottom + 5.0, 226.0, y_n_bottom + 9.0)
+label("m5", "gn", 225.0, y_n_bottom + 7.0)
+
+# RANGE SWITCH GATE
+rsw = Resistor(S["Rsw"]["w"], S["Rsw"]["l"], S["Rsw"]["segments"], 208.0, 16.4, horizontal=True)
+vsw = sw_parts[0].gate_y
+rect("m1", rsw.start[0] - 0.17, vsw[0], rsw.start[2], rsw.start[3])
+cuts("m1", rsw.start[0] - 0.17, vsw[0], rsw.start[2], vsw[1])
+rect("m1", 205.5, rsw.end[1], rsw.end[2], rsw.end[3])
+cuts("m1", 205.5, rsw.end[1], 206.6, rsw.end[3])
+label("m2", "range_h", 206.0, (rsw.end[1] + rsw.end[3]) / 2)
+
+# CS GATE BIAS
+rgn = Resistor(S["Rgn"]["w"], S["Rgn"]["l"], S["Rgn"]["segments"], 199.5, 1.8, horizontal=True, first_joint="near")
+rect("m2", rgn.start[0], rgn.start[1], rgn.start[2], gn_bus[1])
+cuts("m1", *rgn.start)
+mrep_cs = Mos("nmos", S["Mrep_cs"]["w"], S["Mrep_cs"]["l"], S["Mrep_cs"]["ng"], 230.0, 8.5, gate="top",
+              extend=(1.5, 0), extend_upper=(0, rgn.end[2] - 230.0 - span(2)))
+rect("m2", mrep_cs.x1, mrep_cs.upper_y[0], mrep_cs.x2, mrep_cs.gate_y[1])
+mrep_cs.connect_gate()
+cuts("m1", *rgn.end)
+rect("m2", rgn.end[0], rgn.end[1], rgn.end[2], mrep_cs.upper_y[1])
+label("m2", "ib_cs", mrep_cs.x1 + 0.5, mrep_cs.gate_y[0] + 0.15)
+rect("m3", 228.5, 0.1, 229.1, mrep_cs.lower_y[1])
+cuts("m2", 228.5, 0.1, 229.1, 0.9)
+cuts("m2", 228.5, mrep_cs.lower_y[0], 229.1, mrep_cs.lower_y[1])
+
+rgp = Resistor(S["Rgp"]["w"], S["Rgp"]["l"], S["Rgp"]["segments"], 207.0, 28.0)
+stack("m1", "m3", rgp.start[0], rgp.start[1] - 0.9, rgp.start[2], rgp.start[3])
+rect("m3", rgp.start[0], y_csrf - 0.6, rgp.start[2], rgp.start[3])
+cuts("m3", rgp.start[0], y_csrf - 0.6, rgp.start[2], y_csrf + 0.6)
+stack("m1", "m5", rgp.end[0], rgp.end[1], rgp.end[2], rgp.end[3] + 0.8)
+rect("m5", bank_right, rgp.end[1], rgp.end[2], rgp.end[3] + 0.8)
+
+layout.write(sys.argv[1])
