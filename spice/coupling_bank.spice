@@ -1,4 +1,4 @@
-.subckt coupling_bank rf_in gn gp range_h vdd vss
+.subckt coupling_bank rf_in gn gp range_h bank vdd vss
 
 * FIXED PART
 XCn_fix rf_in gn cap_cmim w=8u l=8u                            ; 0.1 pF, alpha near 0.3 in range L

@@ -1,8 +1,12 @@
 * golnt top level
 
 .include lnta_core.spice
+.include mixer.spice
+.include ota.spice
 .include tia_cg.spice
 .include tia_cs.spice
+.include sum_network.spice
+.include bias.spice
 
 .subckt golnt rf_in lo_p lo_n iref range_h trim0 trim1 trim2 bb_p bb_n vdd vss
 

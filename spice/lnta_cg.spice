@@ -1,4 +1,4 @@
-.subckt lnta_cg rf_in cg_rf ib_cg vdd vss
+.subckt lnta_cg rf_in cg_rf ib_cg vbn vbp xp vdd vss
 
 * NMOS CG
 XMn cg_rf vbn rf_in vss sg13_lv_nmos w=100u l=0.13u ng=50      ; 7.1 mS at 0.44 mA, gm/Id 16, wider costs input capacitance
