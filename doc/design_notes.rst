@@ -36,6 +36,25 @@ LNTA core
   the NMOS margin at ss_cold against the PMOS margin at ff_cold. Both sit
   near 116 mV now (conv, project row cg_headroom).
 
+Drawn core
+----------
+
+- The extracted core loses about 2 dB of S11 in range H against its
+  schematic with no wire load: -9.50 dB against -11.59 dB at ss_hot and
+  -9.79 dB against -11.90 dB at tt (s11 bench with the LO static and the
+  range-switch Ron probe taken out, signoff sim on the extracted core). The
+  cap_cmim model has no bottom-plate capacitance, and the Metal5 plates put
+  86 fF from xp to vss and 90 and 101 fF on gn and gp. Dropping those
+  capacitors from the extracted netlist gains 0.72 dB (xp) and 0.96 dB (gn
+  and gp) at ss_hot, and the rf_in wiring another 0.35 dB. The bank keeps
+  its bottom plates on the gate side, where the CS gate capacitance divides
+  them down, and the fix belongs to the core sizing.
+- TopMetal1 may not cross a MIM edge (MIM.e in the kit's deck), so a top
+  plate is reached only through TopVia2 from TopMetal2. TopMetal2 over a
+  70 um plate is combed into 4 um straps, because a sheet wider than 30 um
+  needs slits (Slt.c.TM2). Stacked rppd segments are spaced 0.3 um, so that
+  their pSD and EXTBlock merge instead of failing pSD.b and EXTB.b.
+
 Mixers and TIAs
 ---------------
 
