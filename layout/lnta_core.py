@@ -392,75 +392,93 @@ for x in (6.0, 30.0):
     stack("m2", "m5", x, y_vdd + 0.05, x + 4, y_vdd + 0.95)
     rect("m5", x, y_vdd + 0.05, x + 4, cbp[1])
 
-# CS ROW
-# Each row holds the four units with a shorted dummy at both ends. Rows are listed bottom up with
-# the nets of their lower strap, upper strap and gate bus; a cascode row slots in the same way.
+# CS ROWS
+# Every row holds the four units with a shorted dummy at both ends. Rows are listed bottom up with
+# the nets of their lower strap, upper strap and gate bus, so a cascode row slots in between, and
+# facing straps of neighbouring rows are joined on Metal3.
 X_CS = 134.0
 X_TIE = X_CS - 2.5  # supply ties of the CS rows
 CS_PITCH = 14.5
 CS_ROWS = [
-    dict(name="MN", kind="nmos", y=3.5, gate="bottom", nets=("vss", "cs_rf", "gn"), tie="lower", dummy_w=3.0),
-    dict(name="MP", kind="pmos", y=8.0, gate="top", nets=("cs_rf", "vdd", "gp"), tie="upper", dummy_w=4.0),
+    dict(name="MN", kind="nmos", gate="bottom", nets=("vss", "cs_rf", "gn")),
+    dict(name="MP", kind="pmos", gate="top", nets=("cs_rf", "vdd", "gp")),
 ]
+DUMMY_FINGER = {"nmos": 1.5, "pmos": 2.0}
 row_of = {}
-for row in CS_ROWS:
+y = 3.5
+for number, row in enumerate(CS_ROWS):
     size = S[row["name"]]
+    if number:
+        below = CS_ROWS[number - 1]
+        assert below["nets"][1] == row["nets"][0], "facing straps of neighbouring rows must share a net"
+        y = below["units"][0].y2 + 3.0 + 0.9 * (below["gate"] == "top") + 0.9 * (row["gate"] == "bottom")
+    tie = "lower" if number < len(CS_ROWS) - 1 else "upper"
     offset = (span(S["MN"]["ng"]) - span(size["ng"])) / 2
-    x_first = X_CS + 2.0
     units = []
     for index in range(S["cs_units"]):
-        units.append(Mos(row["kind"], size["w"], size["l"], size["ng"], x_first + offset + index * CS_PITCH, row["y"],
+        units.append(Mos(row["kind"], size["w"], size["l"], size["ng"], X_CS + 2.0 + offset + index * CS_PITCH, y,
                          gate=row["gate"], extend=((CS_PITCH - span(size["ng"])) / 2 + 0.05,) * 2))
     x_dummy = units[0].x1 - 0.7 - span(2)
-    left = Mos(row["kind"], row["dummy_w"], size["l"], 2, x_dummy, row["y"], gate=row["gate"],
-               tie=row["tie"], extend=(x_dummy - X_TIE, 0.8))
-    right = Mos(row["kind"], row["dummy_w"], size["l"], 2, units[-1].x2 + 0.7, row["y"], gate=row["gate"],
-                tie=row["tie"], extend=(0.8, 0.8))
-    row.update(units=units, left=left, right=right)
+    reach = x_dummy - X_TIE if number in (0, len(CS_ROWS) - 1) else 0.8
+    left = Mos(row["kind"], 2 * DUMMY_FINGER[row["kind"]], size["l"], 2, x_dummy, y, gate=row["gate"],
+               tie=tie, extend=(reach, 0.8))
+    right = Mos(row["kind"], 2 * DUMMY_FINGER[row["kind"]], size["l"], 2, units[-1].x2 + 0.7, y, gate=row["gate"],
+                tie=tie, extend=(0.8, 0.8))
+    row.update(units=units, left=left, right=right, y=y)
     row_of[row["name"]] = row
 
     # GATE BUS
     bus = units[0].gate_y
-    rect("m2", left.x1, bus[0], right.x2 + 10, bus[1])
+    rect("m2", left.x1, bus[0], right.x2 + 0.8, bus[1])
     for index, unit in enumerate(units):
         unit.connect_gate()
     label("m2", row["nets"][2], left.x1 + 0.5, (bus[0] + bus[1]) / 2)
 
-mn_row, mp_row = row_of["MN"], row_of["MP"]
-cs_left, cs_right = mn_row["left"].x1, max(mn_row["right"].x2, mp_row["right"].x2)
+    # JOIN TO THE ROW BELOW
+    if number:
+        below = CS_ROWS[number - 1]
+        y_gap = (below["units"][0].y2 + units[0].y1) / 2
+        for unit in below["units"]:
+            for x in [unit.x1 + 1.0 + 3.0 * i for i in range(int((unit.x2 - unit.x1 - 1.6) // 3.0) + 1)]:
+                rect("m3", x, below["units"][0].upper_y[0], x + 0.6, units[0].lower_y[1])
+                cuts("m2", x, below["units"][0].upper_y[0], x + 0.6, below["units"][0].upper_y[1])
+                cuts("m2", x, units[0].lower_y[0], x + 0.6, units[0].lower_y[1])
+                if row["nets"][0] == "cs_rf":
+                    cuts("m3", x, y_gap - 0.6, x + 0.6, y_gap + 0.6)
+        if row["nets"][0] == "cs_rf":
+            y_csrf = y_gap
 
-# cs_rf joins the facing drain straps of the two rows
-y_csrf = (mn_row["units"][0].y2 + mp_row["units"][0].y1) / 2
-for unit in mn_row["units"]:
-    for x in [unit.x1 + 1.0 + 3.0 * i for i in range(4)]:
-        rect("m3", x, mn_row["units"][0].upper_y[0], x + 0.6, mp_row["units"][0].lower_y[1])
-        cuts("m2", x, mn_row["units"][0].upper_y[0], x + 0.6, mn_row["units"][0].upper_y[1])
-        cuts("m2", x, mp_row["units"][0].lower_y[0], x + 0.6, mp_row["units"][0].lower_y[1])
-        cuts("m3", x, y_csrf - 0.6, x + 0.6, y_csrf + 0.6)
+bottom_row, top_row = CS_ROWS[0], CS_ROWS[-1]
+mn_row, mp_row = row_of["MN"], row_of["MP"]
+cs_left = min(row["left"].x1 for row in CS_ROWS)
+cs_right = max(row["right"].x2 for row in CS_ROWS)
 rect("m4", cs_left, y_csrf - 0.6, RIGHT - 0.5, y_csrf + 0.6)
 label("m4", "cs_rf", cs_left + 1, y_csrf)
 
 # CS SUPPLIES
-x_tie = X_TIE
-y_cs_ntap = mp_row["units"][0].gate_y[1] + 0.9
-tap("ntap1", x_tie, y_cs_ntap, cs_right - x_tie, 1)
-rect("nwell", x_tie - 0.6, mp_row["y"] - 0.6, cs_right + 0.6, y_cs_ntap + 1.4)
+y_cs_ntap = top_row["units"][0].gate_y[1] + 0.9
+tap("ntap1", X_TIE, y_cs_ntap, cs_right - X_TIE, 1)
+y_well = min(row["y"] for row in CS_ROWS if row["kind"] == "pmos")
+rect("nwell", X_TIE - 0.6, y_well - 0.6, cs_right + 0.6, y_cs_ntap + 1.4)
 rect("m2", 128.0, y_cs_ntap + 0.1, cs_right - 0.3, y_cs_ntap + 0.9)
-for x in [x_tie + 1 + 4 * i for i in range(int((cs_right - x_tie - 2) // 4) + 1)]:
+for x in [X_TIE + 1 + 4 * i for i in range(int((cs_right - X_TIE - 2) // 4) + 1)]:
     cuts("m1", x, y_cs_ntap + 0.2, x + 0.6, y_cs_ntap + 0.8)
-rect("m3", x_tie, 0.1, x_tie + 0.6, mn_row["left"].lower_y[1])
-cuts("m2", x_tie, 0.1, x_tie + 0.6, 0.9)
-cuts("m2", x_tie, mn_row["left"].lower_y[0], x_tie + 0.6, mn_row["left"].lower_y[1])
-rect("m3", x_tie, mp_row["left"].upper_y[0], x_tie + 0.6, y_cs_ntap + 0.9)
-cuts("m2", x_tie, mp_row["left"].upper_y[0], x_tie + 0.6, mp_row["left"].upper_y[1])
-cuts("m2", x_tie, y_cs_ntap + 0.1, x_tie + 0.6, y_cs_ntap + 0.9)
+rect("m3", X_TIE, 0.1, X_TIE + 0.6, bottom_row["left"].lower_y[1])
+cuts("m2", X_TIE, 0.1, X_TIE + 0.6, 0.9)
+cuts("m2", X_TIE, bottom_row["left"].lower_y[0], X_TIE + 0.6, bottom_row["left"].lower_y[1])
+rect("m3", X_TIE, top_row["left"].upper_y[0], X_TIE + 0.6, y_cs_ntap + 0.9)
+cuts("m2", X_TIE, top_row["left"].upper_y[0], X_TIE + 0.6, top_row["left"].upper_y[1])
+cuts("m2", X_TIE, y_cs_ntap + 0.1, X_TIE + 0.6, y_cs_ntap + 0.9)
 rect("m3", 128.0, y_cs_ntap + 0.1, 128.8, y_vdd + 0.95)
 cuts("m2", 128.0, y_cs_ntap + 0.1, 128.8, y_cs_ntap + 0.9)
 cuts("m2", 128.0, y_vdd + 0.05, 128.8, y_vdd + 0.95)
 
+BANK_UNIT, GAP, CHANNEL = S["bank_unit"]["w"], 4.0, 6.0
+bank_right = 136.0 + 3 * BANK_UNIT + 2 * GAP
+
 # RANGE SWITCH
 # Drain strap on rf_in runs left into the trunk, source strap rises to the bank bar on TopMetal1.
-y_sw = 16.0
+y_sw = y_cs_ntap + 4.6
 sw_parts = []
 size = S["Msw"]
 part_w, part_ng = size["w"] / size["parts"], size["ng"] // size["parts"]
@@ -471,12 +489,12 @@ for index in range(size["parts"]):
 for part in sw_parts:
     part.connect_gate()
 sw_left, sw_right = sw_parts[0].x1, sw_parts[-1].x2
-rect("m2", sw_left, sw_parts[0].gate_y[0], 210.0, sw_parts[0].gate_y[1])
+rect("m2", sw_left, sw_parts[0].gate_y[0], bank_right + 6.0, sw_parts[0].gate_y[1])
 label("m2", "vsw", sw_left + 1, sum(sw_parts[0].gate_y) / 2)
 stack("m2", "tm1", TRUNK[0] + 0.3, sw_parts[0].lower_y[0] - 0.6, TRUNK[1] - 0.3, sw_parts[0].lower_y[1] + 0.1)
 
-y_bar = (22.0, 24.0)
-rect("tm1", X_CS - 4.0, y_bar[0], 206.0, y_bar[1])
+y_bar = (y_sw + 6.0, y_sw + 8.0)
+rect("tm1", X_CS - 4.0, y_bar[0], bank_right + 2.0, y_bar[1])
 label("tm1", "bank", X_CS, sum(y_bar) / 2)
 for x in [sw_left + 0.5 + 6.0 * i for i in range(int((sw_right - sw_left - 2.5) // 6.0) + 1)]:
     stack("m2", "tm1", x, sw_parts[0].upper_y[0], x + 2.0, sw_parts[0].upper_y[1] + 0.6)
@@ -485,12 +503,11 @@ for x in [sw_left + 0.5 + 6.0 * i for i in range(int((sw_right - sw_left - 2.5) 
 # COUPLING BANK
 # Three columns of unit MIMs. The PMOS-gate part fills the lower rows and the NMOS-gate part the
 # upper rows, each with its fixed cap in the middle column next to the rf_in channel between them.
-unit = S["bank_unit"]["w"]
+unit = BANK_UNIT
 UNIT_AREA = S["bank_unit"]["w"] * S["bank_unit"]["l"]
 counts = {name: S[name]["area"] / UNIT_AREA for name in ("Cn_sw", "Cp_sw")}
 assert all(abs(n - round(n)) < 1e-9 for n in counts.values()), "bank areas must be whole units"
-GAP, CHANNEL = 4.0, 6.0
-X_BANK, Y_BANK = 136.0, 27.0
+X_BANK, Y_BANK = 136.0, y_bar[1] + 3.0
 p_rows = math.ceil((round(counts["Cp_sw"]) + 1) / 3)
 n_rows = math.ceil((round(counts["Cn_sw"]) + 1) / 3)
 slots = {}
@@ -514,7 +531,6 @@ for (row, column), (x, y) in sorted(slots.items()):
         left_over[side] -= 1
         units_of[row, column] = ("switched", mim(unit, unit, x, y))
 assert not any(left_over.values()), "bank does not fit in its rows"
-bank_right = X_BANK + 3 * unit + 2 * GAP
 y_p_top = slots[p_rows - 1, 0][1] + unit
 y_n_bottom = slots[p_rows, 0][1]
 plate_p = rect("m5", X_BANK - 0.6, Y_BANK - 0.6, bank_right + 0.6, y_p_top + 0.6)
@@ -564,46 +580,50 @@ stack("m1", "tm1", rbank.end[0], y_bar[0], rbank.end[2] + 1.2, y_bar[1])
 # GATE BIAS FEEDS
 # gp climbs to the lower bank plate at the row end, gn runs right and climbs past the bank.
 gp_bus = mp_row["units"][0].gate_y
-stack("m2", "m5", 196.0, gp_bus[0] - 0.2, 198.0, gp_bus[1] + 0.3)
-rect("m2", mp_row["right"].x2, gp_bus[0], 196.0, gp_bus[1])
-rect("m5", 196.0, gp_bus[0] - 0.2, 198.0, Y_BANK)
-
-gn_bus = mn_row["units"][0].gate_y
-rect("m2", mn_row["right"].x2, gn_bus[0], 232.9, gn_bus[1])
-stack("m2", "m5", 224.0, gn_bus[0] - 0.3, 226.0, gn_bus[1] + 0.3)
-rect("m5", 224.0, gn_bus[0] - 0.3, 226.0, y_n_bottom + 9.0)
-rect("m5", bank_right, y_n_bottom + 5.0, 226.0, y_n_bottom + 9.0)
-label("m5", "gn", 225.0, y_n_bottom + 7.0)
-
-# RANGE SWITCH GATE
-rsw = Resistor(S["Rsw"]["w"], S["Rsw"]["l"], S["Rsw"]["segments"], 208.0, 16.4, horizontal=True)
-vsw = sw_parts[0].gate_y
-rect("m1", rsw.start[0] - 0.17, vsw[0], rsw.start[2], rsw.start[3])
-cuts("m1", rsw.start[0] - 0.17, vsw[0], rsw.start[2], vsw[1])
-rect("m1", 205.5, rsw.end[1], rsw.end[2], rsw.end[3])
-cuts("m1", 205.5, rsw.end[1], 206.6, rsw.end[3])
-label("m2", "range_h", 206.0, (rsw.end[1] + rsw.end[3]) / 2)
+x_gp = cs_right + 1.4
+stack("m2", "m5", x_gp, gp_bus[0] - 0.2, x_gp + 2.0, gp_bus[1] + 0.3)
+rect("m2", mp_row["right"].x2, gp_bus[0], x_gp, gp_bus[1])
+rect("m5", x_gp, gp_bus[0] - 0.2, x_gp + 2.0, Y_BANK)
 
 # CS GATE BIAS
-rgn = Resistor(S["Rgn"]["w"], S["Rgn"]["l"], S["Rgn"]["segments"], 199.5, 1.8, horizontal=True, first_joint="near")
+gn_bus = mn_row["units"][0].gate_y
+rgn = Resistor(S["Rgn"]["w"], S["Rgn"]["l"], S["Rgn"]["segments"], x_gp + 3.5, 1.8, horizontal=True, first_joint="near")
+x_gn = rgn.start[0] + 0.1
+rect("m2", mn_row["right"].x2, gn_bus[0], rgn.start[2] + 8.7, gn_bus[1])
+stack("m2", "m5", x_gn, gn_bus[0] - 0.3, x_gn + 2.0, gn_bus[1] + 0.3)
+rect("m5", x_gn, gn_bus[0] - 0.3, x_gn + 2.0, y_n_bottom + 9.0)
+rect("m5", bank_right, y_n_bottom + 5.0, x_gn + 2.0, y_n_bottom + 9.0)
+label("m5", "gn", x_gn + 1.0, y_n_bottom + 7.0)
 rect("m2", rgn.start[0], rgn.start[1], rgn.start[2], gn_bus[1])
 cuts("m1", *rgn.start)
-mrep_cs = Mos("nmos", S["Mrep_cs"]["w"], S["Mrep_cs"]["l"], S["Mrep_cs"]["ng"], 230.0, 8.5, gate="top",
-              extend=(1.5, 0), extend_upper=(0, rgn.end[2] - 230.0 - span(2)))
+
+x_rep = rgn.start[2] + 5.8
+mrep_cs = Mos("nmos", S["Mrep_cs"]["w"], S["Mrep_cs"]["l"], S["Mrep_cs"]["ng"], x_rep, 8.5, gate="top",
+              extend=(1.5, 0), extend_upper=(x_rep - rgn.end[0], 0))
 rect("m2", mrep_cs.x1, mrep_cs.upper_y[0], mrep_cs.x2, mrep_cs.gate_y[1])
 mrep_cs.connect_gate()
 cuts("m1", *rgn.end)
 rect("m2", rgn.end[0], rgn.end[1], rgn.end[2], mrep_cs.upper_y[1])
 label("m2", "ib_cs", mrep_cs.x1 + 0.5, mrep_cs.gate_y[0] + 0.15)
-rect("m3", 228.5, 0.1, 229.1, mrep_cs.lower_y[1])
-cuts("m2", 228.5, 0.1, 229.1, 0.9)
-cuts("m2", 228.5, mrep_cs.lower_y[0], 229.1, mrep_cs.lower_y[1])
+rect("m3", x_rep - 1.5, 0.1, x_rep - 0.9, mrep_cs.lower_y[1])
+cuts("m2", x_rep - 1.5, 0.1, x_rep - 0.9, 0.9)
+cuts("m2", x_rep - 1.5, mrep_cs.lower_y[0], x_rep - 0.9, mrep_cs.lower_y[1])
+assert mrep_cs.x2 < RIGHT - 1.0, "the CS bias runs past the rails"
 
-rgp = Resistor(S["Rgp"]["w"], S["Rgp"]["l"], S["Rgp"]["segments"], 207.0, 28.0)
+rgp = Resistor(S["Rgp"]["w"], S["Rgp"]["l"], S["Rgp"]["segments"], bank_right + 3.0, Y_BANK + 1.0)
 stack("m1", "m3", rgp.start[0], rgp.start[1] - 0.9, rgp.start[2], rgp.start[3])
 rect("m3", rgp.start[0], y_csrf - 0.6, rgp.start[2], rgp.start[3])
 cuts("m3", rgp.start[0], y_csrf - 0.6, rgp.start[2], y_csrf + 0.6)
-stack("m1", "m5", rgp.end[0], rgp.end[1], rgp.end[2], rgp.end[3] + 0.8)
-rect("m5", bank_right, rgp.end[1], rgp.end[2], rgp.end[3] + 0.8)
+stack("m1", "m5", rgp.end[0], rgp.end[1] - 0.9, rgp.end[2], rgp.end[3])
+rect("m5", bank_right, rgp.end[1] - 0.9, rgp.end[2], rgp.end[3])
+
+# RANGE SWITCH GATE
+rsw = Resistor(S["Rsw"]["w"], S["Rsw"]["l"], S["Rsw"]["segments"], bank_right + 4.0, y_sw + 0.4, horizontal=True)
+vsw = sw_parts[0].gate_y
+rect("m1", rsw.start[0] - 0.17, vsw[0], rsw.start[2], rsw.start[3])
+cuts("m1", rsw.start[0] - 0.17, vsw[0], rsw.start[2], vsw[1])
+rect("m1", bank_right + 1.5, rsw.end[1], rsw.end[2], rsw.end[3])
+cuts("m1", bank_right + 1.5, rsw.end[1], bank_right + 2.6, rsw.end[3])
+label("m2", "range_h", bank_right + 2.0, (rsw.end[1] + rsw.end[3]) / 2)
 
 layout.write(sys.argv[1])
