@@ -10,7 +10,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
 # DEVICE SIZES
 # Sizes in um as in the schematic. A long rppd is drawn as straight segments in series, and a
-# large MOS as parallel parts, which LVS merges back. The bank caps are counted in units.
+# large MOS as parallel parts, which LVS merges back. A switched bank cap is given by its area and
+# drawn as unit squares, the last one sized to make up the area.
 SIZES = {
     "Mn": dict(w=100, l=0.13, ng=50),
     "Mp": dict(w=90, l=0.13, ng=45),
@@ -29,9 +30,9 @@ SIZES = {
     "Rbank": dict(w=0.5, l=97, segments=4),
     "Cn_fix": dict(w=8, l=8),
     "Cp_fix": dict(w=10, l=10),
-    "bank_unit": dict(w=20, l=20),
     "Cn_sw": dict(area=40 * 40 + 20 * 20),
     "Cp_sw": dict(area=2 * 40 * 40),
+    "bank": dict(unit=20, columns=3),
     "MN": dict(w=37.5, l=0.13, ng=25),
     "MP": dict(w=40, l=0.13, ng=20),
     "cs_units": 4,
@@ -244,23 +245,6 @@ def span(fingers):
 
 S = SIZES
 TRUNK = (120.0, 124.8)  # rf_in, TopMetal1
-TRUNK_TOP = 176.0
-RIGHT = 234.0
-
-# SUBSTRATE RAIL
-rect("m1", -3, 0, RIGHT, 1)
-rect("m2", -3, 0.05, RIGHT, 0.95)
-tap("ptap1", -3, 0, RIGHT + 3, 1)
-for x in range(-2, int(RIGHT) - 2, 4):
-    cuts("m1", x, 0.2, x + 2, 0.8)
-label("m2", "vss", 1, 0.5)
-
-# RF INPUT TRUNK
-rect("tm1", TRUNK[0], 0, TRUNK[1], TRUNK_TOP)
-rect("tm2", TRUNK[0], 0, TRUNK[1], TRUNK_TOP)
-for y in range(4, int(TRUNK_TOP) - 4, 12):
-    cuts("tm1", TRUNK[0], y, TRUNK[1], y + 3)
-label("tm1", "rf_in", (TRUNK[0] + TRUNK[1]) / 2, 1)
 
 # CG DEVICES
 # Mn sits on the trunk side of the cg_rf strap and Mp above it, each with its Rb beside the trunk.
@@ -452,7 +436,6 @@ bottom_row, top_row = CS_ROWS[0], CS_ROWS[-1]
 mn_row, mp_row = row_of["MN"], row_of["MP"]
 cs_left = min(row["left"].x1 for row in CS_ROWS)
 cs_right = max(row["right"].x2 for row in CS_ROWS)
-rect("m4", cs_left, y_csrf - 0.6, RIGHT - 0.5, y_csrf + 0.6)
 label("m4", "cs_rf", cs_left + 1, y_csrf)
 
 # CS SUPPLIES
@@ -473,8 +456,18 @@ rect("m3", 128.0, y_cs_ntap + 0.1, 128.8, y_vdd + 0.95)
 cuts("m2", 128.0, y_cs_ntap + 0.1, 128.8, y_cs_ntap + 0.9)
 cuts("m2", 128.0, y_vdd + 0.05, 128.8, y_vdd + 0.95)
 
-BANK_UNIT, GAP, CHANNEL = S["bank_unit"]["w"], 4.0, 6.0
-bank_right = 136.0 + 3 * BANK_UNIT + 2 * GAP
+BANK_UNIT, BANK_COLUMNS, GAP, CHANNEL = S["bank"]["unit"], S["bank"]["columns"], 4.0, 6.0
+X_BANK = 136.0
+
+
+def bank_squares(area):
+    count = max(1, round(area / BANK_UNIT ** 2))
+    return [BANK_UNIT] * (count - 1) + [math.sqrt(area - (count - 1) * BANK_UNIT ** 2)]
+
+
+squares = {"p": bank_squares(S["Cp_sw"]["area"]), "n": bank_squares(S["Cn_sw"]["area"])}
+pitch = max(BANK_UNIT, *squares["p"], *squares["n"]) + GAP
+bank_right = X_BANK + BANK_COLUMNS * pitch - GAP
 
 # RANGE SWITCH
 # Drain strap on rf_in runs left into the trunk, source strap rises to the bank bar on TopMetal1.
@@ -501,49 +494,57 @@ for x in [sw_left + 0.5 + 6.0 * i for i in range(int((sw_right - sw_left - 2.5) 
     rect("tm1", x, sw_parts[0].upper_y[0], x + 2.0, y_bar[1])
 
 # COUPLING BANK
-# Three columns of unit MIMs. The PMOS-gate part fills the lower rows and the NMOS-gate part the
-# upper rows, each with its fixed cap in the middle column next to the rf_in channel between them.
-unit = BANK_UNIT
-UNIT_AREA = S["bank_unit"]["w"] * S["bank_unit"]["l"]
-counts = {name: S[name]["area"] / UNIT_AREA for name in ("Cn_sw", "Cp_sw")}
-assert all(abs(n - round(n)) < 1e-9 for n in counts.values()), "bank areas must be whole units"
-X_BANK, Y_BANK = 136.0, y_bar[1] + 3.0
-p_rows = math.ceil((round(counts["Cp_sw"]) + 1) / 3)
-n_rows = math.ceil((round(counts["Cn_sw"]) + 1) / 3)
-slots = {}
-y = Y_BANK
-for row in range(p_rows + n_rows):
-    if row == p_rows:
-        y += CHANNEL - GAP
-    for column in range(3):
-        slots[row, column] = (X_BANK + column * (unit + GAP), y)
-    y += unit + GAP
-fixed = {(p_rows - 1, 1): "Cp_fix", (p_rows, 1): "Cn_fix"}
-left_over = {"p": round(counts["Cp_sw"]), "n": round(counts["Cn_sw"])}
-units_of = {}
-for (row, column), (x, y) in sorted(slots.items()):
-    side = "p" if row < p_rows else "n"
-    if (row, column) in fixed:
-        size = S[fixed[row, column]]
-        box = mim(size["w"], size["l"], x + (unit - size["w"]) / 2, y + (unit - size["l"]) / 2)
-        units_of[row, column] = ("fixed", box)
-    elif left_over[side] > 0:
-        left_over[side] -= 1
-        units_of[row, column] = ("switched", mim(unit, unit, x, y))
-assert not any(left_over.values()), "bank does not fit in its rows"
-y_p_top = slots[p_rows - 1, 0][1] + unit
-y_n_bottom = slots[p_rows, 0][1]
-plate_p = rect("m5", X_BANK - 0.6, Y_BANK - 0.6, bank_right + 0.6, y_p_top + 0.6)
-y_n_top = slots[p_rows + n_rows - 1, 0][1] + unit
-plate_n = rect("m5", X_BANK - 0.6, y_n_bottom - 0.6, bank_right + 0.6, y_n_top + 0.6)
-label("m5", "gp", X_BANK, Y_BANK + 1)
+# Unit MIMs in BANK_COLUMNS columns. The PMOS-gate part fills the lower rows and the NMOS-gate
+# part the upper rows, each with its fixed cap in the middle column beside the rf_in channel
+# between them. Bottom plates stay on the gate side.
+Y_BANK = y_bar[1] + 3.0
+middle = BANK_COLUMNS // 2
+p_rows = math.ceil((len(squares["p"]) + 1) / BANK_COLUMNS)
+n_rows = math.ceil((len(squares["n"]) + 1) / BANK_COLUMNS)
+fixed = {(p_rows - 1, middle): "Cp_fix", (p_rows, middle): "Cn_fix"}
 
-# bank straps on TopMetal2 run down each column; the middle one stops short of the fixed caps
-for column in range(3):
-    x = X_BANK + column * (unit + GAP) + unit / 2
-    rows = [row for row in range(p_rows + n_rows) if units_of.get((row, column), ("",))[0] == "switched"]
+
+def slot(row, column):
+    return X_BANK + column * pitch, Y_BANK + row * pitch + (CHANNEL - GAP) * (row >= p_rows)
+
+
+def centred(w, l, row, column):
+    x, y = slot(row, column)
+    side = pitch - GAP
+    return mim(w, l, x + (side - w) / 2, y + (side - l) / 2)
+
+
+caps = {}
+for key, name in fixed.items():
+    caps[key] = ("fixed", centred(S[name]["w"], S[name]["l"], *key), "p" if key[0] < p_rows else "n")
+order = {"p": [(row, column) for row in range(p_rows) for column in range(BANK_COLUMNS)],
+         "n": [(row, column) for row in range(p_rows, p_rows + n_rows) for column in range(BANK_COLUMNS)]}
+for side in ("p", "n"):
+    free = [key for key in order[side] if key not in fixed]
+    for key, size in zip(free, squares[side]):
+        caps[key] = ("switched", centred(size, size, *key), side)
+
+# bottom plates, bridged to the right and upward within each part
+for (row, column), (kind, box, side) in caps.items():
+    rect("m5", box[0] - 0.6, box[1] - 0.6, box[2] + 0.6, box[3] + 0.6)
+    for other in ((row, column + 1), (row + 1, column)):
+        if other in caps and caps[other][2] == side:
+            near = caps[other][1]
+            if other[0] == row:
+                rect("m5", box[2], max(box[1], near[1]) - 0.6, near[0], min(box[3], near[3]) + 0.6)
+            else:
+                rect("m5", max(box[0], near[0]) - 0.6, box[3], min(box[2], near[2]) + 0.6, near[1])
+y_p_top = max(box[3] for kind, box, side in caps.values() if side == "p")
+y_n_bottom = min(box[1] for kind, box, side in caps.values() if side == "n")
+y_n_top = max(box[3] for kind, box, side in caps.values() if side == "n")
+label("m5", "gp", caps[0, 0][1][0], caps[0, 0][1][1])
+
+# bank straps on TopMetal2 run up each column and across every row but the two beside the channel
+columns = [slot(0, column)[0] + (pitch - GAP) / 2 for column in range(BANK_COLUMNS)]
+for column, x in enumerate(columns):
+    rows = sorted(row for (row, other), (kind, box, side) in caps.items() if other == column and kind == "switched")
     for row in rows:
-        top_plate(units_of[row, column][1], (x - 2.0, 0, x + 2.0, 1e9))
+        top_plate(caps[row, column][1], (x - 2.0, 0, x + 2.0, 1e9))
     runs, run = [], [rows[0]]
     for row in rows[1:]:
         if row == run[-1] + 1:
@@ -553,16 +554,18 @@ for column in range(3):
             run = [row]
     runs.append(run)
     for run in runs:
-        y1 = slots[run[0], column][1] + 1 if run[0] else y_bar[0]
-        rect("tm2", x - 2.0, y1, x + 2.0, slots[run[-1], column][1] + unit - 1)
+        y1 = caps[run[0], column][1][1] + 1 if run[0] else y_bar[0]
+        rect("tm2", x - 2.0, y1, x + 2.0, caps[run[-1], column][1][3] - 1)
     cuts("tm1", x - 2.0, y_bar[0], x + 2.0, y_bar[1])
-for row in (0, p_rows + n_rows - 1):
-    y_row = slots[row, 0][1] + unit / 2
-    rect("tm2", X_BANK + unit / 2 - 2.0, y_row - 2.0, bank_right - unit / 2 + 2.0, y_row + 2.0)
+for row in range(p_rows + n_rows):
+    used = [column for column in range(BANK_COLUMNS) if caps.get((row, column), ("",))[0] == "switched"]
+    if row not in (p_rows - 1, p_rows) and len(used) > 1:
+        y_row = (caps[row, used[0]][1][1] + caps[row, used[0]][1][3]) / 2
+        rect("tm2", columns[used[0]] - 2.0, y_row - 2.0, columns[used[-1]] + 2.0, y_row + 2.0)
 
 # fixed caps reach the rf_in channel through one TopMetal2 island
-x_mid = X_BANK + unit + GAP + unit / 2
-box_p, box_n = units_of[p_rows - 1, 1][1], units_of[p_rows, 1][1]
+x_mid = columns[middle]
+box_p, box_n = caps[p_rows - 1, middle][1], caps[p_rows, middle][1]
 for box in (box_p, box_n):
     top_plate(box, (x_mid - 2.0, 0, x_mid + 2.0, 1e9))
 rect("tm2", x_mid - 2.0, box_p[1] + 1.0, x_mid + 2.0, box_n[3] - 1.0)
@@ -583,13 +586,13 @@ gp_bus = mp_row["units"][0].gate_y
 x_gp = cs_right + 1.4
 stack("m2", "m5", x_gp, gp_bus[0] - 0.2, x_gp + 2.0, gp_bus[1] + 0.3)
 rect("m2", mp_row["right"].x2, gp_bus[0], x_gp, gp_bus[1])
-rect("m5", x_gp, gp_bus[0] - 0.2, x_gp + 2.0, Y_BANK)
+rect("m5", x_gp, gp_bus[0] - 0.2, x_gp + 2.0, Y_BANK + 2.0)
 
 # CS GATE BIAS
 gn_bus = mn_row["units"][0].gate_y
 rgn = Resistor(S["Rgn"]["w"], S["Rgn"]["l"], S["Rgn"]["segments"], x_gp + 3.5, 1.8, horizontal=True, first_joint="near")
-x_gn = rgn.start[0] + 0.1
-rect("m2", mn_row["right"].x2, gn_bus[0], rgn.start[2] + 8.7, gn_bus[1])
+x_gn = max(rgn.start[0] + 0.1, bank_right + 6.0)
+rect("m2", mn_row["right"].x2, gn_bus[0], x_gn + 2.0, gn_bus[1])
 stack("m2", "m5", x_gn, gn_bus[0] - 0.3, x_gn + 2.0, gn_bus[1] + 0.3)
 rect("m5", x_gn, gn_bus[0] - 0.3, x_gn + 2.0, y_n_bottom + 9.0)
 rect("m5", bank_right, y_n_bottom + 5.0, x_gn + 2.0, y_n_bottom + 9.0)
@@ -608,7 +611,6 @@ label("m2", "ib_cs", mrep_cs.x1 + 0.5, mrep_cs.gate_y[0] + 0.15)
 rect("m3", x_rep - 1.5, 0.1, x_rep - 0.9, mrep_cs.lower_y[1])
 cuts("m2", x_rep - 1.5, 0.1, x_rep - 0.9, 0.9)
 cuts("m2", x_rep - 1.5, mrep_cs.lower_y[0], x_rep - 0.9, mrep_cs.lower_y[1])
-assert mrep_cs.x2 < RIGHT - 1.0, "the CS bias runs past the rails"
 
 rgp = Resistor(S["Rgp"]["w"], S["Rgp"]["l"], S["Rgp"]["segments"], bank_right + 3.0, Y_BANK + 1.0)
 stack("m1", "m3", rgp.start[0], rgp.start[1] - 0.9, rgp.start[2], rgp.start[3])
@@ -625,5 +627,24 @@ cuts("m1", rsw.start[0] - 0.17, vsw[0], rsw.start[2], vsw[1])
 rect("m1", bank_right + 1.5, rsw.end[1], rsw.end[2], rsw.end[3])
 cuts("m1", bank_right + 1.5, rsw.end[1], bank_right + 2.6, rsw.end[3])
 label("m2", "range_h", bank_right + 2.0, (rsw.end[1] + rsw.end[3]) / 2)
+
+rect("m4", cs_left, y_csrf - 0.6, max(rgp.start[2], rgn.end[2]) + 0.5, y_csrf + 0.6)
+
+# RF INPUT TRUNK
+trunk_top = cxp[-1][3] - 1.0
+rect("tm1", TRUNK[0], 0, TRUNK[1], y_channel + 1.2)
+rect("tm2", TRUNK[0], cxp[0][1], TRUNK[1], trunk_top)
+for y in range(int(cxp[0][1]) + 1, int(y_channel) - 3, 8):
+    cuts("tm1", TRUNK[0], y, TRUNK[1], y + 3)
+label("tm1", "rf_in", (TRUNK[0] + TRUNK[1]) / 2, 1)
+
+# SUBSTRATE RAIL
+right = top.dbbox().right + 1.0
+rect("m1", -3, 0, right, 1)
+rect("m2", -3, 0.05, right, 0.95)
+tap("ptap1", -3, 0, right + 3, 1)
+for x in range(-2, int(right) - 2, 4):
+    cuts("m1", x, 0.2, x + 2, 0.8)
+label("m2", "vss", 1, 0.5)
 
 layout.write(sys.argv[1])
