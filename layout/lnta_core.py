@@ -462,7 +462,7 @@ X_BANK = 136.0
 
 def bank_squares(area):
     count = max(1, round(area / BANK_UNIT ** 2))
-    return [BANK_UNIT] * (count - 1) + [math.sqrt(area - (count - 1) * BANK_UNIT ** 2)]
+    return [BANK_UNIT] * (count - 1) + [round(math.sqrt(area - (count - 1) * BANK_UNIT ** 2), 2)]
 
 
 squares = {"p": bank_squares(S["Cp_sw"]["area"]), "n": bank_squares(S["Cn_sw"]["area"])}
@@ -591,7 +591,8 @@ rect("m5", x_gp, gp_bus[0] - 0.2, x_gp + 2.0, Y_BANK + 2.0)
 # CS GATE BIAS
 gn_bus = mn_row["units"][0].gate_y
 rgn = Resistor(S["Rgn"]["w"], S["Rgn"]["l"], S["Rgn"]["segments"], x_gp + 3.5, 1.8, horizontal=True, first_joint="near")
-x_gn = max(rgn.start[0] + 0.1, bank_right + 6.0)
+x_rgp = bank_right + 3.0
+x_gn = max(rgn.start[0] + 0.1, x_rgp + S["Rgp"]["segments"] * (S["Rgp"]["w"] + 0.3) + 1.5)
 rect("m2", mn_row["right"].x2, gn_bus[0], x_gn + 2.0, gn_bus[1])
 stack("m2", "m5", x_gn, gn_bus[0] - 0.3, x_gn + 2.0, gn_bus[1] + 0.3)
 rect("m5", x_gn, gn_bus[0] - 0.3, x_gn + 2.0, y_n_bottom + 9.0)
@@ -612,12 +613,12 @@ rect("m3", x_rep - 1.5, 0.1, x_rep - 0.9, mrep_cs.lower_y[1])
 cuts("m2", x_rep - 1.5, 0.1, x_rep - 0.9, 0.9)
 cuts("m2", x_rep - 1.5, mrep_cs.lower_y[0], x_rep - 0.9, mrep_cs.lower_y[1])
 
-rgp = Resistor(S["Rgp"]["w"], S["Rgp"]["l"], S["Rgp"]["segments"], bank_right + 3.0, Y_BANK + 1.0)
+rgp = Resistor(S["Rgp"]["w"], S["Rgp"]["l"], S["Rgp"]["segments"], x_rgp, Y_BANK + 1.0)
 stack("m1", "m3", rgp.start[0], rgp.start[1] - 0.9, rgp.start[2], rgp.start[3])
 rect("m3", rgp.start[0], y_csrf - 0.6, rgp.start[2], rgp.start[3])
 cuts("m3", rgp.start[0], y_csrf - 0.6, rgp.start[2], y_csrf + 0.6)
 stack("m1", "m5", rgp.end[0], rgp.end[1] - 0.9, rgp.end[2], rgp.end[3])
-rect("m5", bank_right, rgp.end[1] - 0.9, rgp.end[2], rgp.end[3])
+rect("m5", bank_right, rgp.end[1] - 0.3, rgp.end[2], rgp.end[3])
 
 # RANGE SWITCH GATE
 rsw = Resistor(S["Rsw"]["w"], S["Rsw"]["l"], S["Rsw"]["segments"], bank_right + 4.0, y_sw + 0.4, horizontal=True)
