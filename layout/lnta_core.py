@@ -186,14 +186,13 @@ class Mos:
                 xc = start + i * 0.36 + 0.08
                 self.gate_vias.append((xc - 0.145, metal[0], xc + 0.145, metal[1]))
 
-    def connect_gate(self, skip=()):
-        for index, box in enumerate(self.gate_vias):
-            if index not in skip:
-                cuts("m1", *box)
+    def connect_gate(self):
+        for box in self.gate_vias:
+            cuts("m1", *box)
 
 
 class Resistor:
-    """An rppd drawn as straight segments in series. Returns the free heads as (x1, y1, x2, y2) on Metal1."""
+    """An rppd drawn as straight segments in series, with start and end its free heads on Metal1."""
 
     def __init__(self, w, l, segments, x, y, horizontal=False, pitch=0.3, first_joint="far"):
         lengths = [round(l / segments, 2)] * (segments - 1)
@@ -202,15 +201,14 @@ class Resistor:
         step = w + pitch
         for index, length in enumerate(lengths):
             if horizontal:
-                cell = place("rppd", dict(w=f"{w}u", l=f"{length}u", b=0), x + length, y + index * step, rotation=1)
+                place("rppd", dict(w=f"{w}u", l=f"{length}u", b=0), x + length, y + index * step, rotation=1)
                 near = (x - 0.43, y + index * step + 0.02, x - 0.13, y + index * step + w - 0.02)
                 far = (x + length + 0.13, y + index * step + 0.02, x + length + 0.43, y + index * step + w - 0.02)
             else:
-                cell = place("rppd", dict(w=f"{w}u", l=f"{length}u", b=0), x + index * step, y)
+                place("rppd", dict(w=f"{w}u", l=f"{length}u", b=0), x + index * step, y)
                 near = (x + index * step + 0.02, y - 0.43, x + index * step + w - 0.02, y - 0.13)
                 far = (x + index * step + 0.02, y + length + 0.13, x + index * step + w - 0.02, y + length + 0.43)
             self.heads.append((near, far))
-        self.length = max(lengths)
         flip = first_joint != "far"
         for index in range(segments - 1):
             end = 1 if (index % 2 == 0) != flip else 0
@@ -236,7 +234,6 @@ def top_plate(box, region=None):
 
 def tap(kind, x, y, w, l):
     place(kind, dict(w=f"{w}u", l=f"{l}u"), x, y)
-    return (x + 0.23, y + 0.03, x + w - 0.23, y + l - 0.03) if w > l else (x + 0.08, y + 0.18, x + w - 0.08, y + l - 0.18)
 
 
 def span(fingers):
@@ -244,7 +241,7 @@ def span(fingers):
 
 
 S = SIZES
-TRUNK = (120.0, 124.8)  # rf_in, TopMetal1
+TRUNK = (120.0, 124.8)  # rf_in on TopMetal1 and TopMetal2
 
 # CG DEVICES
 # Mn sits on the trunk side of the cg_rf strap and Mp above it, each with its Rb beside the trunk.
@@ -266,9 +263,10 @@ for x in [x_cg + 1 + 3 * i for i in range(int((mp.x2 - x_cg - 1.6) // 3) + 1)]:
     cuts("m2", x, mn.upper_y[0], x + 0.6, mn.upper_y[1])
     cuts("m2", x, mp.lower_y[0], x + 0.6, mp.lower_y[1])
     cuts("m3", x, axis - 0.6, x + 0.6, axis + 0.6)
-cg_rf = rect("m4", 28.0, axis - 0.6, mp.x2, axis + 0.6)
+rect("m4", 28.0, axis - 0.6, mp.x2, axis + 0.6)
 label("m4", "cg_rf", 60, axis)
 
+# Rbn and Rbp, mirrored
 x_rb = TRUNK[0] - 6.5
 rbn = Resistor(S["Rbn"]["w"], S["Rbn"]["l"], 1, x_rb, 2.5)
 rect("m1", rbn.start[0], 0.5, rbn.start[2], rbn.start[3])
@@ -308,6 +306,7 @@ for index in range(S["Cxp"]["count"]):
 rect("m5", x_xp, mp.upper_y[0], x_xp + 3.0, cxp[0][1])
 rect("m5", cxp[0][0] - 0.6, cxp[0][1] - 0.6, cxp[-1][2] + 0.6, cxp[-1][3] + 0.6)
 label("m5", "xp", x_xp + 1.5, y_vdd - 2)
+
 # TopMetal2 over a plate is combed, because a solid sheet would need slits.
 x_cxp_tm2 = cxp[0][0] + 4.0
 for box in cxp:
