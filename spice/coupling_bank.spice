@@ -12,8 +12,8 @@ XRsw range_h vsw vss rppd w=0.5u l=78u                         ; 40 kohm, gate f
 XRbank rf_in bank vss rppd w=0.5u l=97u                        ; 50 kohm, holds the open bank at the rf_in level
 
 * SWITCHED PART
-XCn_sw1 bank gn cap_cmim w=40u l=40u                           ; 3.0 pF with Cn_sw2, alpha 0.93 in range H
-XCn_sw2 bank gn cap_cmim w=20u l=20u
-XCp_sw1 bank gp cap_cmim w=40u l=40u                           ; 4.8 pF with Cp_sw2
-XCp_sw2 bank gp cap_cmim w=40u l=40u
+XCn_sw1 bank gn cap_cmim w=56u l=56u                           ; 7.1 pF with Cn_sw2, alpha 0.96 in range H
+XCn_sw2 bank gn cap_cmim w=40u l=40u
+XCp_sw1 bank gp cap_cmim w=56u l=56u                           ; 9.4 pF with Cp_sw2, alpha 0.97
+XCp_sw2 bank gp cap_cmim w=56u l=56u
 .ends coupling_bank
