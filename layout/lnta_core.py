@@ -245,9 +245,10 @@ TRUNK = (120.0, 124.8)  # rf_in on TopMetal1 and TopMetal2
 
 # CG DEVICES
 # Mn sits on the trunk side of the cg_rf strap and Mp above it, each with its Rb beside the trunk.
+# Both gate straps face away from the rf_in strap, which keeps vbn, held by Cbn, off the input.
 y_mn = 11.0
 x_cg = TRUNK[0] - 12 - span(S["Mn"]["ng"])
-mn = Mos("nmos", S["Mn"]["w"], S["Mn"]["l"], S["Mn"]["ng"], x_cg, y_mn, gate="bottom",
+mn = Mos("nmos", S["Mn"]["w"], S["Mn"]["l"], S["Mn"]["ng"], x_cg, y_mn, gate="top",
          extend=(0, TRUNK[1] - x_cg - span(S["Mn"]["ng"])), extend_upper=(0, 0))
 mn.connect_gate()
 stack("m2", "tm1", TRUNK[0] + 0.5, mn.lower_y[0] - 0.5, TRUNK[1] - 0.5, mn.lower_y[1] + 0.5)
@@ -338,8 +339,10 @@ cbn = mim(S["Cbn"]["w"], S["Cbn"]["l"], 2.0, cbp[3] + 2.0)
 x_vbn_tm2 = cbn[2] + 0.5
 rect("m2", cbn[2] + 0.5, mn.gate_y[0], mn.x2, mn.gate_y[1])
 label("m2", "vbn", 60, (mn.gate_y[0] + mn.gate_y[1]) / 2)
-stack("m2", "tm2", x_vbn_tm2, mn.gate_y[0], x_vbn_tm2 + 2.2, mn.gate_y[0] + 2.2)
-rect("tm2", x_vbn_tm2, mn.gate_y[0], x_vbn_tm2 + 2.2, (cbn[1] + cbn[3]) / 2 + 2.2)
+y_vbn_stack = mn.y1 - 0.5
+rect("m2", x_vbn_tm2, y_vbn_stack, x_vbn_tm2 + 2.2, mn.gate_y[1])
+stack("m2", "tm2", x_vbn_tm2, y_vbn_stack, x_vbn_tm2 + 2.2, y_vbn_stack + 2.2)
+rect("tm2", x_vbn_tm2, y_vbn_stack, x_vbn_tm2 + 2.2, (cbn[1] + cbn[3]) / 2 + 2.2)
 middle = (cbn[0] + cbn[2]) / 2
 rect("tm2", middle - 2.2, (cbn[1] + cbn[3]) / 2 - 2.2, x_vbn_tm2 + 2.2, (cbn[1] + cbn[3]) / 2 + 2.2)
 top_plate(cbn, (middle - 2.2, cbn[1] + 2, middle + 2.2, cbn[3] - 2))
