@@ -49,6 +49,12 @@ Drawn core
   and gp) at ss_hot, and the rf_in wiring another 0.35 dB. The bank keeps
   its bottom plates on the gate side, where the CS gate capacitance divides
   them down, and the fix belongs to the core sizing.
+- With the bank caps doubled for alpha 0.96 and the CS PMOS at 32u, the
+  extracted core reads -8.97 dB at ss_hot in range H with the LO running
+  (-9.58 dB with it static), where the schematic with the wire estimates
+  reads -10.61 dB (s11 bench with the LO running, signoff sim at ss_hot on
+  the extracted core). It carries 130 fF on gn, 143 fF on gp and 124 fF on
+  xp against the 20 fF each that the estimates held.
 - TopMetal1 may not cross a MIM edge (MIM.e in the kit's deck), so a top
   plate is reached only through TopVia2 from TopMetal2. TopMetal2 over a
   70 um plate is combed into 4 um straps, because a sheet wider than 30 um
