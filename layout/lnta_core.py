@@ -526,16 +526,19 @@ for side in ("p", "n"):
     for key, size in zip(free, squares[side]):
         caps[key] = ("switched", centred(size, size, *key), side)
 
-# bottom plates, bridged to the right and upward within each part
+# bottom plates, joined to the right and upward within each part
+# The joins are narrow straps, because Metal5 between the plates adds to their substrate capacitance.
 for (row, column), (kind, box, side) in caps.items():
     rect("m5", box[0] - 0.6, box[1] - 0.6, box[2] + 0.6, box[3] + 0.6)
     for other in ((row, column + 1), (row + 1, column)):
         if other in caps and caps[other][2] == side:
             near = caps[other][1]
             if other[0] == row:
-                rect("m5", box[2], max(box[1], near[1]) - 0.6, near[0], min(box[3], near[3]) + 0.6)
+                y = (max(box[1], near[1]) + min(box[3], near[3])) / 2
+                rect("m5", box[2], y - 1.5, near[0], y + 1.5)
             else:
-                rect("m5", max(box[0], near[0]) - 0.6, box[3], min(box[2], near[2]) + 0.6, near[1])
+                x = (max(box[0], near[0]) + min(box[2], near[2])) / 2
+                rect("m5", x - 1.5, box[3], x + 1.5, near[1])
 y_p_top = max(box[3] for kind, box, side in caps.values() if side == "p")
 y_n_bottom = min(box[1] for kind, box, side in caps.values() if side == "n")
 y_n_top = max(box[3] for kind, box, side in caps.values() if side == "n")
@@ -589,6 +592,9 @@ x_gp = cs_right + 1.4
 stack("m2", "m5", x_gp, gp_bus[0] - 0.2, x_gp + 2.0, gp_bus[1] + 0.3)
 rect("m2", mp_row["right"].x2, gp_bus[0], x_gp, gp_bus[1])
 rect("m5", x_gp, gp_bus[0] - 0.2, x_gp + 2.0, Y_BANK + 2.0)
+rect("m5", x_gp - 3.0, Y_BANK - 1.0, x_gp + 2.0, Y_BANK + 2.0)
+assert any(min(box[2] + 0.6, x_gp + 2.0) - max(box[0] - 0.6, x_gp - 3.0) > 1.0
+           for (row, column), (kind, box, side) in caps.items() if row == 0), "the gp riser misses the bank plate"
 
 # CS GATE BIAS
 gn_bus = mn_row["units"][0].gate_y
