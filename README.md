@@ -133,16 +133,19 @@ sin 8 degrees = 0.14 against the one that is kept.
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3 with numpy and pytest, and the sign-off command `signoff`, which
-judges every row of `signoff/golnt.toml` against the locked limits in
-`signoff/golnt.limits.toml`. Only a last line of `SIGNOFF PASS` from
+Python 3 with numpy, pytest and KLayout's `klayout` module, and the sign-off
+command `signoff`, which judges every row of `signoff/golnt.toml` against the
+locked limits in `signoff/golnt.limits.toml`, and the drawn LNTA core in
+`signoff/lnta_core.toml` against `signoff/lnta_core.limits.toml`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench once at the typical corner through `signoff sim` and prints its figures (`CORNER=ss_hot make` for another corner) |
-| `make check` | the test command: pytest, then `signoff run signoff/golnt.toml` whole, then the pending list |
+| `make` | draws the LNTA core, then runs every bench once at the typical corner through `signoff sim` and prints its figures (`CORNER=ss_hot make` for another corner) |
+| `make layout` | draws the LNTA core into `build/gds/lnta_core.gds` with `layout/lnta_core.py` |
+| `make picture` | renders the drawn core into `doc/lnta_core.png` |
+| `make check` | the test command: pytest, the drawn core, then `signoff run` whole on `signoff/golnt.toml` and `signoff/lnta_core.toml`, then the pending list |
 
 `.ci/run` installs what the checks use and calls `make check`.
 
@@ -152,6 +155,7 @@ failed is on the pending list `signoff/pending`.
 |---|---|
 | `spice/` | one subcircuit a block, the top `golnt` in `golnt.spice` |
 | `benches/` | ngspice testbenches (s11, conv, tia_stb, startup) |
+| `layout/` | the script that draws the LNTA core with the kit's PCells, and its picture renderer |
 | `golnt/` | measurement, NF estimate and trim code in Python |
 | `tests/` | pytest cases, inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
