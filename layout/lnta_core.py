@@ -13,32 +13,33 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 # large MOS as parallel parts, which LVS merges back. A switched bank cap is given by its area and
 # drawn as unit squares, the last one sized to make up the area.
 SIZES = {
-    "Mn": dict(w=100, l=0.13, ng=50),
-    "Mp": dict(w=90, l=0.13, ng=45),
-    "Mrep_cg": dict(w=9.09, l=0.13, ng=5),
-    "Rbn": dict(w=4, l=6.7),
-    "Rbp": dict(w=4, l=6.7),
-    "Rrep": dict(w=4, l=6.7, count=11),
+    "Mn": dict(w=100, l=0.13, ng=26),
+    "Mp": dict(w=90, l=0.13, ng=18),
+    "Mrep_cg": dict(w=7.69, l=0.13, ng=2),
+    "Rbn": dict(w=4.8, l=6.7),
+    "Rbp": dict(w=4.8, l=6.7),
+    "Rrep": dict(w=4.8, l=6.7, count=13),
     "Rfn": dict(w=0.5, l=39, segments=1),
     "Rfp": dict(w=0.5, l=129, segments=5),
     "Rdn": dict(w=0.5, l=288, segments=12),
     "Cbn": dict(w=40, l=40),
     "Cbp": dict(w=40, l=40),
-    "Cxp": dict(w=70, l=70, count=2),
-    "Msw": dict(w=200, l=0.13, ng=100, parts=2),
+    "Cxp": dict(w=70, l=70, count=1),
+    "Msw": dict(w=120, l=0.13, ng=24, parts=1),
     "Rsw": dict(w=0.5, l=78, segments=4),
     "Rbank": dict(w=0.5, l=97, segments=4),
     "Cn_fix": dict(w=8, l=8),
     "Cp_fix": dict(w=10, l=10),
-    "Cn_sw": dict(area=56 * 56 + 40 * 40),
-    "Cp_sw": dict(area=2 * 56 * 56),
-    "bank": dict(unit=28, columns=3),
-    "MN": dict(w=37.5, l=0.13, ng=25),
-    "MP": dict(w=32, l=0.13, ng=16),
+    "Cn_sw": dict(area=40 * 40 + 20 * 20),
+    "Cp_sw": dict(area=2 * 40 * 40),
+    "bank": dict(unit=20, columns=3),
+    "MN": dict(w=37.5, l=0.13, ng=15),
+    "MP": dict(w=24, l=0.13, ng=6),
     "cs_units": 4,
-    "Mrep_cs": dict(w=2.5, l=0.13, ng=2),
+    "Mrep_cs": dict(w=2.5, l=0.13, ng=1),
     "Rgn": dict(w=0.5, l=194, segments=8),
     "Rgp": dict(w=0.5, l=97, segments=4),
+    "Rgd": dict(w=0.5, l=291, segments=12),
 }
 
 LAYERS = {
@@ -174,7 +175,8 @@ class Mos:
         for i in range(count):
             rect("cont", start + i * 0.36, contact[0], start + i * 0.36 + 0.16, contact[1])
         metal_left = stripes[0] - 0.08 if tie is not None else start - 0.05
-        self.gate = rect("m1", metal_left, metal[0], start + count * 0.36 - 0.2 + 0.05, metal[1])
+        metal_right = max(start + count * 0.36 - 0.2 + 0.05, metal_left + 0.45)
+        self.gate = rect("m1", metal_left, metal[0], metal_right, metal[1])
         self.gate_y = metal
         if tie is not None:
             # A dummy's gate is tied to its first stripe, so it is a shorted device.
@@ -253,7 +255,7 @@ mn = Mos("nmos", S["Mn"]["w"], S["Mn"]["l"], S["Mn"]["ng"], x_cg, y_mn, gate="to
 mn.connect_gate()
 stack("m2", "tm1", TRUNK[0] + 0.5, mn.lower_y[0] - 0.5, TRUNK[1] - 0.5, mn.lower_y[1] + 0.5)
 
-y_mp = y_mn + 5.0
+y_mp = mn.y2 + 3.9
 mp = Mos("pmos", S["Mp"]["w"], S["Mp"]["l"], S["Mp"]["ng"], x_cg, y_mp, gate="top", swap=True,
          extend=(0, 0), extend_upper=(0, TRUNK[0] - 4 - x_cg - span(S["Mp"]["ng"])))
 mp.connect_gate()
@@ -300,7 +302,7 @@ for x in [mp.x1 + 1 + 4 * i for i in range(int((mp.x2 - mp.x1 - 2) // 4) + 1)]:
 x_xp = mp.x2 + 1.2
 stack("m2", "m5", x_xp, mp.upper_y[0], x_xp + 3.0, mp.upper_y[1])
 cxp = []
-y = 35.0
+y = y_vdd + 7.0
 for index in range(S["Cxp"]["count"]):
     cxp.append(mim(S["Cxp"]["w"], S["Cxp"]["l"], TRUNK[0] - 1.5 - S["Cxp"]["w"], y))
     y += S["Cxp"]["l"] + 1.0
@@ -333,7 +335,7 @@ x_vbn = rfn.end[0]
 rect("m1", x_vbn, mn.gate_y[0], rfn.end[2] + 0.2, rfn.end[3])
 cuts("m1", x_vbn, mn.gate_y[0], rfn.end[2] + 0.2, mn.gate_y[1])
 
-y_cbp = 34.0
+y_cbp = y_vdd + 6.0
 cbp = mim(S["Cbp"]["w"], S["Cbp"]["l"], 2.0, y_cbp)
 cbn = mim(S["Cbn"]["w"], S["Cbn"]["l"], 2.0, cbp[3] + 2.0)
 x_vbn_tm2 = cbn[2] + 0.5
@@ -384,12 +386,11 @@ for x in (6.0, 30.0):
 # facing straps of neighbouring rows are joined on Metal3.
 X_CS = 134.0
 X_TIE = X_CS - 2.5  # supply ties of the CS rows
-CS_PITCH = 14.5
+CS_PITCH = max(span(S[name]["ng"]) for name in ("MN", "MP")) + 1.45
 CS_ROWS = [
     dict(name="MN", kind="nmos", gate="bottom", nets=("vss", "cs_rf", "gn")),
     dict(name="MP", kind="pmos", gate="top", nets=("cs_rf", "vdd", "gp")),
 ]
-DUMMY_FINGER = {"nmos": 1.5, "pmos": 2.0}
 row_of = {}
 y = 3.5
 for number, row in enumerate(CS_ROWS):
@@ -406,9 +407,10 @@ for number, row in enumerate(CS_ROWS):
                          gate=row["gate"], extend=((CS_PITCH - span(size["ng"])) / 2 + 0.05,) * 2))
     x_dummy = units[0].x1 - 0.7 - span(2)
     reach = x_dummy - X_TIE if number in (0, len(CS_ROWS) - 1) else 0.8
-    left = Mos(row["kind"], 2 * DUMMY_FINGER[row["kind"]], size["l"], 2, x_dummy, y, gate=row["gate"],
+    dummy_w = 2 * size["w"] / size["ng"]
+    left = Mos(row["kind"], dummy_w, size["l"], 2, x_dummy, y, gate=row["gate"],
                tie=tie, extend=(reach, 0.8))
-    right = Mos(row["kind"], 2 * DUMMY_FINGER[row["kind"]], size["l"], 2, units[-1].x2 + 0.7, y, gate=row["gate"],
+    right = Mos(row["kind"], dummy_w, size["l"], 2, units[-1].x2 + 0.7, y, gate=row["gate"],
                 tie=tie, extend=(0.8, 0.8))
     row.update(units=units, left=left, right=right, y=y)
     row_of[row["name"]] = row
@@ -579,7 +581,7 @@ rect("tm1", TRUNK[0], y_channel - 1.2, x_mid + 2.0, y_channel + 1.2)
 cuts("tm1", x_mid - 2.0, y_channel - 1.2, x_mid + 2.0, y_channel + 1.2)
 
 # Rbank sits between the trunk and the bank
-rbank = Resistor(S["Rbank"]["w"], S["Rbank"]["l"], S["Rbank"]["segments"], 128.6, y_bar[1] + 2.5)
+rbank = Resistor(S["Rbank"]["w"], S["Rbank"]["l"], S["Rbank"]["segments"], 128.6, max(y_bar[1] + 2.5, y_vdd + 3.0))
 rect("m1", TRUNK[0] + 0.3, rbank.start[1], rbank.start[2], rbank.start[3])
 stack("m1", "tm1", TRUNK[0] + 0.3, rbank.start[1] - 0.7, TRUNK[1] - 0.3, rbank.start[3] + 0.7)
 rect("m1", rbank.end[0], y_bar[0], rbank.end[2] + 1.2, rbank.end[3])
@@ -600,7 +602,8 @@ assert any(min(box[2] + 0.6, x_gp + 2.0) - max(box[0] - 0.6, x_gp - 3.0) > 1.0
 gn_bus = mn_row["units"][0].gate_y
 rgn = Resistor(S["Rgn"]["w"], S["Rgn"]["l"], S["Rgn"]["segments"], x_gp + 3.5, 1.8, horizontal=True, first_joint="near")
 x_rgp = bank_right + 3.0
-x_gn = max(rgn.start[0] + 0.1, x_rgp + S["Rgp"]["segments"] * (S["Rgp"]["w"] + 0.3) + 1.5)
+x_rgd = x_rgp + S["Rgp"]["segments"] * (S["Rgp"]["w"] + 0.3) + 0.6
+x_gn = max(rgn.start[0] + 0.1, x_rgd + S["Rgd"]["segments"] * (S["Rgd"]["w"] + 0.3) + 1.0)
 rect("m2", mn_row["right"].x2, gn_bus[0], x_gn + 2.0, gn_bus[1])
 stack("m2", "m5", x_gn, gn_bus[0] - 0.3, x_gn + 2.0, gn_bus[1] + 0.3)
 rect("m5", x_gn, gn_bus[0] - 0.3, x_gn + 2.0, y_n_bottom + 9.0)
@@ -627,6 +630,13 @@ rect("m3", rgp.start[0], y_csrf - 0.6, rgp.start[2], rgp.start[3])
 cuts("m3", rgp.start[0], y_csrf - 0.6, rgp.start[2], y_csrf + 0.6)
 stack("m1", "m5", rgp.end[0], rgp.end[1] - 0.9, rgp.end[2], rgp.end[3])
 rect("m5", bank_right, rgp.end[1] - 0.3, rgp.end[2], rgp.end[3])
+
+# Rgd continues the column from gp down to vss
+rgd = Resistor(S["Rgd"]["w"], S["Rgd"]["l"], S["Rgd"]["segments"], x_rgd, Y_BANK + 1.0)
+rect("m1", rgp.end[0], rgp.end[1], rgd.start[2], rgd.start[3])
+stack("m1", "m3", rgd.end[0], rgd.end[1] - 0.9, rgd.end[2], rgd.end[3])
+rect("m3", rgd.end[0], 0.1, rgd.end[2], rgd.end[3])
+cuts("m2", rgd.end[0], 0.1, rgd.end[2], 0.9)
 
 # RANGE SWITCH GATE
 rsw = Resistor(S["Rsw"]["w"], S["Rsw"]["l"], S["Rsw"]["segments"], bank_right + 4.0, y_sw + 0.4, horizontal=True)

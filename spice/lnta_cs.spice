@@ -9,9 +9,11 @@ Xunit3 cs_rf gn gp vdd vss lnta_cs_unit
 Xunit4 cs_rf gn gp vdd vss lnta_cs_unit
 
 * NMOS GATE BIAS
-XMrep ib_cs ib_cs vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2     ; 1:60 of the unit NMOS, holds gm_cs with the narrow PMOS
+XMrep ib_cs ib_cs vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1     ; one unit NMOS finger, 1:60 in all
 XRgn ib_cs gn vss rppd w=0.5u l=194u                           ; 100 kohm, keeps replica and resistor noise off gn
 
 * PMOS GATE SELF-BIAS
-XRgp cs_rf gp vss rppd w=0.5u l=97u                            ; 50 kohm, diode-connected at DC only
+* The gate sits at 0.75 of cs_rf, which lifts cs_rf for NMOS headroom with the narrow PMOS.
+XRgp cs_rf gp vss rppd w=0.5u l=97u                            ; 50 kohm, high against the bank at RF
+XRgd gp vss vss rppd w=0.5u l=291u                             ; 150 kohm
 .ends lnta_cs
