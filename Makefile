@@ -1,4 +1,5 @@
 CONFIG := signoff/golnt.toml
+CORE_CONFIG := signoff/lnta_core.toml
 CHECKS := checks/golnt_checks.toml
 CORNER ?= tt
 BENCHES := s11 conv trim tia_stb startup core_op
@@ -7,13 +8,20 @@ CROSSINGS := ss_hot_wcs ff_hot_low ff_cold_wcs ss_cold_bcs
 CROSSING_BENCHES := core_op tia_stb startup s11 trim conv
 FOLDING_LO_GHZ := 0.5 2
 PYTHON ?= python3
+GDS := build/gds/lnta_core.gds
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all sim test signoff pending check plots crossings folding clean
+.PHONY: all layout sim test signoff pending check plots picture crossings folding clean
 
-all: sim
+all: layout sim
+
+# The drawn core is rebuilt on every call, because a planted fault patches the script in a copy.
+layout:
+	@mkdir -p $(dir $(GDS))
+	$(PYTHON) layout/lnta_core.py $(GDS)
 
 # Every bench runs even when an earlier one misses a row; the exit code says whether any did.
-sim:
+sim: layout
 	@status=0; for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; \
 	done; exit $$status
@@ -21,16 +29,16 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# The pending list is printed whatever the verdict, and the verdict decides the exit code.
-check: test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# The pending list is printed whatever the verdicts, and the verdicts decide the exit code.
+check: test layout
+	@status=0; for config in $(CONFIG) $(CORE_CONFIG); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # Datasheet curves, outside CI: the s11 and trim benches at every corner, then the plots.
@@ -40,6 +48,10 @@ plots:
 		signoff sim $(CONFIG) trim --corner $$corner --samples 0 --out build/plots/trim_$$corner >/dev/null; \
 	done
 	$(PYTHON) -m golnt.plots build/plots doc
+
+# Picture of the drawn core for the docs, outside CI.
+picture: layout
+	$(PYTHON) layout/render.py $(GDS) doc/lnta_core.png
 
 # Outside CI: the shortest bench of each block at the crossings, two runs at a time.
 # Every run goes ahead, and the exit code says whether any missed a row or failed.

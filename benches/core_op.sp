@@ -24,8 +24,8 @@ Cblock rf_block rf_in 100p
 
 * CORE BLOCKS
 * The CS gates only see the bank through its capacitors, so they are held at ground here.
-Xcg rf_in cg_rf ib_cg vdd 0 lnta_cg
-Xbank rf_in gn gp range_h vdd 0 coupling_bank
+Xcg rf_in cg_rf ib_cg vbn vbp xp vdd 0 lnta_cg
+Xbank rf_in gn gp range_h bank vdd 0 coupling_bank
 Rgn gn 0 1meg
 Rgp gp 0 1meg
 

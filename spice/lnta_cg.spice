@@ -1,4 +1,4 @@
-.subckt lnta_cg rf_in cg_rf ib_cg vdd vss
+.subckt lnta_cg rf_in cg_rf ib_cg vbn vbp xp vdd vss
 
 * NMOS CG
 XMn cg_rf vbn rf_in vss sg13_lv_nmos w=100u l=0.13u ng=26      ; 8.1 mS at 0.52 mA, gm/Id 16, wider costs input capacitance
@@ -27,11 +27,9 @@ XCbn vbn vss cap_cmim w=40u l=40u                              ; 2.4 pF
 * PMOS CG
 XMp cg_rf vbp xp vdd sg13_lv_pmos w=90u l=0.13u ng=18          ; 6.3 mS, gm/Id 12, narrow for input and cg_rf capacitance
 XRbp vdd xp vss rppd w=4.8u l=6.7u                             ; 375 ohm
-XCxp1 rf_in xp cap_cmim w=70u l=70u                            ; 7.4 pF, 43 ohm at 0.5 GHz
-
 * The MIM bottom plate on xp is about 6 fF a pF to the substrate and the PDK model leaves it out.
 * It loads rf_in through Cxp, so Cxp is half its first size.
-Xwire_xp xp vss cparasitic c=44f                               ; bottom plate and wiring
+XCxp1 rf_in xp cap_cmim w=70u l=70u                            ; 7.4 pF, 43 ohm at 0.5 GHz
 
 * PMOS GATE SELF-BIAS
 * The divider holds vbp 31% of cg_rf below it (0.14 V at ss_cold, 0.25 V at ff_cold). Mp keeps over
