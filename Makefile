@@ -36,9 +36,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# The pending list is printed whatever the verdicts, and the verdicts decide the exit code.
+# The two configurations run side by side, the core's into a log that is printed after the whole
+# circuit's. The pending list is printed whatever the verdicts, and the verdicts decide the exit code.
 check: test layout
-	@status=0; for config in $(CONFIG) $(CORE_CONFIG); do signoff run $$config || status=1; done; \
+	@mkdir -p build
+	@status=0; \
+	signoff run $(CORE_CONFIG) > build/check_lnta_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$core || status=1; cat build/check_lnta_core.log; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # Datasheet curves, outside CI: the s11 and trim benches at every corner, then the plots.

@@ -37,16 +37,16 @@ set wr_vecnames
 set numdgt=10
 
 * RANGE H
-* The 100 ns window after 150 ns of settling holds whole periods of the LO, RF and IF tones.
+* The 100 ns window after 60 ns of settling holds whole periods of the LO, RF and IF tones.
 save rf_in bb_p bb_n vdd i(vdd)
-tran 5p 250n 150n 4p
+tran 10p 160n 60n 10p
 linearize rf_in bb_p bb_n vdd i(vdd)
 wrdata conv_h.dat rf_in bb_p bb_n vdd i(vdd)
 destroy all
 
 * RANGE L
 alter vrange dc=0
-tran 5p 250n 150n 4p
+tran 10p 160n 60n 10p
 linearize rf_in bb_p bb_n vdd i(vdd)
 wrdata conv_l.dat rf_in bb_p bb_n vdd i(vdd)
 .endc

@@ -631,8 +631,8 @@ so CI never runs it.
      - -20 C
      - bcs, bcs, bcs
 
-We ran it once on the schematic, with the LNTA core as it stands on this
-branch. The s11 bench was the one with the LO held static. The trim bench
+We ran it once on the schematic, with the LNTA core before its second sizing
+pass (one Cxp, 20% more CG current). The s11 bench was the one with the LO held static. The trim bench
 ran with lnta_core listed as a cell from its schematic, because the trim
 command takes the core from the cell netlist alone. Each figure is the worst
 of the run (both ranges for s11 and tia_stb).
@@ -715,8 +715,11 @@ of the run (both ranges for s11 and tia_stb).
 - The CG headroom misses at ff_hot_low. The PMOS CG device has 253 mV of Vds
   against 198 mV of Vdsat, so 55 mV of margin against the 100 mV row, while
   the NMOS keeps 306 mV (core_op, ff_hot_low). No CI corner combines a fast
-  process with the low supply and the hot end. The core is being resized,
-  so the case is listed in the pending file for that work.
+  process with the low supply and the hot end. On the present core,
+  core_op alone was rerun at the four crossings: 66.8 mV at ff_hot_low and
+  133.5 to 193 mV elsewhere (signoff sim of checks/golnt_checks.toml). The
+  PMOS gate divider trades this margin against the NMOS margin at ss_cold,
+  which is 110 mV, so the case stays listed in the pending file.
 - The power row is judged at typical only, so 16.94 mW at ff_cold_wcs does
   not count against it, although ``signoff sim`` prints it as missed there.
 - The NF estimate at ss_hot_wcs (5.52 dB) and ff_hot_low (5.33 dB) is above

@@ -51,8 +51,10 @@ that no test or run exists for it so far.
      - serious
      - Stack near 0.4 mA. The PMOS CG gate sits about 0.1 V below cg_rf
        through an rppd divider, which hands Vds margin to the NMOS.
-     - Project row ``cg_headroom`` (conv bench, at least 100 mV) at every
-       CI corner. The crossing runs outside CI are not done yet.
+     - Project row ``cg_headroom`` (core_op bench, at least 100 mV) at
+       every CI corner. At the ff_hot_low crossing (ff, 1.14 V, 85 C) the
+       PMOS CG device keeps only 66.8 mV, which is listed as unmet
+       (``make crossings``, design notes).
    * - 5
      - Under cancellation the gain follows R1 and R2. At ss, 85 C, 1.14 V
        with low resistors it fell to 23.0 dB, and no CI corner had that
@@ -75,7 +77,8 @@ that no test or run exists for it so far.
      - moderate
      - Agreement prints a gain error for each range. A second fault entry
        fails gain_step.
-     - Not covered yet: the model, its benches and the faults are pending.
+     - The fault ``bank_polarity_step`` fails gain_step in CI. The model
+       and the agreement bench are not built yet (pending).
    * - 8
      - The start-up row read only the baseband common mode, which the TIAs
        hold whatever the AC-coupled LNTA does.
@@ -89,10 +92,10 @@ that no test or run exists for it so far.
      - serious
      - Series switch on the rf_in side with a bootstrapped gate, counted in
        the S11 and NF budgets.
-     - s11 and nf rows in CI, which simulate the switch, and the s11 bench
-       prints its on-resistance. It is 4.8 ohm at tt and 6.2 ohm at ss_hot,
-       above the 2 ohm aim, because a wider switch costs S11. It gives 15%
-       of the LNTA noise at ss_hot.
+     - s11 and nf rows in CI, which simulate the switch, and the core_op
+       bench prints its on-resistance. It is 7.3 ohm at tt, above the
+       2 ohm aim, because a wider switch costs S11 once the MIM bottom
+       plates are counted. It gives 0.34 of F at ss_hot and a 2 GHz LO.
    * - 10
      - The input capacitance budget left out the CS Miller capacitance,
        and S11 at 2 GHz came to -9.7 dB.
@@ -130,7 +133,11 @@ that no test or run exists for it so far.
      - ``tests/test_trim.py``: the shunt formula against the transient of
        ``tests/cases/switched_node.sp`` (414 ohm at 2 GHz, 1030 ohm at
        0.5 GHz), so a formula off by 2 fails, and the deck's echoed shunts
-       against the tables. FOLDING
+       against the tables. ``make folding`` (outside CI) drives the kit's
+       switches from the biased core: the transient shunts read 15 to 23%
+       above the estimate's on the CG path, which is listed as unmet in
+       the pending file, and the seeded noise folds within 6% of the
+       estimate's harmonic weights (design notes).
    * - 14
      - The s11 bench held the LO static, so each LNTA output saw a switch
        into 10 pF at RF. With the LO running it sees the TIA input at the
@@ -141,7 +148,10 @@ that no test or run exists for it so far.
      - S11 from the port phasor of a tone 10 MHz above a running LO,
        at LO frequencies from 0.5 to 2.0 GHz in both ranges, judged as
        the worse of this and the static .ac.
-     - S11ROW
+     - s11 in CI in both configurations (``signoff/golnt.toml`` and
+       ``signoff/lnta_core.toml``), both ranges, every corner, on the
+       extracted core. On the schematic the static .ac read 0.4 to 0.5 dB
+       better than the running LO.
    * - 15
      - The CS path is not a current source. Its output resistance at the
        mixer input is 142 to 176 ohm against 60 to 80 ohm of switch and
@@ -149,9 +159,16 @@ that no test or run exists for it so far.
        move with the IF impedance, and the cancellation offset at code 3
        spread from -8% (ss_hot) to +25% (ff_cold), more than the trim spans.
      - moderate
-     - CS15
+     - Not fixed in the LNTA. A full cascode needs 1.03 V of Vdsat
+       against 1.14 V at ss_hot, and an NMOS-only cascode cost NF. A wider
+       trim span left the NF estimate unchanged, because the estimate is
+       flat over about 10% of offset. The CS mixer switch went to 32
+       fingers, which lowers the IF impedance the CS stage sees.
      - ``cancel_offset_pct`` printed by the trim bench before and after
-       trim at every corner. OFFSETS
+       trim at every corner. After trim it is -7.5% at tt (trim, extracted
+       core) and -13.8%, -8.3% and +4.4% at ss_hot, ss_cold and ff_cold
+       (trim, schematic with the extracted wire loads), so the spread is
+       still open.
    * - 16
      - Probes by device name break on the extracted core, whose devices are
        renumbered: the CG headroom, the range-switch on-resistance and the
@@ -165,7 +182,9 @@ that no test or run exists for it so far.
        between the core's ports cg_rf and rf_in. The trim harness takes
        lnta_core from the cell netlist alone and names the core it ran in
        its log.
-     - PROBES16
+     - ``core_op`` in CI at every corner (project row ``cg_headroom``),
+       and conv, s11 and trim in CI on the extracted core. The trim log
+       names the core it ran (``lnta_core: extracted``).
    * - 17
      - The stability bench copied the OTA sizes of both TIAs to break the
        loops at the OTA outputs, so a change in one file left the bench

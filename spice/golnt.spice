@@ -1,6 +1,5 @@
 * golnt top level
 
-.include lnta_core.spice
 .include mixer.spice
 .include ota.spice
 .include tia_cg.spice

@@ -39,14 +39,14 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 
 | Block | File | Contents |
 |---|---|---|
-| lnta_cg | `spice/lnta_cg.spice` | NMOS CG (100u) with Rbn, PMOS CG (90u) with Rbp, 0.44 mA, gate replica from ib_cg |
-| coupling_bank | `spice/coupling_bank.spice` | cap_cmim to the CS gates, series range switch (200u, bootstrapped gate) for range L |
+| lnta_cg | `spice/lnta_cg.spice` | NMOS CG (100u) with Rbn, PMOS CG (90u) with Rbp, 0.52 mA, gate replica from ib_cg |
+| coupling_bank | `spice/coupling_bank.spice` | cap_cmim to the CS gates, series range switch (120u, bootstrapped gate) for range L |
 | lnta_cs_unit | `spice/lnta_cs_unit.spice` | one 20 mS inverter-type unit at minimum length |
 | lnta_cs | `spice/lnta_cs.spice` | four units, NMOS gates from a replica, PMOS gates self-biased from cs_rf |
-| lnta_core | `spice/lnta_core.spice` | the three blocks above and the wire-load estimates |
+| lnta_core | `spice/lnta_core.spice`, `layout/lnta_core.py` | the three blocks above, drawn as one cell; benches simulate its extracted netlist |
 | mixer | `spice/mixer.spice` | coupling cap and two NMOS switches, switch fingers set per path |
 | ota | `spice/ota.spice` | two-stage Miller OTA, PMOS pair, resistive-sense CMFB, release of the stuck state |
-| tia_cg, tia_cs | `spice/tia_cg.spice`, `spice/tia_cs.spice` | OTA with R1 or R2, feedback and baseband caps, range-L steps, 3-bit R2 trim |
+| tia_cg, tia_cs | `spice/tia_cg.spice`, `spice/tia_cs.spice` | the OTA sized for each path, R1 or R2, feedback and baseband caps, range-L steps, 3-bit R2 trim |
 | sum_network | `spice/sum_network.spice` | four 2 kohm rppd, CS outputs crossed |
 | bias | `spice/bias.spice` | self-cascode mirrors from iref, vcm divider at 3/8 of vdd |
 | golnt | `spice/golnt.spice` | top level, connections only |
@@ -100,19 +100,24 @@ The two curves below come from `make plots` (the s11 and trim benches through
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so every NF figure of golnt is an estimate and is printed as one.
-The trim bench (`golnt/trim.py`) builds it from two harnesses in one ngspice
-run a mismatch sample:
+The trim bench (`golnt/trim.py`, which writes the control part around the
+harness netlist `benches/trim_harness.sp`) builds it from two harnesses in one
+ngspice run a mismatch sample. The core in the RF harness is the extracted one,
+and the run's log names it.
 
 - RF part. `.noise` of the LNTA core at the odd harmonics 1 to 15 of each LO,
   with each output driving its mixer (LO held static, one switch on) into the
   baseband capacitance. The densities of the two path currents and of their
   sum give the real part of the cross density, so cancellation is kept.
 - Baseband part. `.noise` at 10 MHz of the switches, both TIAs and the
-  summing network. Each TIA input is fed through its on switch from the LNTA
-  output resistance and from a noisy resistor of 1/(4 f_LO C), which stands
-  for the charge that the mixer input capacitance moves between the two TIA
-  inputs each LO period. Both are read from the simulated admittance of the
-  mixer input node at each LO.
+  summing network. Each TIA input sees, through its on switch, 2 R_out in
+  parallel with a noisy 1/(2 f_LO C). R_out and C are the real and imaginary
+  parts of the mixer input node admittance with both switches off, read at
+  each LO. The factor 2 on R_out holds because each baseband node sees the
+  LNTA output half of the time, and 1/(2 f_LO C) because the node moves
+  C (v_p - v_n) between the two TIA inputs once each LO period. A pytest
+  case checks the formula against a transient of an RC node toggled by ideal
+  switches, and `make folding` compares it with the kit's switches.
 - Weights. A `.ac` of the baseband harness gives the transimpedance w of each
   path at 10 MHz. An RF density at n f_LO reaches the IF from both sidebands
   with a weight 2 (2/(n pi))^2 |w|^2. Harmonics past the 15th are added as a
@@ -123,8 +128,9 @@ run a mismatch sample:
 
 The production trim runs every code 0 to 7 and keeps the one with the lowest
 worst-case NF over LO frequencies of 0.5, 1.0, 1.5 and 2.0 GHz. The
-cancellation offset is the CG NMOS channel-noise transfer to the CS-path term
-over its transfer to the CG-path term, less one. The term with the imaginary
+cancellation offset is the transfer of a test current between cg_rf and
+rf_in (where the channel noise of both CG devices enters at RF) to the CS-path
+term over its transfer to the CG-path term, less one. The term with the imaginary
 parts of both the weight product and the cross density is left out, which
 holds while the two TIAs have nearly the same phase at 10 MHz. The two
 weights are 172 degrees apart here, so the term left out carries a factor of
@@ -145,6 +151,8 @@ failed is on the pending list `signoff/pending`.
 | `make` | draws the LNTA core, then runs every bench once at the typical corner through `signoff sim` and prints its figures (`CORNER=ss_hot make` for another corner) |
 | `make layout` | draws the LNTA core into `build/gds/lnta_core.gds` with `layout/lnta_core.py` |
 | `make picture` | renders the drawn core into `doc/lnta_core.png` |
+| `make crossings` | outside CI: the shortest bench of each block at the four crossing corners, results in `doc/design_notes.rst` |
+| `make folding` | outside CI: the mixer-input shunts and noise folding of the running switches against the noise estimate |
 | `make check` | the test command: pytest, the drawn core, then `signoff run` whole on `signoff/golnt.toml` and `signoff/lnta_core.toml`, then the pending list |
 
 `.ci/run` installs what the checks use and calls `make check`.
@@ -154,9 +162,10 @@ failed is on the pending list `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, the top `golnt` in `golnt.spice` |
-| `benches/` | ngspice testbenches (s11, conv, tia_stb, startup) |
+| `benches/` | ngspice testbenches (s11, conv, tia_stb, startup, core_op, the trim harness, folding) |
+| `checks/` | `golnt_checks.toml`, the crossing corners for `make crossings` and `make folding`, outside CI |
 | `layout/` | the script that draws the LNTA core with the kit's PCells, and its picture renderer |
 | `golnt/` | measurement, NF estimate and trim code in Python |
-| `tests/` | pytest cases, inputs in `tests/cases/` |
+| `tests/` | pytest cases, inputs in `tests/cases/`, planted-fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
