@@ -55,6 +55,12 @@ Drawn core
   reads -10.61 dB (s11 bench with the LO running, signoff sim at ss_hot on
   the extracted core). It carries 130 fF on gn, 143 fF on gp and 124 fF on
   xp against the 20 fF each that the estimates held.
+- The sizing that followed (one Cxp, the bank at its first size, a 120u
+  range switch and a 24u CS PMOS) was drawn, and its extracted core reads
+  -11.09 dB at ss_hot, -11.07 dB at ss_cold, -11.14 dB at tt and
+  -10.98 dB at ff_cold in range H with the LO running (s11 bench with the
+  LO running, signoff sim on the extracted core). It carries 87 fF on rf_in, 73 fF on gn, 74 fF on gp and 72 fF on
+  xp.
 - TopMetal1 may not cross a MIM edge (MIM.e in the kit's deck), so a top
   plate is reached only through TopVia2 from TopMetal2. TopMetal2 over a
   70 um plate is combed into 4 um straps, because a sheet wider than 30 um
