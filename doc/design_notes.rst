@@ -372,6 +372,12 @@ Drawn core
   needs slits (Slt.c.TM2). Stacked rppd segments are spaced 0.3 um, so that
   their pSD and EXTBlock merge instead of failing pSD.b and EXTB.b.
 
+- The conv bench on the extracted core took 20 minutes a corner with 150 ns
+  of settling and a 4 ps step limit. With 60 ns of settling and a 10 ps
+  step it takes 10 minutes, and gain_h, gain_l, gain step and power are the
+  same to the printed digits (27.69, 15.1, 12.59 dB and 15.46 mW against
+  27.69, 15.1, 12.58 dB and 15.46 mW, conv at tt on the extracted core).
+
 Mixers and TIAs
 ---------------
 

@@ -53,14 +53,18 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 
 ## Results
 
-Every figure below is the worst at its corner from one `signoff run
-signoff/golnt.toml` (the `make check` job of `.ci/run` in a clean clone) on
-2026-12-23, simulated on the schematic with estimated wire loads. The LNTA core is not drawn yet and the
-equivalent-baseband model is not written yet, so no figure comes from an
-extracted layout or from the model, and the rows `iip3_l` and
-`model_agreement` have no value. NF figures are estimates (see below). The
-table was written by `python3 -m golnt.results build/signoff/golnt/spec/values.csv
-signoff/golnt.limits.toml signoff/golnt.toml`.
+The table below is the last whole `signoff run signoff/golnt.toml` (the
+`make check` job of `.ci/run` in a clean clone, 2026-12-23), made before the
+LNTA core was drawn, on the schematic with the first wire-load estimates and
+the noise estimate that halved the mixer-input shunts. It does not describe
+the present tree: the core has since been resized and drawn, every golnt
+bench now simulates its extracted netlist, and the whole CI has not been run
+on that tree yet. Single-bench runs on the present tree (`signoff sim`, tt
+unless named) give S11 with the LO running of -11.09 dB at ss_hot and
+-11.07 dB at ss_cold in range H on the extracted core, conversion gain
+27.69 dB, gain step 12.59 dB and power 15.46 mW on the extracted core, an NF
+estimate of 5.34 dB on the extracted core, and CG headroom of 193.5 mV
+(core_op, core schematic). NF figures are estimates (see below).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
