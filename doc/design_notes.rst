@@ -364,8 +364,12 @@ Drawn core
   range switch and a 24u CS PMOS) was drawn, and its extracted core reads
   -11.09 dB at ss_hot, -11.07 dB at ss_cold, -11.14 dB at tt and
   -10.98 dB at ff_cold in range H with the LO running (s11 bench with the
-  LO running, signoff sim on the extracted core). It carries 87 fF on rf_in, 73 fF on gn, 74 fF on gp and 72 fF on
-  xp.
+  LO running, signoff sim on the extracted core). It carries 87 fF on
+  rf_in, 73 fF on gn, 74 fF on gp and 72 fF on xp. The whole run of
+  signoff/lnta_core.toml on these sizes gives the same range-H figures and
+  -14.71, -14.59, -14.59 and -14.17 dB in range L at tt, ss_hot, ss_cold
+  and ff_cold, with DRC clean, LVS matched and the open-strap fault caught
+  (signoff run, SIGNOFF PASS for lnta_core).
 - TopMetal1 may not cross a MIM edge (MIM.e in the kit's deck), so a top
   plate is reached only through TopVia2 from TopMetal2. TopMetal2 over a
   70 um plate is combed into 4 um straps, because a sheet wider than 30 um
