@@ -5,32 +5,12 @@ import sys
 
 import numpy as np
 
-from golnt.ngdata import DataError, db20, print_figure, read_table
+from golnt.ngdata import DataError, db20, print_figure, read_table, uniform_window
 
 F_LO = 1.0e9
 F_RF = 1.010e9
 F_IF = F_RF - F_LO
 TRANSIENT_VECTORS = ("time", "rf_in", "bb_p", "bb_n", "vdd", "i(vdd)")
-
-
-def uniform_window(time, frequencies=(F_LO, F_RF, F_IF)):
-    """Return the sample step after checking the window holds whole periods of each tone.
-
-    The table includes both ends of the window, so the last sample is left out of every sum.
-    """
-    time = np.asarray(time, dtype=float)
-    if time.size < 3:
-        raise DataError("fewer than three samples in the window")
-    steps = np.diff(time)
-    step = steps.mean()
-    if step <= 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
-        raise DataError("samples are not evenly spaced (linearize missing?)")
-    duration = step * (time.size - 1)
-    for frequency in frequencies:
-        periods = duration * frequency
-        if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
-            raise DataError(f"window of {duration:.4g} s holds {periods:.4f} periods of {frequency:.4g} Hz")
-    return step
 
 
 def tone_amplitude(time, signal, frequency):
@@ -43,7 +23,7 @@ def tone_amplitude(time, signal, frequency):
 
 
 def conversion_gain_db(table):
-    uniform_window(table["time"])
+    uniform_window(table["time"], (F_LO, F_RF, F_IF))
     rf = tone_amplitude(table["time"], table["rf_in"], F_RF)
     baseband = tone_amplitude(table["time"], table["bb_p"] - table["bb_n"], F_IF)
     if rf <= 0 or baseband <= 0:

@@ -60,3 +60,23 @@ def print_figure(name, value, digits=4):
     if not math.isfinite(value):
         raise DataError(f"figure {name} is not finite ({value})")
     print(f"{name} = {value:.{digits}g}")
+
+
+def uniform_window(time, frequencies):
+    """Return the sample step after checking the window holds whole periods of each tone.
+
+    The table includes both ends of the window, so the last sample is left out of every sum.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 3:
+        raise DataError("fewer than three samples in the window")
+    steps = np.diff(time)
+    step = steps.mean()
+    if step <= 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
+        raise DataError("samples are not evenly spaced (linearize missing?)")
+    duration = step * (time.size - 1)
+    for frequency in frequencies:
+        periods = duration * frequency
+        if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+            raise DataError(f"window of {duration:.4g} s holds {periods:.4f} periods of {frequency:.4g} Hz")
+    return step

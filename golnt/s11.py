@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from golnt.ngdata import DataError, print_figure, read_table
+from golnt.ngdata import DataError, print_figure, read_table, uniform_window
 
 Z0 = 50.0
 BAND_HZ = (0.5e9, 2.0e9)
@@ -30,26 +30,6 @@ def reflection(voltage, current, z0=Z0):
     return (voltage - z0 * current) / incident
 
 
-def check_window(time, frequencies, tolerance=1e-3):
-    """Return the sample step after checking even spacing and whole periods of every tone.
-
-    The table holds both ends of the window, so sums leave out the last sample.
-    """
-    time = np.asarray(time, dtype=float)
-    if time.size < 3:
-        raise DataError("fewer than three samples in the window")
-    steps = np.diff(time)
-    step = steps.mean()
-    if step <= 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
-        raise DataError("samples are not evenly spaced (linearize missing?)")
-    duration = step * (time.size - 1)
-    for frequency in frequencies:
-        periods = duration * frequency
-        if round(periods) < 1 or abs(periods - round(periods)) > tolerance:
-            raise DataError(f"window of {duration:.4g} s holds {periods:.4f} periods of {frequency:.4g} Hz")
-    return step
-
-
 def phasor(time, signal, frequency):
     """Complex amplitude of one tone, as in signal = Re(A exp(j w t))."""
     time = np.asarray(time, dtype=float)[:-1]
@@ -60,7 +40,7 @@ def phasor(time, signal, frequency):
 def running_reflection(time, voltage, current, lo):
     """S11 at the tone lo + IF, from a window of whole LO, tone, image and IF periods."""
     tone = lo + IF_HZ
-    check_window(time, (lo, tone, lo - IF_HZ, IF_HZ))
+    uniform_window(time, (lo, tone, lo - IF_HZ, IF_HZ))
     v, i = phasor(time, voltage, tone), phasor(time, current, tone)
     if abs(v) == 0 or abs(i) == 0:
         raise DataError(f"no tone at {tone:.4g} Hz at the port")
