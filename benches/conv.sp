@@ -4,6 +4,11 @@ golnt conversion gain and supply power, range H and range L
 
 .param f_lo=1g f_rf=1.01g rf_emf=2m
 
+* A relative tolerance of 1e-3 in place of the project's 1e-4 moves the gains by
+* 0.02 dB or less on the extracted core and takes 40% less time (design notes,
+* simulation time).
+.option reltol=1e-3
+
 * SUPPLIES AND STATIC PINS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -37,16 +42,17 @@ set wr_vecnames
 set numdgt=10
 
 * RANGE H
-* The 100 ns window after 60 ns of settling holds whole periods of the LO, RF and IF tones.
+* The 100 ns window after 40 ns of settling holds whole periods of the LO, RF and IF tones.
+* Settling for 60 ns gives the same figures to 0.01 dB.
 save rf_in bb_p bb_n vdd i(vdd)
-tran 10p 160n 60n 10p
+tran 10p 140n 40n 10p
 linearize rf_in bb_p bb_n vdd i(vdd)
 wrdata conv_h.dat rf_in bb_p bb_n vdd i(vdd)
 destroy all
 
 * RANGE L
 alter vrange dc=0
-tran 10p 160n 60n 10p
+tran 10p 140n 40n 10p
 linearize rf_in bb_p bb_n vdd i(vdd)
 wrdata conv_l.dat rf_in bb_p bb_n vdd i(vdd)
 .endc

@@ -4,6 +4,11 @@ golnt input reflection, 0.5 to 2.0 GHz, LO running and LO static
 
 .param range_h=1 f_lo=1g f_if=10meg rf_emf=10m
 
+* A relative tolerance of 1e-3 in place of the project's 1e-4 nearly halves the
+* time points of the LO-running transients and moves S11 at 2 GHz by 0.002 dB
+* on the extracted core (design notes, simulation time).
+.option reltol=1e-3
+
 * SUPPLIES AND STATIC PINS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -47,8 +52,9 @@ destroy all
 * LO RUNNING
 * Each point starts from the static-LO operating point, settles for 20 ns and
 * keeps one IF period, which holds whole periods of the LO, the tone and the image.
-* The step limit is a 40th of the LO period.
-foreach f 0.5e9 1e9 1.5e9 2e9
+* The step limit is a 40th of the LO period. The band edges and its middle are
+* enough: S11 is worst at one edge in every run so far, and the .ac gives the shape.
+foreach f 0.5e9 1e9 2e9
   alterparam f_lo = $f
   reset
   let settle = 20e-9

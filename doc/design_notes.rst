@@ -747,3 +747,31 @@ of the run (both ranges for s11 and tia_stb).
   and start-up settles within 0.03 mV, so nothing in them needed mending.
   The trim deck itself failed at ff_cold_wcs at first, which is recorded
   under the noise estimate above.
+
+Simulation time
+---------------
+
+- The first whole CI run with the drawn core failed. Both configurations
+  ran side by side with eight jobs each, and an s11 run of the lnta_core
+  configuration (tt, range L) had not finished after its 30 minutes. On
+  its own an s11 run took about 13 minutes and a conv run 10 minutes.
+- Cause: the extracted core holds 163 MOS and 65 resistor instances, one a
+  finger or a segment, where the schematic has about a dozen MOS. Per
+  Newton iteration the whole circuit costs 3.6 times its schematic: the
+  2 GHz point of s11 (tt, range H) took 315 s against 86 s, with the same
+  110,000 iterations. The fingers stay: fewer, wider ones would raise the
+  CS gate resistance, which the simulation does not even see.
+- Fix, in the benches. The step counts are set by the local truncation
+  error at the LO edges, not by the step limit, so a relative tolerance of
+  1e-3 in place of 1e-4 nearly halves them. Measured on copies of the tt
+  decks: s11 at 2 GHz went from 34,433 to 18,935 time points (315 s to
+  181 s) and from -11.137 to -11.135 dB; conv went from 624 s to 368 s,
+  with gains of 27.68 and 15.11 dB against 27.69 and 15.10 dB. Settling
+  conv for 40 ns in place of 60 ns then gave the same figures to 0.01 dB
+  in 321 s. A coarser step (a 25th of the LO period in s11, 25 ps in conv)
+  saved little more and moved the figures by 0.03 to 0.06 dB, so the step
+  limits stay. The s11 bench now runs its LO at 0.5, 1.0 and 2.0 GHz:
+  S11 was worst at 2 GHz in range H and at 0.5 or 2 GHz in range L at
+  every corner, and the 1.5 GHz point took 6 of the 18 minutes. Each bench
+  sets its tolerance in its own deck; the project's 1e-4 stays for the
+  others, which need it against stalls and take seconds.

@@ -16,7 +16,7 @@ Z0 = 50.0
 BAND_HZ = (0.5e9, 2.0e9)
 IF_HZ = 10e6
 # LO frequencies as the bench writes them into its table names
-LO_POINTS = ("0.5e9", "1e9", "1.5e9", "2e9")
+LO_POINTS = ("0.5e9", "1e9", "2e9")
 AC_VECTORS = ("frequency", "rf_in", "i(vport)")
 TRAN_VECTORS = ("time", "rf_in", "i(vport)")
 
