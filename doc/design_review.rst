@@ -102,9 +102,9 @@ that no test or run exists for it so far.
      - serious
      - CS units at gm/Id near 8 with a narrower PMOS, a narrower range
        switch, input conductance near 20 mS.
-     - s11 row in CI, both ranges, every corner. The input capacitance is
-       0.94 pF at 2 GHz, above the 0.9 pF budget, and the worst S11 is
-       -10.68 dB (range H, ss_hot).
+     - s11 row in CI, both ranges, every corner, on the extracted core
+       with the LO running. The worst S11 of the last whole CI run is
+       -10.99 dB (range H, ff_cold, 2 GHz LO).
    * - 11
      - The TIA power lines were half of what the OTAs need.
      - moderate
@@ -150,8 +150,9 @@ that no test or run exists for it so far.
        the worse of this and the static .ac.
      - s11 in CI in both configurations (``signoff/golnt.toml`` and
        ``signoff/lnta_core.toml``), both ranges, every corner, on the
-       extracted core. On the schematic the static .ac read 0.4 to 0.5 dB
-       better than the running LO.
+       extracted core, with the LO at 0.5, 1.0 and 2.0 GHz. On the
+       extracted core the static .ac read up to 0.5 dB better than the
+       running LO in range H (last whole CI run).
    * - 15
      - The CS path is not a current source. Its output resistance at the
        mixer input is 142 to 176 ohm against 60 to 80 ohm of switch and

@@ -8,6 +8,7 @@ from pathlib import Path
 from golnt.ngdata import DataError
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+EXTRACTED_MARK = "extracted by Magic"
 
 
 def limits(*configurations):
@@ -18,6 +19,37 @@ def limits(*configurations):
             for spec in tomllib.load(stream).get("spec", []):
                 rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("stretch", False))
     return rows
+
+
+def benches(*configurations):
+    """Row name to the bench that prints its figure."""
+    found = {}
+    for path in configurations:
+        with open(path, "rb") as stream:
+            for spec in tomllib.load(stream).get("spec", []):
+                found[spec["name"]] = spec["figure"].split(".")[0]
+    return found
+
+
+def core_source(spec_folder, bench):
+    """'extracted core' or 'schematic', from the cell netlists of every run of a bench.
+
+    signoff's own table calls every figure of a models configuration schematic,
+    so the source is read from what the runs simulated.
+    """
+    runs = sorted(Path(spec_folder, bench).glob("*/"))
+    if not runs:
+        raise DataError(f"{spec_folder}: no runs of {bench}")
+    extracted = []
+    for run in runs:
+        cells = run / "cells.spice"
+        text = cells.read_text(errors="replace") if cells.is_file() else ""
+        extracted.append(EXTRACTED_MARK in text)
+    if all(extracted):
+        return "extracted core"
+    if not any(extracted):
+        return "schematic"
+    raise DataError(f"{spec_folder}: runs of {bench} disagree on the core's netlist")
 
 
 def worst(values, low, high):
@@ -61,28 +93,32 @@ def collect(table_path, rows):
     return found
 
 
-def markdown(found, rows):
+def markdown(found, rows, sources=None):
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for name, (low, high, unit, stretch) in rows.items():
         if stretch or name not in found:
             continue
-        cells, sources = [], set()
+        cells, netlists = [], set()
         for corner in CORNERS:
             entries = found[name].get(corner)
             if not entries:
                 cells.append("")
                 continue
             cells.append(f"{worst([value for value, _ in entries], low, high):.4g}")
-            sources.update(source for _, source in entries)
-        lines.append(f"| {name} | {bound(low, high, unit)} | " + " | ".join(cells) + f" | {', '.join(sorted(sources))} |")
+            netlists.update(source for _, source in entries)
+        label = sources[name] if sources else ", ".join(sorted(netlists))
+        lines.append(f"| {name} | {bound(low, high, unit)} | " + " | ".join(cells) + f" | {label} |")
     return "\n".join(lines)
 
 
 def main():
     table, *configurations = sys.argv[1:]
     rows = limits(*configurations)
-    print(markdown(collect(table, rows), rows))
+    found = collect(table, rows)
+    bench_of = benches(*configurations)
+    sources = {name: core_source(Path(table).parent, bench_of[name]) for name in found}
+    print(markdown(found, rows, sources))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import pytest
 
 from golnt.ngdata import DataError
-from golnt.results import collect, markdown, worst
+from golnt.results import collect, core_source, markdown, worst
 
 CASES = "tests/cases"
 
@@ -38,3 +38,29 @@ def test_garbled_values_fail():
 def test_missing_values_fail():
     with pytest.raises(OSError):
         collect(f"{CASES}/no_such_values.csv", {})
+
+
+def run_folder(root, bench, corner, text):
+    folder = root / bench / corner
+    folder.mkdir(parents=True)
+    if text is not None:
+        (folder / "cells.spice").write_text(text)
+
+
+def test_source_of_each_bench(tmp_path):
+    for corner in ("tt", "ss_hot"):
+        run_folder(tmp_path, "s11", corner, "* lnta_core, extracted by Magic\n.subckt lnta_core a b\n.ends\n")
+        run_folder(tmp_path, "tia_stb", corner, None)
+    run_folder(tmp_path, "startup", "tt", ".subckt bias a b\n.ends\n")
+    assert core_source(tmp_path, "s11") == "extracted core"
+    assert core_source(tmp_path, "tia_stb") == "schematic"
+    assert core_source(tmp_path, "startup") == "schematic"
+
+
+def test_mixed_or_missing_runs_fail(tmp_path):
+    run_folder(tmp_path, "conv", "tt", "* lnta_core, extracted by Magic\n")
+    run_folder(tmp_path, "conv", "ss_hot", ".subckt lnta_core a b\n.ends\n")
+    with pytest.raises(DataError):
+        core_source(tmp_path, "conv")
+    with pytest.raises(DataError):
+        core_source(tmp_path, "trim")

@@ -53,48 +53,55 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 
 ## Results
 
-The table below is the last whole `signoff run signoff/golnt.toml` (the
-`make check` job of `.ci/run` in a clean clone, 2026-12-23), made before the
-LNTA core was drawn, on the schematic with the first wire-load estimates and
-the noise estimate that halved the mixer-input shunts. It does not describe
-the present tree: the core has since been resized and drawn, every golnt
-bench now simulates its extracted netlist, and the whole CI has not been run
-on that tree yet. Single-bench runs on the present tree (`signoff sim`, tt
-unless named) give S11 with the LO running of -11.09 dB at ss_hot and
--11.07 dB at ss_cold in range H on the extracted core, conversion gain
-27.69 dB, gain step 12.59 dB and power 15.46 mW on the extracted core, an NF
-estimate of 5.34 dB on the extracted core, and CG headroom of 193.5 mV
-(core_op, core schematic). NF figures are estimates (see below).
+The table below is the last whole CI run: `.ci/run` in a clean clone with an
+empty HOME on 2026-12-23, which took 1777 s (29.6 minutes) of wall time on
+8 cores, both configurations included. `signoff/lnta_core.toml` signed off
+(DRC 0, LVS match, S11 -10.99 to -14.7 dB on the extracted core, the open
+gate-strap fault caught). `signoff/golnt.toml` ended open, on the NF rows
+that the pending list holds, with both of its planted faults caught. The
+table was made from that run's values with `python3 -m golnt.results`.
+signoff's own table calls every figure of a models configuration
+schematic, so the Source column says what each bench simulated: the
+extracted LNTA core with schematic mixers and TIAs, or schematic blocks
+alone (tia_stb, and core_op, which holds the core's schematic apart).
+NF figures are estimates (see below).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| s11 | at most -10 dB | -11.06 | -10.68 | -10.83 | -11.26 | schematic |
-| conversion_gain_tt | at least 24 dB | 27.85 |  |  |  | schematic |
-| conversion_gain | at least 24 dB | 27.85 | 25.98 | 28.18 | 28.31 | schematic |
-| gain_step | 11 to 15 dB | 13.45 | 13.1 | 13.06 | 14 | schematic |
-| power | at most 16 mW | 15.45 |  |  |  | schematic |
-| nf | at most 5 dB | 5.346 | 6.502 | 4.852 | 4.7 | schematic |
-| nf_mismatch | at most 5 dB | 5.416 |  |  |  | schematic |
+| s11 | at most -10 dB | -11.13 | -11.11 | -11.09 | -10.99 | extracted core |
+| conversion_gain_tt | at least 24 dB | 27.68 |  |  |  | extracted core |
+| conversion_gain | at least 24 dB | 27.68 | 25.84 | 28.09 | 28.12 | extracted core |
+| gain_step | 11 to 15 dB | 12.57 | 12.26 | 12.17 | 13.11 | extracted core |
+| power | at most 16 mW | 15.46 |  |  |  | extracted core |
+| nf (estimate) | at most 5 dB | 5.344 | 6.465 | 4.818 | 4.732 | extracted core |
+| nf_mismatch (estimate) | at most 5 dB | 5.388 |  |  |  | extracted core |
 | tia_pm_dm | at least 55 deg | 72.88 | 64.73 | 80.46 | 71.87 | schematic |
 | tia_pm_cm | at least 55 deg | 72.58 | 68.05 | 75.68 | 69.54 | schematic |
-| startup | at most 30 mV | 0.0002348 | 0.0003869 | 0.003878 | 5.446e-06 | schematic |
-| cg_headroom | at least 100 mV | 185.1 | 224.7 | 115.6 | 117.6 | schematic |
-| restart | at most 30 mV | 0.003065 | 0.003558 | 0.0256 | 0.0001753 | schematic |
+| startup | at most 30 mV | 0.0004892 | 0.0007577 | 0.007156 | 1.142e-05 | extracted core |
+| cg_headroom | at least 100 mV | 193.5 | 215.8 | 110.4 | 126.2 | schematic |
+| restart | at most 30 mV | 0.006214 | 0.006902 | 0.04608 | 0.0004219 | extracted core |
 
 Rows that are not met are listed with their reasons in `signoff/pending`.
-The NF estimate misses 5.0 dB at tt and ss_hot, and the stretch rows (S11 of
--14 dB, NF of 4.0 dB) are not met. The design notes in
+The NF estimate misses 5.0 dB at tt and ss_hot, and in all 8 mismatch
+samples (5.257 to 5.388 dB), and the stretch rows (S11 of -14 dB, NF of
+4.0 dB) are not met. The iip3_l and model_agreement rows are not measured,
+because the model is not built yet. The design notes in
 `doc/design_notes.rst` hold the noise breakdown.
 
-| Datasheet figure (tt, schematic) | Value | Bench |
-|---|---|---|
-| range switch on-resistance | 4.8 ohm (6.2 ohm at ss_hot) | s11 |
-| range-L conversion gain | 14.4 dB | conv |
-| trim code chosen | 7 (code 3 is nominal) | trim |
-| cancellation offset at code 3 | +3.4% | trim |
+| Trim, same run | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| code chosen (3 is nominal) | 0 | 4 | 0 | 0 |
+| NF estimate at code 3, dB | 5.350 | 6.466 | 4.827 | 4.749 |
+| cancellation offset at code 3 | -1.0% | -17.9% | -2.4% | +11.9% |
+| cancellation offset after trim | -7.5% | -16.0% | -8.4% | +3.9% |
+
+The trim picks the lowest NF estimate, which at these corners lies within
+0.02 dB of the NF at code 3, so the chosen code need not bring the offset
+nearest zero.
 
 The two curves below come from `make plots` (the s11 and trim benches through
-`signoff sim` at each corner, schematic, no mismatch).
+`signoff sim` at each corner, no mismatch), run before the core was drawn, on
+its schematic.
 
 ![S11 over frequency at every corner, both ranges](doc/s11.png)
 
