@@ -2,18 +2,23 @@ CONFIG := signoff/golnt.toml
 CORE_CONFIG := signoff/lnta_core.toml
 CHECKS := checks/golnt_checks.toml
 CORNER ?= tt
-BENCHES := s11 conv trim tia_stb startup core_op
+BENCHES := s11 conv trim tia_stb startup core_op model agreement
 CI_CORNERS := tt ss_hot ss_cold ff_cold
 CROSSINGS := ss_hot_wcs ff_hot_low ff_cold_wcs ss_cold_bcs
 CROSSING_BENCHES := core_op tia_stb startup s11 trim conv
 FOLDING_LO_GHZ := 0.5 2
 PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
+MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all layout sim test signoff pending check plots picture crossings folding clean
 
 all: layout sim
+
+$(MODEL): model/golnt_bb.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # The drawn core is rebuilt on every call, because a planted fault patches the script in a copy.
 layout:
@@ -21,7 +26,7 @@ layout:
 	$(PYTHON) layout/lnta_core.py $(GDS)
 
 # Every bench runs even when an earlier one misses a row; the exit code says whether any did.
-sim: layout
+sim: layout $(MODEL)
 	@status=0; for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; \
 	done; exit $$status
@@ -29,7 +34,7 @@ sim: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout $(MODEL)
 	signoff run $(CONFIG)
 
 pending:
@@ -38,7 +43,7 @@ pending:
 
 # The two configurations run side by side, the core's into a log that is printed after the whole
 # circuit's. The pending list is printed whatever the verdicts, and the verdicts decide the exit code.
-check: test layout
+check: test layout $(MODEL)
 	@mkdir -p build
 	@status=0; \
 	signoff run $(CORE_CONFIG) > build/check_lnta_core.log 2>&1 & core=$$!; \

@@ -1,0 +1,98 @@
+"""Conversion gain of the fitted model against the transistor conv deck at the same corner."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from golnt import conv, model
+from golnt.ngdata import DataError, print_figure, read_table
+from golnt.ngspice import run, write_spiceinit
+
+ROOT = Path(__file__).resolve().parent.parent
+CONV_DECK = ROOT / "benches" / "conv.sp"
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def inline(path, listed, seen=None):
+    """Text of a deck with its includes written in, leaving out the files of listed cells.
+
+    A listed cell must come from the cell netlist alone, because ngspice keeps
+    the first of two definitions with only a warning.
+    """
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        raise DataError(f"{path} includes itself")
+    if not path.is_file():
+        raise DataError(f"{path}: no such file to include")
+    seen = seen | {path}
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        # ngspice looks beside the including file first, then in the project root
+        name = match.group(1).strip("'\"")
+        target = (path.parent / name).resolve()
+        if not target.is_file():
+            target = (ROOT / name).resolve()
+        if target.stem in listed:
+            lines.append(f"* {target.name} comes from the cell netlist")
+        else:
+            lines.append(inline(target, listed, seen))
+    return "\n".join(lines)
+
+
+def conv_deck(header, cells, listed):
+    """The conv deck after the kit header and the cell netlist, title line first."""
+    body = inline(CONV_DECK, listed).splitlines()
+    return "\n".join([body[0], f".include {header}", f".include {cells}", *body[1:]]) + "\n"
+
+
+def gain_errors(model_gains, transistor_gains):
+    """Absolute model error per range, in dB."""
+    if set(model_gains) != set(transistor_gains):
+        raise DataError(f"ranges {sorted(model_gains)} against {sorted(transistor_gains)}")
+    return {name: abs(model_gains[name] - transistor_gains[name]) for name in model_gains}
+
+
+def transistor_gains(folder, header, cells, listed):
+    folder = Path(folder)
+    deck = folder / "conv.sp"
+    deck.write_text(conv_deck(header, cells, listed))
+    write_spiceinit(folder, ROOT)
+    log = run(deck, folder)
+    if re.search(r"redefin|duplicate", log, re.IGNORECASE):
+        raise DataError("the conv run defines a subcircuit twice, see conv.log")
+    gains = {}
+    for name in model.RANGES:
+        table = read_table(folder / f"conv_{name}.dat", required=conv.TRANSIENT_VECTORS)
+        gains[name] = conv.conversion_gain_db(table)
+    return gains
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    parameters, notes = model.fit(folder, header, cells, float(os.environ["SIGNOFF_VDD"]))
+    model.print_parameters(parameters, notes)
+    model_gains = {name: model.conversion_gain_db(folder, parameters[name], name) for name in model.RANGES}
+
+    listed = {line.split()[1].lower() for line in Path(cells).read_text().splitlines()
+              if line.lower().startswith(".subckt")}
+    gains = transistor_gains(folder, header, cells, listed)
+    errors = gain_errors(model_gains, gains)
+    for name in model.RANGES:
+        print_figure("gain_error_db", errors[name])
+    for name in model.RANGES:
+        print_figure(f"model_gain_{name}_db", model_gains[name])
+        print_figure(f"transistor_gain_{name}_db", gains[name])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DataError, ValueError, KeyError) as error:
+        sys.exit(f"agreement: {error}")

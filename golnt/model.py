@@ -1,0 +1,393 @@
+"""Fit of the equivalent-baseband model and its two-tone run in range L."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from golnt import iip3
+from golnt.ngdata import DataError, print_figure, read_table
+from golnt.ngspice import run, write_spiceinit
+from golnt.trim import core_source, mixer_parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+FIT_HARNESS = ROOT / "benches" / "model_fit.sp"
+OSDI = ROOT / "build" / "model" / "golnt_bb.osdi"
+PATHS = ("cg", "cs")
+RANGES = {"h": 1, "l": 0}
+
+F_LO = 1.0e9
+F_IF = 10e6
+F_LOW = 100e3
+SWEEP_VOLTS = 0.1                  # LNTA drive, each way
+SWEEP_STEP = 0.005
+TIA_SWEEP_AMPS = 600e-6            # each TIA input, each way
+TIA_SWEEP_STEP = 20e-6
+FIT_VOLTS = 0.06                   # window of the LNTA polynomial
+FIT_SWING = 0.3                    # window of the output-stage polynomial, differential volts
+LOAD_OHMS = 10e3
+CONVERSION = 2.0 / math.pi
+
+# The differential TIA input impedance at the IF reaches the mixer input
+# scaled by 2/pi^2, as a 50% LO switches it in and out twice a period.
+REFLECTION = 2.0 / math.pi ** 2
+
+TWO_TONE_HZ = (10e6, 11e6)
+TWO_TONE_LEVELS_DBM = (-60.0, -55.0, -50.0, -45.0, -40.0, -35.0, -30.0, -25.0, -20.0)
+TWO_TONE_SETTLE = 1e-6
+TWO_TONE_WINDOW = 1e-6
+TWO_TONE_STEP = 0.25e-9
+
+LNTA_VECTORS = ("v(sweep)", "i(vin_rf)", "i(vin_xp)", "i(vout_cg)", "i(vout_cs)")
+OPERATING_VECTORS = ("v(rf_in)", "v(xcore.xp)", "v(xcore.gn)", "v(xcore.gp)", "v(cg_rf)", "v(cs_rf)")
+OFFSETS = {"voff_rf": "v(rf_in)", "voff_xp": "v(xcore.xp)", "voff_gn": "v(xcore.gn)",
+           "voff_gp": "v(xcore.gp)", "voff_cg": "v(cg_rf)", "voff_cs": "v(cs_rf)"}
+HOLDS = ("rhold_rf", "rhold_xp", "rhold_gn", "rhold_gp", "rhold_cg", "rhold_cs")
+
+
+# FIT DECK
+
+def fit_netlist(header, cells):
+    lines = ["* golnt model fit", f".include {header}", f".include {cells}"]
+    for path in PATHS:
+        side, fingers = mixer_parameters(path)
+        lines.append(f".param mix_{path}_side={side} mix_{path}_fingers={fingers}")
+    lines.append(f".include {FIT_HARNESS}")
+    return "\n".join(lines) + "\n\n"
+
+
+def fit_control(source):
+    steps = ["set wr_singlescale", "set wr_vecnames", f'echo "lnta_core: {source}"', "op",
+             f"wrdata operating.dat {' '.join(OPERATING_VECTORS)}"]
+    for offset, vector in OFFSETS.items():
+        steps += [f"let level = {vector}", f'set {offset} = "$&level"', f"alter {offset} dc = ${offset}"]
+
+    # AC at the LO and at baseband, range H then range L
+    for name, level in RANGES.items():
+        steps.append(f"alter vrange dc = {'$vdd_level' if level else 0}")
+        steps += ["ac lin 1 1g 1g",
+                  f"wrdata rf_{name}.dat v(rf_in) v(xcore.gn) v(xcore.gp) i(vsense_cg) i(vsense_cs)",
+                  "let ratio = real(v(xcore.gp)/v(xcore.gn))", f'set ratio_{name} = "$&ratio"',
+                  "alter @vs[acmag] = 0"]
+        for path in PATHS:
+            steps += [f"alter @itest_{path}[acmag] = 1", "ac lin 1 1g 1g",
+                      f"wrdata test_{path}_{name}.dat v({path}_rf) i(vsense_{path}) v({path}_ip)",
+                      f"alter @itest_{path}[acmag] = 0"]
+        for path in PATHS:
+            steps += [f"alter @iinj_{path}_p[acmag] = 0.5", f"alter @iinj_{path}_n[acmag] = 0.5",
+                      f"ac dec 1 {F_LOW:g} {F_IF:g}",
+                      f"wrdata inject_{path}_{name}.dat v({path}_ip,{path}_in) v(cg_op,cg_on) "
+                      "v(cs_op,cs_on) v(bb_p,bb_n)",
+                      f"alter @iinj_{path}_p[acmag] = 0", f"alter @iinj_{path}_n[acmag] = 0"]
+        steps.append("alter @vs[acmag] = 1")
+
+    # DC sweeps in range L, drives held at the operating point
+    steps.append("alter vratio_gp dc = $ratio_l")
+    steps += [f"alter {hold} = 1m" for hold in HOLDS]
+    steps += [f"dc vsweep {-SWEEP_VOLTS:g} {SWEEP_VOLTS:g} {SWEEP_STEP:g}",
+              f"wrdata lnta_dc.dat {' '.join(LNTA_VECTORS)}"]
+    for path in PATHS:
+        steps += [f"dc itia_{path} {-TIA_SWEEP_AMPS:g} {TIA_SWEEP_AMPS:g} {TIA_SWEEP_STEP:g}",
+                  f"wrdata tia_{path}_dc.dat v({path}_op) v({path}_on)"]
+    return ".control\n" + "\n".join(steps) + "\nquit\n.endc\n.end\n"
+
+
+# POLYNOMIALS
+
+def polynomial_terms(x, y, window, degree=5):
+    """First, second and third derivative terms (a1, a2, a3) of y(x) about x = 0, from points within the window."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1:
+        raise DataError("sweep and response differ in shape")
+    inside = np.abs(x) <= window * (1 + 1e-9)
+    if np.count_nonzero(inside) < degree + 3:
+        raise DataError(f"{np.count_nonzero(inside)} sweep points inside +-{window:g}, {degree + 3} needed")
+    if np.min(x[inside]) > -0.9 * window or np.max(x[inside]) < 0.9 * window:
+        raise DataError("the sweep does not span its fit window")
+    coefficients = np.polynomial.polynomial.polyfit(x[inside], y[inside], degree)
+    return tuple(float(value) for value in coefficients[1:4])
+
+
+# PARTS OF THE FIT
+
+def lnta_curves(folder):
+    """(gm, gm', gm'') of the CG path, of the CS path, and the input conductance, from the DC sweep.
+
+    ngspice gives a source's current from its + node through it, so every
+    sensed current flows into the core. The output terms are turned to currents
+    leaving it, towards the mixer, as the AC transfers are.
+    """
+    table = read_table(Path(folder) / "lnta_dc.dat", required=LNTA_VECTORS)
+    sweep = table["v(sweep)"]
+    cg = tuple(-term for term in polynomial_terms(sweep, table["i(vout_cg)"], FIT_VOLTS))
+    cs = tuple(-term for term in polynomial_terms(sweep, table["i(vout_cs)"], FIT_VOLTS))
+    drawn = polynomial_terms(sweep, table["i(vin_rf)"] + table["i(vin_xp)"], FIT_VOLTS)
+    if cg[0] == 0 or cs[0] == 0:
+        raise DataError("an LNTA path shows no transconductance")
+    return cg, cs, drawn[0]
+
+
+def single(table, name):
+    return complex(np.atleast_1d(table[name])[0])
+
+
+def lo_transfers(folder, name):
+    """Short-circuit output currents per volt at rf_in, the output and mixer-input impedances, at the LO."""
+    folder = Path(folder)
+    rf = read_table(folder / f"rf_{name}.dat",
+                    required=("v(rf_in)", "i(vsense_cg)", "i(vsense_cs)", "v(xcore.gn)"))
+    check_frequency(rf, F_LO, f"rf_{name}.dat")
+    pin = single(rf, "v(rf_in)")
+    if abs(pin) == 0:
+        raise DataError(f"rf_{name}.dat: no signal at rf_in")
+    result = {"pin": pin}
+    for path in PATHS:
+        test = read_table(folder / f"test_{path}_{name}.dat",
+                          required=(f"v({path}_rf)", f"i(vsense_{path})", f"v({path}_ip)"))
+        check_frequency(test, F_LO, f"test_{path}_{name}.dat")
+        node, sensed, baseband = (single(test, vector) for vector in
+                                  (f"v({path}_rf)", f"i(vsense_{path})", f"v({path}_ip)"))
+        if sensed == 0 or sensed == 1:
+            raise DataError(f"test_{path}_{name}.dat: the test current does not split")
+        output = node / (1.0 - sensed)
+        held = node / sensed
+        short_circuit = single(rf, f"i(vsense_{path})") * (output + held) / output
+        result[path] = {"transfer": short_circuit / pin, "output": output, "held": held,
+                        "baseband_rf": baseband / sensed}
+    return result
+
+
+def baseband_transfers(folder, name):
+    """Per path: TIA input impedance, transimpedance and output weight at the low point and at the IF."""
+    result = {}
+    for path in PATHS:
+        file = Path(folder) / f"inject_{path}_{name}.dat"
+        table = read_table(file, required=(f"v({path}_ip,{path}_in)", "v(cg_op,cg_on)",
+                                           "v(cs_op,cs_on)", "v(bb_p,bb_n)"))
+        check_frequency(table, (F_LOW, 1e6, F_IF), file.name)
+        output = table[f"v({path}_op,{path}_on)"]
+        if np.any(output == 0):
+            raise DataError(f"{file.name}: no TIA output")
+        result[path] = {"input": complex(table[f"v({path}_ip,{path}_in)"][-1]),
+                        "transimpedance": complex(output[0]), "transimpedance_if": complex(output[-1]),
+                        "weight": complex(table["v(bb_p,bb_n)"][0] / output[0])}
+    return result
+
+
+def check_frequency(table, expected, name):
+    expected = np.atleast_1d(expected)
+    frequency = np.atleast_1d(table.get("frequency", np.array([])).real)
+    if frequency.shape != expected.shape or np.max(np.abs(frequency - expected) / expected) > 1e-6:
+        raise DataError(f"{name}: frequencies {frequency} where {expected} expected")
+
+
+def pole_hz(low, at_if, frequency=F_IF):
+    """Pole of a one-pole transfer from its values at a low frequency and at `frequency`."""
+    ratio = abs(at_if / low)
+    if ratio >= 1:
+        return 1e12
+    return frequency / math.sqrt(1.0 / ratio ** 2 - 1.0)
+
+
+def divider(output, mixer):
+    """Share of the short-circuit current that enters the mixer, as (ro, rmix)."""
+    share = abs(output / (output + mixer))
+    if not 0 < share < 1:
+        raise DataError(f"output {output:.4g} ohm and mixer input {mixer:.4g} ohm give a share of {share:.3f}")
+    ro = abs(output)
+    return ro, ro * (1.0 / share - 1.0)
+
+
+def summing_resistors(weight_cg, weight_cs, load=LOAD_OHMS):
+    """Each side's summing resistors from the two path weights into the differential load."""
+    if weight_cg <= 0 or weight_cs >= 0:
+        raise DataError(f"path weights {weight_cg:.4g} and {weight_cs:.4g}: CG positive and CS crossed expected")
+    rest = 1.0 - weight_cg - abs(weight_cs)
+    if rest <= 0:
+        raise DataError("path weights leave nothing for the load")
+    total = (2.0 / load) / rest
+    return 1.0 / (weight_cg * total), 1.0 / (abs(weight_cs) * total)
+
+
+def output_stage(folder, path, transimpedance):
+    """Swing limit, even-order and cubic terms of one TIA's output stage, from its DC sweep.
+
+    Each output side is fitted against the linear side voltage x. The limit is
+    the smaller excursion from the common mode before the outputs fold back, and
+    the cubic term is what the sweep shows beyond the tanh limit's own -x^3/(3 vsw^2).
+    """
+    table = read_table(Path(folder) / f"tia_{path}_dc.dat", required=(f"v({path}_op)", f"v({path}_on)"))
+    current = table.get("i-sweep")
+    if current is None:
+        raise DataError(f"tia_{path}_dc.dat has no sweep vector")
+    positive, negative = table[f"v({path}_op)"], table[f"v({path}_on)"]
+    differential = positive - negative
+    common = 0.5 * (positive + negative)
+    middle = int(np.argmin(np.abs(current)))
+
+    # The sweep source drives one input and draws from the other, so its
+    # current is half the differential current of the AC injection and the
+    # linear side voltage is current times the differential transimpedance.
+    linear = current * transimpedance
+    window = FIT_SWING / 2.0
+    a1, _, a3 = polynomial_terms(linear, differential / 2.0, window)
+    _, c2, _ = polynomial_terms(linear, common - common[middle], window)
+    if not 0.5 < a1 < 2.0:
+        raise DataError(f"TIA {path}: DC gain {a1:.3f} of the AC one")
+    excursions = np.concatenate([positive, negative]) - common[middle]
+    swing = min(np.max(excursions), -np.min(excursions))
+    if swing <= window:
+        raise DataError(f"TIA {path}: swing of {swing:.3f} V inside the fit window")
+    return swing, c2 / a1, a3 / a1 + 1.0 / (3.0 * swing ** 2)
+
+
+def fit(folder, header, cells, vdd):
+    """Fit every model parameter at the run's corner; returns (range L, range H) parameters and notes."""
+    folder = Path(folder)
+    source = core_source(Path(cells).read_text())
+    deck = folder / "model_fit.sp"
+    deck.write_text(fit_netlist(header, cells) + fit_control(source).replace("$vdd_level", f"{vdd:g}"))
+    write_spiceinit(folder, ROOT)
+    log = run(deck, folder)
+    if f"lnta_core: {source}" not in log:
+        raise DataError("the fit log does not say which lnta_core was simulated")
+    return parameters_from_tables(folder)
+
+
+def parameters_from_tables(folder):
+    """Model parameters per range, and notes, from the fit run's tables."""
+    cg, cs, drawn = lnta_curves(folder)
+    rb = 1.0 / (drawn - cg[0])
+    if rb <= 0:
+        raise DataError(f"input conductance {drawn:.4g} S below the CG transconductance {cg[0]:.4g} S")
+
+    parameters, notes = {}, {"gm2_cg": cg[1], "gm2_cs": cs[1]}
+    for name in RANGES:
+        lo = lo_transfers(folder, name)
+        baseband = baseband_transfers(folder, name)
+        values = {"rb": rb, "gm_cg": cg[0], "gm3_cg": cg[2], "gm_cs": cs[0], "gm3_cs": cs[2]}
+        ratio_cg = lo["cg"]["transfer"] / cg[0]
+        ratio_cs = lo["cs"]["transfer"] / cs[0]
+        values["k_cg"] = abs(ratio_cg) * np.sign(ratio_cg.real)
+        values["alpha"] = abs(ratio_cs) * np.sign(ratio_cs.real)
+        for path in PATHS:
+            part = lo[path]
+            running = part["held"] - part["baseband_rf"] + REFLECTION * baseband[path]["input"]
+            values[f"ro_{path}"], values[f"rmix_{path}"] = divider(part["output"], running)
+            tia = baseband[path]
+            values[f"rt_{path}"] = tia["transimpedance"].real
+            values[f"fp_{path}"] = pole_hz(tia["transimpedance"], tia["transimpedance_if"])
+        values["rsum_cg"], values["rsum_cs"] = summing_resistors(
+            baseband["cg"]["weight"].real, baseband["cs"]["weight"].real)
+        parameters[name] = values
+        notes[f"path_phase_{name}_deg"] = math.degrees(
+            np.angle(lo["cs"]["transfer"] / lo["cg"]["transfer"]))
+
+    for path in PATHS:
+        vsw, k2, k3 = output_stage(folder, path, parameters["l"][f"rt_{path}"])
+        for name in RANGES:
+            parameters[name].update({f"vsw_{path}": vsw, f"k2_{path}": k2, f"k3_{path}": k3})
+    return parameters, notes
+
+
+# MODEL RUNS
+
+def model_deck(parameters, levels_emf, tones, table_prefix):
+    """Transient deck of the model, one run per EMF level, tones in `tones`."""
+    values = " ".join(f"{name}={value:.8g}" for name, value in sorted(parameters.items()))
+    sources = []
+    node = "src"
+    for index, frequency in enumerate(tones):
+        following = "0" if index == len(tones) - 1 else f"src{index + 1}"
+        sources.append(f"Vtone{index} {node} {following} dc 0 sin(0 1 {frequency:g})")
+        node = following
+    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    lines = ["* golnt equivalent-baseband model", *sources,
+             "Rs src rf 50",
+             "Nmodel rf bb_p bb_n golnt_bb_model",
+             f".model golnt_bb_model golnt_bb {values}",
+             f"Rload bb_p bb_n {LOAD_OHMS:g}", "Cload bb_p bb_n 1p",
+             ".control", "set wr_singlescale", "set wr_vecnames", "save src rf bb_p bb_n"]
+    for index, emf in enumerate(levels_emf):
+        lines += [f"alter @vtone{number}[sin] = [ 0 {emf:.8g} {frequency:g} ]"
+                  for number, frequency in enumerate(tones)]
+        lines += [f"tran {TWO_TONE_STEP:g} {stop:g} {TWO_TONE_SETTLE:g} {TWO_TONE_STEP:g}",
+                  "linearize src rf bb_p bb_n",
+                  f"wrdata {table_prefix}_{index}.dat src rf bb_p bb_n", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def write_model_spiceinit(folder):
+    if not OSDI.is_file():
+        raise DataError(f"{OSDI} is missing, run make {OSDI.relative_to(ROOT)}")
+    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+
+
+def emf_for_dbm(level_dbm):
+    return math.sqrt(8.0 * iip3.SOURCE_OHMS * 1e-3 * 10.0 ** (level_dbm / 10.0))
+
+
+def two_tone(folder, parameters):
+    """Input levels, fundamental and worse IM3 in dB, from the model in range L."""
+    folder = Path(folder)
+    emfs = [emf_for_dbm(level) for level in TWO_TONE_LEVELS_DBM]
+    deck = folder / "model_two_tone.sp"
+    deck.write_text(model_deck(parameters, emfs, TWO_TONE_HZ, "two_tone"))
+    write_model_spiceinit(folder)
+    run(deck, folder)
+    levels, fundamentals, products = [], [], []
+    for index in range(len(emfs)):
+        table = read_table(folder / f"two_tone_{index}.dat", required=("time", "src", "bb_p", "bb_n"))
+        source = iip3.two_tone_amplitudes(table["time"], table["src"], *TWO_TONE_HZ)
+        output = iip3.two_tone_amplitudes(table["time"], table["bb_p"] - table["bb_n"], *TWO_TONE_HZ)
+        fundamental, product = iip3.output_powers_db(output)
+        levels.append(iip3.available_power_dbm(min(source.f1, source.f2)))
+        fundamentals.append(fundamental)
+        products.append(product)
+    return levels, fundamentals, products
+
+
+def conversion_gain_db(folder, parameters, name):
+    """Model gain from the rf pin to the output for one small tone at the IF."""
+    folder = Path(folder)
+    deck = folder / f"model_gain_{name}.sp"
+    deck.write_text(model_deck(parameters, [2e-3], (F_IF,), f"gain_{name}"))
+    write_model_spiceinit(folder)
+    run(deck, folder)
+    table = read_table(folder / f"gain_{name}_0.dat", required=("time", "rf", "bb_p", "bb_n"))
+    pin = iip3.tone_amplitude(table["time"], table["rf"], F_IF)
+    output = iip3.tone_amplitude(table["time"], table["bb_p"] - table["bb_n"], F_IF)
+    if pin <= 0 or output <= 0:
+        raise DataError(f"model gain run {name}: no tone")
+    return 20.0 * math.log10(output / pin)
+
+
+def print_parameters(parameters, notes):
+    for name, values in parameters.items():
+        print(f"# range {name.upper()}: " + ", ".join(f"{key} {value:.4g}" for key, value in sorted(values.items())))
+    for key, value in notes.items():
+        print(f"# {key} {value:.4g}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    parameters, notes = fit(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                            float(os.environ["SIGNOFF_VDD"]))
+    print_parameters(parameters, notes)
+    levels, fundamentals, products = two_tone(folder, parameters["l"])
+    for level, fundamental, product in zip(levels, fundamentals, products):
+        print(f"# {level:.2f} dBm per tone: fundamental {fundamental:.2f} dB, IM3 {product:.2f} dB")
+    print_figure("iip3_l_dbm", iip3.iip3_dbm(levels, fundamentals, products))
+    print_figure("gm2_cg_ma_per_v2", 1e3 * notes["gm2_cg"])
+    print_figure("gm2_cs_ma_per_v2", 1e3 * notes["gm2_cs"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DataError, ValueError, KeyError) as error:
+        sys.exit(f"model: {error}")
