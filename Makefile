@@ -31,7 +31,7 @@ sim: layout $(MODEL)
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; \
 	done; exit $$status
 
-test:
+test: $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout $(MODEL)

@@ -26,8 +26,14 @@ Vlo_p lo_p 0 {vdd}
 Vlo_n lo_n 0 0
 Vsense_cg cg_rf cg_mix 0
 Vsense_cs cs_rf cs_mix 0
-Xmix_cg cg_mix cg_sw lo_p lo_n cg_ip cg_in 0 mixer side={mix_cg_side} fingers={mix_cg_fingers}
-Xmix_cs cs_mix cs_sw lo_p lo_n cs_ip cs_in 0 mixer side={mix_cs_side} fingers={mix_cs_fingers}
+Xmix_cg cg_mix cg_sw lo_p lo_n cg_bp cg_bn 0 mixer side={mix_cg_side} fingers={mix_cg_fingers}
+Xmix_cs cs_mix cs_sw lo_p lo_n cs_bp cs_bn 0 mixer side={mix_cs_side} fingers={mix_cs_fingers}
+Vswitch_cg cg_bp cg_ip 0
+Vswitch_cs cs_bp cs_ip 0
+Vreturn_cg cg_bn cg_in 0
+Vreturn_cs cs_bn cs_in 0
+Itest_cg_sw 0 cg_sw dc 0 ac 0
+Itest_cs_sw 0 cs_sw dc 0 ac 0
 
 * TIAS, SUMMING NETWORK AND LOAD
 Xtia_cg cg_ip cg_in cg_op cg_on range_h vcm ib_tcg vdd 0 tia_cg

@@ -28,10 +28,9 @@ TIA_SWEEP_STEP = 20e-6
 FIT_VOLTS = 0.06                   # window of the LNTA polynomial
 FIT_SWING = 0.3                    # window of the output-stage polynomial, differential volts
 LOAD_OHMS = 10e3
-CONVERSION = 2.0 / math.pi
-
-# The differential TIA input impedance at the IF reaches the mixer input
-# scaled by 2/pi^2, as a 50% LO switches it in and out twice a period.
+HOLD_AMPS = 1e-6                   # largest drive current at the operating point
+# The differential TIA input impedance at the IF reaches the mixer input at
+# the LO scaled by 2/pi^2, from the fundamental of the switching alone.
 REFLECTION = 2.0 / math.pi ** 2
 
 TWO_TONE_HZ = (10e6, 11e6)
@@ -58,7 +57,7 @@ def fit_netlist(header, cells):
     return "\n".join(lines) + "\n\n"
 
 
-def fit_control(source):
+def fit_control(source, vdd):
     steps = ["set wr_singlescale", "set wr_vecnames", f'echo "lnta_core: {source}"', "op",
              f"wrdata operating.dat {' '.join(OPERATING_VECTORS)}"]
     for offset, vector in OFFSETS.items():
@@ -66,15 +65,23 @@ def fit_control(source):
 
     # AC at the LO and at baseband, range H then range L
     for name, level in RANGES.items():
-        steps.append(f"alter vrange dc = {'$vdd_level' if level else 0}")
+        steps.append(f"alter vrange dc = {vdd * level:g}")
         steps += ["ac lin 1 1g 1g",
                   f"wrdata rf_{name}.dat v(rf_in) v(xcore.gn) v(xcore.gp) i(vsense_cg) i(vsense_cs)",
                   "let ratio = real(v(xcore.gp)/v(xcore.gn))", f'set ratio_{name} = "$&ratio"',
                   "alter @vs[acmag] = 0"]
         for path in PATHS:
             steps += [f"alter @itest_{path}[acmag] = 1", "ac lin 1 1g 1g",
-                      f"wrdata test_{path}_{name}.dat v({path}_rf) i(vsense_{path}) v({path}_ip)",
+                      f"wrdata test_{path}_{name}.dat v({path}_rf) i(vsense_{path}) v({path}_sw) "
+                      f"v({path}_ip) i(vswitch_{path})",
                       f"alter @itest_{path}[acmag] = 0"]
+
+        # mixer inputs with both switches off
+        steps.append("alter vlo_p dc = 0")
+        for path in PATHS:
+            steps += [f"alter @itest_{path}_sw[acmag] = 1", "ac lin 1 1g 1g",
+                      f"wrdata node_{path}_{name}.dat v({path}_sw)", f"alter @itest_{path}_sw[acmag] = 0"]
+        steps.append(f"alter vlo_p dc = {vdd:g}")
         for path in PATHS:
             steps += [f"alter @iinj_{path}_p[acmag] = 0.5", f"alter @iinj_{path}_n[acmag] = 0.5",
                       f"ac dec 1 {F_LOW:g} {F_IF:g}",
@@ -97,7 +104,7 @@ def fit_control(source):
 # POLYNOMIALS
 
 def polynomial_terms(x, y, window, degree=5):
-    """First, second and third derivative terms (a1, a2, a3) of y(x) about x = 0, from points within the window."""
+    """Taylor coefficients (a1, a2, a3) of y(x) about x = 0, from the points within +-window."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if x.shape != y.shape or x.ndim != 1:
@@ -125,6 +132,10 @@ def lnta_curves(folder):
     cg = tuple(-term for term in polynomial_terms(sweep, table["i(vout_cg)"], FIT_VOLTS))
     cs = tuple(-term for term in polynomial_terms(sweep, table["i(vout_cs)"], FIT_VOLTS))
     drawn = polynomial_terms(sweep, table["i(vin_rf)"] + table["i(vin_xp)"], FIT_VOLTS)
+    middle = int(np.argmin(np.abs(sweep)))
+    for vector in LNTA_VECTORS[1:]:
+        if abs(table[vector][middle]) > HOLD_AMPS:
+            raise DataError(f"{vector} is {table[vector][middle]:.3g} A at zero drive, so a hold missed the operating point")
     if cg[0] == 0 or cs[0] == 0:
         raise DataError("an LNTA path shows no transconductance")
     return cg, cs, drawn[0]
@@ -135,28 +146,38 @@ def single(table, name):
 
 
 def lo_transfers(folder, name):
-    """Short-circuit output currents per volt at rf_in, the output and mixer-input impedances, at the LO."""
+    """Per path at the LO: the LNTA output's short-circuit current per volt at rf_in and its
+    impedance, the mixer input and the TIA input with the LO held, the switch node with both
+    switches off, and the on switch.
+    """
     folder = Path(folder)
-    rf = read_table(folder / f"rf_{name}.dat",
-                    required=("v(rf_in)", "i(vsense_cg)", "i(vsense_cs)", "v(xcore.gn)"))
+    rf = read_table(folder / f"rf_{name}.dat", required=("v(rf_in)", "i(vsense_cg)", "i(vsense_cs)"))
     check_frequency(rf, F_LO, f"rf_{name}.dat")
     pin = single(rf, "v(rf_in)")
-    if abs(pin) == 0:
+    if pin == 0:
         raise DataError(f"rf_{name}.dat: no signal at rf_in")
     result = {"pin": pin}
     for path in PATHS:
         test = read_table(folder / f"test_{path}_{name}.dat",
-                          required=(f"v({path}_rf)", f"i(vsense_{path})", f"v({path}_ip)"))
+                          required=(f"v({path}_rf)", f"i(vsense_{path})", f"v({path}_sw)",
+                                    f"v({path}_ip)", f"i(vswitch_{path})"))
+        node = read_table(folder / f"node_{path}_{name}.dat", required=(f"v({path}_sw)",))
         check_frequency(test, F_LO, f"test_{path}_{name}.dat")
-        node, sensed, baseband = (single(test, vector) for vector in
-                                  (f"v({path}_rf)", f"i(vsense_{path})", f"v({path}_ip)"))
-        if sensed == 0 or sensed == 1:
-            raise DataError(f"test_{path}_{name}.dat: the test current does not split")
-        output = node / (1.0 - sensed)
-        held = node / sensed
-        short_circuit = single(rf, f"i(vsense_{path})") * (output + held) / output
-        result[path] = {"transfer": short_circuit / pin, "output": output, "held": held,
-                        "baseband_rf": baseband / sensed}
+        check_frequency(node, F_LO, f"node_{path}_{name}.dat")
+        output_node, sensed, switch_node, baseband, switched = (
+            single(test, vector) for vector in (f"v({path}_rf)", f"i(vsense_{path})", f"v({path}_sw)",
+                                                f"v({path}_ip)", f"i(vswitch_{path})"))
+        switch_impedance = single(node, f"v({path}_sw)")
+        if sensed in (0, 1) or switched == 0 or switch_impedance == 0:
+            raise DataError(f"{path} mixer at {name}: the test currents do not split")
+        output = output_node / (1.0 - sensed)
+        held = output_node / sensed
+        admittance = 1.0 / switch_impedance
+        result[path] = {
+            "transfer": single(rf, f"i(vsense_{path})") * (output + held) / output / pin,
+            "output": output, "held": held, "baseband_rf": baseband / sensed,
+            "switch": ((switch_node - baseband) / switched).real,
+            "capacitance": admittance.imag / (2 * math.pi * F_LO)}
     return result
 
 
@@ -193,12 +214,19 @@ def pole_hz(low, at_if, frequency=F_IF):
 
 
 def divider(output, mixer):
-    """Share of the short-circuit current that enters the mixer, as (ro, rmix)."""
+    """Share of a short-circuit current that leaves through `mixer`, as (ro, rmix) of a resistive divider."""
     share = abs(output / (output + mixer))
     if not 0 < share < 1:
-        raise DataError(f"output {output:.4g} ohm and mixer input {mixer:.4g} ohm give a share of {share:.3f}")
+        raise DataError(f"{output:.4g} ohm against {mixer:.4g} ohm gives a share of {share:.3f}")
     ro = abs(output)
     return ro, ro * (1.0 / share - 1.0)
+
+
+def switched_capacitance(capacitance, lo=F_LO):
+    """Resistance of the switch node's capacitance, charged to each TIA input in turn once a LO period."""
+    if capacitance <= 0:
+        raise DataError(f"switch node of {capacitance:.4g} F is not capacitive")
+    return 1.0 / (2.0 * lo * capacitance)
 
 
 def summing_resistors(weight_cg, weight_cs, load=LOAD_OHMS):
@@ -228,9 +256,9 @@ def output_stage(folder, path, transimpedance):
     common = 0.5 * (positive + negative)
     middle = int(np.argmin(np.abs(current)))
 
-    # The sweep source drives one input and draws from the other, so its
-    # current is half the differential current of the AC injection and the
-    # linear side voltage is current times the differential transimpedance.
+    # The sweep source drives one input and draws from the other, so a current
+    # I is a differential current 2 I, and each side moves by I times the
+    # differential transimpedance.
     linear = current * transimpedance
     window = FIT_SWING / 2.0
     a1, _, a3 = polynomial_terms(linear, differential / 2.0, window)
@@ -245,11 +273,11 @@ def output_stage(folder, path, transimpedance):
 
 
 def fit(folder, header, cells, vdd):
-    """Fit every model parameter at the run's corner; returns (range L, range H) parameters and notes."""
+    """Every model parameter at the run's corner, per range, and notes."""
     folder = Path(folder)
     source = core_source(Path(cells).read_text())
     deck = folder / "model_fit.sp"
-    deck.write_text(fit_netlist(header, cells) + fit_control(source).replace("$vdd_level", f"{vdd:g}"))
+    deck.write_text(fit_netlist(header, cells) + fit_control(source, vdd))
     write_spiceinit(folder, ROOT)
     log = run(deck, folder)
     if f"lnta_core: {source}" not in log:
@@ -274,17 +302,18 @@ def parameters_from_tables(folder):
         values["k_cg"] = abs(ratio_cg) * np.sign(ratio_cg.real)
         values["alpha"] = abs(ratio_cs) * np.sign(ratio_cs.real)
         for path in PATHS:
-            part = lo[path]
-            running = part["held"] - part["baseband_rf"] + REFLECTION * baseband[path]["input"]
+            part, tia_input = lo[path], baseband[path]["input"]
+            running = part["held"] - part["baseband_rf"] + REFLECTION * tia_input
             values[f"ro_{path}"], values[f"rmix_{path}"] = divider(part["output"], running)
+            values[f"rsc_{path}"], values[f"rtia_{path}"] = divider(
+                switched_capacitance(part["capacitance"]), part["switch"] + tia_input)
             tia = baseband[path]
             values[f"rt_{path}"] = tia["transimpedance"].real
             values[f"fp_{path}"] = pole_hz(tia["transimpedance"], tia["transimpedance_if"])
         values["rsum_cg"], values["rsum_cs"] = summing_resistors(
             baseband["cg"]["weight"].real, baseband["cs"]["weight"].real)
         parameters[name] = values
-        notes[f"path_phase_{name}_deg"] = math.degrees(
-            np.angle(lo["cs"]["transfer"] / lo["cg"]["transfer"]))
+        notes[f"path_phase_{name}_deg"] = math.degrees(np.angle(lo["cs"]["transfer"] / lo["cg"]["transfer"]))
 
     for path in PATHS:
         vsw, k2, k3 = output_stage(folder, path, parameters["l"][f"rt_{path}"])

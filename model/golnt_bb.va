@@ -21,6 +21,10 @@ module golnt_bb(rf, bb_p, bb_n);
     parameter real rmix_cg = 100 from [0:inf);
     parameter real ro_cs = 150 from (0:inf);
     parameter real rmix_cs = 60 from [0:inf);
+    parameter real rsc_cg = 2e3 from (0:inf);        // switch node capacitance, switched once a LO period
+    parameter real rtia_cg = 100 from [0:inf);       // on switch and TIA input at the IF
+    parameter real rsc_cs = 500 from (0:inf);
+    parameter real rtia_cs = 40 from [0:inf);
 
     // TIAS
     parameter real rt_cg = 5e3;                      // differential output over differential input current
@@ -54,8 +58,8 @@ module golnt_bb(rf, bb_p, bb_n);
         i_cs = gm_cs * v_gate + gm3_cs * v_gate * v_gate * v_gate;
 
         // OUTPUT DIVIDERS AND CONVERSION
-        i_cg_bb = 2 / `M_PI * k_cg * i_cg * ro_cg / (ro_cg + rmix_cg);
-        i_cs_bb = 2 / `M_PI * i_cs * ro_cs / (ro_cs + rmix_cs);
+        i_cg_bb = 2 / `M_PI * k_cg * i_cg * ro_cg / (ro_cg + rmix_cg) * rsc_cg / (rsc_cg + rtia_cg);
+        i_cs_bb = 2 / `M_PI * i_cs * ro_cs / (ro_cs + rmix_cs) * rsc_cs / (rsc_cs + rtia_cs);
 
         // TRANSIMPEDANCES
         // Each internal node holds one TIA's linear differential output, with a 1 S scale.

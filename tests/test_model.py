@@ -8,8 +8,17 @@ from golnt.ngdata import DataError
 
 
 def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
+    """A wrdata table; a complex column is written twice, real part first, as ngspice does."""
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.atleast_1d(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    rows = np.column_stack(data)
     lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
 
@@ -51,6 +60,15 @@ def test_lnta_curves_signs(tmp_path):
     assert drawn == pytest.approx(1 / 200.0 + 0.018, rel=1e-6)
 
 
+def test_lnta_curves_refuses_a_missed_hold(tmp_path):
+    sweep = np.linspace(-0.1, 0.1, 41)
+    write_table(tmp_path / "lnta_dc.dat", {
+        "v(sweep)": sweep, "i(vin_rf)": 0.02 * sweep, "i(vin_xp)": 0 * sweep,
+        "i(vout_cg)": -0.018 * sweep + 20e-6, "i(vout_cs)": 0.07 * sweep})
+    with pytest.raises(DataError):
+        model.lnta_curves(tmp_path)
+
+
 def test_lnta_curves_missing_vector(tmp_path):
     sweep = np.linspace(-0.1, 0.1, 41)
     write_table(tmp_path / "lnta_dc.dat", {"v(sweep)": sweep, "i(vin_rf)": sweep})
@@ -78,6 +96,55 @@ def test_divider_known_share():
 def test_divider_refuses_gain():
     with pytest.raises(DataError):
         model.divider(-100.0j, 50.0j)
+
+
+def test_switched_capacitance():
+    assert model.switched_capacitance(1e-12) == pytest.approx(500.0)
+    assert model.switched_capacitance(1e-12, lo=2e9) == pytest.approx(250.0)
+    with pytest.raises(DataError):
+        model.switched_capacitance(-1e-12)
+
+
+def lo_tables(folder, name="h"):
+    """LO tables of a 100 ohm LNTA output, a 50 ohm mixer input, 8 ohm switches and 1 pF switch nodes."""
+    output, held, pin = 100.0, 50.0, 0.5 + 0j
+    sensed = output / (output + held)
+    lo = np.array([1e9 + 0j])
+    write_table(folder / f"rf_{name}.dat", {"frequency": lo, "v(rf_in)": np.array([pin]),
+                                          "i(vsense_cg)": np.array([0.03 * sensed + 0j]),
+                                          "i(vsense_cs)": np.array([-0.06 * sensed + 0j])})
+    for path in model.PATHS:
+        write_table(folder / f"test_{path}_{name}.dat", {
+            "frequency": lo, f"v({path}_rf)": np.array([output * held / (output + held) + 0j]),
+            f"i(vsense_{path})": np.array([sensed + 0j]), f"v({path}_sw)": np.array([10.0 + 0j]),
+            f"v({path}_ip)": np.array([6.0 + 0j]), f"i(vswitch_{path})": np.array([0.5 + 0j])})
+        write_table(folder / f"node_{path}_{name}.dat",
+                    {"frequency": lo, f"v({path}_sw)": np.array([1 / (2j * np.pi * 1e9 * 1e-12)])})
+
+
+def test_lo_transfers_known_network(tmp_path):
+    lo_tables(tmp_path)
+    result = model.lo_transfers(tmp_path, "h")
+    assert result["cg"]["transfer"] == pytest.approx(0.06)
+    assert result["cs"]["transfer"] == pytest.approx(-0.12)
+    assert result["cg"]["output"] == pytest.approx(100.0)
+    assert result["cg"]["held"] == pytest.approx(50.0)
+    assert result["cs"]["switch"] == pytest.approx(8.0)
+    assert result["cs"]["capacitance"] == pytest.approx(1e-12)
+
+
+def test_lo_transfers_wrong_frequency(tmp_path):
+    lo_tables(tmp_path)
+    write_table(tmp_path / "node_cs_h.dat", {"frequency": np.array([2e9 + 0j]), "v(cs_sw)": np.array([-80j])})
+    with pytest.raises(DataError):
+        model.lo_transfers(tmp_path, "h")
+
+
+def test_lo_transfers_missing_table(tmp_path):
+    lo_tables(tmp_path)
+    (tmp_path / "test_cg_h.dat").unlink()
+    with pytest.raises(DataError):
+        model.lo_transfers(tmp_path, "h")
 
 
 def test_pole_from_magnitudes():
@@ -172,3 +239,31 @@ def test_inline_missing_include(tmp_path):
     (tmp_path / "top.sp").write_text("title\n.include nowhere.spice\n")
     with pytest.raises(DataError):
         agreement.inline(tmp_path / "top.sp", set())
+
+
+# COMPILED MODEL
+
+def test_model_gain_known_answer(tmp_path):
+    # CG path alone: 2/pi of 10 mS, halved by ro = rmix, into 1 kohm, then
+    # 2 kohm a side against the other path's 2 kohm and the 10 kohm, 1 pF load
+    parameters = {"rb": 1e6, "gm_cg": 0.01, "gm3_cg": 0.0, "k_cg": 1.0, "alpha": 0.0, "gm_cs": 0.0,
+                  "gm3_cs": 0.0, "ro_cg": 100.0, "rmix_cg": 100.0, "ro_cs": 100.0, "rmix_cs": 100.0,
+                  "rsc_cg": 1e3, "rtia_cg": 0.0, "rsc_cs": 1e3, "rtia_cs": 0.0, "rt_cg": 1e3,
+                  "fp_cg": 1e12, "rt_cs": 1e3, "fp_cs": 1e12, "vsw_cg": 100.0, "k2_cg": 0.0,
+                  "k3_cg": 0.0, "vsw_cs": 100.0, "k2_cs": 0.0, "k3_cs": 0.0, "rsum_cg": 2e3,
+                  "rsum_cs": 2e3}
+    tia = 2 / math.pi * 0.01 * 0.5 * 1e3
+    half = 1 / 2e3
+    weight = abs(half / (2 * half + 2 / 10e3 + 2j * math.pi * 10e6 * 2e-12))
+    expected = 20 * math.log10(tia * weight)
+    assert model.conversion_gain_db(tmp_path, parameters, "h") == pytest.approx(expected, abs=0.01)
+
+    parameters["rsum_cg"] = 1e3
+    weight = abs((1 / 1e3) / (1 / 1e3 + half + 2 / 10e3 + 2j * math.pi * 10e6 * 2e-12))
+    assert model.conversion_gain_db(tmp_path, parameters, "h") == pytest.approx(
+        20 * math.log10(tia * weight), abs=0.01)
+
+    # An inverting CS path adds to the CG path through the crossed summing resistors
+    parameters.update({"rsum_cg": 2e3, "gm_cs": -0.01, "alpha": 1.0})
+    assert model.conversion_gain_db(tmp_path, parameters, "h") == pytest.approx(
+        expected + 20 * math.log10(2), abs=0.01)
