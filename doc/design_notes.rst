@@ -748,6 +748,96 @@ of the run (both ranges for s11 and tia_stb).
   The trim deck itself failed at ff_cold_wcs at first, which is recorded
   under the noise estimate above.
 
+Model
+-----
+
+``model/golnt_bb.va`` is the equivalent-baseband model, compiled by OpenVAF
+into ``build/model/golnt_bb.osdi``. A baseband tone at f stands for an RF tone
+f above the 1 GHz LO. The input node carries Rb and the CG current, the CS
+current follows alpha times the rf_in swing, and each stage has gm and gm''
+terms. Two current dividers take each path to its TIA: the LNTA output
+against the mixer input at the LO, then the switch node capacitance against
+the switch and TIA input at the IF. After the 2/pi conversion each TIA has its
+transimpedance and one pole, and each output side a tanh swing limit with
+its own even-order and cubic terms. The CS outputs reach the 10 kohm, 1 pF
+load crossed, through the summing resistors.
+
+``golnt/model.py`` fits every parameter in one ngspice run at the run's
+corner, on the extracted core with schematic mixers and TIAs, in the harness
+``benches/model_fit.sp``. The LNTA terms come from a DC sweep of rf_in and xp
+together and of gn and gp in the ratio of their swings at the LO, with
+cg_rf and cs_rf held at the operating point. Dividers, alpha and the
+transimpedances come from .ac at the LO with one switch held on, and at
+100 kHz and 10 MHz. The output-stage terms come from a DC sweep of each TIA's
+input current in range L. Nothing fitted is committed.
+
+We keep the LNTA's gm' terms out of the model's signal path. In a
+real-valued baseband model they would turn the 10 and 11 MHz tones into
+products at 1, 20, 21 and 22 MHz and pass them to the output, while in the
+circuit those products sit at 1 MHz and near 2 f_LO, where the
+single-balanced mixers do not convert them to the differential baseband.
+The model therefore leaves out their second-order interaction through the
+input node. The fit prints gm' (gm2_cg_ma_per_v2 and gm2_cs_ma_per_v2) so that
+its size can be judged. The output stages keep their gm' terms, which cancel
+between the two sides as in the TIAs.
+
+Figures of the present design, one ``signoff sim`` run per bench and
+corner (model and agreement benches, extracted core):
+
+=========  =========  ===========  ===========  ==========  ==========
+Corner     iip3_l     gain error   gain error   model H     model L
+           (dBm)      H (dB)       L (dB)       (dB)        (dB)
+=========  =========  ===========  ===========  ==========  ==========
+tt         8.91       0.55         0.65         28.23       15.76
+ss_hot     9.48       0.47         0.55         26.32       14.14
+ss_cold    8.99       0.49         0.60         28.57       16.52
+ff_cold    9.09       0.53         0.72         28.64       15.72
+=========  =========  ===========  ===========  ==========  ==========
+
+The transistor conversion gains of the same runs are 27.68 and 15.11 dB
+(tt), 25.84 and 13.58 dB (ss_hot), 28.09 and 15.92 dB (ss_cold) and 28.12 and
+15.00 dB (ff_cold). The model bench takes 25 to 28 CPU seconds a corner and
+the agreement bench 6.7 to 7.7 CPU minutes, most of it the conv deck.
+
+iip3_l is extrapolated from -60 and -55 dBm per tone, where the products
+follow slopes 1 and 3. From -35 dBm up the IM3 slope rises above 3, because
+the TIA outputs reach their swing limits (0.21 to 0.26 V a side for tia_cg and
+0.31 to 0.37 V for tia_cs in range L). At -20 dBm per tone the model's IM3 is
+36.2 dB below the fundamental at tt, a single-point IIP3 of -1.9 dBm, and -0.6
+to -2.2 dBm at the other corners.
+
+- The first fit read the conversion gain 1.06 dB high in range H and 1.12 dB
+  high in range L (agreement, tt). It took the mixer input in operation as
+  the held-LO input with the TIA's IF impedance scaled by 2/pi^2 in place of
+  its RF one, and converted all the current that entered the mixer. A run of
+  the fit harness with the LO running (tt, range H, outside CI) reproduced
+  the conv gain of 27.68 dB and showed that only 0.617 (CG) and 0.573 (CS) of
+  the current into the coupling capacitor reached the TIAs as differential
+  current, against 2/pi = 0.637. The rest charges the switch node's
+  capacitance, which each LO period hands from one TIA input to the other.
+  The fit now divides the converted current between that switched
+  capacitance, 1/(2 f_LO C) with C from the node's admittance with both
+  switches off, and the on switch with the TIA input at the IF. The error
+  fell to 0.55 and 0.65 dB (agreement, tt). A second try that moved the whole
+  division to the baseband (2 R_out in parallel with the switched
+  capacitance, as in the trim harness) read the CG path 0.67 dB low and the
+  CS path 1.62 dB high against the same transient, so it was dropped.
+- A tanh limit sized from the cubic term of the TIA DC sweep within +-0.15 V
+  a side gave limits of 2.3 to 3.8 V, while the sweep shows the outputs
+  clip hard near 0.28 V (tia_cs, ss_hot) and fold back beyond. The limit is
+  now the smaller excursion of the sweep, and the cubic term the sweep's own
+  minus the tanh's -1/(3 vsw^2).
+- The range-L bank polarity fault does not reach the model bench, whose fit
+  harness instantiates the core with its own range source, as the trim
+  harness does. It would not fail iip3_l either: the range-H parameters in
+  range L give 1.2 dBm, and the range-L TIAs with the range-H LNTA and mixer
+  terms 2.8 dBm (tables of the ss_hot model run), against the limit of
+  -6 dBm. The planted fault
+  for iip3_l is a sign slip in the fit instead
+  (``tests/faults/model_output_cubic.patch``), which adds the tanh's own
+  cubic term where it should be removed. It gives -9.32, -8.56, -9.48 and
+  -9.32 dBm at tt, ss_hot, ss_cold and ff_cold (model bench, patched copy).
+
 Simulation time
 ---------------
 
