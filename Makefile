@@ -7,11 +7,15 @@ CI_CORNERS := tt ss_hot ss_cold ff_cold
 CROSSINGS := ss_hot_wcs ff_hot_low ff_cold_wcs ss_cold_bcs
 CROSSING_BENCHES := core_op tia_stb startup s11 trim conv
 FOLDING_LO_GHZ := 0.5 2
+CONV_CORNERS := tt ss_hot
+CONV_TONES_GHZ := 0.5:0.51 1:1.01 1.5:1.51 2:2.01
+PLOT_JOBS ?= 3
+IM3_TABLE ?=
 PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim test signoff pending check plots picture crossings folding clean
+.PHONY: all layout sim test signoff pending check plots trim-record picture crossings folding clean
 
 all: layout sim
 
@@ -46,13 +50,27 @@ check: test layout
 	wait $$core || status=1; cat build/check_lnta_core.log; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# Datasheet curves, outside CI: the s11 and trim benches at every corner, then the plots.
-plots:
-	@for corner in tt ss_hot ss_cold ff_cold; do \
-		signoff sim $(CONFIG) s11 --corner $$corner --out build/plots/s11_$$corner >/dev/null; \
-		signoff sim $(CONFIG) trim --corner $$corner --samples 0 --out build/plots/trim_$$corner >/dev/null; \
-	done
-	$(PYTHON) -m golnt.plots build/plots doc
+# Datasheet curves, outside CI: s11 and trim at every CI corner, conv at each LO tone pair (LO:RF)
+# at CONV_CORNERS, then the plots. Every run goes ahead, and the exit code says whether any failed.
+plots: layout
+	@mkdir -p build/plots
+	@{ for corner in $(CONV_CORNERS); do for tones in $(CONV_TONES_GHZ); do \
+		echo "conv_$${corner}_$${tones%%:*}ghz conv $$corner $$tones"; done; done; \
+	for corner in $(CI_CORNERS); do echo "s11_$$corner s11 $$corner"; echo "trim_$$corner trim $$corner"; done; } | \
+	xargs -P $(PLOT_JOBS) -L 1 sh -c 'tones=""; [ -n "$$3" ] && tones="--at f_lo=$${3%%:*}g --at f_rf=$${3##*:}g"; \
+		signoff sim $(CONFIG) $$1 --corner $$2 --samples 0 -j 1 $$tones --out build/plots/$$0 \
+		> build/plots/$$0.txt 2>&1; echo "$$0 exit $$?"' | tee build/plots/summary.txt
+	$(PYTHON) -m golnt.plots build/plots doc $(IM3_TABLE)
+	@! grep -qv 'exit 0$$' build/plots/summary.txt
+
+# Production trim record, outside CI: the trim bench at every CI corner and its mismatch samples.
+# signoff sim exits non-zero while the nf rows miss, so its status is reported and the record is
+# written only when every corner and sample has its run.
+trim-record: layout
+	@signoff sim $(CONFIG) trim --samples 8 -j 3 --out build/trim_record || \
+		echo "trim-record: signoff sim reports a missed row or a failed run"
+	$(PYTHON) -m golnt.trim_record build/trim_record/spec/values.csv build/trim_record/spec/trim \
+		"make trim-record" doc/trim_record.csv
 
 # Picture of the drawn core for the docs, outside CI.
 picture: layout

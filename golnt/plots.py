@@ -1,21 +1,30 @@
-"""Datasheet curves from signoff sim runs: S11 over frequency and the trimmed NF estimate over LO."""
+"""Datasheet curves from signoff sim runs: S11, trimmed NF estimate and conversion gain."""
 
 import csv
+import re
 import sys
 from pathlib import Path
 
-import matplotlib
+import numpy as np
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+from golnt import conv
+from golnt.ngdata import DataError, read_table
+from golnt.results import CORNERS
+from golnt.s11 import AC_VECTORS, IF_HZ, LO_POINTS, TRAN_VECTORS, reflection, running_reflection
 
-from golnt.ngdata import read_table  # noqa: E402
-from golnt.results import CORNERS  # noqa: E402
-from golnt.s11 import AC_VECTORS, IF_HZ, LO_POINTS, TRAN_VECTORS, reflection, running_reflection  # noqa: E402
+
+def pyplot():
+    # Imported here so that the table readers run where matplotlib is not installed (CI).
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+
+    return matplotlib.pyplot
 
 
 def s11_plot(runs, output):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
         for range_h, style in ((1, "-"), (0, "--")):
@@ -49,6 +58,7 @@ def s11_plot(runs, output):
 
 
 def nf_plot(runs, output):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
         table = Path(runs, f"trim_{corner}", "spec", "trim", corner, "trim.csv")
@@ -72,11 +82,107 @@ def nf_plot(runs, output):
     figure.savefig(output)
 
 
+def conversion_gains(runs):
+    """{corner: [(LO in GHz, range-H gain, range-L gain)]} from the conv runs named conv_CORNER_LOghz."""
+    found = {}
+    for run in sorted(Path(runs).glob("conv_*ghz")):
+        match = re.fullmatch(r"conv_(\w+?)_([0-9.]+)ghz", run.name)
+        if not match or match.group(1) not in CORNERS:
+            raise DataError(f"{run}: not a conv run named conv_CORNER_LOghz")
+        corner, lo = match.group(1), float(match.group(2)) * 1e9
+        tables = sorted(Path(run, "spec", "conv").glob("*/conv_h.dat"))
+        if len(tables) != 1:
+            raise DataError(f"{run}: {len(tables)} conv runs where one was expected")
+        gains = []
+        for name in ("conv_h.dat", "conv_l.dat"):
+            table = read_table(tables[0].parent / name, required=conv.TRANSIENT_VECTORS)
+            gains.append(conv.conversion_gain_db(table, lo, lo + conv.F_IF))
+        found.setdefault(corner, []).append((lo / 1e9, *gains))
+    return {corner: sorted(points) for corner, points in found.items()}
+
+
+def gain_plot(runs, output):
+    gains = conversion_gains(runs)
+    if not gains:
+        print(f"plots: no conv runs in {runs}, conversion gain left out", file=sys.stderr)
+        return
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        if corner not in gains:
+            continue
+        lo, range_h, range_l = zip(*gains[corner])
+        line, = axes.plot(lo, range_h, "o-", label=f"{corner}, range H")
+        axes.plot(lo, range_l, "s--", color=line.get_color(), label=f"{corner}, range L")
+    axes.axhline(24, color="black", linewidth=0.8)
+    axes.set_xlabel("LO frequency (GHz)")
+    axes.set_ylabel("conversion gain (dB), 10 MHz IF")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def intercept(points):
+    """(levels, fundamentals, IM3s, fundamental fit, IM3 fit, IIP3) from (input level, fundamental, IM3) in dBm."""
+    rows = sorted((float(level), float(fundamental), float(im3)) for level, fundamental, im3 in points)
+    if len(rows) < 2:
+        raise DataError("an IM3 curve needs at least two input levels")
+    level, fundamental, im3 = (np.array(column) for column in zip(*rows))
+
+    # fitted slopes should sit near 1 and 3
+    fundamental_fit = np.polyfit(level, fundamental, 1)
+    im3_fit = np.polyfit(level, im3, 1)
+    if not 0.8 < fundamental_fit[0] < 1.2 or not 2.5 < im3_fit[0] < 3.5:
+        raise DataError(f"slopes {fundamental_fit[0]:.2f} and {im3_fit[0]:.2f} dB/dB are not near 1 and 3")
+    iip3 = (fundamental_fit[1] - im3_fit[1]) / (im3_fit[0] - fundamental_fit[0])
+    return level, fundamental, im3, fundamental_fit, im3_fit, iip3
+
+
+def im3_plot(points, output, label="range L, 1 GHz LO"):
+    """Fundamental and IM3 output against input level, both fits extended to their crossing."""
+    level, fundamental, im3, fundamental_fit, im3_fit, iip3 = intercept(points)
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(level, fundamental, "o", label="fundamental")
+    axes.plot(level, im3, "s", label="IM3")
+    extended = np.linspace(level[0], max(iip3, level[-1]), 50)
+    axes.plot(extended, np.polyval(fundamental_fit, extended), "-", linewidth=0.8)
+    axes.plot(extended, np.polyval(im3_fit, extended), "--", linewidth=0.8)
+    axes.axvline(iip3, color="black", linewidth=0.8)
+    axes.set_xlabel("input level per tone (dBm)")
+    axes.set_ylabel("output per tone (dBm)")
+    axes.set_title(f"{label}, IIP3 {iip3:.1f} dBm", fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+    return iip3
+
+
+def read_im3(path):
+    """(level, fundamental, IM3) rows of a CSV with those three columns."""
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames is None or not {"level", "fundamental", "im3"} <= set(reader.fieldnames):
+            raise DataError(f"{path}: needs the columns level, fundamental and im3")
+        try:
+            return [(float(row["level"]), float(row["fundamental"]), float(row["im3"])) for row in reader]
+        except (TypeError, ValueError):
+            raise DataError(f"{path}: unparsed row") from None
+
+
 def main():
     runs, folder = sys.argv[1], Path(sys.argv[2])
     s11_plot(runs, folder / "s11.png")
     nf_plot(runs, folder / "nf.png")
+    gain_plot(runs, folder / "conversion_gain.png")
+    if len(sys.argv) > 3:
+        im3_plot(read_im3(sys.argv[3]), folder / "im3_l.png")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (DataError, OSError) as error:
+        sys.exit(f"plots: {error}")

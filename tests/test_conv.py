@@ -13,19 +13,19 @@ def window_time(duration=WINDOW, step=STEP, start=200e-9):
     return start + step * np.arange(round(duration / step) + 1)
 
 
-def bench_table(gain, rf_amplitude=1e-3, supply_current=-11e-3, duration=WINDOW):
+def bench_table(gain, rf_amplitude=1e-3, supply_current=-11e-3, duration=WINDOW, lo=conv.F_LO, rf=conv.F_RF):
     # mixer-like output: the IF tone at `gain` times the RF tone, plus LO leakage and offsets
     time = window_time(duration)
-    rf = rf_amplitude * np.sin(2 * np.pi * conv.F_RF * time) + 4e-3 * np.cos(2 * np.pi * conv.F_LO * time) + 0.2
-    baseband = gain * rf_amplitude * np.cos(2 * np.pi * conv.F_IF * time + 0.3)
-    ripple = 2e-3 * np.sin(2 * np.pi * 2 * conv.F_LO * time)
+    rf_tone = rf_amplitude * np.sin(2 * np.pi * rf * time) + 4e-3 * np.cos(2 * np.pi * lo * time) + 0.2
+    baseband = gain * rf_amplitude * np.cos(2 * np.pi * (rf - lo) * time + 0.3)
+    ripple = 2e-3 * np.sin(2 * np.pi * 2 * lo * time)
     return {
         "time": time,
-        "rf_in": rf,
+        "rf_in": rf_tone,
         "bb_p": 0.45 + 0.5 * baseband + ripple,
         "bb_n": 0.45 - 0.5 * baseband + ripple,
         "vdd": np.full(time.size, 1.2),
-        "i(vdd)": supply_current * (1 + 0.1 * np.sin(2 * np.pi * conv.F_LO * time)),
+        "i(vdd)": supply_current * (1 + 0.1 * np.sin(2 * np.pi * lo * time)),
     }
 
 
@@ -121,3 +121,37 @@ def test_missing_vector_fails(tmp_path):
     write_table(tmp_path / "conv_h.dat", table)
     with pytest.raises(DataError, match="i\\(vdd\\)"):
         read_table(tmp_path / "conv_h.dat", required=conv.TRANSIENT_VECTORS)
+
+
+# OTHER TONES
+
+def test_gain_at_another_lo():
+    table = bench_table(20.0, lo=2.0e9, rf=2.01e9)
+    assert conv.conversion_gain_db(table, 2.0e9, 2.01e9) == pytest.approx(26.0206, abs=1e-3)
+
+
+def test_tones_follow_the_run(monkeypatch):
+    assert conv.tones({}) == (conv.F_LO, conv.F_RF)
+    assert conv.tones({"SIGNOFF_F_LO": "0.5g", "SIGNOFF_F_RF": "510meg"}) == pytest.approx((0.5e9, 0.51e9))
+    assert conv.tones({"SIGNOFF_F_LO": "1.5e9", "SIGNOFF_F_RF": "1.51e9"}) == pytest.approx((1.5e9, 1.51e9))
+
+
+@pytest.mark.parametrize("environment", [
+    {"SIGNOFF_F_LO": "2g"},
+    {"SIGNOFF_F_RF": "2.01g"},
+    {"SIGNOFF_F_LO": "2.01g", "SIGNOFF_F_RF": "2g"},
+    {"SIGNOFF_F_LO": "two", "SIGNOFF_F_RF": "2.01g"},
+])
+def test_bad_tones_fail(environment):
+    with pytest.raises(DataError):
+        conv.tones(environment)
+
+
+def test_post_reads_the_tones(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "conv_h.dat", bench_table(20.0, lo=0.5e9, rf=0.51e9))
+    write_table(tmp_path / "conv_l.dat", bench_table(4.0, lo=0.5e9, rf=0.51e9))
+    monkeypatch.setenv("SIGNOFF_F_LO", "0.5g")
+    monkeypatch.setenv("SIGNOFF_F_RF", "0.51g")
+    figures = run_post(tmp_path, monkeypatch, capsys)
+    assert figures["gain_h_db"] == pytest.approx(26.02, abs=0.01)
+    assert figures["gain_step_db"] == pytest.approx(13.98, abs=0.01)
