@@ -11,11 +11,13 @@ CONV_CORNERS := tt ss_hot
 CONV_TONES_GHZ := 0.5:0.51 1:1.01 1.5:1.51 2:2.01
 PLOT_JOBS ?= 3
 IM3_TABLE ?=
+VALUES ?= build/signoff/golnt/spec/values.csv
+RUN ?=
 PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim test signoff pending check plots trim-record picture crossings folding clean
+.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings folding clean
 
 all: layout sim
 
@@ -71,6 +73,13 @@ trim-record: layout
 		echo "trim-record: signoff sim reports a missed row or a failed run"
 	$(PYTHON) -m golnt.trim_record build/trim_record/spec/values.csv build/trim_record/spec/trim \
 		"make trim-record" doc/trim_record.csv
+
+# Results include of the datasheet from a whole run's values table. RUN names that run.
+results-table:
+	@test -n "$(RUN)" || { echo "results-table: set RUN to the run that made $(VALUES)" >&2; exit 1; }
+	$(PYTHON) -m golnt.results $(VALUES) signoff/golnt.limits.toml signoff/golnt.toml > build/results.md
+	$(PYTHON) -m golnt.datasheet "$(RUN)" < build/results.md > build/results_table.rst
+	cp build/results_table.rst doc/results_table.rst
 
 # Picture of the drawn core for the docs, outside CI.
 picture: layout

@@ -1,0 +1,337 @@
+golnt datasheet
+===============
+
+golnt is the RF front end of a SAW-less wideband receiver on IHP SG13G2
+``sg13_lv`` devices, for LO frequencies from 0.5 to 2.0 GHz. A
+noise-cancelling CS-CG low-noise transconductance amplifier (LNTA) drives
+one current-driven single-balanced NMOS passive mixer for each of its two
+paths. Each mixer feeds a fully differential TIA, and an rppd summing
+network forms the CG-path output minus the CS-path output across the
+baseband load. The CG device's channel noise appears with opposite signs at
+its source and drain while the CS stage inverts, so the difference cancels
+that noise and adds the two signal paths.
+
+The CG stage sets the input match with rppd bias resistors and no
+inductor. The CS stage is four inverter-type units of about 20 mS, driven
+through a cap_cmim coupling bank. Range H is the high-gain setting. Range L
+opens a switch in the coupling bank and steps both TIA feedback resistors
+down, which gives 12 to 13 dB less gain and more linearity. A 3-bit code
+steps the CS-path feedback resistor R2 to hold the cancellation ratio over
+process, supply and temperature, and it is chosen once per part by the
+production trim below.
+
+The LNTA core (CG stage, CS units, bias resistors and coupling bank) is
+drawn by ``layout/lnta_core.py`` and every golnt testbench simulates its
+extracted netlist. The mixers, TIAs, summing network and bias mirrors are
+simulated as schematics with estimated wire loads.
+
+.. figure:: lnta_core.png
+   :width: 60%
+
+   Drawn LNTA core (``make picture``).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - rf_in
+     - input
+     - RF input, 50 ohm. It is DC-coupled to the NMOS CG source near 0.2 V, so the port needs a DC block.
+   * - lo_p, lo_n
+     - input
+     - LO, complementary 0 to vdd squares, 50% duty
+   * - iref
+     - input
+     - reference current, 100 uA into the pin
+   * - range_h
+     - input
+     - high selects range H, low selects range L
+   * - trim0, trim1, trim2
+     - input
+     - cancellation trim code, binary, trim2 most significant
+   * - bb_p, bb_n
+     - output
+     - differential baseband output
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V
+
+The range and trim pins are static and drive switch gates directly or
+through local inverters. golnt contains no synthesised logic.
+
+Operating conditions
+--------------------
+
+The figures below hold under these conditions, which are also how the
+testbenches drive the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - supply vdd
+     - 1.14 to 1.26 V
+   * - temperature
+     - -20 to 85 C
+   * - LO
+     - 0.5 to 2.0 GHz, 0 to vdd squares with 30 ps 10 to 90% edges, 25 ohm source per phase
+   * - iref
+     - 100 uA from an ideal source into the pin
+   * - RF source
+     - 50 ohm through a DC block
+   * - baseband load
+     - 10 kohm in parallel with 1 pF from bb_p to bb_n
+   * - IF
+     - 10 MHz
+
+The sign-off corners take the supply and temperature to their ends, with
+the kit's resistor and capacitor corners where they make a row worse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 16 16
+
+   * - Corner
+     - MOS
+     - vdd (V)
+     - temp (C)
+     - resistors
+     - capacitors
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typical
+     - typical
+   * - ss_hot
+     - ss
+     - 1.14
+     - 85
+     - bcs
+     - wcs
+   * - ss_cold
+     - ss
+     - 1.14
+     - -20
+     - wcs
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.26
+     - -20
+     - bcs
+     - bcs
+
+Results
+-------
+
+Each figure is the worst over the points that its row covers, judged
+against the specification's limit. The Source column says what the bench
+simulated: "extracted core" is the extracted LNTA core with schematic
+mixers, TIAs, summing network and bias, and "schematic" is a bench that
+holds schematic blocks alone (tia_stb, and core_op, which reads the core's
+operating point from its schematic). No row comes from the model yet,
+because the equivalent-baseband model and its iip3_l and model_agreement
+rows are not built. The nf and nf_mismatch figures are NF estimates (see
+Noise figure).
+
+.. include:: results_table.rst
+
+Supply power is judged at tt, and conv prints it at the other corners as
+well: 13.95 mW at ss_hot, 13.66 mW at ss_cold and 17.10 mW at ff_cold (conv,
+same run). Range L conversion gain is 15.11, 13.58, 15.92 and 15.00 dB at
+tt, ss_hot, ss_cold and ff_cold (conv, same run).
+
+S11 is worst in range H with the 2 GHz LO at every corner. The s11 bench
+takes it from the pin phasors of a tone 10 MHz above a running LO, and
+from an .ac sweep with the LO held, and prints the worse of the two.
+
+.. list-table:: S11 with the LO running (dB), s11 bench, same run
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - H, 0.5 GHz
+     - H, 1 GHz
+     - H, 2 GHz
+     - L, 0.5 GHz
+     - L, 1 GHz
+     - L, 2 GHz
+   * - tt
+     - -14.42
+     - -14.25
+     - -11.13
+     - -15.42
+     - -16.75
+     - -14.70
+   * - ss_hot
+     - -15.24
+     - -14.64
+     - -11.11
+     - -16.29
+     - -17.21
+     - -14.59
+   * - ss_cold
+     - -14.83
+     - -14.39
+     - -11.09
+     - -15.92
+     - -16.96
+     - -14.62
+   * - ff_cold
+     - -13.39
+     - -13.37
+     - -10.99
+     - -14.45
+     - -15.69
+     - -14.37
+
+Production trim
+---------------
+
+The trim bench estimates the NF at LO frequencies of 0.5, 1.0, 1.5 and
+2.0 GHz for all eight codes in one ngspice run of a part, and picks the
+code with the lowest worst-case estimate (the lower code on a tie). The
+cancellation offset compares the CG channel noise that reaches the output
+through the CS path with that through the CG path, at a 1 GHz LO. Zero is
+exact cancellation, and a positive offset means the CS path is too strong. ``make trim-record``
+runs the bench at the four corners and on the eight fixed-seed mismatch
+samples at tt, and writes ``doc/trim_record.csv``. The record in the
+repository was made by that signoff sim run on the circuit of commit
+573db20, and its figures equal those of the whole CI run of commit f814c89,
+the same circuit, to the printed digits.
+
+.. list-table:: Trim record by corner, trim bench, extracted core
+   :header-rows: 1
+   :widths: 16 10 18 18 19 19
+
+   * - Corner
+     - Code
+     - NF at code 3 (dB, estimate)
+     - NF after trim (dB, estimate)
+     - Offset at code 3 (%)
+     - Offset after trim (%)
+   * - tt
+     - 0
+     - 5.350
+     - 5.344
+     - -1.0
+     - -7.5
+   * - ss_hot
+     - 4
+     - 6.466
+     - 6.465
+     - -17.9
+     - -16.0
+   * - ss_cold
+     - 0
+     - 4.827
+     - 4.818
+     - -2.4
+     - -8.4
+   * - ff_cold
+     - 0
+     - 4.749
+     - 4.732
+     - +11.9
+     - +3.9
+
+Every mismatch sample at tt takes code 0, with estimates of 5.257 to
+5.388 dB after trim and offsets of -9.8% to -1.9%. The trim buys at most
+0.017 dB (ff_cold), because the estimate is flat within about 0.01 dB over
+10% of offset. The search therefore does not steer the offset to zero, and
+the offset spread between corners (-17.9% to +11.9% at code 3) is wider
+than the code range.
+
+Noise figure
+------------
+
+ngspice has no periodic noise analysis, so every NF in this datasheet is an
+estimate. The LNTA noise is simulated by .noise at the odd harmonics of the
+LO into the switch on-resistance and the baseband capacitance, and the
+switch and TIA noise by .noise at baseband, with the mixer-input shunts of
+each LO. The two parts are combined with the folding factor of the 50%
+mixer.
+
+The nf row (5.0 dB or less after trim) is not met. The estimate is
+6.465 dB at ss_hot and 5.344 dB at tt, and it is worst with the 2 GHz LO at
+every corner. The breakdown below is from the chosen core on its schematic
+with the extracted wire loads (trim bench at ss_hot and .noise runs of its
+deck with every device listed, 2 GHz LO, code 5), where the estimate was
+6.50 dB, F = 4.47. The shares are rounded and add to 4.44.
+
+.. list-table:: Noise factor by device group, ss_hot, 2 GHz LO
+   :header-rows: 1
+   :widths: 60 14
+
+   * - Source of noise
+     - Share of F
+   * - 50 ohm source
+     - 1.07
+   * - CS units, PMOS and NMOS
+     - 1.03
+   * - bias resistors Rbn and Rbp
+     - 0.38
+   * - range switch
+     - 0.34
+   * - mixer switches, RF side (CG 0.27, CS 0.15)
+     - 0.42
+   * - CG devices, after cancellation
+     - 0.08
+   * - TIA OTAs (tia_cs 0.25, tia_cg 0.17)
+     - 0.42
+   * - summing network
+     - 0.20
+   * - switched-capacitor shunts at the mixer inputs (CG 0.19, CS 0.12)
+     - 0.31
+   * - TIA feedback networks and baseband sides of the switches
+     - 0.19
+
+The row needs F = 3.16 at ss_hot, which leaves 2.09 beside the source.
+The LNTA with the RF side of the mixer switches contributes 2.27 on its
+own, so no baseband work can close the row. What bounds the LNTA
+is the S11 row. The CG input conductance is set by the match, and the CS
+units, the range switch and the coupling bank all add capacitance at rf_in
+and on the CS gates, where the drawn MIM bottom plates add about 6 fF per
+pF. In both sizing passes every step that bought S11 cost 0.3 to 0.7 dB of
+NF for each dB of S11. The best estimate, 5.73 dB at ss_hot, came from a
+core whose extracted S11 was -8.97 dB. A full cascode in the CS units does
+not fit the 1.14 V supply, and more CS current is held back by the 16 mW
+power row (15.46 mW at tt). The attempts, with their NF and S11 at ss_hot,
+are in the design notes, section LNTA core (both sizing tables) and
+section Drawn core.
+
+Curves
+------
+
+``make plots`` runs the s11 and trim benches at the four corners and the
+conv bench at each LO frequency at tt and ss_hot, then draws the curves
+with ``golnt/plots.py``.
+
+.. figure:: s11.png
+
+   S11 over frequency with the LO held, both ranges, every corner. The
+   markers are the LO-running points (s11 bench, extracted core).
+
+.. figure:: nf.png
+
+   NF estimate after trim over LO frequency, at each corner's code (trim
+   bench, extracted core).
+
+.. figure:: conversion_gain.png
+
+   Conversion gain over LO frequency at a 10 MHz IF, both ranges, at tt
+   and ss_hot (conv bench with f_lo and f_rf set per run, extracted core).
+
+The range-L IM3 curve against input level comes from the
+equivalent-baseband model, which is not built yet. ``make plots
+IM3_TABLE=FILE`` draws it from a CSV with the columns level, fundamental
+and im3 (dBm per tone).
