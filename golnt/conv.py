@@ -43,7 +43,8 @@ def supply_power_mw(table):
 
 def spice_number(text):
     """A SPICE number with its scale suffix (0.5g, 10meg, 1.01e9)."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?[a-z]*", text.strip().lower())
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?[a-z]*",
+                         text.strip().lower())
     if not match:
         raise DataError(f"'{text}' is not a SPICE number")
     return float(match.group(1)) * SCALE[match.group(2) or ""]

@@ -83,20 +83,22 @@ def nf_plot(runs, output):
 
 
 def conversion_gains(runs):
-    """{corner: [(LO in GHz, range-H gain, range-L gain)]} from the conv runs named conv_CORNER_LOghz."""
+    """{corner: [(LO in GHz, range-H gain, range-L gain)]} from the conv runs under runs.
+
+    The corner and both tones are read from the run folder that signoff names
+    after them (tt_f_lo_0.5g_f_rf_0.51g).
+    """
     found = {}
-    for run in sorted(Path(runs).glob("conv_*ghz")):
-        match = re.fullmatch(r"conv_(\w+?)_([0-9.]+)ghz", run.name)
+    for table in sorted(Path(runs).glob("conv_*/spec/conv/*/conv_h.dat")):
+        match = re.fullmatch(r"(\w+?)_f_lo_([^_]+)_f_rf_([^_]+)", table.parent.name)
         if not match or match.group(1) not in CORNERS:
-            raise DataError(f"{run}: not a conv run named conv_CORNER_LOghz")
-        corner, lo = match.group(1), float(match.group(2)) * 1e9
-        tables = sorted(Path(run, "spec", "conv").glob("*/conv_h.dat"))
-        if len(tables) != 1:
-            raise DataError(f"{run}: {len(tables)} conv runs where one was expected")
+            raise DataError(f"{table.parent}: not a conv run at a corner with f_lo and f_rf set")
+        corner = match.group(1)
+        lo, rf = conv.spice_number(match.group(2)), conv.spice_number(match.group(3))
         gains = []
         for name in ("conv_h.dat", "conv_l.dat"):
-            table = read_table(tables[0].parent / name, required=conv.TRANSIENT_VECTORS)
-            gains.append(conv.conversion_gain_db(table, lo, lo + conv.F_IF))
+            data = read_table(table.parent / name, required=conv.TRANSIENT_VECTORS)
+            gains.append(conv.conversion_gain_db(data, lo, rf))
         found.setdefault(corner, []).append((lo / 1e9, *gains))
     return {corner: sorted(points) for corner, points in found.items()}
 

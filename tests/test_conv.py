@@ -134,6 +134,7 @@ def test_tones_follow_the_run(monkeypatch):
     assert conv.tones({}) == (conv.F_LO, conv.F_RF)
     assert conv.tones({"SIGNOFF_F_LO": "0.5g", "SIGNOFF_F_RF": "510meg"}) == pytest.approx((0.5e9, 0.51e9))
     assert conv.tones({"SIGNOFF_F_LO": "1.5e9", "SIGNOFF_F_RF": "1.51e9"}) == pytest.approx((1.5e9, 1.51e9))
+    assert conv.tones({"SIGNOFF_F_LO": "2G", "SIGNOFF_F_RF": "2010MEG"}) == pytest.approx((2e9, 2.01e9))
 
 
 @pytest.mark.parametrize("environment", [
@@ -141,6 +142,7 @@ def test_tones_follow_the_run(monkeypatch):
     {"SIGNOFF_F_RF": "2.01g"},
     {"SIGNOFF_F_LO": "2.01g", "SIGNOFF_F_RF": "2g"},
     {"SIGNOFF_F_LO": "two", "SIGNOFF_F_RF": "2.01g"},
+    {"SIGNOFF_F_LO": "2.0.1g", "SIGNOFF_F_RF": "2.01g"},
 ])
 def test_bad_tones_fail(environment):
     with pytest.raises(DataError):

@@ -5,10 +5,11 @@ from golnt.ngdata import DataError
 from test_conv import bench_table, write_table
 
 
-def write_conv_run(runs, corner, lo_ghz, gain_h, gain_l):
-    folder = runs / f"conv_{corner}_{lo_ghz}ghz" / "spec" / "conv" / f"{corner}_f_lo_{lo_ghz}g"
-    folder.mkdir(parents=True)
+def write_conv_run(runs, corner, lo_ghz, gain_h, gain_l, run_name=None):
     lo = float(lo_ghz) * 1e9
+    name = run_name or f"{corner}_f_lo_{lo_ghz}g_f_rf_{(lo + conv.F_IF) / 1e6:g}meg"
+    folder = runs / f"conv_{corner}_{lo_ghz}ghz" / "spec" / "conv" / name
+    folder.mkdir(parents=True)
     write_table(folder / "conv_h.dat", bench_table(gain_h, lo=lo, rf=lo + conv.F_IF))
     write_table(folder / "conv_l.dat", bench_table(gain_l, lo=lo, rf=lo + conv.F_IF))
 
@@ -34,10 +35,19 @@ def test_conv_run_without_range_l_fails(tmp_path):
         plots.conversion_gains(tmp_path)
 
 
-def test_misnamed_conv_run_fails(tmp_path):
-    (tmp_path / "conv_typical_1ghz").mkdir()
+@pytest.mark.parametrize("run_name", ["typical_f_lo_1g_f_rf_1.01g", "tt", "tt_f_lo_1g", "tt_f_lo_1g_f_rf_1.0x1g"])
+def test_misnamed_conv_run_fails(tmp_path, run_name):
+    write_conv_run(tmp_path, "tt", "1", 20.0, 4.0, run_name)
     with pytest.raises(DataError):
         plots.conversion_gains(tmp_path)
+
+
+def test_tones_come_from_the_run(tmp_path):
+    # a table made at 1 GHz in a folder that says 0.5 GHz has no tones where the name puts them
+    write_conv_run(tmp_path, "tt", "1", 20.0, 4.0, "tt_f_lo_0.5g_f_rf_0.51g")
+    gains = plots.conversion_gains(tmp_path)["tt"][0]
+    assert gains[0] == 0.5
+    assert abs(gains[1] - 26.02) > 6
 
 
 # IM3
