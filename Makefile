@@ -53,7 +53,8 @@ check: test layout
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # Datasheet curves, outside CI: s11 and trim at every CI corner, conv at each LO tone pair (LO:RF)
-# at CONV_CORNERS, then the plots. Every run goes ahead, and the exit code says whether any failed.
+# at CONV_CORNERS, then the plots. signoff sim also exits 1 on a missed row (nf), so a run's exit
+# code is only listed, and the plots fail instead on any run that left a table out.
 plots: layout
 	@mkdir -p build/plots
 	@{ for corner in $(CONV_CORNERS); do for tones in $(CONV_TONES_GHZ); do \
@@ -63,7 +64,6 @@ plots: layout
 		signoff sim $(CONFIG) $$1 --corner $$2 --samples 0 -j 1 $$tones --out build/plots/$$0 \
 		> build/plots/$$0.txt 2>&1; echo "$$0 exit $$?"' | tee build/plots/summary.txt
 	$(PYTHON) -m golnt.plots build/plots doc $(IM3_TABLE)
-	@! grep -qv 'exit 0$$' build/plots/summary.txt
 
 # Production trim record, outside CI: the trim bench at every CI corner and its mismatch samples.
 # signoff sim exits non-zero while the nf rows miss, so its status is reported and the record is

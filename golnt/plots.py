@@ -23,15 +23,22 @@ def pyplot():
     return matplotlib.pyplot
 
 
+def attempted(runs, name):
+    """Whether a run folder exists. One that exists must hold every table, so a failed run stops the plots."""
+    if Path(runs, name).is_dir():
+        return True
+    print(f"plots: no run {Path(runs, name)}, left out", file=sys.stderr)
+    return False
+
+
 def s11_plot(runs, output):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
+        if not attempted(runs, f"s11_{corner}"):
+            continue
         for range_h, style in ((1, "-"), (0, "--")):
             folder = Path(runs, f"s11_{corner}", "spec", "s11", f"{corner}_range_h_{range_h}")
-            if not (folder / "s11_ac.dat").is_file():
-                print(f"plots: no {folder / 's11_ac.dat'}, left out", file=sys.stderr)
-                continue
             data = read_table(folder / "s11_ac.dat", required=AC_VECTORS)
             label = f"{corner}, range {'H' if range_h else 'L'}"
             line, = axes.plot(data["frequency"].real / 1e9,
@@ -41,13 +48,10 @@ def s11_plot(runs, output):
             points = []
             for point in LO_POINTS:
                 lo = float(point)
-                table = folder / f"s11_tran_{point}.dat"
-                if table.is_file():
-                    tran = read_table(table, required=TRAN_VECTORS)
-                    value = running_reflection(tran["time"], tran["rf_in"], tran["i(vport)"], lo)
-                    points.append(((lo + IF_HZ) / 1e9, 20 * np.log10(abs(value))))
-            if points:
-                axes.plot(*zip(*points), "o", color=line.get_color(), markersize=3)
+                tran = read_table(folder / f"s11_tran_{point}.dat", required=TRAN_VECTORS)
+                value = running_reflection(tran["time"], tran["rf_in"], tran["i(vport)"], lo)
+                points.append(((lo + IF_HZ) / 1e9, 20 * np.log10(abs(value))))
+            axes.plot(*zip(*points), "o", color=line.get_color(), markersize=3)
     axes.axhline(-10, color="black", linewidth=0.8)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("S11 (dB), markers with the LO running")
@@ -61,15 +65,18 @@ def nf_plot(runs, output):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
-        table = Path(runs, f"trim_{corner}", "spec", "trim", corner, "trim.csv")
-        log = Path(runs, f"trim_{corner}", "spec", "trim", corner, "command.log")
-        if not table.is_file() or not log.is_file():
-            print(f"plots: no {table} or {log}, left out", file=sys.stderr)
+        if not attempted(runs, f"trim_{corner}"):
             continue
-        chosen = next(int(float(line.split("=")[1])) for line in log.read_text().splitlines()
-                      if line.startswith("trim_code ="))
-        with open(table) as stream:
+        folder = Path(runs, f"trim_{corner}", "spec", "trim", corner)
+        codes = [line.split("=")[1] for line in (folder / "command.log").read_text().splitlines()
+                 if line.startswith("trim_code =")]
+        if len(codes) != 1:
+            raise DataError(f"{folder / 'command.log'}: {len(codes)} trim codes")
+        chosen = int(float(codes[0]))
+        with open(folder / "trim.csv") as stream:
             rows = {int(row["code"]): row for row in csv.DictReader(stream)}
+        if chosen not in rows:
+            raise DataError(f"{folder / 'trim.csv'}: no row for code {chosen}")
         columns = [name for name in rows[chosen] if name.startswith("nf_")]
         lo = [float(name[3:].split("ghz")[0]) for name in columns]
         axes.plot(lo, [float(rows[chosen][name]) for name in columns], "o-", label=f"{corner}, code {chosen}")
@@ -89,15 +96,18 @@ def conversion_gains(runs):
     after them (tt_f_lo_0.5g_f_rf_0.51g).
     """
     found = {}
-    for table in sorted(Path(runs).glob("conv_*/spec/conv/*/conv_h.dat")):
-        match = re.fullmatch(r"(\w+?)_f_lo_([^_]+)_f_rf_([^_]+)", table.parent.name)
+    for run in sorted(path for path in Path(runs).glob("conv_*") if path.is_dir()):
+        folders = [path for path in Path(run, "spec", "conv").glob("*") if path.is_dir()]
+        if len(folders) != 1:
+            raise DataError(f"{run}: {len(folders)} conv runs where one was expected")
+        match = re.fullmatch(r"(\w+?)_f_lo_([^_]+)_f_rf_([^_]+)", folders[0].name)
         if not match or match.group(1) not in CORNERS:
-            raise DataError(f"{table.parent}: not a conv run at a corner with f_lo and f_rf set")
+            raise DataError(f"{folders[0]}: not a conv run at a corner with f_lo and f_rf set")
         corner = match.group(1)
         lo, rf = conv.spice_number(match.group(2)), conv.spice_number(match.group(3))
         gains = []
         for name in ("conv_h.dat", "conv_l.dat"):
-            data = read_table(table.parent / name, required=conv.TRANSIENT_VECTORS)
+            data = read_table(folders[0] / name, required=conv.TRANSIENT_VECTORS)
             gains.append(conv.conversion_gain_db(data, lo, rf))
         found.setdefault(corner, []).append((lo / 1e9, *gains))
     return {corner: sorted(points) for corner, points in found.items()}

@@ -28,6 +28,13 @@ def test_gains_by_corner_and_lo(tmp_path):
     assert gains["tt"][0][1:] == pytest.approx((32.04, 18.06), abs=0.01)
 
 
+def test_failed_conv_run_fails(tmp_path):
+    write_conv_run(tmp_path, "tt", "1", 20.0, 4.0)
+    (tmp_path / "conv_tt_2ghz" / "spec").mkdir(parents=True)
+    with pytest.raises(DataError, match="conv_tt_2ghz"):
+        plots.conversion_gains(tmp_path)
+
+
 def test_conv_run_without_range_l_fails(tmp_path):
     write_conv_run(tmp_path, "tt", "1", 20.0, 4.0)
     next(tmp_path.glob("conv_tt_1ghz/spec/conv/*/conv_l.dat")).unlink()
