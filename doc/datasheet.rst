@@ -333,11 +333,11 @@ with ``golnt/plots.py``.
 
 The conversion gain rows are judged at a 1 GHz LO. Over 0.5 to 2.0 GHz
 the range-H gain stays within 27.43 to 27.68 dB at tt and 25.47 to
-25.88 dB at ss_hot. Range L sits 0.4 to 0.7 dB lower at 0.5 GHz than at 1 GHz, so the gain
-step runs from 13.19 dB at 0.5 GHz to 12.22 dB at 2.0 GHz at tt, and from
-12.74 to 11.94 dB at ss_hot (conv, make plots on the circuit of commit
-573db20). The 1 GHz points equal the whole CI run's to the printed
-digits.
+25.88 dB at ss_hot. Range L sits 0.4 to 0.7 dB lower at 0.5 GHz than at
+1 GHz, so the gain step runs from 13.19 dB at 0.5 GHz to 12.22 dB at
+2.0 GHz at tt, and from 12.74 to 11.94 dB at ss_hot (conv, make plots on
+the circuit of commit 573db20). The 1 GHz points equal the whole CI run's
+to the printed digits.
 
 The range-L IM3 curve against input level comes from the
 equivalent-baseband model, which is not built yet. ``make plots
