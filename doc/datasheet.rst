@@ -204,9 +204,9 @@ The trim bench estimates the NF at LO frequencies of 0.5, 1.0, 1.5 and
 code with the lowest worst-case estimate (the lower code on a tie). The
 cancellation offset compares the CG channel noise that reaches the output
 through the CS path with that through the CG path, at a 1 GHz LO. Zero is
-exact cancellation, and a positive offset means the CS path is too strong. ``make trim-record``
-runs the bench at the four corners and on the eight fixed-seed mismatch
-samples at tt, and writes ``doc/trim_record.csv``. The record in the
+exact cancellation, and a positive offset means the CS path is too
+strong. ``make trim-record`` runs the bench at the four corners and on the
+eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``. The record in the
 repository was made by that signoff sim run on the circuit of commit
 573db20, and its figures equal those of the whole CI run of commit f814c89,
 the same circuit, to the printed digits.
