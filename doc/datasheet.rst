@@ -316,7 +316,11 @@ Curves
 
 ``make plots`` runs the s11 and trim benches at the four corners and the
 conv bench at each LO frequency at tt and ss_hot, then draws the curves
-with ``golnt/plots.py``.
+with ``golnt/plots.py``. The curves below come from one such run on the
+circuit of commit 573db20. It took 41 minutes with three runs at a time
+(108 CPU minutes), and its S11 and NF figures equal the whole CI run's to
+the printed digits. The plotting needs matplotlib, which CI does not
+install.
 
 .. figure:: s11.png
 
