@@ -207,9 +207,10 @@ through the CS path with that through the CG path, at a 1 GHz LO. Zero is
 exact cancellation, and a positive offset means the CS path is too
 strong. ``make trim-record`` runs the bench at the four corners and on the
 eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``. The record in the
-repository was made by that signoff sim run on the circuit of commit
-573db20, and its figures equal those of the whole CI run of commit f814c89,
-the same circuit, to the printed digits.
+repository was made by ``make trim-record`` on the circuit of commit
+573db20 (5.4 minutes with three runs at a time, 15 CPU minutes), and its
+figures equal those of the whole CI run of commit f814c89, the same
+circuit, to the printed digits.
 
 .. list-table:: Trim record by corner, trim bench, extracted core
    :header-rows: 1
