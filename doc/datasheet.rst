@@ -266,10 +266,11 @@ mixer.
 
 The nf row (5.0 dB or less after trim) is not met. The estimate is
 6.465 dB at ss_hot and 5.344 dB at tt, and it is worst with the 2 GHz LO at
-every corner (trim, whole CI run of commit f814c89). The breakdown below is from the chosen core on its schematic
-with the extracted wire loads (trim bench at ss_hot and .noise runs of its
-deck with every device listed, 2 GHz LO, code 5), where the estimate was
-6.50 dB, F = 4.47. The shares are rounded and add to 4.44.
+every corner (trim, whole CI run of commit f814c89). The breakdown below
+is from the chosen core on its schematic with the extracted wire loads
+(trim bench at ss_hot and .noise runs of its deck with every device listed,
+2 GHz LO, code 5), where the estimate was 6.50 dB, F = 4.47. The shares
+are rounded and add to 4.44.
 
 .. list-table:: Noise factor by device group, ss_hot, 2 GHz LO
    :header-rows: 1
@@ -300,8 +301,8 @@ deck with every device listed, 2 GHz LO, code 5), where the estimate was
 
 The row needs F = 3.16 at ss_hot, which leaves 2.09 beside the source.
 The LNTA with the RF side of the mixer switches contributes 2.27 on its
-own, so no baseband work can close the row. What bounds the LNTA
-is the S11 row. The CG input conductance is set by the match, and the CS
+own, so no baseband work can close the row. What bounds the LNTA is the
+S11 row. The CG input conductance is set by the match, and the CS
 units, the range switch and the coupling bank all add capacitance at rf_in
 and on the CS gates, where the drawn MIM bottom plates add about 6 fF per
 pF. In both sizing passes every step that bought S11 cost 0.3 to 0.7 dB of
