@@ -49,11 +49,13 @@ pending:
 
 # The two configurations run side by side, the core's into a log that is printed after the whole
 # circuit's. The pending list is printed whatever the verdicts, and the verdicts decide the exit code.
+# signoff splits its job count among the planted faults, so the whole circuit gets 12 jobs on
+# 8 cores: the gain_step fault then reruns conv at its four corners at once.
 check: test layout $(MODEL)
 	@mkdir -p build
 	@status=0; \
 	signoff run $(CORE_CONFIG) > build/check_lnta_core.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG) || status=1; \
+	signoff run $(CONFIG) -j 12 || status=1; \
 	wait $$core || status=1; cat build/check_lnta_core.log; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

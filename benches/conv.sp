@@ -9,6 +9,11 @@ golnt conversion gain and supply power, range H and range L
 * simulation time).
 .option reltol=1e-3
 
+* The step limit is a 40th of the LO period, as in the s11 bench. Against a
+* tenth of that it reads both gains 0.05 to 0.07 dB low and the step within
+* 0.02 dB (design notes, simulation time).
+.csparam lo_frequency = {f_lo}
+
 * SUPPLIES AND STATIC PINS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -44,15 +49,16 @@ set numdgt=10
 * RANGE H
 * The 100 ns window after 40 ns of settling holds whole periods of the LO, RF and IF tones.
 * Settling for 60 ns gives the same figures to 0.01 dB.
+let step = 0.025/lo_frequency
 save rf_in bb_p bb_n vdd i(vdd)
-tran 10p 140n 40n 10p
+tran $&step 140n 40n $&step
 linearize rf_in bb_p bb_n vdd i(vdd)
 wrdata conv_h.dat rf_in bb_p bb_n vdd i(vdd)
 destroy all
 
 * RANGE L
 alter vrange dc=0
-tran 10p 140n 40n 10p
+tran $&step 140n 40n $&step
 linearize rf_in bb_p bb_n vdd i(vdd)
 wrdata conv_l.dat rf_in bb_p bb_n vdd i(vdd)
 .endc
