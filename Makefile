@@ -11,7 +11,7 @@ PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim test signoff pending check plots picture crossings folding clean
+.PHONY: all layout sim test signoff pending check plots picture crossings folding two-tone clean
 
 all: layout sim
 
@@ -76,6 +76,10 @@ folding:
 		xargs -P 2 -I CORNER sh -c 'signoff sim $(CHECKS) folding --corner CORNER --out build/folding/CORNER_'$$lo'ghz \
 			> build/folding/CORNER_'$$lo'ghz.txt 2>&1 || exit 1' || status=1; \
 	done; cat build/folding/*ghz.txt; exit $$status
+
+# Outside CI: one two-tone point in range L on the extracted core at tt, about 20 minutes.
+two-tone: layout
+	signoff sim $(CHECKS) two_tone --corner tt --out build/two_tone
 
 clean:
 	rm -rf build

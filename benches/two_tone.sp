@@ -1,0 +1,51 @@
+golnt two-tone intermodulation, range L
+
+.include spice/golnt.spice
+
+* Tones 10 and 11 MHz above the LO. rf_emf is the EMF of each tone, and 20 mV is
+* -30 dBm available per tone, below where tia_cs clips in range L.
+.param f_lo=1g f_rf1=1.01g f_rf2=1.011g rf_emf=20m window=1u
+.csparam stop_time={40n+window}
+
+.option reltol=1e-3
+
+* SUPPLIES AND STATIC PINS
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vtrim_hi trim_hi 0 {vdd}                 ; trim code 3, trim2 at vss
+Vrange range_h 0 0
+Iref 0 iref 100u
+
+* RF PORT
+Vrf1 rf_src rf_mid dc 0 sin(0 {rf_emf} {f_rf1})
+Vrf2 rf_mid 0 dc 0 sin(0 {rf_emf} {f_rf2})
+Rsrc rf_src rf_block 50
+Cblock rf_block rf_in 100p
+
+* LO
+Vlo_p lo_p_src 0 pulse(0 {vdd} 0 37.5p 37.5p {0.5/f_lo-37.5p} {1/f_lo})
+Vlo_n lo_n_src 0 pulse({vdd} 0 0 37.5p 37.5p {0.5/f_lo-37.5p} {1/f_lo})
+Rlo_p lo_p_src lo_p 25
+Rlo_n lo_n_src lo_n 25
+
+* LOAD
+Rload bb_p bb_n 10k
+Cload bb_p bb_n 1p
+
+* DUT
+Xdut rf_in lo_p lo_n iref range_h trim_hi trim_hi vss bb_p bb_n vdd vss golnt
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+
+* The window after 40 ns of settling holds whole periods of 1 MHz, the tone spacing.
+save rf_src bb_p bb_n
+set t_stop = "$&stop_time"
+tran 10p $t_stop 40n 10p
+linearize rf_src bb_p bb_n
+wrdata two_tone_l.dat rf_src bb_p bb_n
+.endc
+
+.end
