@@ -748,6 +748,101 @@ of the run (both ranges for s11 and tia_stb).
   The trim deck itself failed at ff_cold_wcs at first, which is recorded
   under the noise estimate above.
 
+Linearity
+---------
+
+The IIP3 row is judged on the model, and one transistor point in range L
+backs it. ``make two-tone`` runs the two_tone bench of
+``checks/golnt_checks.toml`` at tt on the extracted core, outside CI. Two
+tones of equal available power sit 10 and 11 MHz above a 1 GHz LO, with
+trim code 3 and a 1 us window after 40 ns of settling, so the window holds
+whole periods of the 1 MHz spacing. ``golnt.iip3`` reads the level from the
+source node as the available power per tone, takes the tones and the
+products at 9 and 12 MHz from bb_p - bb_n by single-bin DFTs, and sets the
+weaker tone against the worse product. The printed iip3_l_dbm comes from
+that one level and assumes that the products follow the cubic slope. A
+sweep of levels goes through ``iip3_dbm``, which uses only a neighbouring
+pair whose slopes are 1 and 3 within 0.25.
+
+We chose -30 dBm per tone. Finding 12 of the design review puts the tia_cs
+clipping in range L near -19 dBm for one tone at 1.14 V, and two tones
+reach twice the single-tone peak.
+
+.. list-table:: Two-tone points, tt, range L (two_tone bench)
+   :header-rows: 1
+   :widths: 14 8 10 10 10 10
+
+   * - Netlist, tolerance
+     - Level
+     - Tone
+     - IM3
+     - IM3 to tone
+     - IIP3, one point
+   * - extracted, 1e-3
+     - -30.00 dBm
+     - -25.12 dBV
+     - -84.77 dBV
+     - -59.65 dBc
+     - -0.18 dBm
+   * - extracted, 1e-3
+     - -36.02 dBm
+     - -31.13 dBV
+     - -100.61 dBV
+     - -69.47 dBc
+     - -1.29 dBm
+   * - schematic core, 1e-3
+     - -42.04 dBm
+     - -36.65 dBV
+     - -110.99 dBV
+     - -74.33 dBc
+     - -4.88 dBm
+   * - schematic core, 1e-3
+     - -36.02 dBm
+     - -30.64 dBV
+     - -94.05 dBV
+     - -63.41 dBc
+     - -4.32 dBm
+   * - schematic core, 1e-3
+     - -30.00 dBm
+     - -24.64 dBV
+     - -85.07 dBV
+     - -60.44 dBc
+     - 0.22 dBm
+   * - schematic core, 1e-4
+     - -36.02 dBm
+     - -30.65 dBV
+     - -113.98 dBV
+     - -83.33 dBc
+     - 5.64 dBm
+   * - schematic core, 1e-4
+     - -30.00 dBm
+     - -24.64 dBV
+     - -90.59 dBV
+     - -65.96 dBc
+     - 2.98 dBm
+
+Output levels are the peak of the differential output in dB re 1 V. The
+schematic rows ran with ``--schematic`` on copies of the deck that set the
+tolerance.
+
+The model's iip3_l at tt, range L, is compared with the transistor point
+here once the model bench exists. It has not been run.
+
+- The two_tone bench first ran at the relative tolerance of 1e-3 that conv
+  uses, and its products did not follow the cubic slope. On the extracted
+  core the IM3 rose by 2.63 dB per dB between -36 and -30 dBm, and on the
+  schematic core by 1.49. Cause: the products sit near the integration
+  error. At -30 dBm the schematic core gave -60.44 dBc at 1e-3 and
+  -65.96 dBc at 1e-4, and at -36 dBm -63.41 against -83.33 dBc. The
+  fundamentals agreed to 0.01 dB. Fix: the bench keeps the project's 1e-4.
+  Note that the 1e-3 pair at -42 and -36 dBm passed the slope check
+  (2.81) with an IIP3 of -4.6 dBm, so a pair within the slope tolerance
+  does not by itself show a clean point.
+- At 1e-4 the schematic core's IM3 rises by 3.89 dB per dB between -36
+  and -30 dBm, which ``iip3_dbm`` refuses. Either the -36 dBm product is
+  still near the integration error or a fifth-order term adds at -30 dBm.
+  A run at 1e-5 and -30 dBm on the schematic core decides between the two.
+
 Simulation time
 ---------------
 
@@ -775,3 +870,9 @@ Simulation time
   every corner, and the 1.5 GHz point took 6 of the 18 minutes. Each bench
   sets its tolerance in its own deck; the project's 1e-4 stays for the
   others, which need it against stalls and take seconds.
+- The two_tone bench runs 1.04 us at a 10 ps step. A short run of 140 ns
+  at tt took 162 s on the extracted core and 42 s with ``--schematic``. The
+  whole run took 1349 s on the extracted core at a tolerance of 1e-3, and
+  330 to 360 s on the schematic core, which rose to about 570 s at 1e-4.
+  ``make two-tone`` uses the extracted core because every other golnt
+  bench judges it and the run stays outside CI.
