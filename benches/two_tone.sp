@@ -7,8 +7,10 @@ golnt two-tone intermodulation, range L
 .param f_lo=1g f_rf1=1.01g f_rf2=1.011g rf_emf=20m window=1u
 .csparam stop_time={40n+window}
 
-* The project's relative tolerance of 1e-4 stays here. At 1e-3 the IM3 products
-* read 5.5 dB high at -30 dBm on the schematic (design notes, linearity).
+* The project's relative tolerance of 1e-4 stays here, although the IM3 products
+* have not converged at it. On the schematic at -30 dBm they fell by 5.5 dB from
+* 1e-3 to 1e-4 and by 4.8 dB more at 1e-5, so the point reads pessimistic
+* (design notes, linearity).
 
 * SUPPLIES AND STATIC PINS
 Vdd vdd 0 {vdd}

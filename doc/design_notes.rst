@@ -820,6 +820,12 @@ reach twice the single-tone peak.
      - -90.59 dBV
      - -65.96 dBc
      - 2.98 dBm
+   * - schematic core, 1e-5
+     - -30.00 dBm
+     - -24.64 dBV
+     - -95.36 dBV
+     - -70.72 dBc
+     - 5.36 dBm
 
 Output levels are the peak of the differential output in dB re 1 V. The
 schematic rows ran with ``--schematic`` on copies of the deck that set the
@@ -839,9 +845,16 @@ here once the model bench exists. It has not been run.
   (2.81) with an IIP3 of -4.6 dBm, so a pair within the slope tolerance
   does not by itself show a clean point.
 - At 1e-4 the schematic core's IM3 rises by 3.89 dB per dB between -36
-  and -30 dBm, which ``iip3_dbm`` refuses. Either the -36 dBm product is
-  still near the integration error or a fifth-order term adds at -30 dBm.
-  A run at 1e-5 and -30 dBm on the schematic core decides between the two.
+  and -30 dBm, which ``iip3_dbm`` refuses. The products have not converged
+  at 1e-4 either. At -30 dBm a run at 1e-5 gave -70.72 dBc against
+  -65.96 dBc, with 266,000 time points against 174,000. The error is
+  relative to node voltages near 0.45 V, while the products are 17 to
+  30 uV at the output, so each decade of tolerance has moved them by about
+  5 dB. The transistor IIP3 is therefore open. Each tighter tolerance has
+  so far lowered the products, so the points above read pessimistic, and
+  the single point at 1e-5 puts range L at 5.4 dBm or better on the
+  schematic core. The bench still runs at 1e-4, whose cost on the
+  extracted core is known.
 
 Simulation time
 ---------------
