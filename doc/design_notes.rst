@@ -851,9 +851,9 @@ here once the model bench exists. It has not been run.
   relative to node voltages near 0.45 V, while the products are 17 to
   30 uV at the output, so each decade of tolerance has moved them by about
   5 dB. The transistor IIP3 is therefore open. Each tighter tolerance has
-  so far lowered the products, so the points above read pessimistic, and
-  the single point at 1e-5 puts range L at 5.4 dBm or better on the
-  schematic core. The bench still runs at 1e-4, whose cost on the
+  so far lowered the products, so the points above read pessimistic. The
+  single point at 1e-5 gives 5.4 dBm on the schematic core, a figure that
+  each tighter tolerance has raised so far. The bench still runs at 1e-4, whose cost on the
   extracted core is known.
 
 Simulation time
