@@ -1,5 +1,6 @@
 """Conversion gain of the fitted model against the transistor conv deck at the same corner."""
 
+import math
 import os
 import re
 import sys
@@ -51,11 +52,20 @@ def conv_deck(header, cells, listed):
     return "\n".join([body[0], f".include {header}", f".include {cells}", *body[1:]]) + "\n"
 
 
-def gain_errors(model_gains, transistor_gains):
-    """Absolute model error per range, in dB."""
-    if set(model_gains) != set(transistor_gains):
-        raise DataError(f"ranges {sorted(model_gains)} against {sorted(transistor_gains)}")
-    return {name: abs(model_gains[name] - transistor_gains[name]) for name in model_gains}
+def gain_errors_db(model_db, transistor_db):
+    """Return {range: |model - transistor|} in dB from two {range: gain in dB} maps.
+
+    Range H must show more gain than range L on each side, which catches a swapped range.
+    """
+    for name, gains in (("model", model_db), ("transistor", transistor_db)):
+        missing = [key for key in model.RANGES if key not in gains]
+        if missing or set(gains) != set(model.RANGES):
+            raise DataError(f"{name} gains for ranges {sorted(gains)}")
+        if not all(isinstance(gains[key], (int, float)) and math.isfinite(gains[key]) for key in model.RANGES):
+            raise DataError(f"{name} gains not finite numbers: {gains}")
+        if gains["h"] <= gains["l"]:
+            raise DataError(f"{name} gain of range H ({gains['h']:.2f} dB) not above range L ({gains['l']:.2f} dB)")
+    return {key: abs(model_db[key] - transistor_db[key]) for key in model.RANGES}
 
 
 def transistor_gains(folder, header, cells, listed):
@@ -83,7 +93,7 @@ def main():
     listed = {line.split()[1].lower() for line in Path(cells).read_text().splitlines()
               if line.lower().startswith(".subckt")}
     gains = transistor_gains(folder, header, cells, listed)
-    errors = gain_errors(model_gains, gains)
+    errors = gain_errors_db(model_gains, gains)
     for name in model.RANGES:
         print_figure("gain_error_db", errors[name])
     for name in model.RANGES:

@@ -215,12 +215,12 @@ def test_emf_for_dbm():
 
 
 def test_gain_errors_both_orders():
-    assert agreement.gain_errors({"h": 25.0, "l": 12.0}, {"h": 25.5, "l": 11.2}) == \
+    assert agreement.gain_errors_db({"h": 25.0, "l": 12.0}, {"h": 25.5, "l": 11.2}) == \
         pytest.approx({"h": 0.5, "l": 0.8})
-    assert agreement.gain_errors({"h": 25.5, "l": 11.2}, {"h": 25.0, "l": 12.0}) == \
+    assert agreement.gain_errors_db({"h": 25.5, "l": 11.2}, {"h": 25.0, "l": 12.0}) == \
         pytest.approx({"h": 0.5, "l": 0.8})
     with pytest.raises(DataError):
-        agreement.gain_errors({"h": 25.0}, {"h": 25.0, "l": 12.0})
+        agreement.gain_errors_db({"h": 25.0}, {"h": 25.0, "l": 12.0})
 
 
 def test_inline_leaves_out_listed_cells(tmp_path):
