@@ -973,6 +973,15 @@ Simulation time
   every corner, and the 1.5 GHz point took 6 of the 18 minutes. Each bench
   sets its tolerance in its own deck; the project's 1e-4 stays for the
   others, which need it against stalls and take seconds.
+- The whole CI run after that fix took 1777 s, against an aim of 30
+  minutes, before the model and agreement benches came in. The agreement
+  bench reruns the conv deck at every corner (about 5 CPU minutes each),
+  and a third planted fault left the gain_step fault 2 of the 8 jobs, so
+  its four conv reruns would have run two at a time at the end. The conv
+  step limit is now a 40th of the LO period, as in s11: 25 ps read the
+  gains 0.05 to 0.07 dB low and the step within 0.02 dB, and a tt run took
+  266 s against 321 s. The whole circuit now runs with 12 jobs on the 8
+  cores, so each fault gets 4 and the conv reruns go at once.
 - The two_tone bench runs 1.04 us at a 10 ps step. A short run of 140 ns
   at tt took 162 s on the extracted core and 42 s with ``--schematic``. The
   whole run took 1349 s on the extracted core at a tolerance of 1e-3, and

@@ -77,8 +77,12 @@ that no test or run exists for it so far.
      - moderate
      - Agreement prints a gain error for each range. A second fault entry
        fails gain_step.
-     - The fault ``bank_polarity_step`` fails gain_step in CI. The model
-       and the agreement bench are not built yet (pending).
+     - The fault ``bank_polarity_step`` fails gain_step in CI. The
+       agreement bench prints gain_error_db for range H and for range L
+       at every corner against the conv deck on the extracted core. The
+       bank polarity does not fail iip3_l (+1.2 dBm in the model against
+       -6 dBm), so the iip3_l fault is a sign slip in the fit, and a
+       circuit fault on that row is listed as pending.
    * - 8
      - The start-up row read only the baseband common mode, which the TIAs
        hold whatever the AC-coupled LNTA does.
@@ -116,8 +120,13 @@ that no test or run exists for it so far.
        model with linear TIAs cannot show.
      - moderate
      - The model holds the TIA output limit. Range-L step near 14 dB.
-     - Not covered yet: the model and the transistor two-tone point are
-       pending.
+     - iip3_l in CI on the model, whose TIA output stages carry a tanh
+       limit with their own gm' and gm'' fitted from a DC sweep of each
+       TIA. The small-signal IIP3 is near +9 dBm, and the single-point
+       IIP3 falls to about -2 dBm at -20 dBm a tone as the TIA outputs
+       clip (model bench, design notes). ``make two-tone`` runs the
+       transistor point outside CI; its IM3 moves with the simulator
+       tolerance, so the comparison is listed as pending.
    * - 13
      - The NF estimate halved the shunts at the mixer inputs. It put R_out
        in parallel with 1/(4 f_LO C) on each side, where a 1 kohm, 0.5 pF

@@ -147,9 +147,32 @@ holds while the two TIAs have nearly the same phase at 10 MHz. The two
 weights are 172 degrees apart here, so the term left out carries a factor of
 sin 8 degrees = 0.14 against the one that is kept.
 
+## Model
+
+`model/golnt_bb.va` is a continuous-time equivalent-baseband model in
+Verilog-A, compiled by OpenVAF into `build/model/golnt_bb.osdi`. A baseband
+tone at f stands for an RF tone f above the LO. It holds the input node with
+Rb and the CG current, the CS current through the range's alpha, gm and gm''
+of both LNTA stages, the current dividers of the LNTA outputs against the
+mixer inputs and of the switch-node capacitance against the TIA inputs, the
+2/pi conversion, each TIA's transimpedance with its pole, and a tanh swing
+limit on each TIA output with its own gm' and gm''. The LNTA's gm' terms are
+fitted and printed but left out of the signal path, because a real-valued
+baseband model would pass their 1 to 22 MHz products to the output, where
+the mixers keep the circuit's away.
+
+Nothing is fitted once and kept. The model and agreement benches
+(`golnt/model.py`, `golnt/agreement.py`) first run the harness
+`benches/model_fit.sp` on the extracted core at the run's corner: DC sweeps
+of the CG path, of the CS gates and of each TIA's input current, and .ac
+with the LO held. The model bench then runs a two-tone in range L and takes
+iip3_l from levels whose products follow slopes 1 and 3. The agreement bench
+runs the conv deck itself on transistors and prints the gain error of each
+range.
+
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`,
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF,
 Python 3 with numpy, pytest and KLayout's `klayout` module, and the sign-off
 command `signoff`, which judges every row of `signoff/golnt.toml` against the
 locked limits in `signoff/golnt.limits.toml`, and the drawn LNTA core in
@@ -164,6 +187,10 @@ failed is on the pending list `signoff/pending`.
 | `make picture` | renders the drawn core into `doc/lnta_core.png` |
 | `make crossings` | outside CI: the shortest bench of each block at the four crossing corners, results in `doc/design_notes.rst` |
 | `make folding` | outside CI: the mixer-input shunts and noise folding of the running switches against the noise estimate |
+| `make two-tone` | outside CI: one transistor two-tone point in range L at tt |
+| `make trim-record` | outside CI: the trim bench at every corner and with the 8 mismatch samples, written to `doc/trim_record.csv` |
+| `make plots` | outside CI: the datasheet curves in `doc/` (needs matplotlib) |
+| `make results-table` | the datasheet's results table from a run's values (`VALUES=`, `RUN=`) |
 | `make check` | the test command: pytest, the drawn core, then `signoff run` whole on `signoff/golnt.toml` and `signoff/lnta_core.toml`, then the pending list |
 
 `.ci/run` installs what the checks use and calls `make check`.
@@ -173,10 +200,11 @@ failed is on the pending list `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, the top `golnt` in `golnt.spice` |
-| `benches/` | ngspice testbenches (s11, conv, tia_stb, startup, core_op, the trim harness, folding) |
+| `benches/` | ngspice testbenches (s11, conv, tia_stb, startup, core_op, two_tone, folding) and the trim and model-fit harnesses |
+| `model/` | the Verilog-A equivalent-baseband model |
 | `checks/` | `golnt_checks.toml`, the crossing corners for `make crossings` and `make folding`, outside CI |
 | `layout/` | the script that draws the LNTA core with the kit's PCells, and its picture renderer |
-| `golnt/` | measurement, NF estimate and trim code in Python |
+| `golnt/` | measurement, NF estimate, trim, model fit and datasheet code in Python |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted-fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, trim record, design review and design notes |
