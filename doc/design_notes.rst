@@ -778,6 +778,12 @@ reach twice the single-tone peak.
      - IM3
      - IM3 to tone
      - IIP3, one point
+   * - extracted, 1e-4
+     - -30.00 dBm
+     - -25.13 dBV
+     - -93.62 dBV
+     - -68.49 dBc
+     - 4.24 dBm
    * - extracted, 1e-3
      - -30.00 dBm
      - -25.12 dBV
@@ -887,5 +893,6 @@ Simulation time
   at tt took 162 s on the extracted core and 42 s with ``--schematic``. The
   whole run took 1349 s on the extracted core at a tolerance of 1e-3, and
   330 to 360 s on the schematic core, which rose to about 570 s at 1e-4.
+  At 1e-4, the bench as committed, the extracted run took 2137 s.
   ``make two-tone`` uses the extracted core because every other golnt
   bench judges it and the run stays outside CI.
