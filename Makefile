@@ -10,7 +10,6 @@ FOLDING_LO_GHZ := 0.5 2
 CONV_CORNERS := tt ss_hot
 CONV_TONES_GHZ := 0.5:0.51 1:1.01 1.5:1.51 2:2.01
 PLOT_JOBS ?= 3
-IM3_TABLE ?=
 VALUES ?= build/signoff/golnt/spec/values.csv
 RUN ?=
 PYTHON ?= python3
@@ -18,7 +17,7 @@ GDS := build/gds/lnta_core.gds
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings folding two-tone clean
+.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings folding two-tone im3 clean
 
 all: layout sim
 
@@ -70,7 +69,13 @@ plots: layout
 	xargs -P $(PLOT_JOBS) -L 1 sh -c 'tones=""; [ -n "$$3" ] && tones="--at f_lo=$${3%%:*}g --at f_rf=$${3##*:}g"; \
 		signoff sim $(CONFIG) $$1 --corner $$2 --samples 0 -j 1 $$tones --out build/plots/$$0 \
 		> build/plots/$$0.txt 2>&1; echo "$$0 exit $$?"' | tee build/plots/summary.txt
-	$(PYTHON) -m golnt.plots build/plots doc $(IM3_TABLE)
+	$(PYTHON) -m golnt.plots build/plots doc
+
+# Range-L IM3 curve of the datasheet, outside CI: the model bench at tt, whose fit runs on the
+# extracted core, then the two-tone sweep that it wrote.
+im3: layout $(MODEL)
+	signoff sim $(CONFIG) model --corner tt --out build/im3
+	$(PYTHON) -m golnt.plots --im3 build/im3/spec/model/tt/im3_l.csv doc/im3_l.png
 
 # Production trim record, outside CI: the trim bench at every CI corner and its mismatch samples.
 # signoff sim exits non-zero while the nf rows miss, so its status is reported and the record is
@@ -111,7 +116,7 @@ folding:
 			> build/folding/CORNER_'$$lo'ghz.txt 2>&1 || exit 1' || status=1; \
 	done; cat build/folding/*ghz.txt; exit $$status
 
-# Outside CI: one two-tone point in range L on the extracted core at tt, about 20 minutes.
+# Outside CI: one two-tone point in range L on the extracted core at tt, about 25 minutes.
 two-tone: layout
 	signoff sim $(CHECKS) two_tone --corner tt --out build/two_tone
 

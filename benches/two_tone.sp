@@ -2,15 +2,13 @@ golnt two-tone intermodulation, range L
 
 .include spice/golnt.spice
 
-* Tones 10 and 11 MHz above the LO. rf_emf is the EMF of each tone, and 20 mV is
-* -30 dBm available per tone, below where tia_cs clips in range L.
-.param f_lo=1g f_rf1=1.01g f_rf2=1.011g rf_emf=20m window=1u
+* Tones 10 and 11 MHz above the LO. rf_emf is the EMF of each tone, and 35.57 mV
+* is -25 dBm available per tone. Lower levels put the IM3 products among the
+* integration error at the project's relative tolerance of 1e-4: at -30 dBm the
+* products fell by 5.5, 4.8 and 0.6 dB from 1e-3 to 1e-6 on the schematic core,
+* and at -25 dBm by 0.6 dB from 1e-4 to 1e-5 (design notes, linearity).
+.param f_lo=1g f_rf1=1.01g f_rf2=1.011g rf_emf=35.57m window=1u
 .csparam stop_time={40n+window}
-
-* The project's relative tolerance of 1e-4 stays here, although the IM3 products
-* have not converged at it. On the schematic at -30 dBm they fell by 5.5 dB from
-* 1e-3 to 1e-4 and by 4.8 dB more at 1e-5, so the point reads pessimistic
-* (design notes, linearity).
 
 * SUPPLIES AND STATIC PINS
 Vdd vdd 0 {vdd}

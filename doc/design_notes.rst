@@ -837,6 +837,43 @@ to -2.2 dBm at the other corners.
   (``tests/faults/model_output_cubic.patch``), which adds the tanh's own
   cubic term where it should be removed. It gives -9.32, -8.56, -9.48 and
   -9.32 dBm at tt, ss_hot, ss_cold and ff_cold (model bench, patched copy).
+- No circuit slip tried so far fails iip3_l. Each was a patched copy of
+  the tree, model bench at tt, with the present fit (clean: 8.91 dBm). A
+  slip in the core was made in both its schematic and ``layout/lnta_core.py``,
+  since the benches simulate the extracted core.
+
+  =====================================================  ===========
+  Slip                                                   iip3_l (dBm)
+  =====================================================  ===========
+  tia_cg range-L switches on the range_h pin, not its
+  inverse (range-H transimpedance in range L)            8.32
+  OTA output current sources 2u a finger, not 10u
+  (a fifth of the current; swing limit 42 mV, tia_cg)    -2.57
+  summing resistors 1.52u long, not 15.2u (200 ohm)      5.28
+  CG gate replica fed 5 uA, not 40 uA (bias leg ng=1)    3.47
+  CG gate replica fed 80 uA (bias leg ng=16)             10.98
+  CS PMOS gate divider resistors swapped                 10.29
+  CG PMOS gate divider resistors swapped                 11.06
+  Rfp 12.9u long, not 129u                               8.77
+  vcm tapped at 5/8 of vdd, not 3/8                      9.26
+  vcm tapped at 2/8 of vdd                               7.52
+  =====================================================  ===========
+
+  Cause: at the low levels where the intercept is taken, range L is held
+  by the CG input stage, whose gm'' alone gives 10.2 dBm, while the TIA
+  output stages clip hard rather than bend. The weak output stage above
+  compresses the fundamental by 1.0 dB at -30 dBm per tone, but the
+  products at -60 and -55 dBm still follow its small cubic term. A slip
+  that fails the row must raise the CG stage's gm'' about forty times or
+  the output stages' cubic term about a hundred times, and none of the
+  slips above comes near. The pending list keeps the fault open.
+- The circuit slips above first stopped the fit: with the range-H
+  transimpedance in range L the TIA sweep's 20 uA steps left 7 points
+  inside the +-0.15 V window, and the weak output stage limited inside the
+  window. The sweep now steps 5 uA, and the window is the smaller of
+  +-0.15 V and half the swing. Refitted with that window from the tables of
+  the whole CI run of commit 0cff592, the clean iip3_l moved by 0.011 dB at
+  most, and the model bench at tt with both changes gave 8.91 dBm.
 
 Linearity
 ---------
@@ -854,9 +891,8 @@ that one level and assumes that the products follow the cubic slope. A
 sweep of levels goes through ``iip3_dbm``, which uses only a neighbouring
 pair whose slopes are 1 and 3 within 0.25.
 
-We chose -30 dBm per tone. Finding 12 of the design review puts the tia_cs
-clipping in range L near -19 dBm for one tone at 1.14 V, and two tones
-reach twice the single-tone peak.
+The bench runs at -25 dBm per tone, the lowest level tried whose products
+stand clear of the integration error at the project's tolerance of 1e-4.
 
 .. list-table:: Two-tone points, tt, range L (two_tone bench)
    :header-rows: 1
@@ -869,6 +905,48 @@ reach twice the single-tone peak.
      - IM3 to tone
      - IIP3, one point
    * - extracted, 1e-4
+     - -25.00 dBm
+     - -20.13 dBV
+     - -80.20 dBV
+     - -60.07 dBc
+     - 5.04 dBm
+   * - schematic core, 1e-4
+     - -25.00 dBm
+     - -19.64 dBV
+     - -78.47 dBV
+     - -58.82 dBc
+     - 4.41 dBm
+   * - schematic core, 1e-5
+     - -25.00 dBm
+     - -19.64 dBV
+     - -79.07 dBV
+     - -59.43 dBc
+     - 4.71 dBm
+   * - schematic core, 1e-6
+     - -30.00 dBm
+     - -24.64 dBV
+     - -95.91 dBV
+     - -71.28 dBc
+     - 5.64 dBm
+   * - schematic core, 1e-5
+     - -30.00 dBm
+     - -24.64 dBV
+     - -95.36 dBV
+     - -70.72 dBc
+     - 5.36 dBm
+   * - schematic core, 1e-4
+     - -30.00 dBm
+     - -24.64 dBV
+     - -90.59 dBV
+     - -65.96 dBc
+     - 2.98 dBm
+   * - schematic core, 1e-3
+     - -30.00 dBm
+     - -24.64 dBV
+     - -85.07 dBV
+     - -60.44 dBc
+     - 0.22 dBm
+   * - extracted, 1e-4
      - -30.00 dBm
      - -25.13 dBV
      - -93.62 dBV
@@ -880,77 +958,50 @@ reach twice the single-tone peak.
      - -84.77 dBV
      - -59.65 dBc
      - -0.18 dBm
-   * - extracted, 1e-3
-     - -36.02 dBm
-     - -31.13 dBV
-     - -100.61 dBV
-     - -69.47 dBc
-     - -1.29 dBm
-   * - schematic core, 1e-3
-     - -42.04 dBm
-     - -36.65 dBV
-     - -110.99 dBV
-     - -74.33 dBc
-     - -4.88 dBm
-   * - schematic core, 1e-3
-     - -36.02 dBm
-     - -30.64 dBV
-     - -94.05 dBV
-     - -63.41 dBc
-     - -4.32 dBm
-   * - schematic core, 1e-3
-     - -30.00 dBm
-     - -24.64 dBV
-     - -85.07 dBV
-     - -60.44 dBc
-     - 0.22 dBm
-   * - schematic core, 1e-4
-     - -36.02 dBm
-     - -30.65 dBV
-     - -113.98 dBV
-     - -83.33 dBc
-     - 5.64 dBm
-   * - schematic core, 1e-4
-     - -30.00 dBm
-     - -24.64 dBV
-     - -90.59 dBV
-     - -65.96 dBc
-     - 2.98 dBm
-   * - schematic core, 1e-5
-     - -30.00 dBm
-     - -24.64 dBV
-     - -95.36 dBV
-     - -70.72 dBc
-     - 5.36 dBm
 
 Output levels are the peak of the differential output in dB re 1 V. The
-schematic rows ran with ``--schematic`` on copies of the deck that set the
-tolerance.
+-25 dBm rows and the 1e-6 row ran on 2026-12-23 on the tree of commit
+0cff592 with ``signoff sim ... two_tone --corner tt --at rf_emf=35.57m``
+(``--schematic`` for the schematic core), the tighter tolerances on copies of
+the deck that set them. The extracted -25 dBm run took 23 minutes beside
+three others, the schematic ones 7 to 16 minutes.
 
-The model's iip3_l at tt, range L, is compared with the transistor point
-here once the model bench exists. It has not been run.
+Comparison with the model (model bench at tt, the same tree with the
+present fit, ``make im3``):
+
+- The model's intercept, from -60 and -55 dBm, is 8.91 dBm. Its one-point
+  figures are 5.15 dBm at -30 dBm and 1.79 dBm at -25 dBm, because its IM3
+  rises by 4.35 dB per dB between them as the tanh limit of each TIA output
+  stage sets in.
+- The transistors give 5.04 dBm at -25 dBm on the extracted core, and on
+  the schematic core 5.64 dBm at -30 dBm and 4.71 dBm at -25 dBm, where the
+  tolerance no longer moves the products by more than 0.6 dB. Between
+  those two levels their IM3 rises by 3.37 dB per dB.
+- So at -30 dBm the model's products are within 1.0 dB of the transistors',
+  and at -25 dBm 6.5 dB above them (IM3 to tone -53.57 against
+  -60.07 dBc, extracted): the model is pessimistic where the outputs
+  approach their limits, as its hard-clip tanh bends sooner than the
+  circuit. Its intercept lies 3.3 to 3.9 dB above the transistors'
+  one-point figures, which are not intercepts. Either way range L clears
+  the -6 dBm limit by more than 10 dB.
+- The intercept of the transistors themselves, from levels where the
+  products follow the cubic slope, is not measured: below -30 dBm the
+  products sink into the integration error at any tolerance tried in a
+  run of reasonable length.
 
 - The two_tone bench first ran at the relative tolerance of 1e-3 that conv
   uses, and its products did not follow the cubic slope. On the extracted
   core the IM3 rose by 2.63 dB per dB between -36 and -30 dBm, and on the
   schematic core by 1.49. Cause: the products sit near the integration
-  error. At -30 dBm the schematic core gave -60.44 dBc at 1e-3 and
-  -65.96 dBc at 1e-4, and at -36 dBm -63.41 against -83.33 dBc. The
-  fundamentals agreed to 0.01 dB. Fix: the bench keeps the project's 1e-4.
-  Note that the 1e-3 pair at -42 and -36 dBm passed the slope check
-  (2.81) with an IIP3 of -4.6 dBm, so a pair within the slope tolerance
-  does not by itself show a clean point.
-- At 1e-4 the schematic core's IM3 rises by 3.89 dB per dB between -36
-  and -30 dBm, which ``iip3_dbm`` refuses. The products have not converged
-  at 1e-4 either. At -30 dBm a run at 1e-5 gave -70.72 dBc against
-  -65.96 dBc, with 266,000 time points against 174,000. The error is
-  relative to node voltages near 0.45 V, while the products are 17 to
-  30 uV at the output, so each decade of tolerance has moved them by about
-  5 dB. The transistor IIP3 is therefore open. Each tighter tolerance has
-  so far lowered the products, so the points above read pessimistic. The
-  single point at 1e-5 gives 5.4 dBm on the schematic core, a figure that
-  each tighter tolerance has raised so far. The bench still runs at 1e-4, whose cost on the
-  extracted core is known.
+  error. Fix: the bench keeps the project's 1e-4. Note that a 1e-3 pair at
+  -42 and -36 dBm (schematic core, -74.33 and -63.41 dBc) passed the slope
+  check (2.81) with an IIP3 of -4.6 dBm, so a pair within the slope
+  tolerance does not by itself show a clean point.
+- At 1e-4 and -30 dBm the products had not converged either: they fell by
+  5.5, 4.8 and 0.6 dB from 1e-3 to 1e-6 on the schematic core, where the
+  products are 16 to 30 uV at the output against node voltages near
+  0.45 V. Fix: the bench moved to -25 dBm, where 1e-4 and 1e-5 agree to
+  0.6 dB.
 
 Simulation time
 ---------------

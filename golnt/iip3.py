@@ -150,6 +150,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     table = read_table(os.path.join(folder, "two_tone_l.dat"), required=BENCH_VECTORS)
     level, fundamental, im3, iip3 = two_tone_point(table)
+    print(f"# weaker tone {fundamental:.2f} dB, worse IM3 {im3:.2f} dB, differential output re 1 V peak")
     print_figure("level_l_dbm", level)
     print_figure("im3_l_dbc", im3 - fundamental)
     print_figure("iip3_l_dbm", iip3)

@@ -24,9 +24,9 @@ F_LOW = 100e3
 SWEEP_VOLTS = 0.1                  # LNTA drive, each way
 SWEEP_STEP = 0.005
 TIA_SWEEP_AMPS = 600e-6            # each TIA input, each way
-TIA_SWEEP_STEP = 20e-6
+TIA_SWEEP_STEP = 5e-6              # 10 mV or less of linear side voltage up to 2 kohm
 FIT_VOLTS = 0.06                   # window of the LNTA polynomial
-FIT_SWING = 0.3                    # window of the output-stage polynomial, differential volts
+FIT_SWING = 0.3                    # widest window of the output-stage polynomial, differential volts
 LOAD_OHMS = 10e3
 HOLD_AMPS = 1e-6                   # largest drive current at the operating point
 # The differential TIA input impedance at the IF reaches the mixer input at
@@ -38,6 +38,7 @@ TWO_TONE_LEVELS_DBM = (-60.0, -55.0, -50.0, -45.0, -40.0, -35.0, -30.0, -25.0, -
 TWO_TONE_SETTLE = 1e-6
 TWO_TONE_WINDOW = 1e-6
 TWO_TONE_STEP = 0.25e-9
+IM3_TABLE = "im3_l.csv"
 
 LNTA_VECTORS = ("v(sweep)", "i(vin_rf)", "i(vin_xp)", "i(vout_cg)", "i(vout_cs)")
 OPERATING_VECTORS = ("v(rf_in)", "v(xcore.xp)", "v(xcore.gn)", "v(xcore.gp)", "v(cg_rf)", "v(cs_rf)")
@@ -258,17 +259,19 @@ def output_stage(folder, path, transimpedance):
 
     # The sweep source drives one input and draws from the other, so a current
     # I is a differential current 2 I, and each side moves by I times the
-    # differential transimpedance.
+    # differential transimpedance. The polynomial window is the smaller of
+    # FIT_SWING / 2 and half the swing, so that a stage which limits early is
+    # fitted below its limit and not refused.
     linear = current * transimpedance
-    window = FIT_SWING / 2.0
+    excursions = np.concatenate([positive, negative]) - common[middle]
+    swing = min(np.max(excursions), -np.min(excursions))
+    if swing <= 0:
+        raise DataError(f"TIA {path}: the outputs do not leave the operating point both ways")
+    window = min(FIT_SWING / 2.0, swing / 2.0)
     a1, _, a3 = polynomial_terms(linear, differential / 2.0, window)
     _, c2, _ = polynomial_terms(linear, common - common[middle], window)
     if not 0.5 < a1 < 2.0:
         raise DataError(f"TIA {path}: DC gain {a1:.3f} of the AC one")
-    excursions = np.concatenate([positive, negative]) - common[middle]
-    swing = min(np.max(excursions), -np.min(excursions))
-    if swing <= window:
-        raise DataError(f"TIA {path}: swing of {swing:.3f} V inside the fit window")
     return swing, c2 / a1, a3 / a1 + 1.0 / (3.0 * swing ** 2)
 
 
@@ -395,6 +398,14 @@ def conversion_gain_db(folder, parameters, name):
     return 20.0 * math.log10(output / pin)
 
 
+def write_im3_table(path, levels, fundamentals, products):
+    """The two-tone sweep as the CSV that make plots draws: input dBm per tone, outputs in dB re 1 V."""
+    rows = ["level,fundamental,im3"]
+    rows += [f"{level:.4f},{fundamental:.4f},{product:.4f}"
+             for level, fundamental, product in zip(levels, fundamentals, products)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
 def print_parameters(parameters, notes):
     for name, values in parameters.items():
         print(f"# range {name.upper()}: " + ", ".join(f"{key} {value:.4g}" for key, value in sorted(values.items())))
@@ -410,6 +421,7 @@ def main():
     levels, fundamentals, products = two_tone(folder, parameters["l"])
     for level, fundamental, product in zip(levels, fundamentals, products):
         print(f"# {level:.2f} dBm per tone: fundamental {fundamental:.2f} dB, IM3 {product:.2f} dB")
+    write_im3_table(folder / IM3_TABLE, levels, fundamentals, products)
     print_figure("iip3_l_dbm", iip3.iip3_dbm(levels, fundamentals, products))
     print_figure("gm2_cg_ma_per_v2", 1e3 * notes["gm2_cg"])
     print_figure("gm2_cs_ma_per_v2", 1e3 * notes["gm2_cs"])

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from golnt import conv
+from golnt import conv, iip3
 from golnt.ngdata import DataError, read_table
 from golnt.results import CORNERS
 from golnt.s11 import AC_VECTORS, IF_HZ, LO_POINTS, TRAN_VECTORS, reflection, running_reflection
@@ -136,40 +136,44 @@ def gain_plot(runs, output):
 
 
 def intercept(points):
-    """(levels, fundamentals, IM3s, fundamental fit, IM3 fit, IIP3) from (input level, fundamental, IM3) in dBm."""
+    """(levels, fundamentals, IM3s, fundamental line, IM3 line, IIP3) from (input level, fundamental, IM3) in dBm.
+
+    The IIP3 is iip3.iip3_dbm's, from the lowest pair of levels that follows
+    slopes 1 and 3, so points where the output compresses may stand in the
+    curve. The lines, as polynomial coefficients, have slopes 1 and 3: the
+    fundamental's through its two lowest points, and the IM3's through the
+    fundamental line at the IIP3.
+    """
     rows = sorted((float(level), float(fundamental), float(im3)) for level, fundamental, im3 in points)
     if len(rows) < 2:
         raise DataError("an IM3 curve needs at least two input levels")
     level, fundamental, im3 = (np.array(column) for column in zip(*rows))
-
-    # fitted slopes should sit near 1 and 3
-    fundamental_fit = np.polyfit(level, fundamental, 1)
-    im3_fit = np.polyfit(level, im3, 1)
-    if not 0.8 < fundamental_fit[0] < 1.2 or not 2.5 < im3_fit[0] < 3.5:
-        raise DataError(f"slopes {fundamental_fit[0]:.2f} and {im3_fit[0]:.2f} dB/dB are not near 1 and 3")
-    iip3 = (fundamental_fit[1] - im3_fit[1]) / (im3_fit[0] - fundamental_fit[0])
-    return level, fundamental, im3, fundamental_fit, im3_fit, iip3
+    iip3_level = iip3.iip3_dbm(level, fundamental, im3)
+    gain = float(np.mean(fundamental[:2] - level[:2]))
+    fundamental_line = np.array([1.0, gain])
+    im3_line = np.array([3.0, gain - 2.0 * iip3_level])
+    return level, fundamental, im3, fundamental_line, im3_line, iip3_level
 
 
 def im3_plot(points, output, label="range L, 1 GHz LO"):
-    """Fundamental and IM3 output against input level, both fits extended to their crossing."""
-    level, fundamental, im3, fundamental_fit, im3_fit, iip3 = intercept(points)
+    """Fundamental and IM3 output against input level, both lines extended to their crossing."""
+    level, fundamental, im3, fundamental_line, im3_line, iip3_level = intercept(points)
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.plot(level, fundamental, "o", label="fundamental")
     axes.plot(level, im3, "s", label="IM3")
-    extended = np.linspace(level[0], max(iip3, level[-1]), 50)
-    axes.plot(extended, np.polyval(fundamental_fit, extended), "-", linewidth=0.8)
-    axes.plot(extended, np.polyval(im3_fit, extended), "--", linewidth=0.8)
-    axes.axvline(iip3, color="black", linewidth=0.8)
-    axes.set_xlabel("input level per tone (dBm)")
-    axes.set_ylabel("output per tone (dBm)")
-    axes.set_title(f"{label}, IIP3 {iip3:.1f} dBm", fontsize=8)
+    extended = np.linspace(level[0], max(iip3_level, level[-1]), 50)
+    axes.plot(extended, np.polyval(fundamental_line, extended), "-", linewidth=0.8)
+    axes.plot(extended, np.polyval(im3_line, extended), "--", linewidth=0.8)
+    axes.axvline(iip3_level, color="black", linewidth=0.8)
+    axes.set_xlabel("available input power per tone (dBm)")
+    axes.set_ylabel("differential output (dB re 1 V peak)")
+    axes.set_title(f"{label}, IIP3 {iip3_level:.1f} dBm", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
-    return iip3
+    return iip3_level
 
 
 def read_im3(path):
@@ -185,12 +189,14 @@ def read_im3(path):
 
 
 def main():
+    if sys.argv[1] == "--im3":
+        table, output = sys.argv[2], Path(sys.argv[3])
+        print(f"IIP3 {im3_plot(read_im3(table), output):.2f} dBm from {table}")
+        return
     runs, folder = sys.argv[1], Path(sys.argv[2])
     s11_plot(runs, folder / "s11.png")
     nf_plot(runs, folder / "nf.png")
     gain_plot(runs, folder / "conversion_gain.png")
-    if len(sys.argv) > 3:
-        im3_plot(read_im3(sys.argv[3]), folder / "im3_l.png")
 
 
 if __name__ == "__main__":

@@ -52,6 +52,18 @@ def core_source(spec_folder, bench):
     raise DataError(f"{spec_folder}: runs of {bench} disagree on the core's netlist")
 
 
+# Rows whose figure is an NF estimate, so labelled in every table.
+ESTIMATES = ("nf", "nf_mismatch")
+
+# Benches whose figure comes from the equivalent-baseband model, fitted in the same run.
+MODEL_LABELS = {"model": "model, fitted on the {core}", "agreement": "model against the {core}"}
+
+
+def source_label(bench, core):
+    """The Source column: what the bench simulated, and whether the figure is the model's."""
+    return MODEL_LABELS.get(bench, "{core}").format(core=core)
+
+
 def worst(values, low, high):
     """The value with the least margin to its limits."""
     if not values:
@@ -108,7 +120,8 @@ def markdown(found, rows, sources=None):
             cells.append(f"{worst([value for value, _ in entries], low, high):.4g}")
             netlists.update(source for _, source in entries)
         label = sources[name] if sources else ", ".join(sorted(netlists))
-        lines.append(f"| {name} | {bound(low, high, unit)} | " + " | ".join(cells) + f" | {label} |")
+        shown = f"{name} (estimate)" if name in ESTIMATES else name
+        lines.append(f"| {shown} | {bound(low, high, unit)} | " + " | ".join(cells) + f" | {label} |")
     return "\n".join(lines)
 
 
@@ -117,7 +130,8 @@ def main():
     rows = limits(*configurations)
     found = collect(table, rows)
     bench_of = benches(*configurations)
-    sources = {name: core_source(Path(table).parent, bench_of[name]) for name in found}
+    sources = {name: source_label(bench_of[name], core_source(Path(table).parent, bench_of[name]))
+               for name in found}
     print(markdown(found, rows, sources))
 
 

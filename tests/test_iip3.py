@@ -214,7 +214,9 @@ def test_post_prints_every_figure(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "two_tone_l.dat", bench_table(0.02))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     iip3.main()
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert any(line.startswith("# weaker tone") for line in lines)
     assert set(figures) == {"level_l_dbm", "im3_l_dbc", "iip3_l_dbm"}
     assert float(figures["level_l_dbm"]) == pytest.approx(iip3.available_power_dbm(0.02), abs=1e-3)
     assert float(figures["iip3_l_dbm"]) == pytest.approx(textbook_iip3_dbm(A1, A3), abs=0.05)

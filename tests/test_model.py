@@ -175,8 +175,8 @@ def test_summing_resistors_refuses_uncrossed_path():
 
 # OUTPUT STAGE
 
-def tia_sweep(tmp_path, limit_high, limit_low, transimpedance=-800.0, path="cs"):
-    current = np.linspace(-600e-6, 600e-6, 61)
+def tia_sweep(tmp_path, limit_high, limit_low, transimpedance=-800.0, path="cs", points=61):
+    current = np.linspace(-600e-6, 600e-6, points)
     side = current * transimpedance                     # linear side voltage
     positive = 0.4 + np.clip(side, -limit_low, limit_high)
     negative = 0.4 + np.clip(-side, -limit_low, limit_high)
@@ -195,8 +195,22 @@ def test_output_stage_limit_is_the_smaller_excursion(tmp_path):
     assert model.output_stage(tmp_path, "cs", transimpedance)[0] == pytest.approx(0.28)
 
 
-def test_output_stage_refuses_a_swing_inside_the_window(tmp_path):
-    transimpedance = tia_sweep(tmp_path, 0.1, 0.1)
+def test_output_stage_that_limits_early_is_fitted_below_its_limit(tmp_path):
+    # 0.1 V each way is inside the widest window, so the fit narrows to 0.05 V
+    transimpedance = tia_sweep(tmp_path, 0.1, 0.12, points=241)
+    swing, k2, k3 = model.output_stage(tmp_path, "cs", transimpedance)
+    assert swing == pytest.approx(0.1)
+    assert k3 == pytest.approx(1.0 / (3 * 0.1 ** 2), rel=1e-3)
+
+
+def test_output_stage_refuses_a_swing_too_small_to_fit(tmp_path):
+    transimpedance = tia_sweep(tmp_path, 0.01, 0.01, points=241)
+    with pytest.raises(DataError):
+        model.output_stage(tmp_path, "cs", transimpedance)
+
+
+def test_output_stage_refuses_outputs_that_do_not_move(tmp_path):
+    transimpedance = tia_sweep(tmp_path, 0.0, 0.0, points=241)
     with pytest.raises(DataError):
         model.output_stage(tmp_path, "cs", transimpedance)
 
@@ -267,3 +281,10 @@ def test_model_gain_known_answer(tmp_path):
     parameters.update({"rsum_cg": 2e3, "gm_cs": -0.01, "alpha": 1.0})
     assert model.conversion_gain_db(tmp_path, parameters, "h") == pytest.approx(
         expected + 20 * math.log10(2), abs=0.01)
+
+
+def test_im3_table_reads_back_in_order(tmp_path):
+    from golnt import plots
+    path = tmp_path / model.IM3_TABLE
+    model.write_im3_table(path, [-40.0, -30.0], [-28.0, -18.5], [-100.0, -71.25])
+    assert plots.read_im3(path) == [(-40.0, -28.0, -100.0), (-30.0, -18.5, -71.25)]

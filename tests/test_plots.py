@@ -69,6 +69,16 @@ def test_iip3_from_a_known_cubic(levels):
     assert plots.intercept(two_tone_levels(-4.0, 12.0, levels))[-1] == pytest.approx(-4.0, abs=1e-6)
 
 
+def test_compressed_top_levels_are_left_out_of_the_intercept():
+    points = two_tone_levels(-4.0, 12.0, [-40, -35, -30])
+    points.append((-25, -13 - 2.0, -75 + 8.0))      # the top level compresses and its IM3 rises 4.6 dB/dB
+    level, fundamental, im3, fundamental_line, im3_line, iip3_level = plots.intercept(points[::-1])
+    assert iip3_level == pytest.approx(-4.0, abs=1e-6)
+    assert fundamental_line == pytest.approx([1.0, 12.0])
+    assert im3_line == pytest.approx([3.0, 20.0])
+    assert list(level) == [-40, -35, -30, -25]
+
+
 def test_im3_with_the_columns_swapped_fails():
     swapped = [(level, im3, fundamental) for level, fundamental, im3 in two_tone_levels(-4.0, 12.0, [-40, -30])]
     with pytest.raises(DataError):

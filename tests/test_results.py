@@ -64,3 +64,18 @@ def test_mixed_or_missing_runs_fail(tmp_path):
         core_source(tmp_path, "conv")
     with pytest.raises(DataError):
         core_source(tmp_path, "trim")
+
+
+def test_model_rows_name_the_model_and_the_core():
+    from golnt.results import source_label
+    assert source_label("model", "extracted core") == "model, fitted on the extracted core"
+    assert source_label("agreement", "schematic") == "model against the schematic"
+    assert source_label("conv", "extracted core") == "extracted core"
+
+
+def test_nf_rows_are_labelled_estimates():
+    found = {"nf": {"tt": [(5.344, "schematic")]}, "power": {"tt": [(15.47, "schematic")]}}
+    rows = {"nf": (None, 5, "dB", False), "power": (None, 16, "mW", False)}
+    text = markdown(found, rows)
+    assert "| nf (estimate) | at most 5 dB | 5.344 |" in text
+    assert "| power | at most 16 mW | 15.47 |" in text
