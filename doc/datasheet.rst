@@ -138,10 +138,11 @@ against the specification's limit. The Source column says what the bench
 simulated: "extracted core" is the extracted LNTA core with schematic
 mixers, TIAs, summing network and bias, and "schematic" is a bench that
 holds schematic blocks alone (tia_stb, and core_op, which reads the core's
-operating point from its schematic). No row comes from the model yet,
-because the equivalent-baseband model and its iip3_l and model_agreement
-rows are not built. The nf and nf_mismatch figures are NF estimates (see
-Noise figure).
+operating point from its schematic). iip3_l is the model's, fitted in the
+same run on the extracted core, and model_agreement is the larger of the
+two ranges' differences between the model's conversion gain and that of a
+transistor conv run at the same corner. The nf and nf_mismatch figures are
+NF estimates (see Noise figure).
 
 .. include:: results_table.rst
 
@@ -347,7 +348,28 @@ the range-H gain stays within 27.43 to 27.68 dB at tt and 25.47 to
 the circuit of commit 573db20). The 1 GHz points equal the whole CI run's
 to the printed digits.
 
-The range-L IM3 curve against input level comes from the
-equivalent-baseband model, which is not built yet. ``make plots
-IM3_TABLE=FILE`` draws it from a CSV with the columns level, fundamental
-and im3 (dBm per tone).
+Linearity
+---------
+
+Range L is judged on the equivalent-baseband model (``model/golnt_bb.va``),
+whose parameters come from DC and AC sweeps of the blocks at the run's
+corner, on the extracted core, in the same run as its two-tone test. The
+intercept is extrapolated from -60 and -55 dBm per tone, where the products
+follow slopes 1 and 3.
+
+.. figure:: im3_l.png
+
+   Fundamental and IM3 at the output against available power per tone in
+   range L, tones 10 and 11 MHz above a 1 GHz LO, tt (model bench through
+   ``make im3`` on the circuit of commit 56b092a, the model fitted on the
+   extracted core). The lines have slopes 1 and 3 and meet at the
+   intercept.
+
+One transistor point backs the model (``make two-tone``, outside CI):
+at -25 dBm per tone the extracted core's IM3 is 60.07 dB below the tone at
+tt, a one-point IIP3 of 5.04 dBm, against 53.57 dB below and 1.79 dBm from
+the model at the same level. At -30 dBm the schematic core, at a tolerance
+tight enough for its products to settle, gives 5.64 dBm and the model
+5.15 dBm. Near the output limits the model is therefore the pessimistic
+one. Both clear the -6 dBm limit by more than 10 dB. The design notes
+(section Linearity) give the runs and their tolerances.

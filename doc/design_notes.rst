@@ -874,6 +874,10 @@ to -2.2 dBm at the other corners.
   +-0.15 V and half the swing. Refitted with that window from the tables of
   the whole CI run of commit 0cff592, the clean iip3_l moved by 0.011 dB at
   most, and the model bench at tt with both changes gave 8.91 dBm.
+- The whole CI run of commit 56b092a failed on the faults: the
+  model_output_cubic patch no longer applied to the changed fit, and
+  signoff reported it as an error. The patch was remade against the new
+  fit and gives -9.24 dBm at tt (model bench, patched copy).
 
 Linearity
 ---------

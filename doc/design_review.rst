@@ -81,8 +81,9 @@ that no test or run exists for it so far.
        agreement bench prints gain_error_db for range H and for range L
        at every corner against the conv deck on the extracted core. The
        bank polarity does not fail iip3_l (+1.2 dBm in the model against
-       -6 dBm), so the iip3_l fault is a sign slip in the fit, and a
-       circuit fault on that row is listed as pending.
+       -6 dBm), nor do ten other circuit slips tried (-2.6 to +11.1 dBm,
+       design notes, section Model), so the iip3_l fault is a sign slip in
+       the fit, and a circuit fault on that row is listed as pending.
    * - 8
      - The start-up row read only the baseband common mode, which the TIAs
        hold whatever the AC-coupled LNTA does.
@@ -125,8 +126,10 @@ that no test or run exists for it so far.
        TIA. The small-signal IIP3 is near +9 dBm, and the single-point
        IIP3 falls to about -2 dBm at -20 dBm a tone as the TIA outputs
        clip (model bench, design notes). ``make two-tone`` runs the
-       transistor point outside CI; its IM3 moves with the simulator
-       tolerance, so the comparison is listed as pending.
+       transistor point outside CI at -25 dBm a tone, where its products
+       settle at the project's tolerance: 5.04 dBm one-point on the
+       extracted core at tt, against 1.79 dBm from the model at that level
+       (design notes, section Linearity).
    * - 13
      - The NF estimate halved the shunts at the mixer inputs. It put R_out
        in parallel with 1/(4 f_LO C) on each side, where a 1 kohm, 0.5 pF

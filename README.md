@@ -168,7 +168,10 @@ of the CG path, of the CS gates and of each TIA's input current, and .ac
 with the LO held. The model bench then runs a two-tone in range L and takes
 iip3_l from levels whose products follow slopes 1 and 3. The agreement bench
 runs the conv deck itself on transistors and prints the gain error of each
-range.
+range. `make im3` draws the model's IM3 curve, and `make two-tone` runs one
+transistor point at -25 dBm per tone to compare with it: 5.04 dBm one-point
+IIP3 on the extracted core at tt against 1.79 dBm from the model at the same
+level and 8.91 dBm from its intercept (design notes, section Linearity).
 
 ## Tools
 
@@ -187,7 +190,8 @@ failed is on the pending list `signoff/pending`.
 | `make picture` | renders the drawn core into `doc/lnta_core.png` |
 | `make crossings` | outside CI: the shortest bench of each block at the four crossing corners, results in `doc/design_notes.rst` |
 | `make folding` | outside CI: the mixer-input shunts and noise folding of the running switches against the noise estimate |
-| `make two-tone` | outside CI: one transistor two-tone point in range L at tt |
+| `make two-tone` | outside CI: one transistor two-tone point in range L at tt, -25 dBm per tone |
+| `make im3` | outside CI: the model bench at tt and its range-L IM3 curve in `doc/im3_l.png` (needs matplotlib) |
 | `make trim-record` | outside CI: the trim bench at every corner and with the 8 mismatch samples, written to `doc/trim_record.csv` |
 | `make plots` | outside CI: the datasheet curves in `doc/` (needs matplotlib) |
 | `make results-table` | the datasheet's results table from a run's values (`VALUES=`, `RUN=`) |
