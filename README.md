@@ -53,28 +53,31 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 
 ## Results
 
-The table below is the last whole CI run: `.ci/run` in a clean clone with an
-empty HOME on 2026-12-23, which took 1777 s (29.6 minutes) of wall time on
-8 cores, both configurations included. `signoff/lnta_core.toml` signed off
-(DRC 0, LVS match, S11 -10.99 to -14.7 dB on the extracted core, the open
-gate-strap fault caught). `signoff/golnt.toml` ended open, on the NF rows
-that the pending list holds, with both of its planted faults caught. The
-table was made from that run's values with `python3 -m golnt.results`.
-signoff's own table calls every figure of a models configuration
-schematic, so the Source column says what each bench simulated: the
-extracted LNTA core with schematic mixers and TIAs, or schematic blocks
-alone (tia_stb, and core_op, which holds the core's schematic apart).
+The table below is the last whole CI run: `.ci/run` in a clean clone of
+commit f5dba9f with an empty HOME on 2026-12-23, which took 1267 s
+(21.1 minutes) of wall time on 8 cores, both configurations included.
+`signoff/lnta_core.toml` signed off (DRC 0, LVS match, S11 -10.99 to
+-14.7 dB on the extracted core, the open gate-strap fault caught).
+`signoff/golnt.toml` ended open, on the NF rows that the pending list holds,
+with its three planted faults caught. The table was made from that run's
+values with `python3 -m golnt.results`. signoff's own table calls every
+figure of a models configuration schematic, so the Source column says what
+each bench simulated: the extracted LNTA core with schematic mixers and
+TIAs, schematic blocks alone (tia_stb, and core_op, which holds the core's
+schematic apart), or the model, fitted in the same run on the extracted core.
 NF figures are estimates (see below).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | s11 | at most -10 dB | -11.13 | -11.11 | -11.09 | -10.99 | extracted core |
-| conversion_gain_tt | at least 24 dB | 27.68 |  |  |  | extracted core |
-| conversion_gain | at least 24 dB | 27.68 | 25.84 | 28.09 | 28.12 | extracted core |
-| gain_step | 11 to 15 dB | 12.57 | 12.26 | 12.17 | 13.11 | extracted core |
-| power | at most 16 mW | 15.46 |  |  |  | extracted core |
+| conversion_gain_tt | at least 24 dB | 27.63 |  |  |  | extracted core |
+| conversion_gain | at least 24 dB | 27.63 | 25.82 | 28.09 | 28.07 | extracted core |
+| gain_step | 11 to 15 dB | 12.59 | 12.23 | 12.16 | 13.08 | extracted core |
+| power | at most 16 mW | 15.47 |  |  |  | extracted core |
 | nf (estimate) | at most 5 dB | 5.344 | 6.465 | 4.818 | 4.732 | extracted core |
 | nf_mismatch (estimate) | at most 5 dB | 5.388 |  |  |  | extracted core |
+| iip3_l | at least -6 dBm | 8.91 | 9.467 | 8.988 | 9.089 | model, fitted on the extracted core |
+| model_agreement | at most 1 dB | 0.7236 | 0.5416 | 0.5883 | 0.7364 | model against the extracted core |
 | tia_pm_dm | at least 55 deg | 72.88 | 64.73 | 80.46 | 71.87 | schematic |
 | tia_pm_cm | at least 55 deg | 72.58 | 68.05 | 75.68 | 69.54 | schematic |
 | startup | at most 30 mV | 0.0004892 | 0.0007577 | 0.007156 | 1.142e-05 | extracted core |
@@ -84,9 +87,10 @@ NF figures are estimates (see below).
 Rows that are not met are listed with their reasons in `signoff/pending`.
 The NF estimate misses 5.0 dB at tt and ss_hot, and in all 8 mismatch
 samples (5.257 to 5.388 dB), and the stretch rows (S11 of -14 dB, NF of
-4.0 dB) are not met. The iip3_l and model_agreement rows are not measured,
-because the model is not built yet. The design notes in
-`doc/design_notes.rst` hold the noise breakdown.
+4.0 dB) are not met. The design notes in `doc/design_notes.rst` hold the
+noise breakdown. The pending list also holds a planted circuit fault that
+should fail iip3_l and is not found yet, and two figures of checks outside
+CI (the folding check and one crossing).
 
 | Trim, same run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
