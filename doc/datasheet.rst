@@ -319,11 +319,11 @@ Curves
 
 ``make plots`` runs the s11 and trim benches at the four corners and the
 conv bench at each LO frequency at tt and ss_hot, then draws the curves
-with ``golnt/plots.py``. The curves below come from one such run on the
-circuit of commit 573db20. It took 41 minutes with three runs at a time
-(108 CPU minutes), and its S11 and NF figures equal the whole CI run's to
-the printed digits. The plotting needs matplotlib, which CI does not
-install.
+with ``golnt/plots.py``. The curves below come from one such run on
+commit f5dba9f. It took 30 minutes with three runs at a time, beside
+``make folding``, and its S11, NF and 1 GHz conversion figures equal those
+of the whole CI run of the same commit to the printed digits. The
+plotting needs matplotlib, which CI does not install.
 
 .. figure:: s11.png
 
@@ -341,12 +341,11 @@ install.
    and ss_hot (conv bench with f_lo and f_rf set per run, extracted core).
 
 The conversion gain rows are judged at a 1 GHz LO. Over 0.5 to 2.0 GHz
-the range-H gain stays within 27.43 to 27.68 dB at tt and 25.47 to
-25.88 dB at ss_hot. Range L sits 0.4 to 0.7 dB lower at 0.5 GHz than at
-1 GHz, so the gain step runs from 13.19 dB at 0.5 GHz to 12.22 dB at
-2.0 GHz at tt, and from 12.74 to 11.94 dB at ss_hot (conv, make plots on
-the circuit of commit 573db20). The 1 GHz points equal the whole CI run's
-to the printed digits.
+the range-H gain stays within 27.39 to 27.63 dB at tt and 25.45 to
+25.82 dB at ss_hot. Range L sits 0.5 to 0.7 dB lower at 0.5 GHz than at
+1 GHz, so the gain step runs from 13.24 dB at 0.5 GHz to 12.24 dB at
+2.0 GHz at tt, and from 12.72 to 11.89 dB at ss_hot (conv, make plots on
+commit f5dba9f).
 
 Linearity
 ---------

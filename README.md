@@ -103,13 +103,16 @@ The trim picks the lowest NF estimate, which at these corners lies within
 0.02 dB of the NF at code 3, so the chosen code need not bring the offset
 nearest zero.
 
-The two curves below come from `make plots` (the s11 and trim benches through
-`signoff sim` at each corner, no mismatch), run before the core was drawn, on
-its schematic.
+The curves below come from `make plots` (the s11 and trim benches through
+`signoff sim` at each corner, no mismatch) on commit f5dba9f, on the
+extracted core, and from `make im3` (the model bench at tt). The datasheet
+`doc/datasheet.rst` has them with the conversion gain over LO frequency.
 
 ![S11 over frequency at every corner, both ranges](doc/s11.png)
 
 ![NF estimate after trim over LO frequency at every corner](doc/nf.png)
+
+![Range-L IM3 against input level, model at tt](doc/im3_l.png)
 
 ## Noise estimate
 
