@@ -509,7 +509,7 @@ Noise estimate
   1/(2 f_LO C), plus the on-resistance of the switch that the harness keeps
   in series. The two sides agree within 2%, so one figure a path is given.
 
-  .. list-table::
+  .. list-table:: Baseband shunt of each path, make folding on commit f5dba9f (p side)
      :header-rows: 1
      :widths: 12 8 16 16 16 16
 
@@ -521,68 +521,73 @@ Noise estimate
        - CS estimate
      * - tt
        - 0.5 GHz
-       - 2028 ohm
-       - 1765 ohm
-       - 259 ohm
-       - 265 ohm
+       - 1778 ohm
+       - 1612 ohm
+       - 236 ohm
+       - 255 ohm
      * - tt
        - 2 GHz
-       - 999 ohm
-       - 847 ohm
-       - 199 ohm
-       - 179 ohm
+       - 893 ohm
+       - 781 ohm
+       - 154 ohm
+       - 154 ohm
      * - ss_hot
        - 0.5 GHz
-       - 2092 ohm
-       - 1820 ohm
-       - 284 ohm
-       - 280 ohm
-     * - ss_hot
-       - 2 GHz
-       - 1000 ohm
-       - 877 ohm
-       - 223 ohm
-       - 192 ohm
-     * - ss_cold
-       - 0.5 GHz
-       - 2129 ohm
-       - 1788 ohm
-       - 275 ohm
-       - 272 ohm
-     * - ss_cold
-       - 2 GHz
-       - 1007 ohm
-       - 855 ohm
-       - 215 ohm
-       - 184 ohm
-     * - ff_cold
-       - 0.5 GHz
-       - 2000 ohm
-       - 1734 ohm
-       - 241 ohm
+       - 1833 ohm
+       - 1653 ohm
        - 250 ohm
+       - 263 ohm
+     * - ss_hot
+       - 2 GHz
+       - 910 ohm
+       - 803 ohm
+       - 166 ohm
+       - 160 ohm
+     * - ss_cold
+       - 0.5 GHz
+       - 1832 ohm
+       - 1638 ohm
+       - 242 ohm
+       - 262 ohm
+     * - ss_cold
+       - 2 GHz
+       - 914 ohm
+       - 790 ohm
+       - 162 ohm
+       - 156 ohm
+     * - ff_cold
+       - 0.5 GHz
+       - 1741 ohm
+       - 1592 ohm
+       - 225 ohm
+       - 241 ohm
      * - ff_cold
        - 2 GHz
-       - 1010 ohm
-       - 834 ohm
-       - 182 ohm
-       - 168 ohm
+       - 896 ohm
+       - 768 ohm
+       - 145 ohm
+       - 147 ohm
 
-- The check asks for agreement within 10%. The CS path meets it at 0.5 GHz
-  (1 to 3.5%) and at ff_cold and 2 GHz (8.5%), and misses at 2 GHz at tt,
-  ss_hot and ss_cold (11 to 17%). The CG path misses everywhere, with the
-  transient 15 to 23% above the estimate. Three trials at tt and 2 GHz
-  narrowed this down. With ideal 65 and 16 ohm switches and no junctions the
-  CS gap closed to 2% while the CG gap stayed at 24%, so the CS gap at 2 GHz
-  comes from the kit's switches and their edges and the CG gap does not.
+- The check asks for agreement within 10%. On the present mixers (4 and
+  32 fingers) the CS path meets it everywhere (0.2 to 7.6%). The CG path
+  meets it only at ff_cold and 0.5 GHz (9.4%): it misses by 10.1 to 11.9%
+  at 0.5 GHz and by 13.2 to 17.5% at 2 GHz, the transient above the
+  estimate, with the two sides within 1.5% of each other. The run took
+  80 minutes with two runs at a time, beside ``make plots``. With the
+  earlier switches of 3 and 12 fingers the CG gap was 15 to 23% and the CS
+  path missed at 2 GHz by 11 to 17%; so the wider switches closed the CS
+  gap and part of the CG one. Three trials at tt and 2 GHz on those
+  earlier switches narrowed the CG gap down. With ideal 65 and 16 ohm
+  switches and no junctions the CS gap closed to 2% while the CG gap
+  stayed at 24%, so the CG gap does not come from the kit's switches.
   Summing the CG node conductance over the odd harmonics to 15 f_LO, with
-  the charge of its capacitance at 15 f_LO, moved the CG estimate by 1.5%
-  only. Holding the CS mixer on while the CG node is measured, as the
-  running LO does, raised the CG estimate by 3.5%. The rest of the CG gap
-  is not explained yet, and it is listed in the pending file. The
-  estimate's shunts are the lower ones at every point that misses, so they
-  overstate the switched-capacitor noise current and the OTA noise gain
-  there.
+  the charge of its capacitance at 15 f_LO, moves the CG estimate by 1.5
+  to 2.3% only (the "from every harmonic" figure the bench prints).
+  Holding the CS mixer on while the CG node is measured, as the running LO
+  does, raised the CG estimate by 3.5%. The rest of the CG gap is not
+  explained yet, and it is listed in the pending file. The estimate's CG
+  shunt is the lower one at every point, so it overstates the
+  switched-capacitor noise current and the OTA noise gain of that path.
 - The same bench then injects a seeded noise current at each mixer input
   in a 420-period transient with the held inputs at the common mode. The
   current is a PWL at 64 f_LO from fixed seeds, white to 16 f_LO, at 100
@@ -592,15 +597,18 @@ Noise estimate
   it. The density of i_p - i_n is averaged over 0.02 to 0.25 f_LO (92
   bins). The same noise, passed in Python through the held-LO transfer of
   the bench and an ideal +-1 square wave, removes the spread of one
-  realization. Against it the transient reads 1.026 to 1.058 on the CG path
-  and 0.998 to 1.030 on the CS path at every corner and both LOs. Against
-  the estimate's weights 2 (2/(n pi))^2 to 15 f_LO with the tail it reads
-  0.75 to 0.81 (CG) and 0.83 to 0.95 (CS), and the ideal switches read
-  nearly the same fractions of it, so that spread belongs to the seeded
-  realization (13% one sigma over 92 bins) and not to the folding. The tail
-  adds 0.3 to 1.4% to the harmonics up to 15 f_LO, and the injected noise
-  has none by construction. The harmonic weights therefore hold, with the
-  running switches folding up to 6% more than ideal ones.
+  realization. On the present mixers (make folding on commit f5dba9f)
+  the transient reads 1.000 to 1.029 of it on the CG path and 0.958 to
+  1.021 on the CS path at every corner and both LOs (1.026 to 1.058 and
+  0.998 to 1.030 on the earlier switches). Against the estimate's weights
+  2 (2/(n pi))^2 to 15 f_LO with the tail it reads 0.72 to 0.80 (CG) and
+  0.78 to 0.93 (CS), and the ideal switches read nearly the same
+  fractions of it, so that spread belongs to the seeded realization (13%
+  one sigma over 92 bins) and not to the folding. The tail adds 0.3 to
+  1.4% to the harmonics up to 15 f_LO, and the injected noise has none by
+  construction. The harmonic weights therefore hold, with the running
+  switches folding within 3% of ideal ones on the CG path and within 4%
+  on the CS path.
 - An earlier short run of 100 periods at tt and 2 GHz read 2.0 on the CG
   path against the weights, from 23 bins. The same realization through
   ideal switches gave 1.01 of the transient, so the high reading came from

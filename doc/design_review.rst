@@ -27,9 +27,11 @@ that no test or run exists for it so far.
      - Each RF density at n f_LO counts 2 (2/(n pi))^2 w^2, and the source
        reference is DSB at the fundamental.
      - ``tests/test_noise.py``: a case that gives F = 3 and would give 4
-       with one sideband, and the harmonic weight itself. The transient
-       check of folding through the switching mixer is not built yet
-       (pending).
+       with one sideband, and the harmonic weight itself. ``make
+       folding`` (outside CI) folds a seeded noise current through the
+       running kit switches: within 3% of ideal switches on the CG path
+       and 4% on the CS path at every CI corner and at 0.5 and 2 GHz
+       (design notes, Noise estimate).
    * - 2
      - The ss_hot NF budget used 290 K sums. At 85 C every circuit source
        is 1.235 times noisier, rppd moves and gm_cs falls.
@@ -146,10 +148,11 @@ that no test or run exists for it so far.
        ``tests/cases/switched_node.sp`` (414 ohm at 2 GHz, 1030 ohm at
        0.5 GHz), so a formula off by 2 fails, and the deck's echoed shunts
        against the tables. ``make folding`` (outside CI) drives the kit's
-       switches from the biased core: the transient shunts read 15 to 23%
-       above the estimate's on the CG path, which is listed as unmet in
-       the pending file, and the seeded noise folds within 6% of the
-       estimate's harmonic weights (design notes).
+       switches from the biased core: on the present mixers the
+       transient shunts read 10 to 17.5% above the estimate's on the CG
+       path, which is listed as unmet in the pending file, and within 7.6%
+       on the CS path; the seeded noise folds within 3 to 4% of ideal
+       switches (make folding on commit f5dba9f, design notes).
    * - 14
      - The s11 bench held the LO static, so each LNTA output saw a switch
        into 10 pF at RF. With the LO running it sees the TIA input at the
