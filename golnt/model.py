@@ -399,7 +399,7 @@ def conversion_gain_db(folder, parameters, name):
 
 
 def write_im3_table(path, levels, fundamentals, products):
-    """The two-tone sweep as the CSV that make plots draws: input dBm per tone, outputs in dB re 1 V."""
+    """The two-tone sweep as the CSV that make im3 draws: input dBm per tone, outputs in dB re 1 V peak."""
     rows = ["level,fundamental,im3"]
     rows += [f"{level:.4f},{fundamental:.4f},{product:.4f}"
              for level, fundamental, product in zip(levels, fundamentals, products)]

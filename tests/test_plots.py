@@ -71,7 +71,7 @@ def test_iip3_from_a_known_cubic(levels):
 
 def test_compressed_top_levels_are_left_out_of_the_intercept():
     points = two_tone_levels(-4.0, 12.0, [-40, -35, -30])
-    points.append((-25, -13 - 2.0, -75 + 8.0))      # the top level compresses and its IM3 rises 4.6 dB/dB
+    points.append((-25, -15.0, -47.0))      # the fundamental compresses by 2 dB and the IM3 rises 4.6 dB/dB
     level, fundamental, im3, fundamental_line, im3_line, iip3_level = plots.intercept(points[::-1])
     assert iip3_level == pytest.approx(-4.0, abs=1e-6)
     assert fundamental_line == pytest.approx([1.0, 12.0])
