@@ -807,7 +807,7 @@ The transistor conversion gains of the same runs are 27.68 and 15.11 dB
 15.00 dB (ff_cold). The model bench takes 25 to 28 CPU seconds a corner and
 the agreement bench 6.7 to 7.7 CPU minutes, most of it the conv deck.
 
-iip3_l is extrapolated from -60 and -55 dBm per tone, where the products
+iip3_l is extrapolated from -70 and -65 dBm per tone, where the products
 follow slopes 1 and 3. From -35 dBm up the IM3 slope rises above 3, because
 the TIA outputs reach their swing limits (0.21 to 0.26 V a side for tia_cg and
 0.31 to 0.37 V for tia_cs in range L). At -20 dBm per tone the model's IM3 is
@@ -845,10 +845,10 @@ to -2.2 dBm at the other corners.
   (``tests/faults/model_output_cubic.patch``), which adds the tanh's own
   cubic term where it should be removed. It gives -9.32, -8.56, -9.48 and
   -9.32 dBm at tt, ss_hot, ss_cold and ff_cold (model bench, patched copy).
-- No circuit slip tried so far fails iip3_l. Each was a patched copy of
-  the tree, model bench at tt, with the present fit (clean: 8.91 dBm). A
-  slip in the core was made in both its schematic and ``layout/lnta_core.py``,
-  since the benches simulate the extracted core.
+- Ten circuit slips did not fail iip3_l. Each was a patched copy of the
+  tree, model bench at tt, with the fit of commit 56b092a (clean:
+  8.91 dBm). A slip in the core was made in both its schematic and
+  ``layout/lnta_core.py``, since the benches simulate the extracted core.
 
   =====================================================  ===========
   Slip                                                   iip3_l (dBm)
@@ -867,21 +867,38 @@ to -2.2 dBm at the other corners.
   vcm tapped at 2/8 of vdd                               7.52
   =====================================================  ===========
 
-  Cause: at the low levels where the intercept is taken, range L is held
-  by the CG input stage, whose gm'' alone gives 10.2 dBm, while the TIA
-  output stages clip hard rather than bend. The weak output stage above
-  compresses the fundamental by 1.0 dB at -30 dBm per tone, but the
-  products at -60 and -55 dBm still follow its small cubic term. A slip
-  that fails the row must raise the CG stage's gm'' about forty times or
-  the output stages' cubic term about a hundred times, and none of the
-  slips above comes near. The pending list keeps the fault open.
-- The circuit slips above first stopped the fit: with the range-H
-  transimpedance in range L the TIA sweep's 20 uA steps left 7 points
-  inside the +-0.15 V window, and the weak output stage limited inside the
-  window. The sweep now steps 5 uA, and the window is the smaller of
-  +-0.15 V and half the swing. Refitted with that window from the tables of
-  the whole CI run of commit 0cff592, the clean iip3_l moved by 0.011 dB at
-  most, and the model bench at tt with both changes gave 8.91 dBm.
+  At the low levels where the intercept is taken, range L is held by the
+  CG input stage, whose gm'' alone gives 10.2 dBm. Even a CG device in
+  weak inversion would give only about -1 dBm, since the input node is
+  matched and the ratio gm''/gm of an exponential device is 1/(6 (n Vt)^2).
+  The TIA output stages clip hard rather than bend, and the tanh limit
+  that models this carries a cubic term that the fit cancels, so an
+  output stage moves the intercept only through what its sweep shows
+  within half its swing. The 2u slip above showed -3.5 per square volt
+  there, less than half of what fails the row.
+
+- The circuit fault on iip3_l is the same slip with a dropped zero: the
+  OTA output current sources drawn 1u a finger
+  (``tests/faults/tia_output_starved.patch``). Each TIA output stage then
+  limits at 18 mV a side (tia_cg) and 30 mV (tia_cs) in range L at tt. Two
+  faults of the measurement hid it at first, and both are mended:
+
+  - The TIA sweep's 5 uA steps left 7 points inside the +-9 mV window, so
+    the fit refused the stage and the bench gave no value. The sweep now
+    steps 1 uA, at a cost of about 10 s a corner.
+  - Even at -60 dBm the starved stage's products rose 3.5 dB per dB, so no
+    pair of levels followed the cubic slope. Below -60 dBm the clean
+    model's products then met a floor 157 dB below the tones, flat over
+    frequency and proportional to the level. Its cause was the sample that
+    ngspice writes at the transient's start time, which was off by 2.7e-5
+    of the tone amplitude. The model runs now save from one step before the
+    window and drop that sample, which lowers the floor by about 60 dB, and
+    the sweep starts at -70 dBm.
+
+  With both repairs the fault gives -9.76, -10.51, -8.93 and -9.08 dBm at
+  tt, ss_hot, ss_cold and ff_cold, from the -70 and -65 dBm pair (model
+  bench, patched copy), and the clean design 8.98, 9.54, 8.98 and
+  9.15 dBm. The fit's sign slip stays as a second fault on that row.
 - The whole CI run of commit 56b092a failed on the faults: the
   model_output_cubic patch no longer applied to the changed fit, and
   signoff reported it as an error. The patch was remade against the new
@@ -981,7 +998,8 @@ three others, the schematic ones 7 to 16 minutes.
 Comparison with the model (model bench at tt, the same tree with the
 present fit, ``make im3``):
 
-- The model's intercept, from -60 and -55 dBm, is 8.91 dBm. Its one-point
+- The model's intercept, from -60 and -55 dBm with the sweep of that
+  commit, was 8.91 dBm (8.98 dBm from -70 and -65 dBm since). Its one-point
   figures are 5.15 dBm at -30 dBm and 1.79 dBm at -25 dBm, because its IM3
   rises by 4.35 dB per dB between them as the tanh limit of each TIA output
   stage sets in.

@@ -84,8 +84,10 @@ that no test or run exists for it so far.
        at every corner against the conv deck on the extracted core. The
        bank polarity does not fail iip3_l (+1.2 dBm in the model against
        -6 dBm), nor do ten other circuit slips tried (-2.6 to +11.1 dBm,
-       design notes, section Model), so the iip3_l fault is a sign slip in
-       the fit, and a circuit fault on that row is listed as pending.
+       design notes, section Model). The circuit fault on iip3_l is
+       ``tia_output_starved``, OTA output current sources drawn at a tenth
+       of their width, and a sign slip in the fit is a second fault on
+       that row. Both fail it in CI.
    * - 8
      - The start-up row read only the baseband common mode, which the TIAs
        hold whatever the AC-coupled LNTA does.

@@ -24,7 +24,7 @@ F_LOW = 100e3
 SWEEP_VOLTS = 0.1                  # LNTA drive, each way
 SWEEP_STEP = 0.005
 TIA_SWEEP_AMPS = 600e-6            # each TIA input, each way
-TIA_SWEEP_STEP = 5e-6              # 10 mV or less of linear side voltage up to 2 kohm
+TIA_SWEEP_STEP = 1e-6              # 1 mV or less of linear side voltage up to 1 kohm
 FIT_VOLTS = 0.06                   # window of the LNTA polynomial
 FIT_SWING = 0.3                    # widest window of the output-stage polynomial, differential volts
 LOAD_OHMS = 10e3
@@ -34,7 +34,7 @@ HOLD_AMPS = 1e-6                   # largest drive current at the operating poin
 REFLECTION = 2.0 / math.pi ** 2
 
 TWO_TONE_HZ = (10e6, 11e6)
-TWO_TONE_LEVELS_DBM = (-60.0, -55.0, -50.0, -45.0, -40.0, -35.0, -30.0, -25.0, -20.0)
+TWO_TONE_LEVELS_DBM = tuple(float(level) for level in range(-70, -15, 5))
 TWO_TONE_SETTLE = 1e-6
 TWO_TONE_WINDOW = 1e-6
 TWO_TONE_STEP = 0.25e-9
@@ -336,6 +336,10 @@ def model_deck(parameters, levels_emf, tones, table_prefix):
         following = "0" if index == len(tones) - 1 else f"src{index + 1}"
         sources.append(f"Vtone{index} {node} {following} dc 0 sin(0 1 {frequency:g})")
         node = following
+    # The sample that ngspice writes at the start time is off by a few parts in
+    # 1e5, which is a flat floor 150 dB below the tones. Saving starts a step
+    # early and settled() drops that sample.
+    start = TWO_TONE_SETTLE - TWO_TONE_STEP
     stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
     lines = ["* golnt equivalent-baseband model", *sources,
              "Rs src rf 50",
@@ -346,11 +350,22 @@ def model_deck(parameters, levels_emf, tones, table_prefix):
     for index, emf in enumerate(levels_emf):
         lines += [f"alter @vtone{number}[sin] = [ 0 {emf:.8g} {frequency:g} ]"
                   for number, frequency in enumerate(tones)]
-        lines += [f"tran {TWO_TONE_STEP:g} {stop:g} {TWO_TONE_SETTLE:g} {TWO_TONE_STEP:g}",
+        lines += [f"tran {TWO_TONE_STEP:g} {stop:g} {start:g} {TWO_TONE_STEP:g}",
                   "linearize src rf bb_p bb_n",
                   f"wrdata {table_prefix}_{index}.dat src rf bb_p bb_n", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def settled(table):
+    """The rows of a model run from the settling time on."""
+    time = table["time"]
+    keep = time >= TWO_TONE_SETTLE - 0.5 * TWO_TONE_STEP
+    if not np.any(keep) or abs(time[keep][0] - TWO_TONE_SETTLE) > 0.5 * TWO_TONE_STEP:
+        raise DataError(f"the model run has no sample at {TWO_TONE_SETTLE:g} s")
+    if np.count_nonzero(~keep) != 1:
+        raise DataError(f"{np.count_nonzero(~keep)} samples before {TWO_TONE_SETTLE:g} s, one expected")
+    return {name: values[keep] for name, values in table.items()}
 
 
 def write_model_spiceinit(folder):
@@ -373,7 +388,7 @@ def two_tone(folder, parameters):
     run(deck, folder)
     levels, fundamentals, products = [], [], []
     for index in range(len(emfs)):
-        table = read_table(folder / f"two_tone_{index}.dat", required=("time", "src", "bb_p", "bb_n"))
+        table = settled(read_table(folder / f"two_tone_{index}.dat", required=("time", "src", "bb_p", "bb_n")))
         source = iip3.two_tone_amplitudes(table["time"], table["src"], *TWO_TONE_HZ)
         output = iip3.two_tone_amplitudes(table["time"], table["bb_p"] - table["bb_n"], *TWO_TONE_HZ)
         fundamental, product = iip3.output_powers_db(output)
@@ -390,7 +405,7 @@ def conversion_gain_db(folder, parameters, name):
     deck.write_text(model_deck(parameters, [2e-3], (F_IF,), f"gain_{name}"))
     write_model_spiceinit(folder)
     run(deck, folder)
-    table = read_table(folder / f"gain_{name}_0.dat", required=("time", "rf", "bb_p", "bb_n"))
+    table = settled(read_table(folder / f"gain_{name}_0.dat", required=("time", "rf", "bb_p", "bb_n")))
     pin = iip3.tone_amplitude(table["time"], table["rf"], F_IF)
     output = iip3.tone_amplitude(table["time"], table["bb_p"] - table["bb_n"], F_IF)
     if pin <= 0 or output <= 0:

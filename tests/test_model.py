@@ -228,6 +228,28 @@ def test_emf_for_dbm():
     assert model.emf_for_dbm(-20.0) == pytest.approx(0.1 * math.sqrt(8 * 50 * 1e-3))
 
 
+def test_settled_drops_the_early_sample():
+    step, settle = model.TWO_TONE_STEP, model.TWO_TONE_SETTLE
+    time = settle + step * np.arange(-1, 5)
+    table = model.settled({"time": time, "bb_p": np.arange(6.0)})
+    assert table["time"][0] == pytest.approx(settle)
+    assert list(table["bb_p"]) == [1.0, 2.0, 3.0, 4.0, 5.0]
+
+
+@pytest.mark.parametrize("first", [0, -2])
+def test_settled_refuses_a_wrong_start(first):
+    step, settle = model.TWO_TONE_STEP, model.TWO_TONE_SETTLE
+    time = settle + step * np.arange(first, first + 6)
+    with pytest.raises(DataError):
+        model.settled({"time": time, "bb_p": np.zeros(6)})
+
+
+def test_settled_refuses_a_run_that_stops_early():
+    time = model.TWO_TONE_SETTLE * np.linspace(0.1, 0.9, 5)
+    with pytest.raises(DataError):
+        model.settled({"time": time, "bb_p": np.zeros(5)})
+
+
 def test_gain_errors_both_orders():
     assert agreement.gain_errors_db({"h": 25.0, "l": 12.0}, {"h": 25.5, "l": 11.2}) == \
         pytest.approx({"h": 0.5, "l": 0.8})
@@ -281,6 +303,32 @@ def test_model_gain_known_answer(tmp_path):
     parameters.update({"rsum_cg": 2e3, "gm_cs": -0.01, "alpha": 1.0})
     assert model.conversion_gain_db(tmp_path, parameters, "h") == pytest.approx(
         expected + 20 * math.log10(2), abs=0.01)
+
+
+def cg_only(gm, gm3):
+    """Parameters of a model whose only signal path and only nonlinearity is the CG current."""
+    return {"rb": 50.0, "gm_cg": gm, "gm3_cg": gm3, "k_cg": 1.0, "alpha": 0.0, "gm_cs": 0.0,
+            "gm3_cs": 0.0, "ro_cg": 100.0, "rmix_cg": 100.0, "ro_cs": 100.0, "rmix_cs": 100.0,
+            "rsc_cg": 1e3, "rtia_cg": 0.0, "rsc_cs": 1e3, "rtia_cs": 0.0, "rt_cg": 1e3,
+            "fp_cg": 1e12, "rt_cs": 1e3, "fp_cs": 1e12, "vsw_cg": 100.0, "k2_cg": 0.0,
+            "k3_cg": 0.0, "vsw_cs": 100.0, "k2_cs": 0.0, "k3_cs": 0.0, "rsum_cg": 2e3,
+            "rsum_cs": 2e3}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_model_two_tone_known_cubic(tmp_path, sign):
+    # rb = 50 ohm holds rf at half the EMF, so the intercept is where
+    # 3/4 gm3 A^2 = gm at A = 0.1 V on rf: 1e-4 W available, -10 dBm.
+    # The CG current is too small to bend the node itself.
+    from golnt import iip3
+    gm = 1e-4
+    gm3 = -sign * 4.0 / 3.0 * gm / 0.1 ** 2
+    levels, fundamentals, products = model.two_tone(tmp_path, cg_only(gm, gm3))
+    assert levels == pytest.approx(model.TWO_TONE_LEVELS_DBM, abs=0.01)
+    assert iip3.iip3_dbm(levels, fundamentals, products) == pytest.approx(-10.0, abs=0.1)
+
+    levels, fundamentals, products = model.two_tone(tmp_path, cg_only(gm, 2 * gm3))
+    assert iip3.iip3_dbm(levels, fundamentals, products) == pytest.approx(-13.01, abs=0.1)
 
 
 def test_im3_table_reads_back_in_order(tmp_path):
