@@ -353,14 +353,14 @@ Linearity
 Range L is judged on the equivalent-baseband model (``model/golnt_bb.va``),
 whose parameters come from DC and AC sweeps of the blocks at the run's
 corner, on the extracted core, in the same run as its two-tone test. The
-intercept is extrapolated from -60 and -55 dBm per tone, where the products
+intercept is extrapolated from -70 and -65 dBm per tone, where the products
 follow slopes 1 and 3.
 
 .. figure:: im3_l.png
 
    Fundamental and IM3 at the output against available power per tone in
    range L, tones 10 and 11 MHz above a 1 GHz LO, tt (model bench through
-   ``make im3`` on the circuit of commit 56b092a, the model fitted on the
+   ``make im3`` on commit 0d29a1e, the model fitted on the
    extracted core). The lines have slopes 1 and 3 and meet at the
    intercept.
 
