@@ -149,7 +149,7 @@ NF estimates (see Noise figure).
 Supply power counts the vdd pin alone, without the reference current and
 the LO drive. It is judged at tt, and conv prints it at the other corners
 as well: 13.95 mW at ss_hot, 13.66 mW at ss_cold and 17.10 mW at ff_cold
-(conv, whole CI run of commit f5dba9f). Range L conversion gain is 15.04,
+(conv, whole CI run of commit 2c8f17f). Range L conversion gain is 15.04,
 13.60, 15.93 and 14.98 dB at tt, ss_hot, ss_cold and ff_cold (conv, the
 same run).
 
@@ -157,7 +157,7 @@ S11 is worst in range H with the 2 GHz LO at every corner. The s11 bench
 takes it from the pin phasors of a tone 10 MHz above a running LO, and
 from an .ac sweep with the LO held, and prints the worse of the two.
 
-.. list-table:: S11 with the LO running (dB), s11 bench, whole CI run of commit f5dba9f
+.. list-table:: S11 with the LO running (dB), s11 bench, whole CI run of commit 2c8f17f
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -210,7 +210,7 @@ strong. ``make trim-record`` runs the bench at the four corners and on the
 eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``. The record in the
 repository was made by ``make trim-record`` on the circuit of commit
 573db20 (5.4 minutes with three runs at a time, 15 CPU minutes), and its
-figures equal those of the whole CI run of commit f5dba9f, the same
+figures equal those of the whole CI run of commit 2c8f17f, the same
 circuit, to the printed digits.
 
 .. list-table:: Trim record by corner, trim bench, extracted core
@@ -267,7 +267,7 @@ mixer.
 
 The nf row (5.0 dB or less after trim) is not met. The estimate is
 6.465 dB at ss_hot and 5.344 dB at tt, and it is worst with the 2 GHz LO at
-every corner (trim, whole CI run of commit f5dba9f). The breakdown below
+every corner (trim, whole CI run of commit 2c8f17f). The breakdown below
 is from the chosen core on its schematic with the extracted wire loads
 (trim bench at ss_hot and .noise runs of its deck with every device listed,
 2 GHz LO, code 5), where the estimate was 6.50 dB, F = 4.47. The shares

@@ -789,23 +789,25 @@ input node. The fit prints gm' (gm2_cg_ma_per_v2 and gm2_cs_ma_per_v2) so that
 its size can be judged. The output stages keep their gm' terms, which cancel
 between the two sides as in the TIAs.
 
-Figures of the present design, one ``signoff sim`` run per bench and
-corner (model and agreement benches, extracted core):
+Figures of the present design, from the whole CI run of commit 2c8f17f
+(model and agreement benches, extracted core):
 
 =========  =========  ===========  ===========  ==========  ==========
 Corner     iip3_l     gain error   gain error   model H     model L
            (dBm)      H (dB)       L (dB)       (dB)        (dB)
 =========  =========  ===========  ===========  ==========  ==========
-tt         8.91       0.55         0.65         28.23       15.76
-ss_hot     9.48       0.47         0.55         26.32       14.14
-ss_cold    8.99       0.49         0.60         28.57       16.52
-ff_cold    9.09       0.53         0.72         28.64       15.72
+tt         8.98       0.60         0.72         28.23       15.76
+ss_hot     9.54       0.49         0.54         26.32       14.14
+ss_cold    8.98       0.48         0.59         28.57       16.52
+ff_cold    9.15       0.57         0.74         28.64       15.72
 =========  =========  ===========  ===========  ==========  ==========
 
-The transistor conversion gains of the same runs are 27.68 and 15.11 dB
-(tt), 25.84 and 13.58 dB (ss_hot), 28.09 and 15.92 dB (ss_cold) and 28.12 and
-15.00 dB (ff_cold). The model bench takes 25 to 28 CPU seconds a corner and
-the agreement bench 6.7 to 7.7 CPU minutes, most of it the conv deck.
+The transistor conversion gains of the same run are 27.63 and 15.04 dB
+(tt), 25.82 and 13.60 dB (ss_hot), 28.09 and 15.93 dB (ss_cold) and 28.07 and
+14.98 dB (ff_cold). The model bench took 35 s a corner (four corners side by
+side, one thread each). The agreement bench took 6.7 to 7.7 CPU minutes a
+corner, most of it the conv deck, when last timed, before the TIA sweep went
+to 1 uA steps.
 
 iip3_l is extrapolated from -70 and -65 dBm per tone, where the products
 follow slopes 1 and 3. From -35 dBm up the IM3 slope rises above 3, because
@@ -840,11 +842,11 @@ to -2.2 dBm at the other corners.
   harness does. It would not fail iip3_l either: the range-H parameters in
   range L give 1.2 dBm, and the range-L TIAs with the range-H LNTA and mixer
   terms 2.8 dBm (tables of the ss_hot model run), against the limit of
-  -6 dBm. The planted fault
-  for iip3_l is a sign slip in the fit instead
+  -6 dBm. A sign slip in the fit was planted on iip3_l first
   (``tests/faults/model_output_cubic.patch``), which adds the tanh's own
-  cubic term where it should be removed. It gives -9.32, -8.56, -9.48 and
-  -9.32 dBm at tt, ss_hot, ss_cold and ff_cold (model bench, patched copy).
+  cubic term where it should be removed. It gave -9.32, -8.56, -9.48 and
+  -9.32 dBm at tt, ss_hot, ss_cold and ff_cold (model bench, patched copy),
+  and -9.24 dBm at tt with the present fit and sweep.
 - Ten circuit slips did not fail iip3_l. Each was a patched copy of the
   tree, model bench at tt, with the fit of commit 56b092a (clean:
   8.91 dBm). A slip in the core was made in both its schematic and

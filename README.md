@@ -54,12 +54,12 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 ## Results
 
 The table below is the last whole CI run: `.ci/run` in a clean clone of
-commit f5dba9f with an empty HOME on 2026-12-23, which took 1267 s
-(21.1 minutes) of wall time on 8 cores, both configurations included.
+commit 2c8f17f with an empty HOME on 2026-12-23, which took 1193 s
+(19.9 minutes) of wall time on 8 cores, both configurations included.
 `signoff/lnta_core.toml` signed off (DRC 0, LVS match, S11 -10.99 to
 -14.7 dB on the extracted core, the open gate-strap fault caught).
 `signoff/golnt.toml` ended open, on the NF rows that the pending list holds,
-with its three planted faults caught. The table was made from that run's
+with its four planted faults caught. The table was made from that run's
 values with `python3 -m golnt.results`. signoff's own table calls every
 figure of a models configuration schematic, so the Source column says what
 each bench simulated: the extracted LNTA core with schematic mixers and
@@ -76,7 +76,7 @@ NF figures are estimates (see below).
 | power | at most 16 mW | 15.47 |  |  |  | extracted core |
 | nf (estimate) | at most 5 dB | 5.344 | 6.465 | 4.818 | 4.732 | extracted core |
 | nf_mismatch (estimate) | at most 5 dB | 5.388 |  |  |  | extracted core |
-| iip3_l | at least -6 dBm | 8.91 | 9.467 | 8.988 | 9.089 | model, fitted on the extracted core |
+| iip3_l | at least -6 dBm | 8.98 | 9.544 | 8.978 | 9.146 | model, fitted on the extracted core |
 | model_agreement | at most 1 dB | 0.7236 | 0.5416 | 0.5883 | 0.7364 | model against the extracted core |
 | tia_pm_dm | at least 55 deg | 72.88 | 64.73 | 80.46 | 71.87 | schematic |
 | tia_pm_cm | at least 55 deg | 72.58 | 68.05 | 75.68 | 69.54 | schematic |
@@ -88,8 +88,7 @@ Rows that are not met are listed with their reasons in `signoff/pending`.
 The NF estimate misses 5.0 dB at tt and ss_hot, and in all 8 mismatch
 samples (5.257 to 5.388 dB), and the stretch rows (S11 of -14 dB, NF of
 4.0 dB) are not met. The design notes in `doc/design_notes.rst` hold the
-noise breakdown. The pending list also holds a planted circuit fault that
-should fail iip3_l and is not found yet, and two figures of checks outside
+noise breakdown. The pending list also holds two figures of checks outside
 CI (the folding check and one crossing).
 
 | Trim, same run | tt | ss_hot | ss_cold | ff_cold |
@@ -178,7 +177,7 @@ runs the conv deck itself on transistors and prints the gain error of each
 range. `make im3` draws the model's IM3 curve, and `make two-tone` runs one
 transistor point at -25 dBm per tone to compare with it: 5.04 dBm one-point
 IIP3 on the extracted core at tt against 1.79 dBm from the model at the same
-level and 8.91 dBm from its intercept (design notes, section Linearity).
+level and 8.98 dBm from its intercept (design notes, section Linearity).
 
 ## Tools
 
