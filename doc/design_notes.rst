@@ -894,7 +894,7 @@ to -2.2 dBm at the other corners.
     frequency and proportional to the level. Its cause was the sample that
     ngspice writes at the transient's start time, which was off by 2.7e-5
     of the tone amplitude. The model runs now save from one step before the
-    window and drop that sample, which lowers the floor by about 60 dB, and
+    window and drop that sample, which lowers the floor by about 50 dB, and
     the sweep starts at -70 dBm.
 
   With both repairs the fault gives -9.76, -10.51, -8.93 and -9.08 dBm at
