@@ -877,7 +877,9 @@ to -2.2 dBm at the other corners.
   that models this carries a cubic term that the fit cancels, so an
   output stage moves the intercept only through what its sweep shows
   within half its swing. The 2u slip above showed -3.5 per square volt
-  there, less than half of what fails the row.
+  there, less than half of what fails the row. An eleventh slip, tia_cg's
+  OTA with nout=4 in place of 24 (output stage and its current sources
+  both a sixth), gave -0.55 dBm with the 5 uA sweep (model bench at tt).
 
 - The circuit fault on iip3_l is the same slip with a dropped zero: the
   OTA output current sources drawn 1u a finger
