@@ -61,14 +61,15 @@ Rlcs_bb ib_cs_bb 0 10k
 
 * CG-PATH SWITCHES AND MIXER-NODE SHUNTS
 * Each side is a mixer copy with one switch held on. Rout and Rsc are set per
-* LO by the control part, Rout noiseless and Rsc noisy.
+* LO by the control part. Both are noiseless: the switch noise sampled on the
+* mixer-node capacitance is already folded by the RF harness.
 Xbmix_cg_p bcg_px bcg_px high 0 bcg_ip bcg_in 0 mixer side={mix_cg_side} fingers={mix_cg_fingers}
 Rout_cg_p bcg_px bcg_pr 1k noisy=0
-Rsc_cg_p bcg_px bcg_pr 1k
+Rsc_cg_p bcg_px bcg_pr 1k noisy=0
 Cret_cg_p bcg_pr 0 1u
 Xbmix_cg_n bcg_nx bcg_nx 0 high bcg_ip bcg_in 0 mixer side={mix_cg_side} fingers={mix_cg_fingers}
 Rout_cg_n bcg_nx bcg_nr 1k noisy=0
-Rsc_cg_n bcg_nx bcg_nr 1k
+Rsc_cg_n bcg_nx bcg_nr 1k noisy=0
 Cret_cg_n bcg_nr 0 1u
 Iinj_cg_p 0 bcg_ip dc 0 ac 0
 Iinj_cg_n bcg_in 0 dc 0 ac 0
@@ -76,11 +77,11 @@ Iinj_cg_n bcg_in 0 dc 0 ac 0
 * CS-PATH SWITCHES AND MIXER-NODE SHUNTS
 Xbmix_cs_p bcs_px bcs_px high 0 bcs_ip bcs_in 0 mixer side={mix_cs_side} fingers={mix_cs_fingers}
 Rout_cs_p bcs_px bcs_pr 1k noisy=0
-Rsc_cs_p bcs_px bcs_pr 1k
+Rsc_cs_p bcs_px bcs_pr 1k noisy=0
 Cret_cs_p bcs_pr 0 1u
 Xbmix_cs_n bcs_nx bcs_nx 0 high bcs_ip bcs_in 0 mixer side={mix_cs_side} fingers={mix_cs_fingers}
 Rout_cs_n bcs_nx bcs_nr 1k noisy=0
-Rsc_cs_n bcs_nx bcs_nr 1k
+Rsc_cs_n bcs_nx bcs_nr 1k noisy=0
 Cret_cs_n bcs_nr 0 1u
 Iinj_cs_p 0 bcs_ip dc 0 ac 0
 Iinj_cs_n bcs_in 0 dc 0 ac 0
