@@ -30,11 +30,20 @@ layout:
 	@mkdir -p $(dir $(GDS))
 	$(PYTHON) layout/lnta_core.py $(GDS)
 
-# Every bench runs even when an earlier one misses a row; the exit code says whether any did.
+# Every bench runs and prints its figures. A missed row is named on the last line and leaves the
+# exit code at 0, since make check is the gate. A bench that gives no figure (a crash, a missing
+# deck or an unmeasured row) ends the job with an error.
 sim: layout $(MODEL)
-	@status=0; for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; \
-	done; exit $$status
+	@mkdir -p build/sim
+	@failed=""; for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/sim/$$bench > build/sim/$$bench.txt 2>&1; \
+		cat build/sim/$$bench.txt; \
+		if ! grep -q '^row ' build/sim/$$bench.txt || grep -q '^row [a-z0-9_]*, not measured' build/sim/$$bench.txt || \
+			grep -q 'SIGNOFF ERROR' build/sim/$$bench.txt; then failed="$$failed $$bench"; fi; \
+	done; \
+	missed=$$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' $(foreach bench,$(BENCHES),build/sim/$(bench).txt) | sort -u | tr '\n' ' ' | sed 's/ $$//'); \
+	if [ -n "$$failed" ]; then echo "Benches that gave no figure at $(CORNER):$$failed"; exit 1; fi; \
+	echo "Rows missed at $(CORNER): $${missed:-none}"
 
 test: $(MODEL)
 	$(PYTHON) -m pytest -q tests

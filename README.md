@@ -191,7 +191,7 @@ failed is on the pending list `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the LNTA core, then runs every bench once at the typical corner through `signoff sim` and prints its figures (`CORNER=ss_hot make` for another corner) |
+| `make` | draws the LNTA core, then runs every bench once at the typical corner through `signoff sim`, prints its figures and ends with a line naming the rows that miss (`CORNER=ss_hot make` for another corner); it fails only when a bench gives no figure, since `make check` is the gate |
 | `make layout` | draws the LNTA core into `build/gds/lnta_core.gds` with `layout/lnta_core.py` |
 | `make picture` | renders the drawn core into `doc/lnta_core.png` |
 | `make crossings` | outside CI: the shortest bench of each block at the four crossing corners, results in `doc/design_notes.rst` |
