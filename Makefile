@@ -17,7 +17,7 @@ GDS := build/gds/lnta_core.gds
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings folding two-tone im3 clean
+.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings folding two-tone im3 breakdown clean
 
 all: layout sim
 
@@ -114,6 +114,16 @@ crossings:
 	xargs -P 2 -L 1 sh -c 'signoff sim $(CHECKS) $$0 --corner $$1 --samples 0 --out build/crossings/$${0}_$$1 \
 		> build/crossings/$${0}_$$1.txt 2>&1; echo "$$0 $$1 exit $$?"' | tee build/crossings/summary.txt
 	@! grep -qv 'exit 0$$' build/crossings/summary.txt
+
+# Outside CI: the share of F of every device and block at one corner, LO and trim code. The
+# schematic core is the default, because the extracted one has no device names to group by.
+CODE ?= 3
+LO_GHZ ?= 2
+CORE_VIEW ?= --schematic
+breakdown: $(MODEL)
+	BREAKDOWN_CODE=$(CODE) BREAKDOWN_LO_GHZ=$(LO_GHZ) signoff sim $(CHECKS) breakdown --corner $(CORNER) \
+		--samples 0 -j 1 $(CORE_VIEW) --out build/breakdown/$(CORNER)
+	@cat build/breakdown/$(CORNER)/spec/breakdown/$(CORNER)/command.log
 
 # Outside CI: shunts and noise folding of the running mixers at every CI corner and two LO frequencies.
 folding:
