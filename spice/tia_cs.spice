@@ -20,8 +20,8 @@ Xcb_n inn vss cap_cmim w=81.6u l=81.6u
 Xcb_d inp inn cap_cmim w=40.8u l=40.8u              ; 2.5 pF differential
 
 * FEEDBACK CAPS
-Xcf_p inp outp cap_cmim w=58.2u l=58.2u             ; 5.1 pF, R2 Cf matches R1 Cf in range H
-Xcf_n inn outn cap_cmim w=58.2u l=58.2u
+Xcf_p inp outp cap_cmim w=41.14u l=41.14u           ; 2.55 pF, R2 Cf matches R1 Cf in range H
+Xcf_n inn outn cap_cmim w=41.14u l=41.14u
 
 * CONTROL DECODE
 Xinv_rn range_l range_h vss vss sg13_lv_nmos w=1u l=0.13u
@@ -38,23 +38,23 @@ Xinv_2p trim2_b trim2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 .subckt tia_cs_feedback in out low range_l trim0_b trim1_b trim2_b vss
 
 * RANGE H BANK
-Xr_h in out vss rppd w=2u l=9.83u                   ; 1.34 kohm, R2 1.18 kohm at code 3
-Xs_h0 in trim0_b h0 vss sg13_lv_nmos w=40u l=0.2u ng=4      ; 100 ohm at ss_cold, 1% of the MSB shunt
-Xr_h0 h0 out vss rppd w=0.5u l=75.29u               ; 39 kohm, one LSB
+Xr_h in out vss rppd w=2u l=19.93u                  ; 2.62 kohm, R2 2.36 kohm at code 3
+Xs_h0 in trim0_b h0 vss sg13_lv_nmos w=40u l=0.2u ng=4      ; 100 ohm at ss_cold, 0.5% of the MSB shunt
+Xr_h0 h0 out vss rppd w=0.5u l=150.85u              ; 78 kohm, one LSB
 Xs_h1 in trim1_b h1 vss sg13_lv_nmos w=40u l=0.2u ng=4
-Xr_h1 h1 out vss rppd w=0.5u l=37.46u
+Xr_h1 h1 out vss rppd w=0.5u l=75.19u
 Xs_h2 in trim2_b h2 vss sg13_lv_nmos w=40u l=0.2u ng=4
-Xr_h2 h2 out vss rppd w=0.5u l=18.54u
+Xr_h2 h2 out vss rppd w=0.5u l=37.35u
 
 * RANGE L BANK
-Xs_l in range_l low vss sg13_lv_nmos w=200u l=0.2u ng=20     ; 13 ohm at tt, 0.5% of the range L branch
-Xr_l low out vss rppd w=2u l=21.72u                 ; 2.9 kohm, R2 810 ohm at code 3
+Xs_l in range_l low vss sg13_lv_nmos w=200u l=0.2u ng=20     ; 13 ohm at tt, 0.2% of the range L branch
+Xr_l low out vss rppd w=2u l=43.81u                ; 5.7 kohm, R2 1.62 kohm at code 3
 Xs_l0 low trim0_b l0 vss sg13_lv_nmos w=40u l=0.2u ng=4
-Xr_l0 l0 out vss rppd w=0.5u l=163.19u
+Xr_l0 l0 out vss rppd w=0.5u l=326.65u
 Xs_l1 low trim1_b l1 vss sg13_lv_nmos w=40u l=0.2u ng=4
-Xr_l1 l1 out vss rppd w=0.5u l=81.48u
+Xr_l1 l1 out vss rppd w=0.5u l=163.23u
 Xs_l2 low trim2_b l2 vss sg13_lv_nmos w=40u l=0.2u ng=4
-Xr_l2 l2 out vss rppd w=0.5u l=40.39u
+Xr_l2 l2 out vss rppd w=0.5u l=81.05u
 
 .ends tia_cs_feedback
 
