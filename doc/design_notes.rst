@@ -421,6 +421,167 @@ Mixers and TIAs
   byte to those before the change, with 72.88 and 72.58 degrees (dm and cm)
   in range L and 73.88 and 72.86 degrees in range H (tia_stb, tt).
 
+- TIA feedback resistors doubled for noise (commit 9f868da). R1 went from
+  2.4 to 4.8 kohm and R2 with its trim bank from 1.18 to 2.36 kohm at
+  code 3, and every feedback cap was halved (tia_cg 1.25 and 3.75 pF,
+  tia_cs 2.55 pF), so R Cf stays 6 ns. The range-L legs were doubled with
+  their 13 ohm switches counted (R1 leg 1.28 kohm, R2 leg 5.7 kohm) and the
+  range-L bank with them, so one LSB stays 3.1% of R2 in both ranges. The
+  feedback resistors' noise current halves, and the summing network's
+  noise falls against the doubled TIA gain. F fell by 0.356 at ss_hot and
+  0.218 at tt, as the review's first-order scaling gave (0.34 and 0.21).
+  The estimate lands at 5.74 dB at ss_hot and not near 5.6 dB, because it
+  started from 6.14 dB on the extracted core. The runs below are on the
+  extracted core except tia_stb (schematic), one run a figure. Figures
+  marked CI come from the last whole CI run (commit 2c8f17f, the README
+  table), and the other figures before from our runs on commit cc70773.
+
+  .. list-table:: Doubled TIA resistors against the sizes before
+     :header-rows: 1
+     :widths: 30 12 14 14
+
+     * - Figure
+       - Corner
+       - Before
+       - After
+     * - nf_db after trim (code)
+       - tt
+       - 5.044 dB (0)
+       - 4.736 dB (0)
+     * - nf_db after trim (code)
+       - ss_hot
+       - 6.136 dB (2)
+       - 5.742 dB (0)
+     * - nf_db after trim (code)
+       - ss_cold
+       - 4.525 dB (0)
+       - 4.235 dB (0)
+     * - nf_db after trim (code)
+       - ff_cold
+       - 4.474 dB (0)
+       - 4.202 dB (0)
+     * - cancellation offset after trim
+       - tt, ss_hot
+       - -7.5%, -19.8%
+       - -14.2%, -29.7%
+     * - pm_dm, least (tia_stb)
+       - tt, ss_hot
+       - 72.88, 64.73 deg
+       - 63.40, 57.51 deg
+     * - pm_dm, least (tia_stb)
+       - ss_cold, ff_cold
+       - 80.46, 71.87 deg (CI)
+       - 69.57, 62.90 deg
+     * - pm_cm, least (tia_stb)
+       - tt, ss_hot
+       - 72.58, 68.05 deg
+       - 75.72, 70.73 deg
+     * - conversion gain, range H (conv)
+       - tt, ss_hot
+       - 27.63, 25.82 dB (CI)
+       - 33.45, 31.60 dB
+     * - gain step (conv)
+       - tt, ss_hot
+       - 12.59, 12.23 dB (CI)
+       - 12.67, 12.27 dB
+     * - gain step (conv)
+       - ss_cold, ff_cold
+       - 12.16, 13.08 dB (CI)
+       - 12.20, 13.14 dB
+     * - power, range H (conv)
+       - tt
+       - 15.47 mW (CI)
+       - 15.47 mW
+     * - S11 with the LO running, worst (s11)
+       - tt, ss_hot
+       - -11.13, -11.11 dB (CI)
+       - -10.97, -10.92 dB
+     * - S11 with the LO running, worst (s11)
+       - ss_cold, ff_cold
+       - -11.09, -10.99 dB (CI)
+       - -10.89, -10.91 dB
+     * - iip3_l (model)
+       - tt, ss_hot
+       - 8.98, 9.544 dBm
+       - 9.174, 9.716 dBm
+     * - iip3_l (model)
+       - ss_cold, ff_cold
+       - 8.978, 9.146 dBm (CI)
+       - 8.595, 9.362 dBm
+     * - range-L output swing, tia_cg and tia_cs (model fit)
+       - tt
+       - 0.237, 0.348 V
+       - 0.412, 0.420 V
+     * - range-L output swing, tia_cg and tia_cs (model fit)
+       - ss_hot
+       - 0.212, 0.312 V
+       - 0.370, 0.382 V
+     * - model_agreement (agreement)
+       - tt, ss_hot
+       - 0.7236, 0.5416 dB (CI)
+       - 0.7498, 0.546 dB
+     * - model_agreement (agreement)
+       - ss_cold, ff_cold
+       - 0.5883, 0.7364 dB (CI)
+       - 0.5915, 0.7719 dB
+
+  The startup bench reads at most 0.0072 mV of settle error and 0.046 mV
+  of restart error over the four corners, as before. The phase margin at the four crossings is at least 60.58 degrees
+  (ff_hot_low, dm). The swing grew because the OTA outputs carry half the
+  feedback current, but at twice the gain the CS path reaches its limit at
+  0.6 of the input it did before, so its range-L compression point is
+  about 4 dB lower, while the IIP3 row keeps 15 dB of margin. S11 rose by
+  0.08 to 0.20 dB and is worst at ss_cold (-10.89 dB), as the TIA input
+  resistance in range H at tt (model fit) rose from 96.6 to 152 ohm on the CG path and
+  from 34.5 to 59.7 ohm on the CS path.
+- The phase margin is what limits the factor. The least margin is the
+  differential one of tia_cg in range H at ss_hot, 66.47 before and 57.51
+  degrees after. Its crossover fell from 40 to 25 MHz, because the feedback
+  factor above the R1 Cf zero (26 MHz) is Cf/(Cf + Cin) and halved, and
+  at 10 to 25 MHz the loop phase is near its lowest (-131 degrees at
+  10 MHz). The loop gain at 10 MHz fell from 17.4 to 12.8 dB. We tried
+  other factors on both TIAs (trim at ss_hot and tt, tia_stb at ss_hot, in
+  a copy of commit cc70773 with the TIA sizes scaled the same way).
+
+  .. list-table:: Factor on R1 and R2, feedback caps divided by it
+     :header-rows: 1
+     :widths: 16 14 14 16
+
+     * - Factor
+       - nf_db ss_hot
+       - nf_db tt
+       - pm_dm ss_hot
+     * - 1 (before)
+       - 6.136 dB
+       - 5.044 dB
+       - 64.73 deg
+     * - 1.5
+       - 5.868 dB
+       - 4.836 dB
+       - 61.48 deg
+     * - 1.7
+       - 5.808 dB
+       - 4.789 dB
+       - 59.78 deg
+     * - 2
+       - 5.742 dB
+       - 4.736 dB
+       - 57.51 deg
+     * - 2.5
+       - 5.670 dB
+       - 4.674 dB
+       - 54.48 deg, fails
+
+  We keep 2, which leaves 2.5 degrees of margin. Above it each step of 0.5
+  buys about 0.07 dB and 3 degrees. R2 at 1.8 with R1 at 2 gave 5.739 and
+  4.714 dB (codes 2 and 0) and 57.52 degrees, a gain of 0.02 dB at tt, so R2
+  stays at twice its old value.
+- The trim now picks code 0 at tt and ss_hot, at offsets of -14% and
+  -30%, so the NF optimum lies below the trim range. The estimate is flat
+  there (code 0 to 7 spans 0.07 dB at tt and 0.04 dB at ss_hot at 2 GHz),
+  and the bank's alpha, which is being changed in the core, moves the
+  offset as well, so R2 was not re-centred.
+
 Bias and summing network
 ------------------------
 
@@ -614,6 +775,87 @@ Noise estimate
   ideal switches gave 1.01 of the transient, so the high reading came from
   the seeded noise and not from the mixer. We compare against the same
   noise for that reason.
+
+- The estimate counted the charge noise of each mixer input node twice. The
+  RF harness keeps one switch on and noisy, and its noise through the node
+  capacitance, folded over the odd harmonics to 15 f_LO with the tail, is
+  the charge-sampling noise of that node, about 4kT 4 f_LO C of i_p - i_n.
+  The baseband harness then added the same noise through noisy
+  1/(2 f_LO C) shunts. The shunts are noiseless loads since commit cc70773.
+  On that commit the estimate after trim is 5.044 dB at tt (code 0) and
+  6.136 dB at ss_hot (code 2), 0.300 and 0.329 dB below the 5.344 and
+  6.465 dB of the last whole CI run (trim, extracted core, one run each).
+  At ss_cold and ff_cold it is 4.525 and 4.474 dB (code 0), against 4.818
+  and 4.732 dB.
+- A pytest case (``tests/test_charge_noise.py`` with the deck
+  ``tests/cases/switch_noise.sp``) checks that count. Eight copies of one
+  mixer node of 0.2 pF, with no other conductance, are commutated at 2 GHz
+  by ideal 50 ohm switches into 0 V virtual grounds. Each switch carries a
+  series noise voltage of 4kTR from a fixed seed, linearly interpolated
+  from 400 samples a period, so it is white to about 100 f_LO. RC is 10 ps,
+  a third of 1/(15 f_LO), and the fold gives 0.953 of 4kT 4 f_LO C, close
+  to the real mixers at 2 GHz. The density of i_p - i_n, averaged up to
+  0.1 f_LO over 500 periods (400 bins, 5% one sigma), reads 0.981 of the
+  estimate's count and 0.49 of a count of two. The test asks for 15%.
+- Ten seeds (4000 bins, 1.6% one sigma) read 0.991 of the estimate and
+  0.945 of 4kT 4 f_LO C. The interpolated source lacks about 5.6% of the
+  noise that the node integrates, and the band costs 0.8%, so 0.936 was
+  expected. The noise enters through an XSPICE filesource. A PWL source of
+  that length made ngspice search its points at every step, 13 s of matrix
+  load for 50 periods against 0.1 s. The filesource sets no breakpoints, so
+  the step is held to half a noise sample. A whole sample read 2.4% higher
+  (1.016 of the estimate on the same seeds).
+- The fold falls short at low LO frequencies. Past 15 f_LO it takes the
+  density as flat, but a node whose RC corner lies above 15 f_LO still
+  rises there. With the switches of the model fit at tt (68.6 and 18.4 ohm)
+  and the node capacitances at ss_hot (0.211 and 0.769 pF), RC is about
+  14 ps on both paths, and the closed form gives 0.98 of the charge noise
+  at 2 GHz, 0.96 at 1.5 GHz, 0.90 at 1 GHz and 0.67 at 0.5 GHz. nf_db is
+  the worst LO, which is 2 GHz, so it keeps nearly all of that noise, but
+  the estimate at 0.5 and 1 GHz leaves part of it out.
+- Cause of the CG gap of the folding check (pending item ``folding_shunt``).
+  The bench offsets the held inputs of both paths at once and in phase, so
+  the CS node swings with the CG node, while the estimate reads the CG node
+  with the CS switches off. We took the two-port admittance of the two
+  mixer input nodes from a .ac of the trim harness with both switches off
+  (tt, extracted core, commit 9f868da, 0.5 to 2 GHz) and ran ideal-switch
+  transients of the two nodes with that admittance at f_LO, switches of
+  68.6 and 18.4 ohm, held inputs 10 mV off the common mode and 60 periods.
+  At 2 GHz the CG node has 235 fF to ground and 36 fF to the CS node.
+
+  .. list-table:: CG baseband shunt, ideal switches on the core's admittance (tt)
+     :header-rows: 1
+     :widths: 10 14 14 14
+
+     * - LO
+       - Estimate
+       - CG path alone
+       - Both paths in phase
+     * - 0.5 GHz
+       - 1639 ohm
+       - 1707 ohm
+       - 1758 ohm
+     * - 1 GHz
+       - 1197 ohm
+       - 1258 ohm
+       - 1356 ohm
+     * - 1.5 GHz
+       - 955 ohm
+       - 994 ohm
+       - 1104 ohm
+     * - 2 GHz
+       - 802 ohm
+       - 822 ohm
+       - 932 ohm
+
+  Driven in phase, the CG shunt reads 7 to 16% above the estimate, close to
+  the 10 to 14% that make folding gave at tt. Driven alone, which is how
+  the CG TIA's own OTA noise sees it, the gap is 2.5 to 5%, about the
+  size of the harmonic sum tried before (1.5 to 2.3%). The CS shunt
+  reads 4 to 14% below the estimate in phase. So most of the CG gap is
+  the check's drive and not the estimate. We have not rerun make folding
+  with one path offset at a time (or with the CS offsets reversed in one
+  run pair), which would confirm it on the kit's switches.
 
 Crossings
 ---------

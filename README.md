@@ -125,16 +125,22 @@ and the run's log names it.
 - RF part. `.noise` of the LNTA core at the odd harmonics 1 to 15 of each LO,
   with each output driving its mixer (LO held static, one switch on) into the
   baseband capacitance. The densities of the two path currents and of their
-  sum give the real part of the cross density, so cancellation is kept.
+  sum give the real part of the cross density, so cancellation is kept. The
+  on switch is noisy here, and its noise through the mixer input capacitance,
+  folded over the harmonics, is the charge-sampling noise of that node
+  (about 4kT 4 f_LO C of i_p - i_n).
 - Baseband part. `.noise` at 10 MHz of the switches, both TIAs and the
   summing network. Each TIA input sees, through its on switch, 2 R_out in
-  parallel with a noisy 1/(2 f_LO C). R_out and C are the real and imaginary
-  parts of the mixer input node admittance with both switches off, read at
-  each LO. The factor 2 on R_out holds because each baseband node sees the
-  LNTA output half of the time, and 1/(2 f_LO C) because the node moves
-  C (v_p - v_n) between the two TIA inputs once each LO period. A pytest
-  case checks the formula against a transient of an RC node toggled by ideal
-  switches, and `make folding` compares it with the kit's switches.
+  parallel with 1/(2 f_LO C), both noiseless, because the RF part already
+  holds the noise of the switched capacitance. R_out and C are the real and
+  imaginary parts of the mixer input node admittance with both switches off,
+  read at each LO. The factor 2 on R_out holds because each baseband node
+  sees the LNTA output half of the time, and 1/(2 f_LO C) because the node
+  moves C (v_p - v_n) between the two TIA inputs once each LO period. A
+  pytest case checks the formula against a transient of an RC node toggled by
+  ideal switches, and `make folding` compares it with the kit's switches.
+  Another pytest case runs ideal switches with seeded thermal noise on a
+  mixer node and checks that the estimate counts that noise once.
 - Weights. A `.ac` of the baseband harness gives the transimpedance w of each
   path at 10 MHz. An RF density at n f_LO reaches the IF from both sidebands
   with a weight 2 (2/(n pi))^2 |w|^2. Harmonics past the 15th are added as a
