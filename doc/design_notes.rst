@@ -819,9 +819,10 @@ Noise estimate
   with the CS switches off. We took the two-port admittance of the two
   mixer input nodes from a .ac of the trim harness with both switches off
   (tt, extracted core, commit 9f868da, 0.5 to 2 GHz) and ran ideal-switch
-  transients of the two nodes with that admittance at f_LO, switches of
-  68.6 and 18.4 ohm, held inputs 10 mV off the common mode and 60 periods.
-  At 2 GHz the CG node has 235 fF to ground and 36 fF to the CS node.
+  transients of the two nodes with that admittance at f_LO, the bench's
+  on-resistances at tt (48.7 and 6.1 ohm), held inputs 10 mV off the
+  common mode and 60 periods. At 2 GHz the CG node has 235 fF to ground
+  and 36 fF to the CS node.
 
   .. list-table:: CG baseband shunt, ideal switches on the core's admittance (tt)
      :header-rows: 1
@@ -832,30 +833,38 @@ Noise estimate
        - CG path alone
        - Both paths in phase
      * - 0.5 GHz
-       - 1639 ohm
-       - 1707 ohm
-       - 1758 ohm
+       - 1619 ohm
+       - 1674 ohm
+       - 1726 ohm
      * - 1 GHz
-       - 1197 ohm
-       - 1258 ohm
-       - 1356 ohm
+       - 1178 ohm
+       - 1232 ohm
+       - 1334 ohm
      * - 1.5 GHz
-       - 955 ohm
-       - 994 ohm
-       - 1104 ohm
+       - 935 ohm
+       - 973 ohm
+       - 1089 ohm
      * - 2 GHz
-       - 802 ohm
-       - 822 ohm
-       - 932 ohm
+       - 782 ohm
+       - 804 ohm
+       - 921 ohm
 
-  Driven in phase, the CG shunt reads 7 to 16% above the estimate, close to
+  Driven in phase, the CG shunt reads 7 to 18% above the estimate, close to
   the 10 to 14% that make folding gave at tt. Driven alone, which is how
-  the CG TIA's own OTA noise sees it, the gap is 2.5 to 5%, about the
-  size of the harmonic sum tried before (1.5 to 2.3%). The CS shunt
-  reads 4 to 14% below the estimate in phase. So most of the CG gap is
-  the check's drive and not the estimate. We have not rerun make folding
-  with one path offset at a time (or with the CS offsets reversed in one
-  run pair), which would confirm it on the kit's switches.
+  the CG TIA's own OTA noise sees it, the gap is 3 to 5%, about the size of
+  the harmonic sum tried before (1.5 to 2.3%). This simple model does not
+  hold for the CS path, where it gives 8 to 18% below the estimate in phase
+  against 0.2 to 7.6% from make folding.
+- A copy of the folding bench with the CS inputs held at the common mode
+  confirmed it on the kit's switches at tt and 2 GHz (extracted core,
+  commit 9f868da, shunt transients only, 8.4 minutes). The CG shunt read
+  806 and 814 ohm on the p and n sides against the estimate's 781 ohm, 3.3
+  and 4.3% above it, and 893 and 902 ohm in the same run with both paths
+  offset as the bench does. So most of the CG gap comes from the check's
+  drive and not from the estimate. Offsetting one path at a time (or the CS
+  inputs the other way in a second pair of runs, and averaging) would fix
+  the check, at the cost of two more shunt transients a run. make folding
+  has not been rerun.
 
 Crossings
 ---------
