@@ -435,6 +435,8 @@ Mixers and TIAs
   extracted core except tia_stb (schematic), one run a figure. Figures
   marked CI come from the last whole CI run (commit 2c8f17f, the README
   table), and the other figures before from our runs on commit cc70773.
+  The CI figures of nf_db still hold the second count of the switch noise
+  (about 0.3 dB).
 
   .. list-table:: Doubled TIA resistors against the sizes before
      :header-rows: 1
@@ -460,6 +462,10 @@ Mixers and TIAs
        - ff_cold
        - 4.474 dB (0)
        - 4.202 dB (0)
+     * - nf_db after trim, 8 mismatch samples
+       - tt
+       - 5.257 to 5.388 dB (CI)
+       - 4.670 to 4.769 dB
      * - cancellation offset after trim
        - tt, ss_hot
        - -7.5%, -19.8%
