@@ -20,8 +20,8 @@ Xc_ngate iref vss cap_cmim w=36.5u l=36.5u                         ; 2 pF, filte
 * Lower finger 8u/2u at 5 uA keeps Vsg near 0.57 V at ss_cold, upper finger 16u/0.5u.
 Xp_ref_cas pgate pgate p_ref vdd sg13_lv_pmos w=128u l=0.5u ng=8   ; 40 uA diode
 Xp_ref p_ref pgate vdd vdd sg13_lv_pmos w=64u l=2u ng=8
-Xp_cg_cas ib_cg pgate p_cg vdd sg13_lv_pmos w=128u l=0.5u ng=8     ; 40 uA into the CG gate replica
-Xp_cg p_cg pgate vdd vdd sg13_lv_pmos w=64u l=2u ng=8
+Xp_cg_cas ib_cg pgate p_cg vdd sg13_lv_pmos w=160u l=0.5u ng=10    ; 50 uA into the CG gate replica
+Xp_cg p_cg pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=10
 Xp_cs_cas ib_cs pgate p_cs vdd sg13_lv_pmos w=320u l=0.5u ng=20    ; 100 uA into the CS gate replica
 Xp_cs p_cs pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=20
 Xc_pgate pgate vdd cap_cmim w=36.5u l=36.5u                        ; 2 pF, filters mirror noise above 25 MHz
