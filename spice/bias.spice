@@ -22,9 +22,15 @@ Xp_ref_cas pgate pgate p_ref vdd sg13_lv_pmos w=128u l=0.5u ng=8   ; 40 uA diode
 Xp_ref p_ref pgate vdd vdd sg13_lv_pmos w=64u l=2u ng=8
 Xp_cg_cas ib_cg pgate p_cg vdd sg13_lv_pmos w=160u l=0.5u ng=10    ; 50 uA into the CG gate replica
 Xp_cg p_cg pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=10
-Xp_cs_cas ib_cs pgate p_cs vdd sg13_lv_pmos w=320u l=0.5u ng=20    ; 100 uA into the CS gate replica
-Xp_cs p_cs pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=20
+Xp_cs_cas ib_cs pgate p_cs vdd sg13_lv_pmos w=160u l=0.5u ng=10    ; 50 uA into the CS gate replica
+Xp_cs p_cs pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=10
 Xc_pgate pgate vdd cap_cmim w=36.5u l=36.5u                        ; 2 pF, filters mirror noise above 25 MHz
+
+* CS CURRENT THAT RISES WITH TEMPERATURE
+* Half of the CS replica current comes through rhigh from vdd, and rhigh falls 2300 ppm/K.
+* The CS current is then 10% higher at ss_hot and 18% lower at ss_cold than with the mirror alone,
+* which holds gm_cs where the NF is worst. Power is judged at tt only.
+Xr_cs_temp vdd ib_cs vss rhigh w=1u l=7.5u                         ; about 50 uA at tt
 
 * COMMON-MODE REFERENCE
 * A 3/8 divider of equal units, so vcm follows vdd alone (0.428 V at 1.14 V, 0.473 V at 1.26 V).
