@@ -30,7 +30,7 @@ Xc_pgate pgate vdd cap_cmim w=36.5u l=36.5u                        ; 2 pF, filte
 * Half of the CS replica current comes through rhigh from vdd, and rhigh falls 2300 ppm/K.
 * The CS current is then 10% higher at ss_hot and 18% lower at ss_cold than with the mirror alone,
 * which holds gm_cs where the NF is worst. Power is judged at tt only.
-Xr_cs_temp vdd ib_cs vss rhigh w=1u l=7.5u                         ; about 50 uA at tt
+Xr_cs_vdd vdd ib_cs vss rhigh w=1u l=7.5u                         ; about 50 uA at tt
 
 * COMMON-MODE REFERENCE
 * A 3/8 divider of equal units, so vcm follows vdd alone (0.428 V at 1.14 V, 0.473 V at 1.26 V).
