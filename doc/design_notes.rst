@@ -341,6 +341,263 @@ LO-running one at every corner. These S11 figures come from the schematic
 with the extracted loads of the first drawing, so a new drawing of these
 sizes must be extracted and simulated before the row counts as met.
 
+Third pass
+~~~~~~~~~~
+
+This pass spent the S11 margin of the drawn core on noise, took the CG
+headroom at the ff_hot_low crossing back over 100 mV, and left the
+power row as it was. Every figure below comes from the schematic core with
+no wire loads (``--schematic``) unless it says otherwise.
+
+- We first measured how much the drawing adds. On commit cc70773 the trim
+  bench gives 4.869 dB at tt and 5.904 dB at ss_hot on the schematic, and
+  5.044 dB at tt on the extracted core, so the drawing costs 0.18 dB of NF
+  at tt. S11 in range H with the LO running reads -12.76, -12.80 and
+  -12.38 dB at tt, ss_hot and ff_cold on the schematic (s11 with
+  ``--at range_h=1``), where the last whole CI run gave -11.13, -11.11 and
+  -10.99 dB on the extracted core. The drawing thus costs 1.4 to 1.7 dB of
+  S11. To keep 0.3 dB of margin on the drawn core, the schematic must read
+  about -11.9 dB at tt, -12.0 dB at ss_hot and -11.7 dB at ff_cold.
+- Each lever was tried alone on cc70773 first, with the trim bench at tt
+  and ss_hot. The input capacitance in the table is the imaginary part of
+  the rf_in admittance at 2 GHz over omega, from an .ac of the whole
+  receiver with the LO static, at tt (723 fF on cc70773). It tells the cost
+  of a change in S11 quickly, but the LO-running S11 weighs the CS Miller
+  capacitance more.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 52 12 12 14
+
+     * - Change from cc70773
+       - NF tt (dB)
+       - NF ss_hot (dB)
+       - Input C (fF)
+     * - none
+       - 4.869
+       - 5.904
+       - 723
+     * - range switch 240u (3.6 ohm at tt instead of 7.3 ohm)
+       - 4.697
+       - 5.713
+       - 784
+     * - CS current 10% higher through the bias mirror
+       - 4.831
+       - 5.882
+       - not run
+     * - switched bank caps 1.8 times larger (alpha on gn 0.925 to 0.948 at tt, 1 GHz)
+       - 4.830
+       - 5.862
+       - 730
+     * - CS PMOS gate at 0.6 of cs_rf instead of 0.75
+       - 4.867
+       - 5.868
+       - 724
+     * - the same and the CS current 10% higher (16.37 mW at tt)
+       - 4.826
+       - 5.836
+       - not run
+     * - CG NMOS 80u instead of 100u
+       - 4.838
+       - 5.880
+       - 698
+     * - CG PMOS 70u instead of 90u
+       - 4.850
+       - 5.889
+       - 695
+     * - CS unit PMOS 20u instead of 24u
+       - 4.909
+       - 5.991
+       - 701
+
+  The range switch is the strongest lever, and a narrower CG device lowers
+  both the NF and the input capacitance, because its noise is cancelled and
+  its gate capacitance sits on rf_in. With the switch at 240u alone, S11
+  reads -12.14 dB at tt and -11.89 dB at ff_cold.
+- More CS current helps little at ss_hot. At 1.14 V the CS NMOS sits
+  130 mV above Vdsat there, and 8% more current raised its gm by 4% only
+  (operating point, ss_hot). Lifting cs_rf with a lower PMOS gate ratio
+  gives the current room to act.
+- The levers were then combined, each step with the trim bench at tt and
+  ss_hot and the input capacitance as above.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 52 12 12 14
+
+     * - Combination
+       - NF tt (dB)
+       - NF ss_hot (dB)
+       - Input C (fF)
+     * - switch 240u, bank 1.8 times, CG NMOS 77u (1:10 replica), CG PMOS 70u, fixed PMOS gate offset
+       - 4.595
+       - 5.613
+       - 738
+     * - and CG NMOS 61.6u
+       - 4.571
+       - 5.593
+       - 718
+     * - and CG PMOS 55u instead
+       - 4.581
+       - 5.602
+       - 716
+     * - and CS unit PMOS 28u instead
+       - 4.561
+       - 5.549
+       - 760
+     * - all three
+       - 4.522
+       - 5.515
+       - 719
+     * - and CS unit NMOS 45u (+0.14 mW)
+       - 4.471
+       - 5.447
+       - 758
+     * - all three with the CG replica at 1:10 of the 61.6u device and Rfp 40 kohm
+       - 4.526
+       - 5.518
+       - 723
+     * - and CS unit PMOS 32u
+       - 4.498
+       - 5.470
+       - 745
+     * - CS unit PMOS 28u, half the CS replica current through rhigh
+       - 4.542
+       - 5.484
+       - not run
+     * - and the CS PMOS gate at 0.65 of cs_rf (chosen)
+       - 4.539
+       - 5.456
+       - 724
+
+  S11 in range H with the LO running was -12.39 dB at tt and -12.36 dB at
+  ff_cold for the first row. For the 1:10 row it was -12.30, -12.11 and
+  -12.45 dB at tt, ss_hot and ff_cold. The 32u CS PMOS gave -12.05,
+  -11.87, -11.92 and -12.19 dB at tt, ss_hot, ss_cold and ff_cold, which
+  leaves too little at ss_hot once the drawing's 1.7 dB is added, so the
+  CS PMOS stays at 28u. The 45u CS NMOS was dropped for the same reason.
+  A 49u CG NMOS with a 45u CG PMOS left 85 mV of NMOS headroom at
+  ss_cold, and the 45u PMOS alone 92 mV, so the CG devices stop at 61.6u
+  and 55u (core_op).
+- The CS current that rises with temperature comes from an rhigh resistor
+  from vdd into the CS replica, beside a mirror leg of half its former
+  size. With rhigh falling 2300 ppm/K and Vgs falling, the CS current is
+  5.77 mA at tt, 5.74 mA at ss_hot, 4.22 mA at ss_cold and 7.19 mA at
+  ff_cold, against 5.74, 5.23, 5.13 and 6.24 mA with the mirror alone
+  (operating point). Part of the rise at ss_hot comes from the low rhigh of
+  its bcs resistors, so the ss_hot_wcs crossing gets less of it. The NF at
+  ss_cold rises from 4.016 to 4.125 dB, well inside its row, and the tt
+  power goes from 15.57 to 15.60 mW (conv, tt). A CG current that rose
+  with temperature was not taken. A CG bias leg 10% wider (6% more CG
+  current) took 38 mV of NMOS CG margin at ss_cold and 42 mV at
+  ss_hot_wcs (core_op, cc70773), and the CG devices' noise is cancelled, so
+  their gm buys little NF.
+- The PMOS CG gate divider to vss set vbp at 0.69 of cg_rf, so the Vsd of
+  Mp was its Vsg times 1.45 less a fraction of xp. The Vsg spread between
+  ss_cold and ff, 1.14 V, 85 C was thus widened, and Mp starved at the
+  ff_hot_low crossing while Mn starved at ss_cold. Rdn is replaced by a
+  small NMOS (Moffset) on the CG gate bias vbn, with ten times the replica
+  string as its source resistor. It sinks 5 uA, a tenth of the replica current at the
+  same density, through Rfp (40 kohm), so vbp sits 0.2 V below cg_rf and
+  Vsd of Mp follows its Vsg one for one. A 35 kohm Rfp left 93 mV on the
+  NMOS at ss_cold and 131 mV on the PMOS at ff_hot_low, and 40 kohm
+  balances the two.
+
+The chosen core (commit 5881672, schematic) gives these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - NF estimate after trim (dB)
+     - 4.539
+     - 5.456
+     - 4.125
+     - 3.978
+   * - trim code
+     - 0
+     - 3
+     - 0
+     - 0
+   * - S11 range H, LO running (dB)
+     - -12.30
+     - -12.05
+     - -12.30
+     - -12.34
+   * - conversion gain range H (dB)
+     - 27.79
+     - 26.22
+     - 27.69
+     - FF_GAIN
+   * - gain step (dB)
+     - 12.51
+     - 12.15
+     - 11.98
+     - FF_STEP
+   * - supply power range H (mW)
+     - 15.60
+     - 14.66
+     - 12.70
+     - FF_POWER
+   * - CG headroom (mV)
+     - 237.8
+     - 162.5
+     - 109.3
+     - 216.8
+
+The crossings give 112.4 mV of CG headroom at ff_hot_low (PMOS), 119.3 mV
+at ss_hot_wcs, 189.4 mV at ff_cold_wcs and 152.2 mV at ss_cold_bcs
+(core_op through checks/golnt_checks.toml). With the drawing's offsets from
+cc70773 added, S11 would read about -10.4 dB at ss_hot and -10.7 dB at tt
+on the drawn core, and the NF about 4.7 dB at tt. The new drawing must be
+extracted and its rows rerun, because the larger switch and bank move the
+wiring at rf_in.
+
+The eight fixed-seed mismatch samples give 4.498 to 4.593 dB at tt
+(trim, tt, 8 samples, schematic). The restart errors grew from 0.04 to
+0.84 mV at ss_cold and from 0.006 to 0.30 mV at tt (startup). The larger
+bank caps alone give 0.70 mV at tt on cc70773 (startup), since they settle
+through the high-ohmic gate feeds of the CS stage. The errors stay far
+inside the 30 mV row. The model bench gives 9.15 dBm for iip3_l at tt
+(model, schematic).
+
+At ss_hot, a 2 GHz LO and code 3, F = 3.51 splits into 1.10 from the
+source, 1.78 from the LNTA with the RF side of the mixer switches, and 0.63
+from the baseband (trim, ss_hot, and .noise runs of its deck with every
+device listed, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12
+
+   * - Source of noise, ss_hot, 2 GHz LO, code 3
+     - Share of F
+   * - CS unit PMOS, four units
+     - 0.45
+   * - CS unit NMOS, four units
+     - 0.41
+   * - Rbn and Rbp
+     - 0.39
+   * - range switch
+     - 0.19
+   * - CG mixer switch, RF side
+     - 0.17
+   * - CS mixer switch, RF side
+     - 0.11
+   * - CG devices (cancelled)
+     - 0.05
+   * - baseband, all sources
+     - 0.63
+
+The range switch still costs 0.042 of F an ohm (4.5 ohm at ss_hot). Rbn
+and Rbp can only grow with more headroom, since both their drops now come
+out of the NMOS CG margin, which is 109 mV at ss_cold.
+
 Drawn core
 ----------
 
@@ -742,8 +999,12 @@ of the run (both ranges for s11 and tia_stb).
   process with the low supply and the hot end. On the present core,
   core_op alone was rerun at the four crossings: 66.8 mV at ff_hot_low and
   133.5 to 193 mV elsewhere (signoff sim of checks/golnt_checks.toml). The
-  PMOS gate divider trades this margin against the NMOS margin at ss_cold,
-  which is 110 mV, so the case stays listed in the pending file.
+  PMOS gate divider traded this margin against the NMOS margin at ss_cold,
+  which was 110 mV.
+- The PMOS CG gate now sits a fixed 0.2 V below cg_rf (LNTA core, third
+  pass). core_op then gives 112.4 mV at ff_hot_low (PMOS), 119.3 mV at
+  ss_hot_wcs, 189.4 mV at ff_cold_wcs and 152.2 mV at ss_cold_bcs, with
+  109.3 mV at ss_cold, the least of the CI corners (commit 5881672).
 - The power row is judged at typical only, so 16.94 mW at ff_cold_wcs does
   not count against it, although ``signoff sim`` prints it as missed there.
 - The NF estimate at ss_hot_wcs (5.52 dB) and ff_hot_low (5.33 dB) is above

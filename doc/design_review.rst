@@ -51,11 +51,11 @@ that no test or run exists for it so far.
      - CG stack at ss_cold with high rppd at 0.5 mA left Vds_n at Vdsat
        before any signal swing.
      - serious
-     - Stack near 0.4 mA. The PMOS CG gate sits about 0.1 V below cg_rf
-       through an rppd divider, which hands Vds margin to the NMOS.
+     - Stack near 0.5 mA. The PMOS CG gate sits a fixed 0.2 V below cg_rf
+       (a 5 uA sink through 40 kohm), which hands Vds margin to the NMOS.
      - Project row ``cg_headroom`` (core_op bench, at least 100 mV) at
-       every CI corner. At the ff_hot_low crossing (ff, 1.14 V, 85 C) the
-       PMOS CG device keeps only 66.8 mV, which is listed as unmet
+       every CI corner. The crossings give 112 mV or more, the least at
+       ff_hot_low (ff, 1.14 V, 85 C) on the PMOS CG device
        (``make crossings``, design notes).
    * - 5
      - Under cancellation the gain follows R1 and R2. At ss, 85 C, 1.14 V
