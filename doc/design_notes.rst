@@ -465,10 +465,14 @@ no wire loads (``--schematic``) unless it says otherwise.
        - 4.542
        - 5.484
        - not run
-     * - and the CS PMOS gate at 0.65 of cs_rf (chosen)
+     * - and the CS PMOS gate at 0.65 of cs_rf
        - 4.539
        - 5.456
        - 724
+     * - and the switched bank back to 3.0 and 4.8 pF, switch 200u (chosen)
+       - 4.626
+       - 5.555
+       - 695
 
   S11 in range H with the LO running was -12.39 dB at tt and -12.36 dB at
   ff_cold for the first row. For the 1:10 row it was -12.30, -12.11 and
@@ -481,10 +485,11 @@ no wire loads (``--schematic``) unless it says otherwise.
   and 55u (core_op).
 - The CS current that rises with temperature comes from an rhigh resistor
   from vdd into the CS replica, beside a mirror leg of half its former
-  size. With rhigh falling 2300 ppm/K and Vgs falling, the CS current is
-  5.77 mA at tt, 5.74 mA at ss_hot, 4.22 mA at ss_cold and 7.19 mA at
-  ff_cold, against 5.74, 5.23, 5.13 and 6.24 mA with the mirror alone
-  (operating point). Part of the rise at ss_hot comes from the low rhigh of
+  size. With rhigh falling 2300 ppm/K and Vgs falling, and the CS PMOS
+  gate at 0.65 of cs_rf, the CS current is 5.77 mA at tt, 5.74 mA at
+  ss_hot, 4.22 mA at ss_cold and 7.19 mA at ff_cold, against 5.74, 5.23,
+  5.13 and 6.24 mA with the mirror alone and the gate at 0.75 (operating
+  point, bank 1.8 times). Part of the rise at ss_hot comes from the low rhigh of
   its bcs resistors, so the ss_hot_wcs crossing gets less of it. The NF at
   ss_cold rises from 4.016 to 4.125 dB, well inside its row, and the tt
   power goes from 15.57 to 15.60 mW (conv, tt). A CG current that rose
@@ -497,13 +502,66 @@ no wire loads (``--schematic``) unless it says otherwise.
   ss_cold and ff, 1.14 V, 85 C was thus widened, and Mp starved at the
   ff_hot_low crossing while Mn starved at ss_cold. Rdn is replaced by a
   small NMOS (Moffset) on the CG gate bias vbn, with ten times the replica
-  string as its source resistor. It sinks 5 uA, a tenth of the replica current at the
-  same density, through Rfp (40 kohm), so vbp sits 0.2 V below cg_rf and
-  Vsd of Mp follows its Vsg one for one. A 35 kohm Rfp left 93 mV on the
+  string as its source resistor. It sinks 5 uA, a tenth of the replica
+  current at the same density, through Rfp (40 kohm), so vbp sits 0.2 V
+  below cg_rf and Vsd of Mp follows its Vsg one for one. A 35 kohm Rfp left 93 mV on the
   NMOS at ss_cold and 131 mV on the PMOS at ff_hot_low, and 40 kohm
   balances the two.
+- The layout branch drew the sizes of commit c5fce55 (its commit 8344070),
+  and we ran that drawing here with the 0.65 CS gate divider added to its
+  script. The extracted core read -9.79 dB at ss_hot and -10.01 dB at tt
+  in range H with the LO running (s11, extracted), so the drawing cost
+  2.3 dB at ss_hot where it had cost 1.7 dB. The same drawing with the
+  cc70773 sizes (layout commit 485c37f) reads -10.82 dB at ss_hot. We then
+  changed one size at a time on the drawn core, at ss_hot in range H.
 
-The chosen core (commit 5881672, schematic) gives these figures.
+  .. list-table::
+     :header-rows: 1
+     :widths: 52 16 12 12
+
+     * - Change on the drawn core
+       - S11 ss_hot, extracted (dB)
+       - NF tt (dB)
+       - NF ss_hot (dB)
+     * - none (bank 1.8 times, switch 240u, CS PMOS 28u)
+       - -9.79
+       - 4.539
+       - 5.456
+     * - switch 180u
+       - -10.08
+       - not run
+       - not run
+     * - CS unit PMOS 24u
+       - -9.93
+       - not run
+       - not run
+     * - bank back to 3.0 and 4.8 pF
+       - -10.27
+       - not run
+       - not run
+     * - bank back, switch 200u (chosen)
+       - -10.48
+       - 4.626
+       - 5.555
+     * - bank back, switch 180u
+       - -10.58
+       - 4.650
+       - 5.583
+     * - bank back, CS unit PMOS 24u
+       - -10.43
+       - 4.624
+       - 5.579
+
+  The NF columns are from the schematic (trim). The larger bank cost
+  0.48 dB of S11 drawn against about 0.1 dB on the schematic, most likely
+  because the bank node, with its plates and their bar, joins rf_in
+  through the switch in range H. It bought 0.06 to 0.08 dB of NF, the
+  poorest trade of the three, so the bank went back to its first size.
+
+The chosen core (commit 5fb7690) gives these figures. The schematic rows
+use ``--schematic``. The extracted rows use the layout branch's drawing
+of commit 8344070 with this commit's sizes put into its script, so they
+hold until the branch draws these sizes itself.
 
 .. list-table::
    :header-rows: 1
@@ -514,62 +572,66 @@ The chosen core (commit 5881672, schematic) gives these figures.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - NF estimate after trim (dB)
-     - 4.539
-     - 5.456
-     - 4.125
-     - 3.978
-   * - trim code
-     - 0
-     - 3
-     - 0
-     - 0
-   * - S11 range H, LO running (dB)
-     - -12.30
-     - -12.05
-     - -12.30
-     - -12.34
-   * - conversion gain range H (dB)
-     - 27.79
-     - 26.22
-     - 27.69
-     - FF_GAIN
-   * - gain step (dB)
-     - 12.51
-     - 12.15
-     - 11.98
-     - FF_STEP
-   * - supply power range H (mW)
+   * - NF estimate after trim, schematic (dB)
+     - 4.626
+     - 5.555
+     - 4.203
+     - 4.062
+   * - NF estimate after trim, extracted (dB)
+     - 4.816
+     - 5.786
+     - 4.388
+     - 4.192
+   * - S11 range H, LO running, extracted (dB)
+     - -10.70
+     - -10.48
+     - -10.70
+     - -10.87
+   * - conversion gain range H, schematic (dB)
+     - 27.61
+     - 26.05
+     - 27.52
+     - 28.38
+   * - gain step, schematic (dB)
+     - 12.36
+     - 12.00
+     - 11.82
+     - 13.15
+   * - supply power range H, schematic (mW)
      - 15.60
      - 14.66
      - 12.70
-     - FF_POWER
+     - 18.38
    * - CG headroom (mV)
      - 237.8
      - 162.5
      - 109.3
      - 216.8
+   * - range switch Ron (ohm)
+     - 4.27
+     - 5.44
+     - 5.32
+     - 3.40
 
 The crossings give 112.4 mV of CG headroom at ff_hot_low (PMOS), 119.3 mV
 at ss_hot_wcs, 189.4 mV at ff_cold_wcs and 152.2 mV at ss_cold_bcs
-(core_op through checks/golnt_checks.toml). With the drawing's offsets from
-cc70773 added, S11 would read about -10.4 dB at ss_hot and -10.7 dB at tt
-on the drawn core, and the NF about 4.7 dB at tt. The new drawing must be
-extracted and its rows rerun, because the larger switch and bank move the
-wiring at rf_in.
+(core_op through checks/golnt_checks.toml). The power row is judged at tt
+only, where it reads 15.60 mW against 16 mW.
 
-The eight fixed-seed mismatch samples give 4.498 to 4.593 dB at tt
-(trim, tt, 8 samples, schematic). The restart errors grew from 0.04 to
-0.84 mV at ss_cold and from 0.006 to 0.30 mV at tt (startup). The larger
-bank caps alone give 0.70 mV at tt on cc70773 (startup), since they settle
-through the high-ohmic gate feeds of the CS stage. The errors stay far
-inside the 30 mV row. The model bench gives 9.15 dBm for iip3_l at tt
-(model, schematic).
+The eight fixed-seed mismatch samples give 4.77 to 4.85 dB at tt on the
+extracted core and 4.50 to 4.59 dB on the schematic of commit 5881672
+(trim, tt, 8 samples). At ss_cold the extracted core gives 27.35 dB of
+gain and a 12.09 dB step (conv, extracted), and range L reads -15.00 dB
+at ff_cold (s11, extracted). The restart errors are 0.019 mV at ss_cold
+and 0.003 mV at tt (startup, schematic). The 1.8 times bank had raised
+them to 0.84 and 0.30 mV, because its caps settle through the high-ohmic
+CS gate feeds. The model bench gave 9.15 dBm for iip3_l at tt on commit
+5881672 (model, schematic).
 
-At ss_hot, a 2 GHz LO and code 3, F = 3.51 splits into 1.10 from the
-source, 1.78 from the LNTA with the RF side of the mixer switches, and 0.63
+At ss_hot, a 2 GHz LO and code 3, F = 3.59 splits into 1.10 from the
+source, 1.83 from the LNTA with the RF side of the mixer switches, and 0.66
 from the baseband (trim, ss_hot, and .noise runs of its deck with every
-device listed, schematic).
+device listed, schematic, commit 5fb7690).
 
 .. list-table::
    :header-rows: 1
@@ -578,13 +640,13 @@ device listed, schematic).
    * - Source of noise, ss_hot, 2 GHz LO, code 3
      - Share of F
    * - CS unit PMOS, four units
-     - 0.45
+     - 0.46
    * - CS unit NMOS, four units
-     - 0.41
+     - 0.42
    * - Rbn and Rbp
      - 0.39
    * - range switch
-     - 0.19
+     - 0.22
    * - CG mixer switch, RF side
      - 0.17
    * - CS mixer switch, RF side
@@ -592,11 +654,11 @@ device listed, schematic).
    * - CG devices (cancelled)
      - 0.05
    * - baseband, all sources
-     - 0.63
+     - 0.66
 
-The range switch still costs 0.042 of F an ohm (4.5 ohm at ss_hot). Rbn
-and Rbp can only grow with more headroom, since both their drops now come
-out of the NMOS CG margin, which is 109 mV at ss_cold.
+The range switch costs 0.040 of F an ohm (5.4 ohm at ss_hot). Rbn and Rbp
+can only grow with more headroom, since both their drops now come out of
+the NMOS CG margin, which is 109 mV at ss_cold.
 
 Drawn core
 ----------
@@ -1004,7 +1066,7 @@ of the run (both ranges for s11 and tia_stb).
 - The PMOS CG gate now sits a fixed 0.2 V below cg_rf (LNTA core, third
   pass). core_op then gives 112.4 mV at ff_hot_low (PMOS), 119.3 mV at
   ss_hot_wcs, 189.4 mV at ff_cold_wcs and 152.2 mV at ss_cold_bcs, with
-  109.3 mV at ss_cold, the least of the CI corners (commit 5881672).
+  109.3 mV at ss_cold, the least of the CI corners (commit 5fb7690).
 - The power row is judged at typical only, so 16.94 mW at ff_cold_wcs does
   not count against it, although ``signoff sim`` prints it as missed there.
 - The NF estimate at ss_hot_wcs (5.52 dB) and ff_hot_low (5.33 dB) is above
