@@ -620,8 +620,9 @@ only, where it reads 15.60 mW against 16 mW.
 
 The eight fixed-seed mismatch samples give 4.77 to 4.85 dB at tt on the
 extracted core and 4.50 to 4.59 dB on the schematic of commit 5881672
-(trim, tt, 8 samples). At ss_cold the extracted core gives 27.35 dB of
-gain and a 12.09 dB step (conv, extracted), and range L reads -15.00 dB
+(trim, tt, 8 samples). The extracted core gives 27.41 dB of gain, a
+12.63 dB step and 15.60 mW at tt, and 27.35 dB and a 12.09 dB step at
+ss_cold (conv, extracted), and range L reads -15.00 dB
 at ff_cold (s11, extracted). The restart errors are 0.019 mV at ss_cold
 and 0.003 mV at tt (startup, schematic). The 1.8 times bank had raised
 them to 0.84 and 0.30 mV, because its caps settle through the high-ohmic
