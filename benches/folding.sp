@@ -5,7 +5,7 @@ golnt mixer folding with the LO running, TIA inputs held at their DC
 * the seeded noise sources noise_cg and noise_cs and their density unit_density.
 .include build/folding/noise.sp
 
-.param hold_offset=10m noise_cg_gain=0 noise_cs_gain=0
+.param hold_cg=0 hold_cs=0 noise_cg_gain=0 noise_cs_gain=0
 .param f_lo={lo_ghz*1g}
 
 * TIMING FOR THE CONTROL PART
@@ -44,10 +44,10 @@ Xmix_cg cg_rf cg_sw lo_p lo_n cg_ip cg_in 0 mixer side=45u fingers=4
 Xmix_cs cs_rf cs_sw lo_p lo_n cs_ip cs_in 0 mixer side=73u fingers=32
 
 * TIA INPUTS HELD AT THE COMMON MODE
-Vcg_p cg_ip 0 {0.375*vdd+hold_offset}
-Vcg_n cg_in 0 {0.375*vdd-hold_offset}
-Vcs_p cs_ip 0 {0.375*vdd+hold_offset}
-Vcs_n cs_in 0 {0.375*vdd-hold_offset}
+Vcg_p cg_ip 0 {0.375*vdd+hold_cg}
+Vcg_n cg_in 0 {0.375*vdd-hold_cg}
+Vcs_p cs_ip 0 {0.375*vdd+hold_cs}
+Vcs_n cs_in 0 {0.375*vdd-hold_cs}
 Hout_cg out_cg 0 Vcg_p 1
 Hout_cs out_cs 0 Vcs_p 1
 
@@ -124,19 +124,39 @@ wrdata folding_node_cs.dat v(cs_sw)
 alter @itest_cs[acmag] = 0
 
 * SHUNT TRANSIENTS, NO NOISE
-* The held offsets are applied both ways, because the settling core draws a
-* common current through both switches that would skew a single run.
-save i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
-tran $t_step $t_shunt $t_shunt_from $t_step
-linearize i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
-wrdata folding_shunt_plus.dat i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
-destroy all
-alterparam hold_offset = -10m
+* One path is offset at a time, as its own TIA noise drives it, because the
+* 36 fF between the two mixer nodes would carry an in-phase drive of the other
+* path into the measured shunt. Each offset is applied both ways, because the
+* settling core draws a common current through both switches that would skew
+* a single run.
+alterparam hold_cg = 10m
 reset
 save i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
 tran $t_step $t_shunt $t_shunt_from $t_step
 linearize i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
-wrdata folding_shunt_minus.dat i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+wrdata folding_shunt_cg_plus.dat i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+destroy all
+alterparam hold_cg = -10m
+reset
+save i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+tran $t_step $t_shunt $t_shunt_from $t_step
+linearize i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+wrdata folding_shunt_cg_minus.dat i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+destroy all
+alterparam hold_cg = 0
+alterparam hold_cs = 10m
+reset
+save i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+tran $t_step $t_shunt $t_shunt_from $t_step
+linearize i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+wrdata folding_shunt_cs_plus.dat i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+destroy all
+alterparam hold_cs = -10m
+reset
+save i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+tran $t_step $t_shunt $t_shunt_from $t_step
+linearize i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
+wrdata folding_shunt_cs_minus.dat i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
 destroy all
 
 * NOISE TRANSIENT, NO OFFSET
@@ -150,7 +170,7 @@ echo "noise_gain cg $gain_cg"
 echo "noise_gain cs $gain_cs"
 alterparam noise_cg_gain = $gain_cg
 alterparam noise_cs_gain = $gain_cs
-alterparam hold_offset = 0
+alterparam hold_cs = 0
 reset
 save i(vcg_p) i(vcg_n) i(vcs_p) i(vcs_n)
 tran $t_step $t_noise $t_noise_from $t_step

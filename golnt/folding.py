@@ -134,7 +134,7 @@ def whole_periods(time, lo, periods=None):
     return count
 
 
-def held_resistances(plus, minus, lo, offset=HOLD_OFFSET):
+def held_resistances(plus, minus, lo, offset=HOLD_OFFSET, paths=PATHS):
     """{(path, side): ohm} from the mean currents of the held TIA inputs in two runs.
 
     In `plus` the p side sits offset above the common mode and the n side
@@ -146,7 +146,7 @@ def held_resistances(plus, minus, lo, offset=HOLD_OFFSET):
         count = whole_periods(table["time"], lo)
         means.append({name: np.mean(table[name][:count]) for name in table if name != "time"})
     resistance = {}
-    for path in PATHS:
+    for path in paths:
         for side, sign in (("p", 1.0), ("n", -1.0)):
             name = f"i(v{path}_{side})"
             step = sign * (means[1][name] - means[0][name])
@@ -276,8 +276,11 @@ def main():
 
     ron = read_table(folder / "folding_ron.dat", required=("ron_cg", "ron_cs"))
     vectors = ("time",) + tuple(f"i(v{p}_{s})" for p in PATHS for s in SIDES)
-    measured = held_resistances(read_table(folder / "folding_shunt_plus.dat", required=vectors),
-                                read_table(folder / "folding_shunt_minus.dat", required=vectors), lo)
+    measured = {}
+    for path in PATHS:
+        measured.update(held_resistances(read_table(folder / f"folding_shunt_{path}_plus.dat", required=vectors),
+                                         read_table(folder / f"folding_shunt_{path}_minus.dat", required=vectors),
+                                         lo, paths=(path,)))
     for path in PATHS:
         node = node_admittance(read_table(folder / f"folding_node_{path}.dat",
                                           required=("frequency", f"v({path}_sw)")), path, lo)

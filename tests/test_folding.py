@@ -70,6 +70,20 @@ def test_held_resistances_each_side():
         assert measured[key] == pytest.approx(value, rel=1e-6)
 
 
+def test_one_path_offset_leaves_the_other_out():
+    expected = {("cg", "p"): 800.0, ("cg", "n"): 900.0, ("cs", "p"): 160.0, ("cs", "n"): 170.0}
+    plus = shunt_table(expected, 1.0)
+    minus = shunt_table(expected, -1.0)
+    for table in (plus, minus):
+        table["i(vcs_p)"] = 0.0 * table["time"] + 2e-7
+        table["i(vcs_n)"] = 0.0 * table["time"] + 2e-7
+    measured = folding.held_resistances(plus, minus, LO, paths=("cg",))
+    assert set(measured) == {("cg", "p"), ("cg", "n")}
+    assert measured[("cg", "n")] == pytest.approx(900.0, rel=1e-6)
+    with pytest.raises(DataError):
+        folding.held_resistances(plus, minus, LO)
+
+
 def test_runs_in_the_wrong_order_fail():
     resistance = {(p, s): 400.0 for p in folding.PATHS for s in folding.SIDES}
     with pytest.raises(DataError):
