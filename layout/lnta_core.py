@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -9,38 +8,39 @@ sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4kl
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
 # DEVICE SIZES
-# Sizes in um as in the schematic. A long rppd is drawn as straight segments in series, and a
-# large MOS as parallel parts, which LVS merges back. A switched bank cap is given by its area and
-# drawn as unit squares, the last one sized to make up the area.
+# Sizes in um as in the four netlists. LVS merges the parallel parts and series segments back.
 SIZES = {
+    # lnta_cg
     "Mn": dict(w=100, l=0.13, ng=26),
     "Mp": dict(w=90, l=0.13, ng=18),
     "Mrep_cg": dict(w=7.69, l=0.13, ng=2),
     "Rbn": dict(w=4.8, l=6.7),
     "Rbp": dict(w=4.8, l=6.7),
     "Rrep": dict(w=4.8, l=6.7, count=13),
-    "Rfn": dict(w=0.5, l=39, segments=1),
-    "Rfp": dict(w=0.5, l=129, segments=5),
-    "Rdn": dict(w=0.5, l=288, segments=12),
+    "Rfn": dict(w=0.5, l=39),
+    "Rfp": dict(w=0.5, l=129),
+    "Rdn": dict(w=0.5, l=288),
     "Cbn": dict(w=40, l=40),
     "Cbp": dict(w=40, l=40),
-    "Cxp": dict(w=70, l=70, count=1),
-    "Msw": dict(w=120, l=0.13, ng=24, parts=1),
-    "Rsw": dict(w=0.5, l=78, segments=4),
-    "Rbank": dict(w=0.5, l=97, segments=4),
+    "Cxp": dict(w=70, l=70),
+    # coupling_bank
     "Cn_fix": dict(w=8, l=8),
     "Cp_fix": dict(w=10, l=10),
-    "Cn_sw": dict(area=40 * 40 + 20 * 20),
-    "Cp_sw": dict(area=2 * 40 * 40),
-    "bank": dict(unit=20, columns=3),
+    "Msw": dict(w=120, l=0.13, ng=24),
+    "Rsw": dict(w=0.5, l=78),
+    "Rbank": dict(w=0.5, l=97),
+    "Cn_sw": [dict(w=40, l=40), dict(w=20, l=20)],
+    "Cp_sw": [dict(w=40, l=40), dict(w=40, l=40)],
+    # lnta_cs and lnta_cs_unit
     "MN": dict(w=37.5, l=0.13, ng=15),
     "MP": dict(w=24, l=0.13, ng=6),
-    "cs_units": 4,
     "Mrep_cs": dict(w=2.5, l=0.13, ng=1),
-    "Rgn": dict(w=0.5, l=194, segments=8),
-    "Rgp": dict(w=0.5, l=97, segments=4),
-    "Rgd": dict(w=0.5, l=291, segments=12),
+    "Rgn": dict(w=0.5, l=194),
+    "Rgp": dict(w=0.5, l=97),
+    "Rgd": dict(w=0.5, l=291),
 }
+SEGMENTS = {"Rfp": 5, "Rdn": 12, "Rsw": 4, "Rbank": 4, "Rgn": 8, "Rgp": 4, "Rgd": 12}  # long rppd drawn folded
+BANK_UNIT = 20.0  # switched caps are drawn as squares of this side
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -138,9 +138,11 @@ class Mos:
     """One PCell transistor with its diffusions strapped on Metal2 and its gates on a Metal1 strap.
 
     Even diffusion stripes go to the lower strap and odd ones to the upper strap, unless swapped.
+    A dummy (tie) has every stripe and its gate on one strap; a diode has its gate on stripe 1.
     """
 
-    def __init__(self, kind, w, l, ng, x, y, gate="top", tie=None, extend=(0, 0), extend_upper=None, swap=False):
+    def __init__(self, kind, w, l, ng, x, y, gate="top", tie=None, diode=False, extend=(0, 0),
+                 extend_upper=None, swap=False, strap_rows=1):
         cell = place(kind, dict(w=f"{w}u", l=f"{l}u", ng=ng), x, y)
         active = shapes_of(cell, "activ")[0]
         self.finger = um(active.height())
@@ -164,29 +166,40 @@ class Mos:
         self.lower_y, self.upper_y = lower, upper
 
         # GATE STRAP
+        # Two contact rows under a 0.8 um Metal1 strap take the CS gates to their bus at a
+        # fraction of an ohm a unit.
         g1, g2 = gates[0][0], gates[-1][1]
+        depth = 0.36 * (strap_rows - 1)
+        poly, metal = (0.10, 0.55 + depth), (0.20, 0.50 + depth + 0.14 * (strap_rows - 1))
+        rows = [(0.25 + 0.36 * row, 0.41 + 0.36 * row) for row in range(strap_rows)]
         if gate == "top":
-            poly, contact, metal = (self.y2 + 0.10, self.y2 + 0.55), (self.y2 + 0.25, self.y2 + 0.41), (self.y2 + 0.20, self.y2 + 0.50)
+            edge = self.y2
+            place_y = lambda pair: (edge + pair[0], edge + pair[1])  # noqa: E731
         else:
-            poly, contact, metal = (self.y1 - 0.55, self.y1 - 0.10), (self.y1 - 0.41, self.y1 - 0.25), (self.y1 - 0.50, self.y1 - 0.20)
+            edge = self.y1
+            place_y = lambda pair: (edge - pair[1], edge - pair[0])  # noqa: E731
+        poly, metal, rows = place_y(poly), place_y(metal), [place_y(row) for row in rows]
         rect("gatpoly", g1 - 0.1, poly[0], g2 + 0.1, poly[1])
         count = max(1, int((g2 - g1 + 0.2 - 0.14 + 0.2) // 0.36))
         start = (g1 + g2) / 2 - (count * 0.36 - 0.2) / 2
-        for i in range(count):
-            rect("cont", start + i * 0.36, contact[0], start + i * 0.36 + 0.16, contact[1])
+        for contact in rows:
+            for i in range(count):
+                rect("cont", start + i * 0.36, contact[0], start + i * 0.36 + 0.16, contact[1])
         metal_left = stripes[0] - 0.08 if tie is not None else start - 0.05
         metal_right = max(start + count * 0.36 - 0.2 + 0.05, metal_left + 0.45)
         self.gate = rect("m1", metal_left, metal[0], metal_right, metal[1])
         self.gate_y = metal
-        if tie is not None:
-            # A dummy's gate is tied to its first stripe, so it is a shorted device.
-            edge = self.y2 if gate == "top" else self.y1
-            rect("m1", stripes[0] - 0.08, edge, stripes[0] + 0.08, metal[0] if gate == "top" else metal[1])
+        self.gate_x = (metal_left, metal_right)
+        tied = 0 if tie is not None else 1 if diode else None
+        if tied is not None:
+            rect("m1", stripes[tied] - 0.08, min(edge, metal[0]), stripes[tied] + 0.08, max(edge, metal[1]))
         self.gate_vias = []
-        if tie is None:
+        if tied is None and strap_rows == 1:
             for i in range(0, count, 3):
                 xc = start + i * 0.36 + 0.08
                 self.gate_vias.append((xc - 0.145, metal[0], xc + 0.145, metal[1]))
+        elif tied is None:
+            self.gate_vias.append((metal_left, metal[0], metal_right, metal[1]))
 
     def connect_gate(self):
         for box in self.gate_vias:
@@ -242,18 +255,35 @@ def span(fingers):
     return fingers * 0.51 + 0.3
 
 
+def to_rail(x1, y, x2):
+    """Metal3 from a Metal2 strap at height y down to the substrate rail."""
+    rect("m3", x1, 0.1, x2, y + 0.3)
+    cuts("m2", x1, 0.1, x2, 0.9)
+    cuts("m2", x1, y - 0.3, x2, y + 0.3)
+
+
 S = SIZES
 TRUNK = (120.0, 124.8)  # rf_in on TopMetal1 and TopMetal2
-
 # CG DEVICES
-# Mn sits on the trunk side of the cg_rf strap and Mp above it, each with its Rb beside the trunk.
-# Both gate straps face away from the rf_in strap, which keeps vbn, held by Cbn, off the input.
+# Mn sits on the trunk side of the cg_rf strap and Mp above it. Both gate straps face away from
+# the rf_in strap, which keeps vbn, held by Cbn, off the input. Mrep_cg continues the Mn row at
+# the same finger width, between shorted dummies.
 y_mn = 11.0
 x_cg = TRUNK[0] - 12 - span(S["Mn"]["ng"])
 mn = Mos("nmos", S["Mn"]["w"], S["Mn"]["l"], S["Mn"]["ng"], x_cg, y_mn, gate="top",
          extend=(0, TRUNK[1] - x_cg - span(S["Mn"]["ng"])), extend_upper=(0, 0))
 mn.connect_gate()
 stack("m2", "tm1", TRUNK[0] + 0.5, mn.lower_y[0] - 0.5, TRUNK[1] - 0.5, mn.lower_y[1] + 0.5)
+
+cg_finger = S["Mn"]["w"] / S["Mn"]["ng"]
+x_dummy_inner = x_cg - 0.7 - span(2)
+x_mrep = x_dummy_inner - 0.7 - span(S["Mrep_cg"]["ng"])
+x_dummy_outer = x_mrep - 0.7 - span(2)
+mrep = Mos("nmos", S["Mrep_cg"]["w"], S["Mrep_cg"]["l"], S["Mrep_cg"]["ng"], x_mrep, y_mn, gate="top", diode=True)
+label("m2", "ib_cg", mrep.x1 + 0.3, sum(mrep.upper_y) / 2)
+for x in (x_dummy_inner, x_dummy_outer):
+    dummy = Mos("nmos", 2 * cg_finger, S["Mn"]["l"], 2, x, y_mn, gate="top", tie="lower")
+    to_rail(dummy.x1 + 0.3, sum(dummy.lower_y) / 2, dummy.x2 - 0.3)
 
 y_mp = mn.y2 + 3.9
 mp = Mos("pmos", S["Mp"]["w"], S["Mp"]["l"], S["Mp"]["ng"], x_cg, y_mp, gate="top", swap=True,
@@ -269,12 +299,30 @@ for x in [x_cg + 1 + 3 * i for i in range(int((mp.x2 - x_cg - 1.6) // 3) + 1)]:
 rect("m4", 28.0, axis - 0.6, mp.x2, axis + 0.6)
 label("m4", "cg_rf", 60, axis)
 
-# Rbn and Rbp, mirrored
-x_rb = TRUNK[0] - 6.5
-rbn = Resistor(S["Rbn"]["w"], S["Rbn"]["l"], 1, x_rb, 2.5)
+# SOURCE RESISTOR ARRAY
+# Rbn and the thirteen Rrep units form one row of equal segments under the Mn row, with a
+# shorted dummy at each end. Rbn sits beside the chain's Mrep end.
+pitch_r = S["Rbn"]["w"] + 0.3
+x_array = mrep.x1 - 13 * pitch_r + 0.3
+y_array = 2.5
+rrep = Resistor(S["Rrep"]["w"], S["Rrep"]["l"] * S["Rrep"]["count"], S["Rrep"]["count"], x_array + pitch_r, y_array)
+rect("m1", rrep.start[0], 0.5, rrep.start[2], rrep.start[3])
+cuts("m1", *rrep.end)
+rect("m2", mrep.x1 + 0.1, rrep.end[1], mrep.x2 - 0.1, mrep.lower_y[1])
+rbn = Resistor(S["Rbn"]["w"], S["Rbn"]["l"], 1, x_array + 14 * pitch_r, y_array)
 rect("m1", rbn.start[0], 0.5, rbn.start[2], rbn.start[3])
-rect("m1", x_rb + 1.5, rbn.end[1], x_rb + 2.5, mn.lower_y[1])
-cuts("m1", x_rb + 1.5, mn.lower_y[0], x_rb + 2.5, mn.lower_y[1])
+cuts("m1", rbn.end[2] - 2.0, rbn.end[1], rbn.end[2], rbn.end[3])
+rect("m2", rbn.end[2] - 2.0, rbn.end[1], rbn.end[2], mn.lower_y[1])
+assert rbn.end[2] - 2.0 > x_cg + 0.3, "Rbn must reach the Mn source strap"
+for index in (0, 15):
+    dummy = Resistor(S["Rbn"]["w"], S["Rbn"]["l"], 1, x_array + index * pitch_r, y_array)
+    outer = dummy.start[0] if index == 0 else dummy.start[2] - 0.3
+    rect("m1", outer, 0.5, outer + 0.3, dummy.end[3])
+    rect("m1", dummy.start[0], dummy.start[1], dummy.start[2], dummy.start[3])
+    rect("m1", dummy.end[0], dummy.end[1], dummy.end[2], dummy.end[3])
+
+# Rbp
+x_rb = TRUNK[0] - 6.5
 rbp = Resistor(S["Rbp"]["w"], S["Rbp"]["l"], 1, x_rb, 2 * axis - 2.5 - S["Rbp"]["l"])
 rect("m1", x_rb + 1.5, mp.upper_y[0], x_rb + 2.5, rbp.start[3])
 cuts("m1", x_rb + 1.5, mp.upper_y[0], x_rb + 2.5, mp.upper_y[1])
@@ -298,48 +346,27 @@ for x in [mp.x1 + 1 + 4 * i for i in range(int((mp.x2 - mp.x1 - 2) // 4) + 1)]:
     cuts("m2", x, y_ntap + 0.2, x + 0.6, y_ntap + 0.8)
     cuts("m2", x, y_vdd + 0.1, x + 0.6, y_vdd + 0.9)
 
-# XP CAPS
+# XP CAP
 x_xp = mp.x2 + 1.2
 stack("m2", "m5", x_xp, mp.upper_y[0], x_xp + 3.0, mp.upper_y[1])
-cxp = []
-y = y_vdd + 7.0
-for index in range(S["Cxp"]["count"]):
-    cxp.append(mim(S["Cxp"]["w"], S["Cxp"]["l"], TRUNK[0] - 1.5 - S["Cxp"]["w"], y))
-    y += S["Cxp"]["l"] + 1.0
-rect("m5", x_xp, mp.upper_y[0], x_xp + 3.0, cxp[0][1])
-rect("m5", cxp[0][0] - 0.6, cxp[0][1] - 0.6, cxp[-1][2] + 0.6, cxp[-1][3] + 0.6)
+cxp = mim(S["Cxp"]["w"], S["Cxp"]["l"], TRUNK[0] - 1.5 - S["Cxp"]["w"], y_vdd + 7.0)
+rect("m5", x_xp, mp.upper_y[0], x_xp + 3.0, cxp[1])
+rect("m5", cxp[0] - 0.6, cxp[1] - 0.6, cxp[2] + 0.6, cxp[3] + 0.6)
 label("m5", "xp", x_xp + 1.5, y_vdd - 2)
 
 # TopMetal2 over a plate is combed, because a solid sheet would need slits.
-x_cxp_tm2 = cxp[0][0] + 4.0
-for box in cxp:
-    for y in [box[1] + 2 + 8 * i for i in range(int((box[3] - box[1] - 4) // 8) + 1)]:
-        top_plate(box, (x_cxp_tm2, y, box[2], y + 4))
-        rect("tm2", x_cxp_tm2, y, TRUNK[0] + 1, y + 4)
+x_cxp_tm2 = cxp[0] + 4.0
+for y in [cxp[1] + 2 + 8 * i for i in range(int((cxp[3] - cxp[1] - 4) // 8) + 1)]:
+    top_plate(cxp, (x_cxp_tm2, y, cxp[2], y + 4))
+    rect("tm2", x_cxp_tm2, y, TRUNK[0] + 1, y + 4)
 
 # VBN BIAS
-# The replica string is drawn as Rrep segments side by side; its top end feeds the replica source.
-rrep = Resistor(S["Rrep"]["w"], S["Rrep"]["l"] * S["Rrep"]["count"], S["Rrep"]["count"], 0, 2.5, first_joint="near")
-rect("m1", rrep.end[0], 0.5, rrep.end[2], rrep.end[3])
-mrep = Mos("nmos", S["Mrep_cg"]["w"], S["Mrep_cg"]["l"], S["Mrep_cg"]["ng"], 1.5, y_mn, gate="top",
-           extend=(1.5, 0), extend_upper=(0, 0))
-rect("m1", 0.2, rrep.start[1], 0.9, mrep.lower_y[1])
-cuts("m1", 0.2, mrep.lower_y[0], 0.9, mrep.lower_y[1])
-rect("m2", mrep.x1, mrep.upper_y[0], mrep.x2, mrep.gate_y[1])
-mrep.connect_gate()
-label("m2", "ib_cg", mrep.x1 + 0.5, mrep.gate_y[0] + 0.15)
-
-rfn = Resistor(S["Rfn"]["w"], S["Rfn"]["l"], S["Rfn"]["segments"], 6.0, 15.0, horizontal=True)
-rect("m1", mrep.gate.left / 1000, mrep.gate_y[0], rfn.start[2], rfn.start[3])
-x_vbn = rfn.end[0]
-rect("m1", x_vbn, mn.gate_y[0], rfn.end[2] + 0.2, rfn.end[3])
-cuts("m1", x_vbn, mn.gate_y[0], rfn.end[2] + 0.2, mn.gate_y[1])
-
+# Rfn runs from the replica's drain strap to the vbn column of Cbn.
 y_cbp = y_vdd + 6.0
 cbp = mim(S["Cbp"]["w"], S["Cbp"]["l"], 2.0, y_cbp)
 cbn = mim(S["Cbn"]["w"], S["Cbn"]["l"], 2.0, cbp[3] + 2.0)
 x_vbn_tm2 = cbn[2] + 0.5
-rect("m2", cbn[2] + 0.5, mn.gate_y[0], mn.x2, mn.gate_y[1])
+rect("m2", x_vbn_tm2, mn.gate_y[0], mn.x2, mn.gate_y[1])
 label("m2", "vbn", 60, (mn.gate_y[0] + mn.gate_y[1]) / 2)
 y_vbn_stack = mn.y1 - 0.5
 rect("m2", x_vbn_tm2, y_vbn_stack, x_vbn_tm2 + 2.2, mn.gate_y[1])
@@ -352,8 +379,17 @@ stack("m2", "m5", -2.5, 0.05, -0.5, 0.95)
 rect("m5", -2.5, 0.05, -0.5, cbn[3])
 rect("m5", -2.5, cbn[1] + 2, cbn[0], cbn[3] - 2)
 
+y_rfn = y_vbn_stack + 2.8
+rfn = Resistor(S["Rfn"]["w"], S["Rfn"]["l"], 1, x_vbn_tm2 + 3.5, y_rfn, horizontal=True)
+cuts("m1", *rfn.start)
+rect("m2", x_vbn_tm2 + 2.0, rfn.start[1], rfn.start[2], rfn.start[3])
+cuts("m1", *rfn.end)
+rect("m2", rfn.end[0], rfn.end[1], rfn.end[2], mrep.upper_y[1])
+rect("m2", rfn.end[0], mrep.upper_y[0], mrep.x1, mrep.upper_y[1])
+assert rfn.end[2] + 0.3 < x_dummy_outer, "Rfn runs into the replica's dummy"
+
 # VBP BIAS
-rdn = Resistor(S["Rdn"]["w"], S["Rdn"]["l"], S["Rdn"]["segments"], 1.5, 16.8, horizontal=True)
+rdn = Resistor(S["Rdn"]["w"], S["Rdn"]["l"], SEGMENTS["Rdn"], 1.5, 16.8, horizontal=True)
 rect("m1", -2.5, rdn.start[1], rdn.start[2], rdn.start[3])
 rect("m1", -2.5, 0.5, -1.5, rdn.start[3])
 rect("m1", 0.4, rdn.end[1], rdn.end[2], rdn.end[3])
@@ -362,7 +398,7 @@ cuts("m1", 0.4, mp.gate_y[0], 0.85, mp.gate_y[1])
 rect("m2", 0.4, mp.gate_y[0], mp.x2, mp.gate_y[1])
 label("m2", "vbp", 60, (mp.gate_y[0] + mp.gate_y[1]) / 2)
 
-rfp = Resistor(S["Rfp"]["w"], S["Rfp"]["l"], S["Rfp"]["segments"], 30.0, 20.0, horizontal=True)
+rfp = Resistor(S["Rfp"]["w"], S["Rfp"]["l"], SEGMENTS["Rfp"], 30.0, 20.0, horizontal=True)
 stack("m1", "m4", 28.0, rfp.start[1] - 0.5, 29.6, rfp.start[3])
 rect("m1", 28.0, rfp.start[1], rfp.start[2], rfp.start[3])
 rect("m3", 28.0, axis - 0.6, 28.8, rfp.start[3])
@@ -380,280 +416,230 @@ for x in (6.0, 30.0):
     stack("m2", "m5", x, y_vdd + 0.05, x + 4, y_vdd + 0.95)
     rect("m5", x, y_vdd + 0.05, x + 4, cbp[1])
 
-# CS ROWS
-# Every row holds the four units with a shorted dummy at both ends. Rows are listed bottom up with
-# the nets of their lower strap, upper strap and gate bus, so a cascode row slots in between, and
-# facing straps of neighbouring rows are joined on Metal3.
-X_CS = 134.0
-X_TIE = X_CS - 2.5  # supply ties of the CS rows
-CS_PITCH = max(span(S[name]["ng"]) for name in ("MN", "MP")) + 1.45
-CS_ROWS = [
-    dict(name="MN", kind="nmos", gate="bottom", nets=("vss", "cs_rf", "gn")),
-    dict(name="MP", kind="pmos", gate="top", nets=("cs_rf", "vdd", "gp")),
+# BANK SLOTS
+# Rows bottom up. N and P columns alternate, and the fixed pair sits in unit slots in the middle
+# of the top row, where rf_in reaches it from above.
+BANK = [
+    ["Cp_sw", "Cn_sw", "Cp_sw", "Cn_sw", "Cp_sw"],
+    ["Cp_sw", "Cn_sw", "Cp_sw", "Cn_sw", "Cp_sw"],
+    ["Cp_sw", "Cn_fix", "Cp_fix", "Cn_sw", "Cp_sw"],
 ]
-row_of = {}
-y = 3.5
-for number, row in enumerate(CS_ROWS):
-    size = S[row["name"]]
-    if number:
-        below = CS_ROWS[number - 1]
-        assert below["nets"][1] == row["nets"][0], "facing straps of neighbouring rows must share a net"
-        y = below["units"][0].y2 + 3.0 + 0.9 * (below["gate"] == "top") + 0.9 * (row["gate"] == "bottom")
-    tie = "lower" if number < len(CS_ROWS) - 1 else "upper"
-    offset = (span(S["MN"]["ng"]) - span(size["ng"])) / 2
+GATE_NET = {"Cn_sw": "gn", "Cn_fix": "gn", "Cp_sw": "gp", "Cp_fix": "gp"}
+for name in ("Cn_sw", "Cp_sw"):
+    slots = sum(row.count(name) for row in BANK)
+    assert abs(slots * BANK_UNIT ** 2 - sum(part["w"] * part["l"] for part in S[name])) < 1e-6, f"{name} slots"
+column_net = [GATE_NET[name] for name in BANK[0]]
+assert all(GATE_NET[name] == net for row in BANK for name, net in zip(row, column_net)), "one gate net a column"
+
+X_BANK, GAP = 136.0, 4.0
+BANK_PITCH = BANK_UNIT + GAP
+x_column = [X_BANK + column * BANK_PITCH + BANK_UNIT / 2 for column in range(len(BANK[0]))]
+bank_right = X_BANK + len(BANK[0]) * BANK_PITCH - GAP
+
+# CS ROWS
+# Four units a row under the middle bank column, at one pitch. NMOS row: dummy, units, dummy,
+# Mrep_cs, dummy. PMOS row: dummy, units, dummy. Dummies keep the units' own gap.
+CS_PITCH = span(S["MN"]["ng"]) + 1.45
+x_centre = x_column[len(BANK[0]) // 2]
+centres = [x_centre + (index - 1.5) * CS_PITCH for index in range(4)]
+
+
+def unit_row(name, kind, y, gate):
+    size = S[name]
+    width = span(size["ng"])
+    reach = (CS_PITCH - width) / 2 + 0.05
     units = []
-    for index in range(S["cs_units"]):
-        units.append(Mos(row["kind"], size["w"], size["l"], size["ng"], X_CS + 2.0 + offset + index * CS_PITCH, y,
-                         gate=row["gate"], extend=((CS_PITCH - span(size["ng"])) / 2 + 0.05,) * 2))
-    x_dummy = units[0].x1 - 0.7 - span(2)
-    reach = x_dummy - X_TIE if number in (0, len(CS_ROWS) - 1) else 0.8
-    dummy_w = 2 * size["w"] / size["ng"]
-    left = Mos(row["kind"], dummy_w, size["l"], 2, x_dummy, y, gate=row["gate"],
-               tie=tie, extend=(reach, 0.8))
-    right = Mos(row["kind"], dummy_w, size["l"], 2, units[-1].x2 + 0.7, y, gate=row["gate"],
-                tie=tie, extend=(0.8, 0.8))
-    row.update(units=units, left=left, right=right, y=y)
-    row_of[row["name"]] = row
-
-    # GATE BUS
-    bus = units[0].gate_y
-    rect("m2", left.x1, bus[0], right.x2 + 0.8, bus[1])
-    for index, unit in enumerate(units):
+    for centre in centres:
+        unit = Mos(kind, size["w"], size["l"], size["ng"], centre - width / 2, y, gate=gate,
+                   extend=(reach, reach), strap_rows=2)
         unit.connect_gate()
-    label("m2", row["nets"][2], left.x1 + 0.5, (bus[0] + bus[1]) / 2)
+        units.append(unit)
+    return units, CS_PITCH - width
 
-    # JOIN TO THE ROW BELOW
-    if number:
-        below = CS_ROWS[number - 1]
-        y_gap = (below["units"][0].y2 + units[0].y1) / 2
-        for unit in below["units"]:
-            for x in [unit.x1 + 1.0 + 3.0 * i for i in range(int((unit.x2 - unit.x1 - 1.6) // 3.0) + 1)]:
-                rect("m3", x, below["units"][0].upper_y[0], x + 0.6, units[0].lower_y[1])
-                cuts("m2", x, below["units"][0].upper_y[0], x + 0.6, below["units"][0].upper_y[1])
-                cuts("m2", x, units[0].lower_y[0], x + 0.6, units[0].lower_y[1])
-                if row["nets"][0] == "cs_rf":
-                    cuts("m3", x, y_gap - 0.6, x + 0.6, y_gap + 0.6)
-        if row["nets"][0] == "cs_rf":
-            y_csrf = y_gap
 
-bottom_row, top_row = CS_ROWS[0], CS_ROWS[-1]
-mn_row, mp_row = row_of["MN"], row_of["MP"]
-cs_left = min(row["left"].x1 for row in CS_ROWS)
-cs_right = max(row["right"].x2 for row in CS_ROWS)
-label("m4", "cs_rf", cs_left + 1, y_csrf)
+y_n = 5.0
+mn_units, gap_n = unit_row("MN", "nmos", y_n, "bottom")
+y_p = mn_units[0].y2 + 3.0
+mp_units, gap_p = unit_row("MP", "pmos", y_p, "top")
+shift = mn_units[0].x1 - (centres[0] - span(S["MN"]["ng"]) / 2)  # PCell origin to active edge
+
+x_left_n = mn_units[0].x1 - gap_n - span(2)
+x_left_p = mp_units[0].x1 - gap_p - span(2)
+X_TIE = min(x_left_n, x_left_p) - 2.5  # supply ties of the CS rows
+n_finger = S["MN"]["w"] / S["MN"]["ng"]
+p_finger = S["MP"]["w"] / S["MP"]["ng"]
+
+
+def n_device(w, ng, x1, **options):
+    return Mos("nmos", w, S["MN"]["l"], ng, x1 - shift, y_n, gate="bottom", strap_rows=2, **options)
+
+
+half_n, half_p = gap_n / 2 + 0.05, gap_p / 2 + 0.05
+n_left = n_device(2 * n_finger, 2, x_left_n, tie="lower", extend=(x_left_n - X_TIE, half_n))
+n_right = n_device(2 * n_finger, 2, mn_units[-1].x2 + gap_n, tie="lower", extend=(half_n, half_n))
+mrep_cs = n_device(S["Mrep_cs"]["w"], S["Mrep_cs"]["ng"], n_right.x2 + gap_n, diode=True, extend=(half_n, half_n))
+n_end = n_device(2 * n_finger, 2, mrep_cs.x2 + gap_n, tie="lower", extend=(half_n, 0.8))
+label("m2", "ib_cs", mrep_cs.x1 + 0.3, sum(mrep_cs.upper_y) / 2)
+p_left = Mos("pmos", 2 * p_finger, S["MP"]["l"], 2, x_left_p - shift, y_p, gate="top", strap_rows=2,
+             tie="upper", extend=(x_left_p - X_TIE, half_p))
+p_right = Mos("pmos", 2 * p_finger, S["MP"]["l"], 2, mp_units[-1].x2 + gap_p - shift, y_p, gate="top",
+              strap_rows=2, tie="upper", extend=(half_p, 0.8))
+cs_left, cs_right = X_TIE, n_end.x2 + 0.8
+
+# cs_rf joins the facing straps on Metal3 and leaves on Metal4
+y_csrf = (mn_units[0].y2 + mp_units[0].y1) / 2
+for unit in mn_units:
+    for x in [unit.x1 + 1.0 + 3.0 * i for i in range(int((unit.x2 - unit.x1 - 1.6) // 3.0) + 1)]:
+        rect("m3", x, mn_units[0].upper_y[0], x + 0.6, mp_units[0].lower_y[1])
+        cuts("m2", x, mn_units[0].upper_y[0], x + 0.6, mn_units[0].upper_y[1])
+        cuts("m2", x, mp_units[0].lower_y[0], x + 0.6, mp_units[0].lower_y[1])
+        cuts("m3", x, y_csrf - 0.6, x + 0.6, y_csrf + 0.6)
+label("m4", "cs_rf", mn_units[0].x1 + 1, y_csrf)
 
 # CS SUPPLIES
-y_cs_ntap = top_row["units"][0].gate_y[1] + 0.9
+to_rail(X_TIE, sum(n_left.lower_y) / 2, X_TIE + 0.6)
+y_cs_ntap = mp_units[0].y2 + 3.5
 tap("ntap1", X_TIE, y_cs_ntap, cs_right - X_TIE, 1)
-y_well = min(row["y"] for row in CS_ROWS if row["kind"] == "pmos")
-rect("nwell", X_TIE - 0.6, y_well - 0.6, cs_right + 0.6, y_cs_ntap + 1.4)
+rect("nwell", X_TIE - 0.6, y_p - 0.6, cs_right + 0.6, y_cs_ntap + 1.4)
 rect("m2", 128.0, y_cs_ntap + 0.1, cs_right - 0.3, y_cs_ntap + 0.9)
 for x in [X_TIE + 1 + 4 * i for i in range(int((cs_right - X_TIE - 2) // 4) + 1)]:
     cuts("m1", x, y_cs_ntap + 0.2, x + 0.6, y_cs_ntap + 0.8)
-rect("m3", X_TIE, 0.1, X_TIE + 0.6, bottom_row["left"].lower_y[1])
-cuts("m2", X_TIE, 0.1, X_TIE + 0.6, 0.9)
-cuts("m2", X_TIE, bottom_row["left"].lower_y[0], X_TIE + 0.6, bottom_row["left"].lower_y[1])
-rect("m3", X_TIE, top_row["left"].upper_y[0], X_TIE + 0.6, y_cs_ntap + 0.9)
-cuts("m2", X_TIE, top_row["left"].upper_y[0], X_TIE + 0.6, top_row["left"].upper_y[1])
+rect("m3", X_TIE, p_left.upper_y[0], X_TIE + 0.6, y_cs_ntap + 0.9)
+cuts("m2", X_TIE, p_left.upper_y[0], X_TIE + 0.6, p_left.upper_y[1])
 cuts("m2", X_TIE, y_cs_ntap + 0.1, X_TIE + 0.6, y_cs_ntap + 0.9)
 rect("m3", 128.0, y_cs_ntap + 0.1, 128.8, y_vdd + 0.95)
 cuts("m2", 128.0, y_cs_ntap + 0.1, 128.8, y_cs_ntap + 0.9)
 cuts("m2", 128.0, y_vdd + 0.05, 128.8, y_vdd + 0.95)
 
-BANK_UNIT, BANK_COLUMNS, GAP, CHANNEL = S["bank"]["unit"], S["bank"]["columns"], 4.0, 6.0
-X_BANK = 136.0
-
-
-def bank_squares(area):
-    count = max(1, round(area / BANK_UNIT ** 2))
-    return [BANK_UNIT] * (count - 1) + [round(math.sqrt(area - (count - 1) * BANK_UNIT ** 2), 2)]
-
-
-squares = {"p": bank_squares(S["Cp_sw"]["area"]), "n": bank_squares(S["Cn_sw"]["area"])}
-pitch = max(BANK_UNIT, *squares["p"], *squares["n"]) + GAP
-bank_right = X_BANK + BANK_COLUMNS * pitch - GAP
-
 # RANGE SWITCH
 # Drain strap on rf_in runs left into the trunk, source strap rises to the bank bar on TopMetal1.
 y_sw = y_cs_ntap + 4.6
-sw_parts = []
-size = S["Msw"]
-part_w, part_ng = size["w"] / size["parts"], size["ng"] // size["parts"]
-for index in range(size["parts"]):
-    x = X_CS + index * (span(part_ng) + 1.0)
-    sw_parts.append(Mos("nmos", part_w, size["l"], part_ng, x, y_sw, gate="bottom",
-                        extend=(x - TRUNK[0] if index == 0 else 0.6, 0.6), extend_upper=(0.6, 0.6)))
-for part in sw_parts:
-    part.connect_gate()
-sw_left, sw_right = sw_parts[0].x1, sw_parts[-1].x2
-rect("m2", sw_left, sw_parts[0].gate_y[0], bank_right + 6.0, sw_parts[0].gate_y[1])
-label("m2", "vsw", sw_left + 1, sum(sw_parts[0].gate_y) / 2)
-stack("m2", "tm1", TRUNK[0] + 0.3, sw_parts[0].lower_y[0] - 0.6, TRUNK[1] - 0.3, sw_parts[0].lower_y[1] + 0.1)
+x_sw = 130.0
+switch = Mos("nmos", S["Msw"]["w"], S["Msw"]["l"], S["Msw"]["ng"], x_sw, y_sw, gate="bottom",
+             extend=(x_sw - TRUNK[0], 0.6), extend_upper=(0.6, 0.6))
+switch.connect_gate()
+rect("m2", switch.x1, switch.gate_y[0], bank_right + 6.0, switch.gate_y[1])
+label("m2", "vsw", switch.x1 + 1, sum(switch.gate_y) / 2)
+stack("m2", "tm1", TRUNK[0] + 0.3, switch.lower_y[0] - 0.6, TRUNK[1] - 0.3, switch.lower_y[1] + 0.1)
+
+# A substrate tie beside the switch, which sits over 20 um above the rail (LU.b).
+tap("ptap1", 126.0, y_cs_ntap, 1.0, switch.y2 - y_cs_ntap)
+rect("m1", 126.0, 0.5, 127.0, switch.y2)
 
 y_bar = (y_sw + 6.0, y_sw + 8.0)
-rect("tm1", X_CS - 4.0, y_bar[0], bank_right + 2.0, y_bar[1])
-label("tm1", "bank", X_CS, sum(y_bar) / 2)
-for x in [sw_left + 0.5 + 6.0 * i for i in range(int((sw_right - sw_left - 2.5) // 6.0) + 1)]:
-    stack("m2", "tm1", x, sw_parts[0].upper_y[0], x + 2.0, sw_parts[0].upper_y[1] + 0.6)
-    rect("tm1", x, sw_parts[0].upper_y[0], x + 2.0, y_bar[1])
+rect("tm1", switch.x1 - 0.3, y_bar[0], bank_right + 2.0, y_bar[1])
+label("tm1", "bank", switch.x1 + 1, sum(y_bar) / 2)
+for x in [switch.x1 + 0.5 + 6.0 * i for i in range(int((switch.x2 - switch.x1 - 2.5) // 6.0) + 1)]:
+    stack("m2", "tm1", x, switch.upper_y[0], x + 2.0, switch.upper_y[1] + 0.6)
+    rect("tm1", x, switch.upper_y[0], x + 2.0, y_bar[1])
 
 # COUPLING BANK
-# Unit MIMs in BANK_COLUMNS columns. The PMOS-gate part fills the lower rows and the NMOS-gate
-# part the upper rows, each with its fixed cap in the middle column beside the rf_in channel
-# between them. Bottom plates stay on the gate side.
+# Bottom plates stay on the gate side and join down each column on Metal5. Top plates of the
+# switched units join on TopMetal2 straps that rise from the bank bar.
 Y_BANK = y_bar[1] + 3.0
-middle = BANK_COLUMNS // 2
-p_rows = math.ceil((len(squares["p"]) + 1) / BANK_COLUMNS)
-n_rows = math.ceil((len(squares["n"]) + 1) / BANK_COLUMNS)
-fixed = {(p_rows - 1, middle): "Cp_fix", (p_rows, middle): "Cn_fix"}
-
-
-def slot(row, column):
-    return X_BANK + column * pitch, Y_BANK + row * pitch + (CHANNEL - GAP) * (row >= p_rows)
-
-
-def centred(w, l, row, column):
-    x, y = slot(row, column)
-    side = pitch - GAP
-    return mim(w, l, x + (side - w) / 2, y + (side - l) / 2)
-
-
 caps = {}
-for key, name in fixed.items():
-    caps[key] = ("fixed", centred(S[name]["w"], S[name]["l"], *key), "p" if key[0] < p_rows else "n")
-order = {"p": [(row, column) for row in range(p_rows) for column in range(BANK_COLUMNS)],
-         "n": [(row, column) for row in range(p_rows, p_rows + n_rows) for column in range(BANK_COLUMNS)]}
-for side in ("p", "n"):
-    free = [key for key in order[side] if key not in fixed]
-    for key, size in zip(free, squares[side]):
-        caps[key] = ("switched", centred(size, size, *key), side)
+for row, names in enumerate(BANK):
+    for column, name in enumerate(names):
+        w, l = (BANK_UNIT, BANK_UNIT) if name.endswith("_sw") else (S[name]["w"], S[name]["l"])
+        x = X_BANK + column * BANK_PITCH + (BANK_UNIT - w) / 2
+        y = Y_BANK + row * BANK_PITCH + (BANK_UNIT - l) / 2
+        box = mim(w, l, x, y)
+        caps[row, column] = (name, box)
+        rect("m5", box[0] - 0.6, box[1] - 0.6, box[2] + 0.6, box[3] + 0.6)
+        if row:
+            below = caps[row - 1, column][1]
+            rect("m5", x_column[column] - 1.5, below[3], x_column[column] + 1.5, box[1])
+        if name.endswith("_sw"):
+            top_plate(box, (x_column[column] - 2.0, 0, x_column[column] + 2.0, 1e9))
+bank_top = Y_BANK + len(BANK) * BANK_PITCH - GAP
 
-# bottom plates, joined to the right and upward within each part
-# The joins are narrow straps, because Metal5 between the plates adds to their substrate capacitance.
-for (row, column), (kind, box, side) in caps.items():
-    rect("m5", box[0] - 0.6, box[1] - 0.6, box[2] + 0.6, box[3] + 0.6)
-    for other in ((row, column + 1), (row + 1, column)):
-        if other in caps and caps[other][2] == side:
-            near = caps[other][1]
-            if other[0] == row:
-                y = (max(box[1], near[1]) + min(box[3], near[3])) / 2
-                rect("m5", box[2], y - 1.5, near[0], y + 1.5)
-            else:
-                x = (max(box[0], near[0]) + min(box[2], near[2])) / 2
-                rect("m5", x - 1.5, box[3], x + 1.5, near[1])
-y_p_top = max(box[3] for kind, box, side in caps.values() if side == "p")
-y_n_bottom = min(box[1] for kind, box, side in caps.values() if side == "n")
-y_n_top = max(box[3] for kind, box, side in caps.values() if side == "n")
-label("m5", "gp", caps[0, 0][1][0], caps[0, 0][1][1])
-
-# bank straps on TopMetal2 run up each column and across every row but the two beside the channel
-columns = [slot(0, column)[0] + (pitch - GAP) / 2 for column in range(BANK_COLUMNS)]
-for column, x in enumerate(columns):
-    rows = sorted(row for (row, other), (kind, box, side) in caps.items() if other == column and kind == "switched")
-    for row in rows:
-        top_plate(caps[row, column][1], (x - 2.0, 0, x + 2.0, 1e9))
-    runs, run = [], [rows[0]]
-    for row in rows[1:]:
-        if row == run[-1] + 1:
-            run.append(row)
-        else:
-            runs.append(run)
-            run = [row]
-    runs.append(run)
-    for run in runs:
-        y1 = caps[run[0], column][1][1] + 1 if run[0] else y_bar[0]
-        rect("tm2", x - 2.0, y1, x + 2.0, caps[run[-1], column][1][3] - 1)
+for column, x in enumerate(x_column):
+    switched = [row for row in range(len(BANK)) if BANK[row][column].endswith("_sw")]
+    assert switched == list(range(len(switched))), "switched units fill each column from the bar up"
+    rect("tm2", x - 2.0, y_bar[0], x + 2.0, caps[switched[-1], column][1][3] - 1.0)
     cuts("tm1", x - 2.0, y_bar[0], x + 2.0, y_bar[1])
-for row in range(p_rows + n_rows):
-    used = [column for column in range(BANK_COLUMNS) if caps.get((row, column), ("",))[0] == "switched"]
-    if row not in (p_rows - 1, p_rows) and len(used) > 1:
-        y_row = (caps[row, used[0]][1][1] + caps[row, used[0]][1][3]) / 2
-        rect("tm2", columns[used[0]] - 2.0, y_row - 2.0, columns[used[-1]] + 2.0, y_row + 2.0)
+for row, names in enumerate(BANK):
+    if all(name.endswith("_sw") for name in names):
+        y_row = Y_BANK + row * BANK_PITCH + BANK_UNIT / 2
+        rect("tm2", x_column[0] - 2.0, y_row - 2.0, x_column[-1] + 2.0, y_row + 2.0)
 
-# fixed caps reach the rf_in channel through one TopMetal2 island
-x_mid = columns[middle]
-box_p, box_n = caps[p_rows - 1, middle][1], caps[p_rows, middle][1]
-for box in (box_p, box_n):
-    top_plate(box, (x_mid - 2.0, 0, x_mid + 2.0, 1e9))
-rect("tm2", x_mid - 2.0, box_p[1] + 1.0, x_mid + 2.0, box_n[3] - 1.0)
-y_channel = (y_p_top + y_n_bottom) / 2
-rect("tm1", TRUNK[0], y_channel - 1.2, x_mid + 2.0, y_channel + 1.2)
-cuts("tm1", x_mid - 2.0, y_channel - 1.2, x_mid + 2.0, y_channel + 1.2)
+# fixed caps take rf_in from a TopMetal2 strap over the bank
+y_rf = (bank_top + 2.0, bank_top + 6.0)
+fixed = [(column, box) for (row, column), (name, box) in caps.items() if name.endswith("_fix")]
+for column, box in fixed:
+    top_plate(box, (x_column[column] - 2.0, 0, x_column[column] + 2.0, 1e9))
+    rect("tm2", x_column[column] - 2.0, box[1] + 1.0, x_column[column] + 2.0, y_rf[1])
+rect("tm2", TRUNK[0], y_rf[0], max(x_column[column] for column, box in fixed) + 2.0, y_rf[1])
 
 # Rbank sits between the trunk and the bank
-rbank = Resistor(S["Rbank"]["w"], S["Rbank"]["l"], S["Rbank"]["segments"], 128.6, max(y_bar[1] + 2.5, y_vdd + 3.0))
+rbank = Resistor(S["Rbank"]["w"], S["Rbank"]["l"], SEGMENTS["Rbank"], 128.6, max(y_bar[1] + 2.5, y_vdd + 3.0))
 rect("m1", TRUNK[0] + 0.3, rbank.start[1], rbank.start[2], rbank.start[3])
 stack("m1", "tm1", TRUNK[0] + 0.3, rbank.start[1] - 0.7, TRUNK[1] - 0.3, rbank.start[3] + 0.7)
 rect("m1", rbank.end[0], y_bar[0], rbank.end[2] + 1.2, rbank.end[3])
 stack("m1", "tm1", rbank.end[0], y_bar[0], rbank.end[2] + 1.2, y_bar[1])
 
-# GATE BIAS FEEDS
-# gp climbs to the lower bank plate at the row end, gn runs right and climbs past the bank.
-gp_bus = mp_row["units"][0].gate_y
-x_gp = cs_right + 1.4
-stack("m2", "m5", x_gp, gp_bus[0] - 0.2, x_gp + 2.0, gp_bus[1] + 0.3)
-rect("m2", mp_row["right"].x2, gp_bus[0], x_gp, gp_bus[1])
-rect("m5", x_gp, gp_bus[0] - 0.2, x_gp + 2.0, Y_BANK + 2.0)
-rect("m5", x_gp - 3.0, Y_BANK - 1.0, x_gp + 2.0, Y_BANK + 2.0)
-assert any(min(box[2] + 0.6, x_gp + 2.0) - max(box[0] - 0.6, x_gp - 3.0) > 1.0
-           for (row, column), (kind, box, side) in caps.items() if row == 0), "the gp riser misses the bank plate"
+# CS GATE BUSES
+# Each bus is Metal2 to Metal4 along its row's gate straps, with Metal4 carried on to the drops.
+# Every column drops its bottom plates on Metal5 straight onto its row's bus: gp onto the PMOS
+# bus above its row, gn past both rows onto the NMOS bus below, inside the middle of the row.
+bus_n = (y_n - 3.0, y_n - 0.2)
+bus_p = (mp_units[0].gate_y[0], mp_units[0].y2 + 3.0)
+drops = {"gn": [], "gp": []}
+for column, net in enumerate(column_net):
+    x = x_column[column]
+    if net == "gn":
+        x += 5.0 if x < x_centre else -5.0
+    drops[net].append(x)
+n_span = (min(mn_units[0].gate_x[0], min(drops["gn"]) - 3.0), max(mn_units[-1].gate_x[1], max(drops["gn"]) + 3.0))
+stack("m2", "m4", n_span[0], bus_n[0], n_span[1], bus_n[1])
+stack("m2", "m4", mp_units[0].gate_x[0], bus_p[0], mp_units[-1].gate_x[1], bus_p[1])
+rect("m4", min(drops["gp"]) - 3.0, bus_p[0], max(drops["gp"]) + 3.0, bus_p[1])
+for net, bus in (("gn", bus_n), ("gp", bus_p)):
+    for x in drops[net]:
+        rect("m5", x - 3.0, bus[0], x + 3.0, Y_BANK)
+        cuts("m4", x - 3.0, bus[0], x + 3.0, bus[1])
+    label("m5", net, drops[net][0], Y_BANK - 2.0)
 
 # CS GATE BIAS
-gn_bus = mn_row["units"][0].gate_y
-rgn = Resistor(S["Rgn"]["w"], S["Rgn"]["l"], S["Rgn"]["segments"], x_gp + 3.5, 1.8, horizontal=True, first_joint="near")
-x_rgp = bank_right + 3.0
-x_rgd = x_rgp + S["Rgp"]["segments"] * (S["Rgp"]["w"] + 0.3) + 0.6
-x_gn = max(rgn.start[0] + 0.1, x_rgd + S["Rgd"]["segments"] * (S["Rgd"]["w"] + 0.3) + 1.0)
-rect("m2", mn_row["right"].x2, gn_bus[0], x_gn + 2.0, gn_bus[1])
-stack("m2", "m5", x_gn, gn_bus[0] - 0.3, x_gn + 2.0, gn_bus[1] + 0.3)
-rect("m5", x_gn, gn_bus[0] - 0.3, x_gn + 2.0, y_n_bottom + 9.0)
-rect("m5", bank_right, y_n_bottom + 5.0, x_gn + 2.0, y_n_bottom + 9.0)
-label("m5", "gn", x_gn + 1.0, y_n_bottom + 7.0)
-rect("m2", rgn.start[0], rgn.start[1], rgn.start[2], gn_bus[1])
+# Rgn runs from the replica's drain strap to the gn bus, Rgp and Rgd stand beside the bank.
+rgn = Resistor(S["Rgn"]["w"], S["Rgn"]["l"], SEGMENTS["Rgn"], cs_right + 2.5, 1.8, horizontal=True)
 cuts("m1", *rgn.start)
-
-x_rep = rgn.start[2] + 5.8
-mrep_cs = Mos("nmos", S["Mrep_cs"]["w"], S["Mrep_cs"]["l"], S["Mrep_cs"]["ng"], x_rep, 8.5, gate="top",
-              extend=(1.5, 0), extend_upper=(x_rep - rgn.end[0], 0))
-rect("m2", mrep_cs.x1, mrep_cs.upper_y[0], mrep_cs.x2, mrep_cs.gate_y[1])
-mrep_cs.connect_gate()
+rect("m2", n_span[1], bus_n[0], rgn.start[2], bus_n[0] + 1.0)
 cuts("m1", *rgn.end)
-rect("m2", rgn.end[0], rgn.end[1], rgn.end[2], mrep_cs.upper_y[1])
-label("m2", "ib_cs", mrep_cs.x1 + 0.5, mrep_cs.gate_y[0] + 0.15)
-rect("m3", x_rep - 1.5, 0.1, x_rep - 0.9, mrep_cs.lower_y[1])
-cuts("m2", x_rep - 1.5, 0.1, x_rep - 0.9, 0.9)
-cuts("m2", x_rep - 1.5, mrep_cs.lower_y[0], x_rep - 0.9, mrep_cs.lower_y[1])
+rect("m2", mrep_cs.x1, mrep_cs.upper_y[0], rgn.end[2], mrep_cs.upper_y[1])
+rect("m2", rgn.end[0], mrep_cs.upper_y[0], rgn.end[2], rgn.end[3])
 
-rgp = Resistor(S["Rgp"]["w"], S["Rgp"]["l"], S["Rgp"]["segments"], x_rgp, Y_BANK + 1.0)
+x_rgp = bank_right + 3.0
+rgp = Resistor(S["Rgp"]["w"], S["Rgp"]["l"], SEGMENTS["Rgp"], x_rgp, Y_BANK + 1.0)
 stack("m1", "m3", rgp.start[0], rgp.start[1] - 0.9, rgp.start[2], rgp.start[3])
 rect("m3", rgp.start[0], y_csrf - 0.6, rgp.start[2], rgp.start[3])
 cuts("m3", rgp.start[0], y_csrf - 0.6, rgp.start[2], y_csrf + 0.6)
+rect("m4", mn_units[0].x1, y_csrf - 0.6, rgp.start[2] + 0.5, y_csrf + 0.6)
 stack("m1", "m5", rgp.end[0], rgp.end[1] - 0.9, rgp.end[2], rgp.end[3])
 rect("m5", bank_right, rgp.end[1] - 0.3, rgp.end[2], rgp.end[3])
+assert column_net[-1] == "gp", "Rgp meets the bank in a gp column"
 
-# Rgd continues the column from gp down to vss
-rgd = Resistor(S["Rgd"]["w"], S["Rgd"]["l"], S["Rgd"]["segments"], x_rgd, Y_BANK + 1.0)
+rgd = Resistor(S["Rgd"]["w"], S["Rgd"]["l"], SEGMENTS["Rgd"], x_rgp + SEGMENTS["Rgp"] * (S["Rgp"]["w"] + 0.3) + 0.6,
+               Y_BANK + 1.0)
 rect("m1", rgp.end[0], rgp.end[1], rgd.start[2], rgd.start[3])
 stack("m1", "m3", rgd.end[0], rgd.end[1] - 0.9, rgd.end[2], rgd.end[3])
 rect("m3", rgd.end[0], 0.1, rgd.end[2], rgd.end[3])
 cuts("m2", rgd.end[0], 0.1, rgd.end[2], 0.9)
 
 # RANGE SWITCH GATE
-rsw = Resistor(S["Rsw"]["w"], S["Rsw"]["l"], S["Rsw"]["segments"], bank_right + 4.0, y_sw + 0.4, horizontal=True)
-vsw = sw_parts[0].gate_y
+rsw = Resistor(S["Rsw"]["w"], S["Rsw"]["l"], SEGMENTS["Rsw"], bank_right + 4.0, y_sw + 0.4, horizontal=True)
+vsw = switch.gate_y
 rect("m1", rsw.start[0] - 0.17, vsw[0], rsw.start[2], rsw.start[3])
 cuts("m1", rsw.start[0] - 0.17, vsw[0], rsw.start[2], vsw[1])
 rect("m1", bank_right + 1.5, rsw.end[1], rsw.end[2], rsw.end[3])
 cuts("m1", bank_right + 1.5, rsw.end[1], bank_right + 2.6, rsw.end[3])
 label("m2", "range_h", bank_right + 2.0, (rsw.end[1] + rsw.end[3]) / 2)
 
-rect("m4", cs_left, y_csrf - 0.6, max(rgp.start[2], rgn.end[2]) + 0.5, y_csrf + 0.6)
-
 # RF INPUT TRUNK
-trunk_top = cxp[-1][3] - 1.0
-rect("tm1", TRUNK[0], 0, TRUNK[1], y_channel + 1.2)
-rect("tm2", TRUNK[0], cxp[0][1], TRUNK[1], trunk_top)
-for y in range(int(cxp[0][1]) + 1, int(y_channel) - 3, 8):
+trunk_top = cxp[3] - 1.0
+rect("tm1", TRUNK[0], 0, TRUNK[1], trunk_top)
+rect("tm2", TRUNK[0], cxp[1], TRUNK[1], trunk_top)
+for y in range(int(cxp[1]) + 1, int(trunk_top) - 3, 8):
     cuts("tm1", TRUNK[0], y, TRUNK[1], y + 3)
 label("tm1", "rf_in", (TRUNK[0] + TRUNK[1]) / 2, 1)
 
