@@ -12,12 +12,13 @@ CONV_TONES_GHZ := 0.5:0.51 1:1.01 1.5:1.51 2:2.01
 PLOT_JOBS ?= 3
 VALUES ?= build/signoff/golnt/spec/values.csv
 RUN ?=
+RC_CORNERS := tt ss_hot
 PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings folding two-tone im3 clean
+.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings folding two-tone im3 rc-check clean
 
 all: layout sim
 
@@ -119,6 +120,19 @@ folding:
 # Outside CI: one two-tone point in range L on the extracted core at tt, about 25 minutes.
 two-tone: layout
 	signoff sim $(CHECKS) two_tone --corner tt --out build/two_tone
+
+# Outside CI: an RC extraction of the drawn core, the resistance of each feed that carries
+# uncancelled signal, and the NF estimate on that netlist at RC_CORNERS, two runs at a time.
+# The trim bench exits 1 while the nf rows miss, so its exit code is only listed.
+rc-check: layout $(MODEL)
+	@mkdir -p build/rc_check
+	signoff extract checks/lnta_core_rc.toml
+	cp build/extracted/lnta_core.spice build/rc_check/lnta_core.spice
+	$(PYTHON) -m golnt.feeds build/rc_check/lnta_core.spice
+	@for corner in $(RC_CORNERS); do echo $$corner; done | \
+	xargs -P 2 -I CORNER sh -c 'signoff sim checks/golnt_rc.toml trim --corner CORNER --samples 0 -j 1 \
+		--out build/rc_check/trim_CORNER > build/rc_check/trim_CORNER.txt 2>&1; echo "trim CORNER exit $$?"'
+	@grep -h "^trim" build/rc_check/trim_*.txt
 
 clean:
 	rm -rf build

@@ -274,6 +274,7 @@ mn = Mos("nmos", S["Mn"]["w"], S["Mn"]["l"], S["Mn"]["ng"], x_cg, y_mn, gate="to
          extend=(0, TRUNK[1] - x_cg - span(S["Mn"]["ng"])), extend_upper=(0, 0))
 mn.connect_gate()
 stack("m2", "tm1", TRUNK[0] + 0.5, mn.lower_y[0] - 0.5, TRUNK[1] - 0.5, mn.lower_y[1] + 0.5)
+stack("m2", "m4", mn.x1, mn.lower_y[0], TRUNK[0] + 0.5, mn.lower_y[1])  # source strap tripled for rf_in
 
 cg_finger = S["Mn"]["w"] / S["Mn"]["ng"]
 x_dummy_inner = x_cg - 0.7 - span(2)
@@ -507,9 +508,9 @@ for x in [X_TIE + 1 + 4 * i for i in range(int((cs_right - X_TIE - 2) // 4) + 1)
 rect("m3", X_TIE, p_left.upper_y[0], X_TIE + 0.6, y_cs_ntap + 0.9)
 cuts("m2", X_TIE, p_left.upper_y[0], X_TIE + 0.6, p_left.upper_y[1])
 cuts("m2", X_TIE, y_cs_ntap + 0.1, X_TIE + 0.6, y_cs_ntap + 0.9)
-rect("m3", 128.0, y_cs_ntap + 0.1, 128.8, y_vdd + 0.95)
-cuts("m2", 128.0, y_cs_ntap + 0.1, 128.8, y_cs_ntap + 0.9)
-cuts("m2", 128.0, y_vdd + 0.05, 128.8, y_vdd + 0.95)
+rect("m4", 128.0, y_cs_ntap + 0.1, 128.8, y_vdd + 0.95)
+stack("m2", "m4", 128.0, y_cs_ntap + 0.1, 128.8, y_cs_ntap + 0.9)
+stack("m2", "m4", 128.0, y_vdd + 0.05, 128.8, y_vdd + 0.95)
 
 # RANGE SWITCH
 # Drain strap on rf_in runs left into the trunk, source strap rises to the bank bar on TopMetal1.
@@ -526,12 +527,15 @@ stack("m2", "tm1", TRUNK[0] + 0.3, switch.lower_y[0] - 0.6, TRUNK[1] - 0.3, swit
 tap("ptap1", 126.0, y_cs_ntap, 1.0, switch.y2 - y_cs_ntap)
 rect("m1", 126.0, 0.5, 127.0, switch.y2)
 
-y_bar = (y_sw + 6.0, y_sw + 8.0)
+y_bar = (y_sw + 6.0, y_sw + 10.0)
 rect("tm1", switch.x1 - 0.3, y_bar[0], bank_right + 2.0, y_bar[1])
 label("tm1", "bank", switch.x1 + 1, sum(y_bar) / 2)
-for x in [switch.x1 + 0.5 + 6.0 * i for i in range(int((switch.x2 - switch.x1 - 2.5) // 6.0) + 1)]:
+risers = [switch.x1 + 0.5 + 3.0 * i for i in range(int((switch.x2 - switch.x1 - 2.5) // 3.0) + 1)]
+for x in risers:
     stack("m2", "tm1", x, switch.upper_y[0], x + 2.0, switch.upper_y[1] + 0.6)
-    rect("tm1", x, switch.upper_y[0], x + 2.0, y_bar[1])
+rect("tm1", risers[0], switch.upper_y[0], risers[-1] + 2.0, y_bar[1])
+stack("m2", "m3", TRUNK[1] - 0.15, switch.lower_y[0], switch.x2, switch.lower_y[1])  # drain strap doubled
+rect("m3", TRUNK[0] + 0.3, switch.lower_y[0], switch.x2, switch.lower_y[1])
 
 # COUPLING BANK
 # Bottom plates stay on the gate side and join down each column on Metal5. Top plates of the
