@@ -170,6 +170,8 @@ def feeds(devices):
         ("rf_in pin to fixed bank caps", ["rf_in"], plates(devices, "rf_in", "gn") + plates(devices, "rf_in", "gp")),
         ("rf_in pin to range switch", ["rf_in"], mos_ends(devices, switch_net, "rf_in")),
         ("range switch to switched caps", mos_ends(devices, switch_net, "bank"), plates(devices, "bank")),
+        ("vss pin to NMOS CS sources", ["vss"], mos_ends(devices, "gn", "vss")),
+        ("vdd pin to PMOS CS sources", ["vdd"], mos_ends(devices, "gp", "vdd")),
     ]
 
 

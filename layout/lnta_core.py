@@ -335,7 +335,6 @@ rect("m2", -3, y_vdd + 0.05, 130, y_vdd + 0.95)
 for x in range(-2, 126, 4):
     cuts("m1", x, y_vdd + 0.2, x + 2, y_vdd + 0.8)
 rect("m1", rbp.end[0], rbp.end[1], rbp.end[2], y_vdd + 0.5)
-label("m2", "vdd", 1, y_vdd + 0.5)
 
 y_ntap = mp.gate_y[1] + 0.9
 tap("ntap1", mp.x1, y_ntap, mp.x2 - mp.x1, 1)
@@ -498,7 +497,15 @@ for unit in mn_units:
 label("m4", "cs_rf", mn_units[0].x1 + 1, y_csrf)
 
 # CS SUPPLIES
+# The source straps of both rows are tripled on Metal3 and Metal4, and the vss and vdd pins sit
+# on them at the row centre, because the CS source current is signal. The rails feed the CG side.
 to_rail(X_TIE, sum(n_left.lower_y) / 2, X_TIE + 0.6)
+stack("m2", "m4", X_TIE + 0.8, n_left.lower_y[0], n_end.x2 + 0.8, n_left.lower_y[1])
+rect("m3", X_TIE, n_left.lower_y[0], X_TIE + 0.8, n_left.lower_y[1])
+stack("m2", "m4", X_TIE + 0.8, p_left.upper_y[0], p_right.x2 + 0.8, p_left.upper_y[1])
+rect("m3", X_TIE, p_left.upper_y[0], X_TIE + 0.8, p_left.upper_y[1])
+label("m4", "vss", x_centre, sum(n_left.lower_y) / 2)
+label("m4", "vdd", x_centre, sum(p_left.upper_y) / 2)
 y_cs_ntap = mp_units[0].y2 + 3.5
 tap("ntap1", X_TIE, y_cs_ntap, cs_right - X_TIE, 1)
 rect("nwell", X_TIE - 0.6, y_p - 0.6, cs_right + 0.6, y_cs_ntap + 1.4)
@@ -654,6 +661,5 @@ rect("m2", -3, 0.05, right, 0.95)
 tap("ptap1", -3, 0, right + 3, 1)
 for x in range(-2, int(right) - 2, 4):
     cuts("m1", x, 0.2, x + 2, 0.8)
-label("m2", "vss", 1, 0.5)
 
 layout.write(sys.argv[1])

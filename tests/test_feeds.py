@@ -34,6 +34,9 @@ Rw8 vbn__p1 vbn__g1 10
 Rw9 vbp__p1 vbp__g1 12
 Rw10 xp__p1 xp__s1 1.5
 Rw11 bank__l1 bank__l2 0.8
+Rw12 vss vss__a 0.4
+Rw13 vdd vdd__a 0.3
+Rw14 vdd__a vdd__b 5
 .ends lnta_core
 """
 
@@ -82,6 +85,8 @@ def test_core_feeds(tmp_path):
     assert rows["Cxp plate to Mp sources"][1] == pytest.approx(1.5)
     assert rows["rf_in pin to fixed bank caps"][1] == pytest.approx(0.0, abs=1e-5)
     assert rows["range switch to switched caps"][2] == pytest.approx(0.8)
+    assert rows["vss pin to NMOS CS sources"] == pytest.approx((2, 0.4, 0.4, 0.4))
+    assert rows["vdd pin to PMOS CS sources"][1] == pytest.approx(0.3)
 
 
 def test_main_prints_table(tmp_path, capsys):
