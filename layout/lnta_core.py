@@ -432,6 +432,7 @@ column_net = [GATE_NET[name] for name in BANK[0]]
 assert all(GATE_NET[name] == net for row in BANK for name, net in zip(row, column_net)), "one gate net a column"
 
 X_BANK, GAP = 136.0, 4.0
+DROP = 4.0  # width of the Metal5 drops from the bank columns
 BANK_PITCH = BANK_UNIT + GAP
 x_column = [X_BANK + column * BANK_PITCH + BANK_UNIT / 2 for column in range(len(BANK[0]))]
 bank_right = X_BANK + len(BANK[0]) * BANK_PITCH - GAP
@@ -590,25 +591,32 @@ rect("m1", rbank.end[0], y_bar[0], rbank.end[2] + 1.2, rbank.end[3])
 stack("m1", "tm1", rbank.end[0], y_bar[0], rbank.end[2] + 1.2, y_bar[1])
 
 # CS GATE BUSES
-# Each bus is Metal2 to Metal4 along its row's gate straps, with Metal4 carried on to the drops.
-# Every column drops its bottom plates on Metal5 straight onto its row's bus: gp onto the PMOS
-# bus above its row, gn past both rows onto the NMOS bus below, inside the middle of the row.
+# Each bus is Metal2 along its row's gate straps, doubled on Metal3 and Metal4 on its outer part
+# only, to keep it 1 um from the source straps that run beside it on the same metals. Metal4 is
+# carried on to the drops. Every column drops its bottom plates on Metal5 straight onto its
+# row's bus: gp onto the PMOS bus above its row, gn past both rows onto the NMOS bus below,
+# inside the middle of the row.
 bus_n = (y_n - 3.0, y_n - 0.2)
 bus_p = (mp_units[0].gate_y[0], mp_units[0].y2 + 3.0)
+upper_n = (bus_n[0], y_n - 1.1)
+upper_p = (mp_units[0].y2 + 1.1, bus_p[1])
 drops = {"gn": [], "gp": []}
 for column, net in enumerate(column_net):
     x = x_column[column]
     if net == "gn":
         x += 5.0 if x < x_centre else -5.0
     drops[net].append(x)
-n_span = (min(mn_units[0].gate_x[0], min(drops["gn"]) - 3.0), max(mn_units[-1].gate_x[1], max(drops["gn"]) + 3.0))
-stack("m2", "m4", n_span[0], bus_n[0], n_span[1], bus_n[1])
-stack("m2", "m4", mp_units[0].gate_x[0], bus_p[0], mp_units[-1].gate_x[1], bus_p[1])
-rect("m4", min(drops["gp"]) - 3.0, bus_p[0], max(drops["gp"]) + 3.0, bus_p[1])
-for net, bus in (("gn", bus_n), ("gp", bus_p)):
+n_span = (min(mn_units[0].gate_x[0], min(drops["gn"]) - DROP / 2), max(mn_units[-1].gate_x[1], max(drops["gn"]) + DROP / 2))
+p_span = (mp_units[0].gate_x[0], mp_units[-1].gate_x[1])
+rect("m2", n_span[0], bus_n[0], n_span[1], bus_n[1])
+stack("m2", "m4", n_span[0], upper_n[0], n_span[1], upper_n[1])
+rect("m2", p_span[0], bus_p[0], p_span[1], bus_p[1])
+stack("m2", "m4", p_span[0], upper_p[0], p_span[1], upper_p[1])
+rect("m4", min(drops["gp"]) - DROP / 2, upper_p[0], max(drops["gp"]) + DROP / 2, upper_p[1])
+for net, bus in (("gn", upper_n), ("gp", upper_p)):
     for x in drops[net]:
-        rect("m5", x - 3.0, bus[0], x + 3.0, Y_BANK)
-        cuts("m4", x - 3.0, bus[0], x + 3.0, bus[1])
+        rect("m5", x - DROP / 2, bus[0], x + DROP / 2, Y_BANK)
+        cuts("m4", x - DROP / 2, bus[0], x + DROP / 2, bus[1])
     label("m5", net, drops[net][0], Y_BANK - 2.0)
 
 # CS GATE BIAS
