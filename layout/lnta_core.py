@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -40,7 +41,6 @@ SIZES = {
     "Rgd": dict(w=0.5, l=291),
 }
 SEGMENTS = {"Rfp": 5, "Rdn": 12, "Rsw": 4, "Rbank": 4, "Rgn": 8, "Rgp": 4, "Rgd": 12}  # long rppd drawn folded
-BANK_UNIT = 20.0  # switched caps are drawn as squares of this side
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -210,8 +210,9 @@ class Resistor:
     """An rppd drawn as straight segments in series, with start and end its free heads on Metal1."""
 
     def __init__(self, w, l, segments, x, y, horizontal=False, pitch=0.3, first_joint="far"):
-        lengths = [round(l / segments, 2)] * (segments - 1)
-        lengths.append(round(l - sum(lengths), 3))
+        # Equal segments, because unequal ends break the salicide block rules (Sal.d). LVS
+        # compares no resistor body, and the total is within 10 nm a segment.
+        lengths = [round(l / segments, 2)] * segments
         self.heads = []
         step = w + pitch
         for index, length in enumerate(lengths):
@@ -301,21 +302,22 @@ rect("m4", 28.0, axis - 0.6, mp.x2, axis + 0.6)
 label("m4", "cg_rf", 60, axis)
 
 # SOURCE RESISTOR ARRAY
-# Rbn and the thirteen Rrep units form one row of equal segments under the Mn row, with a
+# Rbn and the Rrep units form one row of equal segments under the Mn row, with a
 # shorted dummy at each end. Rbn sits beside the chain's Mrep end.
 pitch_r = S["Rbn"]["w"] + 0.3
-x_array = mrep.x1 - 13 * pitch_r + 0.3
+chain = S["Rrep"]["count"]
+x_array = mrep.x1 - chain * pitch_r + 0.3
 y_array = 2.5
 rrep = Resistor(S["Rrep"]["w"], S["Rrep"]["l"] * S["Rrep"]["count"], S["Rrep"]["count"], x_array + pitch_r, y_array)
 rect("m1", rrep.start[0], 0.5, rrep.start[2], rrep.start[3])
 cuts("m1", *rrep.end)
 rect("m2", mrep.x1 + 0.1, rrep.end[1], mrep.x2 - 0.1, mrep.lower_y[1])
-rbn = Resistor(S["Rbn"]["w"], S["Rbn"]["l"], 1, x_array + 14 * pitch_r, y_array)
+rbn = Resistor(S["Rbn"]["w"], S["Rbn"]["l"], 1, x_array + (chain + 1) * pitch_r, y_array)
 rect("m1", rbn.start[0], 0.5, rbn.start[2], rbn.start[3])
 cuts("m1", rbn.end[2] - 2.0, rbn.end[1], rbn.end[2], rbn.end[3])
 rect("m2", rbn.end[2] - 2.0, rbn.end[1], rbn.end[2], mn.lower_y[1])
 assert rbn.end[2] - 2.0 > x_cg + 0.3, "Rbn must reach the Mn source strap"
-for index in (0, 15):
+for index in (0, chain + 2):
     dummy = Resistor(S["Rbn"]["w"], S["Rbn"]["l"], 1, x_array + index * pitch_r, y_array)
     outer = dummy.start[0] if index == 0 else dummy.start[2] - 0.3
     rect("m1", outer, 0.5, outer + 0.3, dummy.end[3])
@@ -425,9 +427,14 @@ BANK = [
     ["Cp_sw", "Cn_fix", "Cp_fix", "Cn_sw", "Cp_sw"],
 ]
 GATE_NET = {"Cn_sw": "gn", "Cn_fix": "gn", "Cp_sw": "gp", "Cp_fix": "gp"}
-for name in ("Cn_sw", "Cp_sw"):
-    slots = sum(row.count(name) for row in BANK)
-    assert abs(slots * BANK_UNIT ** 2 - sum(part["w"] * part["l"] for part in S[name])) < 1e-6, f"{name} slots"
+
+# Every switched slot holds one square unit. Its side shares the switched area among the slots,
+# and LVS, which merges parallel caps, allows each part 1% off its schematic area.
+slots = {name: sum(row.count(name) for row in BANK) for name in ("Cn_sw", "Cp_sw")}
+area = {name: sum(part["w"] * part["l"] for part in S[name]) for name in slots}
+BANK_UNIT = round(math.sqrt(sum(area.values()) / sum(slots.values())), 2)
+for name in slots:
+    assert abs(slots[name] * BANK_UNIT ** 2 / area[name] - 1) < 0.008, f"{name} needs other slot counts"
 column_net = [GATE_NET[name] for name in BANK[0]]
 assert all(GATE_NET[name] == net for row in BANK for name, net in zip(row, column_net)), "one gate net a column"
 
@@ -436,12 +443,22 @@ DROP = 4.0  # width of the Metal5 drops from the bank columns
 BANK_PITCH = BANK_UNIT + GAP
 x_column = [X_BANK + column * BANK_PITCH + BANK_UNIT / 2 for column in range(len(BANK[0]))]
 bank_right = X_BANK + len(BANK[0]) * BANK_PITCH - GAP
+x_centre = x_column[len(BANK[0]) // 2]
+CS_PITCH = span(S["MN"]["ng"]) + 1.45
+
+# Each column drops its bottom plates on Metal5 onto its CS row's gate bus. gn drops land
+# between the outer NMOS unit centres, with a jog under the bank where the column lies outside.
+drops = {"gn": [], "gp": []}
+for column, net in enumerate(column_net):
+    x = x_column[column]
+    if net == "gn":
+        x += 5.0 if x < x_centre else -5.0
+        x = min(max(x, x_centre - 1.5 * CS_PITCH), x_centre + 1.5 * CS_PITCH)
+    drops[net].append((column, x))
 
 # CS ROWS
 # Four units a row under the middle bank column, at one pitch. NMOS row: dummy, units, dummy,
 # Mrep_cs, dummy. PMOS row: dummy, units, dummy. Dummies keep the units' own gap.
-CS_PITCH = span(S["MN"]["ng"]) + 1.45
-x_centre = x_column[len(BANK[0]) // 2]
 centres = [x_centre + (index - 1.5) * CS_PITCH for index in range(4)]
 
 
@@ -538,7 +555,9 @@ rect("m1", 126.0, 0.5, 127.0, switch.y2)
 y_bar = (y_sw + 6.0, y_sw + 12.0)
 rect("tm1", switch.x1 - 0.3, y_bar[0], bank_right + 2.0, y_bar[1])
 label("tm1", "bank", switch.x1 + 1, sum(y_bar) / 2)
+# Risers keep clear of the Metal5 drops that cross the switch.
 risers = [switch.x1 + 0.5 + 3.0 * i for i in range(int((switch.x2 - switch.x1 - 2.5) // 3.0) + 1)]
+risers = [x for x in risers if all(abs(x + 1.0 - drop) > DROP / 2 + 1.5 for column, drop in drops["gn"] + drops["gp"])]
 for x in risers:
     stack("m2", "tm1", x, switch.upper_y[0], x + 2.0, switch.upper_y[1] + 0.6)
 rect("tm1", risers[0], switch.upper_y[0], risers[-1] + 2.0, y_bar[1])
@@ -600,24 +619,22 @@ bus_n = (y_n - 3.0, y_n - 0.2)
 bus_p = (mp_units[0].gate_y[0], mp_units[0].y2 + 3.0)
 upper_n = (bus_n[0], y_n - 1.1)
 upper_p = (mp_units[0].y2 + 1.1, bus_p[1])
-drops = {"gn": [], "gp": []}
-for column, net in enumerate(column_net):
-    x = x_column[column]
-    if net == "gn":
-        x += 5.0 if x < x_centre else -5.0
-    drops[net].append(x)
-n_span = (min(mn_units[0].gate_x[0], min(drops["gn"]) - DROP / 2), max(mn_units[-1].gate_x[1], max(drops["gn"]) + DROP / 2))
+n_span = (mn_units[0].gate_x[0], mn_units[-1].gate_x[1])
 p_span = (mp_units[0].gate_x[0], mp_units[-1].gate_x[1])
 rect("m2", n_span[0], bus_n[0], n_span[1], bus_n[1])
 stack("m2", "m4", n_span[0], upper_n[0], n_span[1], upper_n[1])
 rect("m2", p_span[0], bus_p[0], p_span[1], bus_p[1])
 stack("m2", "m4", p_span[0], upper_p[0], p_span[1], upper_p[1])
-rect("m4", min(drops["gp"]) - DROP / 2, upper_p[0], max(drops["gp"]) + DROP / 2, upper_p[1])
+gp_x = [x for column, x in drops["gp"]]
+rect("m4", min(gp_x) - DROP / 2, upper_p[0], max(gp_x) + DROP / 2, upper_p[1])
 for net, bus in (("gn", upper_n), ("gp", upper_p)):
-    for x in drops[net]:
-        rect("m5", x - DROP / 2, bus[0], x + DROP / 2, Y_BANK)
+    for column, x in drops[net]:
+        jog = (Y_BANK - 1.6 - DROP, Y_BANK - 1.6)  # 1 um under the plates of the next column
+        rect("m5", x - DROP / 2, bus[0], x + DROP / 2, jog[1])
+        rect("m5", min(x, x_column[column]) - DROP / 2, jog[0], max(x, x_column[column]) + DROP / 2, jog[1])
+        rect("m5", x_column[column] - DROP / 2, jog[0], x_column[column] + DROP / 2, Y_BANK)
         cuts("m4", x - DROP / 2, bus[0], x + DROP / 2, bus[1])
-    label("m5", net, drops[net][0], Y_BANK - 2.0)
+    label("m5", net, drops[net][0][1], Y_BANK - 2.0)
 
 # CS GATE BIAS
 # Rgn runs from the replica's drain strap to the gn bus, Rgp and Rgd stand beside the bank.
@@ -657,7 +674,7 @@ label("m2", "range_h", bank_right + 2.0, (rsw.end[1] + rsw.end[3]) / 2)
 # RF INPUT TRUNK
 trunk_top = cxp[3] - 1.0
 rect("tm1", TRUNK[0], 0, TRUNK[1], trunk_top)
-rect("tm2", TRUNK[0], cxp[1], TRUNK[1], trunk_top)
+rect("tm2", TRUNK[0], cxp[1], TRUNK[1], max(trunk_top, y_rf[1]))
 for y in range(int(cxp[1]) + 1, int(trunk_top) - 3, 8):
     cuts("tm1", TRUNK[0], y, TRUNK[1], y + 3)
 label("tm1", "rf_in", (TRUNK[0] + TRUNK[1]) / 2, 1)
