@@ -137,6 +137,12 @@ def mos_gates(devices, net, kinds=MOS):
     return [nodes[1] for name, kind, nodes in devices if kind in kinds and net_of(nodes[1]) == net]
 
 
+def cg_gates(devices, gate_net, source_net):
+    """Gate nodes of the transistors whose gate is on gate_net and one end on source_net."""
+    return [nodes[1] for name, kind, nodes in devices if kind in MOS and net_of(nodes[1]) == gate_net
+            and source_net in (net_of(nodes[0]), net_of(nodes[2]))]
+
+
 def mos_ends(devices, gate_net, net):
     """Drain or source nodes on net of the transistors whose gate is on gate_net."""
     return [node for name, kind, nodes in devices if kind in MOS and net_of(nodes[1]) == gate_net
@@ -162,8 +168,8 @@ def feeds(devices):
     return [
         ("gn plates to NMOS CS gates", plates(devices, "gn"), mos_gates(devices, "gn", {"sg13_lv_nmos"})),
         ("gp plates to PMOS CS gates", plates(devices, "gp"), mos_gates(devices, "gp", {"sg13_lv_pmos"})),
-        ("Cbn plate to Mn gates", plates(devices, "vbn"), mos_gates(devices, "vbn")),
-        ("Cbp plate to Mp gates", plates(devices, "vbp"), mos_gates(devices, "vbp")),
+        ("Cbn plate to Mn gates", plates(devices, "vbn"), cg_gates(devices, "vbn", "rf_in")),
+        ("Cbp plate to Mp gates", plates(devices, "vbp"), cg_gates(devices, "vbp", "xp")),
         ("rf_in pin to Mn sources", ["rf_in"], mos_ends(devices, "vbn", "rf_in")),
         ("rf_in pin to Cxp", ["rf_in"], plates(devices, "rf_in", "xp")),
         ("Cxp plate to Mp sources", plates(devices, "xp", "rf_in"), mos_ends(devices, "vbp", "xp")),

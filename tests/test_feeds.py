@@ -22,6 +22,7 @@ X8 rf_in__s2 xbank_vsw bank__l1 vss__a sg13_lv_nmos w=5u l=0.13u
 X9 rf_in__a xp__p1 cap_cmim l=70u w=70u
 X10 vbp__p1 vdd__b cap_cmim l=40u w=40u
 X11 cg_rf__a vbp__g1 xp__s1 vdd__a sg13_lv_pmos w=5u l=0.13u
+X12 vbp__o vbn__g2 offset__a vss__a sg13_lv_nmos w=0.62u l=0.13u
 Rw0 gn__p1 gn__p2 2
 Rw1 gn__p1 gn__m 1
 Rw2 gn__m gn__g1 4
@@ -35,6 +36,7 @@ Rw9 vbp__p1 vbp__g1 12
 Rw10 xp__p1 xp__s1 1.5
 Rw11 bank__l1 bank__l2 0.8
 Rw12 vss vss__a 0.4
+Rw15 vbn__p1 vbn__g2 50
 Rw13 vdd vdd__a 0.3
 Rw14 vdd__a vdd__b 5
 .ends lnta_core
@@ -77,7 +79,7 @@ def test_core_feeds(tmp_path):
     # plates 2 ohm apart: 2 || 0 then 1 ohm, then 4 ohm to each finger
     assert rows["gn plates to NMOS CS gates"] == pytest.approx((2, 3.0, 5.0, 5.0))
     assert rows["gp plates to PMOS CS gates"] == pytest.approx((1, 3.5, 3.5, 3.5))
-    assert rows["Cbn plate to Mn gates"][1] == pytest.approx(10.0)
+    assert rows["Cbn plate to Mn gates"] == pytest.approx((1, 10.0, 10.0, 10.0))
     assert rows["Cbp plate to Mp gates"][1] == pytest.approx(12.0)
     assert rows["rf_in pin to Mn sources"][1] == pytest.approx(6.0)
     assert rows["rf_in pin to range switch"][1] == pytest.approx(2.0)
