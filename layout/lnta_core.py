@@ -12,35 +12,36 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 # Sizes in um as in the four netlists. LVS merges the parallel parts and series segments back.
 SIZES = {
     # lnta_cg
-    "Mn": dict(w=100, l=0.13, ng=26),
-    "Mp": dict(w=90, l=0.13, ng=18),
-    "Mrep_cg": dict(w=7.69, l=0.13, ng=2),
+    "Mn": dict(w=61.6, l=0.13, ng=20),
+    "Mp": dict(w=55, l=0.13, ng=11),
+    "Mrep_cg": dict(w=6.16, l=0.13, ng=2),
     "Rbn": dict(w=4.8, l=6.7),
     "Rbp": dict(w=4.8, l=6.7),
-    "Rrep": dict(w=4.8, l=6.7, count=13),
+    "Rrep": dict(w=4.8, l=6.7, count=10),
     "Rfn": dict(w=0.5, l=39),
-    "Rfp": dict(w=0.5, l=129),
-    "Rdn": dict(w=0.5, l=288),
+    "Rfp": dict(w=0.5, l=77),
+    "Moffset": dict(w=0.62, l=0.13, ng=1),
+    "Roffset": dict(w=0.5, l=73),
     "Cbn": dict(w=40, l=40),
     "Cbp": dict(w=40, l=40),
     "Cxp": dict(w=70, l=70),
     # coupling_bank
     "Cn_fix": dict(w=8, l=8),
     "Cp_fix": dict(w=10, l=10),
-    "Msw": dict(w=120, l=0.13, ng=24),
+    "Msw": dict(w=240, l=0.13, ng=48),
     "Rsw": dict(w=0.5, l=78),
     "Rbank": dict(w=0.5, l=97),
-    "Cn_sw": [dict(w=40, l=40), dict(w=20, l=20)],
-    "Cp_sw": [dict(w=40, l=40), dict(w=40, l=40)],
+    "Cn_sw": [dict(w=40, l=40), dict(w=45, l=45)],
+    "Cp_sw": [dict(w=54, l=54), dict(w=54, l=54)],
     # lnta_cs and lnta_cs_unit
     "MN": dict(w=37.5, l=0.13, ng=15),
-    "MP": dict(w=24, l=0.13, ng=6),
+    "MP": dict(w=28, l=0.13, ng=7),
     "Mrep_cs": dict(w=2.5, l=0.13, ng=1),
     "Rgn": dict(w=0.5, l=194),
     "Rgp": dict(w=0.5, l=97),
     "Rgd": dict(w=0.5, l=291),
 }
-SEGMENTS = {"Rfp": 5, "Rdn": 12, "Rsw": 4, "Rbank": 4, "Rgn": 8, "Rgp": 4, "Rgd": 12}  # long rppd drawn folded
+SEGMENTS = {"Rfp": 3, "Roffset": 3, "Rsw": 4, "Rbank": 4, "Rgn": 8, "Rgp": 4, "Rgd": 12}  # long rppd drawn folded
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -391,12 +392,31 @@ rect("m2", rfn.end[0], mrep.upper_y[0], mrep.x1, mrep.upper_y[1])
 assert rfn.end[2] + 0.3 < x_dummy_outer, "Rfn runs into the replica's dummy"
 
 # VBP BIAS
-rdn = Resistor(S["Rdn"]["w"], S["Rdn"]["l"], SEGMENTS["Rdn"], 1.5, 16.8, horizontal=True)
-rect("m1", -2.5, rdn.start[1], rdn.start[2], rdn.start[3])
-rect("m1", -2.5, 0.5, -1.5, rdn.start[3])
-rect("m1", 0.4, rdn.end[1], rdn.end[2], rdn.end[3])
-rect("m1", 0.4, mp.gate_y[0], 0.85, rdn.end[3])
-cuts("m1", 0.4, mp.gate_y[0], 0.85, mp.gate_y[1])
+# Moffset sits on the vbn bus left of the Cbn column, with Roffset below it. Its single narrow
+# finger is too short for strap halves, so both diffusions leave downward on Metal1.
+roffset = Resistor(S["Roffset"]["w"], S["Roffset"]["l"], SEGMENTS["Roffset"], 4.0, 11.0, horizontal=True)
+rect("m1", roffset.start[0], 0.5, roffset.start[2], roffset.start[3])
+x_offset = roffset.end[2] + 2.5
+y_offset = mn.y2 - S["Moffset"]["w"]
+moffset = place("nmos", dict(w=f'{S["Moffset"]["w"]}u', l=f'{S["Moffset"]["l"]}u', ng=S["Moffset"]["ng"]),
+                x_offset, y_offset)
+source, drain = [x_offset + um(box.center().x) for box in shapes_of(moffset, "m1")]
+gate = sum(x_offset + um(box.left) + x_offset + um(box.right) for box in shapes_of(moffset, "gatpoly")) / 2
+rect("gatpoly", gate - 0.165, mn.y2 + 0.10, gate + 0.165, mn.y2 + 0.55)
+rect("cont", gate - 0.08, mn.y2 + 0.25, gate + 0.08, mn.y2 + 0.41)
+rect("m1", gate - 0.2, mn.gate_y[0], gate + 0.2, mn.gate_y[1])
+cuts("m1", gate - 0.145, mn.gate_y[0], gate + 0.145, mn.gate_y[1])
+rect("m2", gate - 0.145, mn.gate_y[0], x_vbn_tm2, mn.gate_y[1])
+rect("m1", source - 0.08, y_offset - 0.9, source + 0.08, y_offset + 0.3)
+cuts("m1", source - 0.145, y_offset - 0.9, source + 0.145, y_offset - 0.6)
+rect("m2", roffset.end[0], y_offset - 0.9, source + 0.145, y_offset - 0.6)
+cuts("m1", *roffset.end)
+rect("m2", roffset.end[0], roffset.end[1], roffset.end[2], y_offset - 0.6)
+rect("m1", drain - 0.08, y_offset - 1.7, drain + 0.08, y_offset + 0.3)
+cuts("m1", drain - 0.145, y_offset - 1.7, drain + 0.145, y_offset - 1.4)
+rect("m3", drain - 0.3, y_offset - 1.7, drain + 0.3, mp.gate_y[1])
+cuts("m2", drain - 0.3, y_offset - 1.7, drain + 0.3, y_offset - 1.4)
+cuts("m2", drain - 0.3, mp.gate_y[0], drain + 0.3, mp.gate_y[1])
 rect("m2", 0.4, mp.gate_y[0], mp.x2, mp.gate_y[1])
 label("m2", "vbp", 60, (mp.gate_y[0] + mp.gate_y[1]) / 2)
 
