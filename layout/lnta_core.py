@@ -572,7 +572,7 @@ stack("m2", "tm1", TRUNK[0] + 0.3, switch.lower_y[0] - 0.6, TRUNK[1] - 0.3, swit
 tap("ptap1", 126.0, y_cs_ntap, 1.0, switch.y2 - y_cs_ntap)
 rect("m1", 126.0, 0.5, 127.0, switch.y2)
 
-y_bar = (y_sw + 6.0, y_sw + 12.0)
+y_bar = (y_sw + 6.0, y_sw + 8.0)  # TopMetal1 alone: a wider or doubled bar adds 5 to 11 fF
 rect("tm1", switch.x1 - 0.3, y_bar[0], bank_right + 2.0, y_bar[1])
 label("tm1", "bank", switch.x1 + 1, sum(y_bar) / 2)
 # Risers keep clear of the Metal5 drops that cross the switch.
@@ -608,7 +608,7 @@ for column, x in enumerate(x_column):
     switched = [row for row in range(len(BANK)) if BANK[row][column].endswith("_sw")]
     assert switched == list(range(len(switched))), "switched units fill each column from the bar up"
     rect("tm2", x - 3.0, y_bar[0], x + 3.0, caps[switched[-1], column][1][3] - 1.0)
-cuts("tm1", switch.x1, y_bar[0], x_column[-1] + 3.0, y_bar[1])  # bar doubled on TopMetal2
+    cuts("tm1", x - 3.0, y_bar[0], x + 3.0, y_bar[1])
 for row, names in enumerate(BANK):
     if all(name.endswith("_sw") for name in names):
         y_row = Y_BANK + row * BANK_PITCH + BANK_UNIT / 2
