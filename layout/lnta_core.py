@@ -173,13 +173,12 @@ class Mos:
         depth = 0.36 * (strap_rows - 1)
         poly, metal = (0.10, 0.55 + depth), (0.20, 0.50 + depth + 0.14 * (strap_rows - 1))
         rows = [(0.25 + 0.36 * row, 0.41 + 0.36 * row) for row in range(strap_rows)]
-        if gate == "top":
-            edge = self.y2
-            place_y = lambda pair: (edge + pair[0], edge + pair[1])  # noqa: E731
-        else:
-            edge = self.y1
-            place_y = lambda pair: (edge - pair[1], edge - pair[0])  # noqa: E731
-        poly, metal, rows = place_y(poly), place_y(metal), [place_y(row) for row in rows]
+        edge = self.y2 if gate == "top" else self.y1
+
+        def away(pair):
+            return (edge + pair[0], edge + pair[1]) if gate == "top" else (edge - pair[1], edge - pair[0])
+
+        poly, metal, rows = away(poly), away(metal), [away(row) for row in rows]
         rect("gatpoly", g1 - 0.1, poly[0], g2 + 0.1, poly[1])
         count = max(1, int((g2 - g1 + 0.2 - 0.14 + 0.2) // 0.36))
         start = (g1 + g2) / 2 - (count * 0.36 - 0.2) / 2

@@ -194,6 +194,7 @@ failed is on the pending list `signoff/pending`.
 | `make` | draws the LNTA core, then runs every bench once at the typical corner through `signoff sim` and prints its figures (`CORNER=ss_hot make` for another corner) |
 | `make layout` | draws the LNTA core into `build/gds/lnta_core.gds` with `layout/lnta_core.py` |
 | `make picture` | renders the drawn core into `doc/lnta_core.png` |
+| `make rc-check` | outside CI: an RC extraction of the drawn core, the resistance of each feed that carries signal, and the NF estimate on it at tt and ss_hot |
 | `make crossings` | outside CI: the shortest bench of each block at the four crossing corners, results in `doc/design_notes.rst` |
 | `make folding` | outside CI: the mixer-input shunts and noise folding of the running switches against the noise estimate |
 | `make two-tone` | outside CI: one transistor two-tone point in range L at tt, -25 dBm per tone |
