@@ -382,6 +382,147 @@ Drawn core
   same to the printed digits (27.69, 15.1, 12.59 dB and 15.46 mW against
   27.69, 15.1, 12.58 dB and 15.46 mW, conv at tt on the extracted core).
 
+- The core was redrawn after the review of the drawn core (findings 20 to
+  23). The CS rows sit under the middle column of the bank, four units a
+  row at a 9.4 um pitch. The NMOS row holds a dummy, the units, a dummy,
+  Mrep_cs and a dummy, and the PMOS row a dummy, the units and a dummy.
+  Every dummy keeps the units' own gap (1.45 um in the NMOS row, 5.53 um in
+  the PMOS row). Each CS gate strap has two contact rows under 0.8 um of
+  Metal1, with vias along its whole length onto a Metal2 bus that is
+  doubled on Metal3 and Metal4 on its outer part. The bank is five columns
+  of three slots, P N P N P, with the fixed pair in unit slots in the
+  middle of the top row, where a TopMetal2 strap from the trunk feeds it.
+  Each column drops its bottom plates on Metal5 straight onto its own
+  row's bus, and the gn drops land inside the NMOS row. Mrep_cg continues
+  the Mn row at the Mn finger width between shorted dummies, and Rbn is
+  one segment of the Rrep row, which ends in a shorted dummy at each side.
+  The script writes out the two rows and the bank's slots.
+- We measure a feed as the resistance between node groups of the
+  RC-extracted netlist, with the sources shorted, to each end alone and to
+  all ends together (``golnt/feeds.py``, nodal analysis). ``make rc-check``
+  extracts the core through ``checks/lnta_core_rc.toml``, prints the feeds
+  and runs the trim bench at tt and ss_hot on the whole circuit through
+  ``checks/golnt_rc.toml``. On the drawing of cc70773 it gives the review's
+  25 ohm on gn and 9 ohm on gp. On the final drawing (8344070, the core
+  sizes of wip-core c5fce55) every CS gate finger is under 3 ohm from its
+  bank plates, and the mean finger sees 1.49 ohm on gn and 2.25 ohm on gp
+  (29.6 and 15.6 ohm on cc70773).
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 46 27 27
+
+     * - Feed, ohm (all ends together / worst end)
+       - cc70773
+       - 8344070
+     * - gn plates to the NMOS CS gates
+       - 25.3 / 33.4
+       - 0.90 / 1.52
+     * - gp plates to the PMOS CS gates
+       - 9.2 / 19.7
+       - 0.95 / 2.30
+     * - rf_in pin to the fixed caps
+       - 1.32 / 1.44
+       - 0.63 / 0.77
+     * - rf_in pin to the range switch
+       - 1.56 / 4.89
+       - 1.04 / 4.56
+     * - range switch to the switched caps
+       - 1.76 / 1.98
+       - 0.90 / 1.09
+     * - rf_in pin to the Mn sources
+       - 2.11 / 7.04
+       - 1.52 / 6.36
+     * - Cbn plate to the Mn gates
+       - 20.8
+       - 21.9
+     * - Cbp plate to the Mp gates
+       - 32.1
+       - 33.8
+     * - vss pin to the NMOS CS sources
+       - 11.9 / 21.3
+       - 0.52 / 7.88
+     * - vdd pin to the PMOS CS sources
+       - 21.8 / 26.7
+       - 0.41 / 4.41
+
+- The supply paths were the larger part of what the RC extraction cost.
+  On cc70773 the vss and vdd pins sat at the left end of the rails, 12 and
+  22 ohm from the CS sources, which degenerates the CS stage. The trim
+  bench on that RC netlist gave 6.49 dB at tt and 7.62 dB at ss_hot, with
+  cancellation offsets of -48% and -52%, against 5.04 and 6.14 dB on the
+  capacitance-only extraction. The source straps of both CS rows are now
+  tripled on Metal3 and Metal4, and the vss and vdd pins sit on them at the
+  row centre. The top level must bring vss and vdd to these pins. The
+  rails still feed the CG side, whose bias resistors are 375 ohm or more.
+  A per-finger worst of 7.9 ohm on vss comes from the single via column of
+  each source stripe, and the row as a whole sees 0.52 ohm.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 52 16 16 16
+
+     * - NF after trim (trim, --samples 0)
+       - extraction
+       - tt (dB)
+       - ss_hot (dB)
+     * - cc70773, old drawing and sizes
+       - C
+       - 5.044
+       - 6.136
+     * - cc70773, old drawing and sizes
+       - RC
+       - 6.490
+       - 7.616
+     * - 485c37f, new drawing, old sizes
+       - C
+       - 5.070
+       - 6.168
+     * - 485c37f, new drawing, old sizes
+       - RC
+       - 5.198
+       - 6.307
+     * - 8344070, c5fce55 sizes, bias.spice of this branch
+       - RC
+       - 4.878
+       - 5.937
+     * - 8344070 with the bias.spice of c5fce55
+       - C
+       - 4.735
+       - 5.781
+     * - 8344070 with the bias.spice of c5fce55
+       - RC
+       - 4.878
+       - 5.945
+
+  With the bias.spice of c5fce55 the trim bench reads within 0.01 dB of the
+  branch's own. On the final drawing the RC extraction costs 0.14 dB at tt
+  and 0.16 dB at ss_hot against the capacitance-only one, where it cost
+  1.45 and 1.48 dB on cc70773.
+
+- The wider buses and drops cost capacitance. On the old sizes the drawing
+  of 6b6dedc carried 107 fF on gn and 119 fF on gp against 73 and 74 fF on
+  cc70773 (totals of the RC netlist), and the C-only NF at tt had risen
+  from 5.044 to 5.090 dB (e965c41). Keeping the Metal3 and Metal4 parts of
+  the gate buses 1 um off the source straps took that to 88 and 101 fF
+  (a85faa9) for about 0.2 ohm more on each feed. A bank bar of 6 um doubled on TopMetal2 took the
+  switch-to-bank feed from 0.90 to 0.67 ohm but added 11 fF on the bank,
+  which sits on rf_in in range H, so the bar is 2 um of TopMetal1 again.
+  Drops 2 um wide saved 2 fF only. Without the upper-metal copies of the
+  Mn source strap and the switch drain strap rf_in carries 3.4 fF less, but
+  those feeds rise from 1.52 and 1.04 to 2.51 and 1.38 ohm, so the copies
+  stay.
+- With the c5fce55 sizes the bank is 1.8 times larger, and its Metal5
+  plates are most of what rf_in, bank, gn and gp carry to vss and vdd
+  (266 fF against 192 fF on cc70773). S11 in range H at tt reads
+  -10.02 dB on the final drawing with the c5fce55 bias.spice (s11 with
+  ``--at range_h=1``), so the row holds by 0.02 dB at tt. With the 6 um bar
+  it read -9.93 dB (5a8b773). The sizing notes on wip-core expect about
+  -10.7 dB at tt from the offset of the cc70773 drawing, which held a bank
+  of about half the area. The other corners were not run.
+- Left open: the CG gate feeds keep their 0.3 um Metal2 bias buses, 22 and
+  34 ohm from Cbn and Cbp. The CG noise is cancelled, so they were left.
+
 Mixers and TIAs
 ---------------
 
