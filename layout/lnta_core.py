@@ -38,8 +38,8 @@ SIZES = {
     "MP": dict(w=28, l=0.13, ng=7),
     "Mrep_cs": dict(w=2.5, l=0.13, ng=1),
     "Rgn": dict(w=0.5, l=194),
-    "Rgp": dict(w=0.5, l=97),
-    "Rgd": dict(w=0.5, l=291),
+    "Rgp": dict(w=0.5, l=136),
+    "Rgd": dict(w=0.5, l=252),
 }
 SEGMENTS = {"Rfp": 3, "Roffset": 3, "Rsw": 4, "Rbank": 4, "Rgn": 8, "Rgp": 4, "Rgd": 12}  # long rppd drawn folded
 

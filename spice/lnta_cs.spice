@@ -13,7 +13,7 @@ XMrep ib_cs ib_cs vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1     ; one unit NMOS f
 XRgn ib_cs gn vss rppd w=0.5u l=194u                           ; 100 kohm, keeps replica and resistor noise off gn
 
 * PMOS GATE SELF-BIAS
-* The gate sits at 0.75 of cs_rf, which lifts cs_rf for NMOS headroom with the narrow PMOS.
-XRgp cs_rf gp vss rppd w=0.5u l=97u                            ; 50 kohm, high against the bank at RF
-XRgd gp vss vss rppd w=0.5u l=291u                             ; 150 kohm
+* The gate sits at 0.65 of cs_rf, which lifts cs_rf for NMOS headroom at ss_hot, where the CS current is highest.
+XRgp cs_rf gp vss rppd w=0.5u l=136u                           ; 70 kohm, high against the bank at RF
+XRgd gp vss vss rppd w=0.5u l=252u                             ; 130 kohm
 .ends lnta_cs
