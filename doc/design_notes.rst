@@ -403,8 +403,8 @@ Drawn core
   extracts the core through ``checks/lnta_core_rc.toml``, prints the feeds
   and runs the trim bench at tt and ss_hot on the whole circuit through
   ``checks/golnt_rc.toml``. On the drawing of cc70773 it gives the review's
-  25 ohm on gn and 9 ohm on gp. On the final drawing (8344070, the core
-  sizes of wip-core c5fce55) every CS gate finger is under 3 ohm from its
+  25 ohm on gn and 9 ohm on gp. On the final drawing (4df1f11, the core
+  sizes of wip-core 5881672) every CS gate finger is under 3 ohm from its
   bank plates, and the mean finger sees 1.49 ohm on gn and 2.25 ohm on gp
   (29.6 and 15.6 ohm on cc70773).
 
@@ -414,7 +414,7 @@ Drawn core
 
      * - Feed, ohm (all ends together / worst end)
        - cc70773
-       - 8344070
+       - 4df1f11
      * - gn plates to the NMOS CS gates
        - 25.3 / 33.4
        - 0.90 / 1.52
@@ -494,20 +494,34 @@ Drawn core
        - RC
        - 4.878
        - 5.945
+     * - 4df1f11, 5881672 sizes, bias.spice of this branch
+       - RC
+       - 4.873
+       - 5.909
+     * - 4df1f11 with the bias.spice of wip-core c5826af
+       - C
+       - 4.750
+       - 5.713
+     * - 4df1f11 with the bias.spice of wip-core c5826af
+       - RC
+       - 4.913
+       - 5.882
 
-  With the bias.spice of c5fce55 the trim bench reads within 0.01 dB of the
-  branch's own. On the final drawing the RC extraction costs 0.14 dB at tt
-  and 0.16 dB at ss_hot against the capacitance-only one, where it cost
-  1.45 and 1.48 dB on cc70773.
+  On 8344070 the RC extraction costs 0.14 dB at tt and 0.16 dB at ss_hot
+  against the capacitance-only one, where it cost 1.45 and 1.48 dB on
+  cc70773. The bias.spice of c5fce55 moves the trim figures by under
+  0.01 dB. On the final drawing with the wip-core bias.spice (c5826af) the
+  RC extraction costs 0.16 dB at tt and 0.17 dB at ss_hot.
 
 - The wider buses and drops cost capacitance. On the old sizes the drawing
   of 6b6dedc carried 107 fF on gn and 119 fF on gp against 73 and 74 fF on
   cc70773 (totals of the RC netlist), and the C-only NF at tt had risen
   from 5.044 to 5.090 dB (e965c41). Keeping the Metal3 and Metal4 parts of
   the gate buses 1 um off the source straps took that to 88 and 101 fF
-  (a85faa9) for about 0.2 ohm more on each feed. A bank bar of 6 um doubled on TopMetal2 took the
-  switch-to-bank feed from 0.90 to 0.67 ohm but added 11 fF on the bank,
-  which sits on rf_in in range H, so the bar is 2 um of TopMetal1 again.
+  (a85faa9) for about 0.2 ohm more on each feed. A bank bar of 6 um
+  doubled on TopMetal2 took the switch-to-bank feed from 0.90 to 0.67 ohm
+  but added 11 fF on the bank, which sits on rf_in in range H, so the bar
+  is 2 um of TopMetal1 again.
   Drops 2 um wide saved 2 fF only. Without the upper-metal copies of the
   Mn source strap and the switch drain strap rf_in carries 3.4 fF less, but
   those feeds rise from 1.52 and 1.04 to 2.51 and 1.38 ohm, so the copies
@@ -515,8 +529,9 @@ Drawn core
 - With the c5fce55 sizes the bank is 1.8 times larger, and its Metal5
   plates are most of what rf_in, bank, gn and gp carry to vss and vdd
   (266 fF against 192 fF on cc70773). S11 in range H at tt reads
-  -10.02 dB on the final drawing with the c5fce55 bias.spice (s11 with
-  ``--at range_h=1``), so the row holds by 0.02 dB at tt. With the 6 um bar
+  -10.02 dB on 8344070 with the c5fce55 bias.spice and -10.01 dB on the
+  final drawing 4df1f11 with the bias.spice of wip-core c5826af (s11 with
+  ``--at range_h=1``), so the row holds by 0.01 dB at tt. With the 6 um bar
   it read -9.93 dB (5a8b773). The sizing notes on wip-core expect about
   -10.7 dB at tt from the offset of the cc70773 drawing, which held a bank
   of about half the area. The other corners were not run.
