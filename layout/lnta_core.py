@@ -28,11 +28,11 @@ SIZES = {
     # coupling_bank
     "Cn_fix": dict(w=8, l=8),
     "Cp_fix": dict(w=10, l=10),
-    "Msw": dict(w=240, l=0.13, ng=48),
+    "Msw": dict(w=200, l=0.13, ng=40),
     "Rsw": dict(w=0.5, l=78),
     "Rbank": dict(w=0.5, l=97),
-    "Cn_sw": [dict(w=40, l=40), dict(w=45, l=45)],
-    "Cp_sw": [dict(w=54, l=54), dict(w=54, l=54)],
+    "Cn_sw": [dict(w=40, l=40), dict(w=20, l=20)],
+    "Cp_sw": [dict(w=40, l=40), dict(w=40, l=40)],
     # lnta_cs and lnta_cs_unit
     "MN": dict(w=37.5, l=0.13, ng=15),
     "MP": dict(w=28, l=0.13, ng=7),

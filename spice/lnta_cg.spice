@@ -2,7 +2,7 @@
 
 * NMOS CG
 XMn cg_rf vbn rf_in vss sg13_lv_nmos w=61.6u l=0.13u ng=20     ; 6.7 mS at 0.49 mA, narrower for input capacitance, its noise is cancelled
-XRbn rf_in vss vss rppd w=4.8u l=6.7u                          ; 375 ohm, 0.2 V at 0.52 mA
+XRbn rf_in vss vss rppd w=4.8u l=6.7u                          ; 375 ohm, 0.18 V at 0.49 mA
 
 * NMOS GATE BIAS
 * The replica source resistor is ten Rbn units in series, so the CG current follows ib_cg at every rppd corner.
