@@ -403,9 +403,9 @@ Drawn core
   extracts the core through ``checks/lnta_core_rc.toml``, prints the feeds
   and runs the trim bench at tt and ss_hot on the whole circuit through
   ``checks/golnt_rc.toml``. On the drawing of cc70773 it gives the review's
-  25 ohm on gn and 9 ohm on gp. On the final drawing (4df1f11, the core
-  sizes of wip-core 5881672) every CS gate finger is under 3 ohm from its
-  bank plates, and the mean finger sees 1.49 ohm on gn and 2.25 ohm on gp
+  25 ohm on gn and 9 ohm on gp. On the final drawing (82019e3, the core
+  sizes of wip-core 5fb7690) every CS gate finger is under 3 ohm from its
+  bank plates, and the mean finger sees 1.42 ohm on gn and 2.21 ohm on gp
   (29.6 and 15.6 ohm on cc70773).
 
   .. list-table::
@@ -414,22 +414,22 @@ Drawn core
 
      * - Feed, ohm (all ends together / worst end)
        - cc70773
-       - 4df1f11
+       - 82019e3
      * - gn plates to the NMOS CS gates
        - 25.3 / 33.4
-       - 0.90 / 1.52
+       - 0.82 / 1.44
      * - gp plates to the PMOS CS gates
        - 9.2 / 19.7
-       - 0.95 / 2.30
+       - 0.91 / 2.26
      * - rf_in pin to the fixed caps
        - 1.32 / 1.44
-       - 0.63 / 0.77
+       - 0.54 / 0.67
      * - rf_in pin to the range switch
        - 1.56 / 4.89
-       - 1.04 / 4.56
+       - 1.05 / 4.48
      * - range switch to the switched caps
        - 1.76 / 1.98
-       - 0.90 / 1.09
+       - 1.02 / 1.18
      * - rf_in pin to the Mn sources
        - 2.11 / 7.04
        - 1.52 / 6.36
@@ -506,6 +506,14 @@ Drawn core
        - RC
        - 4.913
        - 5.882
+     * - 82019e3, 5fb7690 sizes, bias.spice of this branch
+       - RC
+       - 4.943
+       - 5.984
+     * - 82019e3 with the bias.spice of wip-core 6e3204b
+       - RC
+       - LAST_TT
+       - LAST_SS
 
   On 8344070 the RC extraction costs 0.14 dB at tt and 0.16 dB at ss_hot
   against the capacitance-only one, where it cost 1.45 and 1.48 dB on
