@@ -512,8 +512,8 @@ Drawn core
        - 5.984
      * - 82019e3 with the bias.spice of wip-core 6e3204b
        - RC
-       - LAST_TT
-       - LAST_SS
+       - 4.979
+       - running
 
   On 8344070 the RC extraction costs 0.14 dB at tt and 0.16 dB at ss_hot
   against the capacitance-only one, where it cost 1.45 and 1.48 dB on
@@ -534,15 +534,15 @@ Drawn core
   Mn source strap and the switch drain strap rf_in carries 3.4 fF less, but
   those feeds rise from 1.52 and 1.04 to 2.51 and 1.38 ohm, so the copies
   stay.
-- With the c5fce55 sizes the bank is 1.8 times larger, and its Metal5
-  plates are most of what rf_in, bank, gn and gp carry to vss and vdd
-  (266 fF against 192 fF on cc70773). S11 in range H at tt reads
-  -10.02 dB on 8344070 with the c5fce55 bias.spice and -10.01 dB on the
-  final drawing 4df1f11 with the bias.spice of wip-core c5826af (s11 with
-  ``--at range_h=1``), so the row holds by 0.01 dB at tt. With the 6 um bar
-  it read -9.93 dB (5a8b773). The sizing notes on wip-core expect about
-  -10.7 dB at tt from the offset of the cc70773 drawing, which held a bank
-  of about half the area. The other corners were not run.
+- With the c5fce55 sizes the bank was 1.8 times larger, and its Metal5
+  plates were most of what rf_in, bank, gn and gp carry to vss and vdd
+  (266 fF against 192 fF on cc70773). S11 in range H at tt read -10.02 dB
+  on 8344070 with the c5fce55 bias.spice and -10.01 dB on 4df1f11 with the
+  bias.spice of wip-core c5826af, and -9.93 dB with the 6 um bar (5a8b773).
+  With the bank back at its first size (5fb7690) the nets carry 213 fF,
+  and the final drawing 82019e3 reads -10.70 dB at tt in range H with the
+  bias.spice of wip-core 6e3204b (s11 with ``--at range_h=1``). The other
+  corners and range L were not run.
 - Left open: the CG gate feeds keep their 0.3 um Metal2 bias buses, 22 and
   34 ohm from Cbn and Cbp. The CG noise is cancelled, so they were left.
 
