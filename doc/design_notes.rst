@@ -513,7 +513,7 @@ Drawn core
      * - 82019e3 with the bias.spice of wip-core 6e3204b
        - RC
        - 4.979
-       - running
+       - 5.957
 
   On 8344070 the RC extraction costs 0.14 dB at tt and 0.16 dB at ss_hot
   against the capacitance-only one, where it cost 1.45 and 1.48 dB on
