@@ -7,7 +7,9 @@ reported only faults they could show (cases 1 to 12). A second reading of the
 plan added case 18. The first working circuit was then reviewed by reading
 its netlists and benches and rerunning them (cases 13 to 17). Case 13 takes
 the place of an earlier case on the mixer-input capacitance, whose fix had
-halved the shunts. The table keeps each failing case, its severity, the fix,
+halved the shunts. The drawn core, the model and the NF bound were reviewed
+last (cases 19 to 23 here, and 24 to 26, which belong to the model work and
+are not in this table yet). The table keeps each failing case, its severity, the fix,
 and what covers it in the project as it now stands. "Not covered yet" means
 that no test or run exists for it so far.
 
@@ -224,3 +226,65 @@ that no test or run exists for it so far.
        held: with the pull-downs removed in a copy, even the plain supply
        ramp ends with the TIAs at vdd, and the startup and restart rows miss
        by up to 1017 mV at tt.
+   * - 19
+     - The NF estimate counted the mixer-node charge noise twice. The RF
+       harness folds the on switch's noise through the node capacitance
+       over the LO harmonics, which is the charge-sampling noise of the
+       node (about 4kT 4 f_LO C), and the baseband harness added it again
+       through noisy 1/(2 f_LO C) shunts.
+     - serious
+     - The shunts are noiseless loads, and the RF fold keeps the switch
+       noise. The estimate fell by 0.26 to 0.33 dB at the four corners
+       (trim, extracted core, commit cc70773).
+     - ``tests/test_charge_noise.py``: eight copies of a 0.2 pF node
+       commutated by ideal 50 ohm switches at 2 GHz, whose switch
+       resistances carry seeded 4kTR noise sampled 400 times a period.
+       The baseband density reads 0.981 of the estimate's count and 0.49
+       of a count of two, which fails the 15% check.
+   * - 20
+     - The CS gate feeds were resistive, which the capacitance-only
+       extraction hides: 25 ohm from the gn bank plates to the NMOS CS
+       gates and 9 ohm on gp, over thin Metal2 and a long detour.
+     - serious
+     - Gate buses on Metal2 doubled on Metal3 and Metal4 with a tap along
+       every gate strap, each bank column dropping on Metal5 onto its own
+       row, and the gn drops landing inside the NMOS row. The RC check
+       also showed 12 and 22 ohm from the vss and vdd pins to the CS
+       sources, so the supply pins now sit on the CS source straps.
+     - ``make rc-check`` (outside CI) after each drawing. On the final
+       drawing the gn feed is 0.82 ohm (1.44 ohm to the worst finger) and
+       gp 0.91 ohm (2.26 ohm), against 25.3 and 9.2 ohm before; its NF
+       figures are in the design notes, section Drawn core.
+   * - 21
+     - The replicas did not match what they copy: Mrep_cs stood alone 37
+       to 56 um from the CS row, Mrep_cg 95 um from Mn, and the Rrep chain
+       50 to 113 um from Rbn, with dummies off the units' spacing.
+     - serious
+     - Mrep_cs is placed at the end of the NMOS CS row at unit pitch
+       between dummies, Mrep_cg continues the Mn row, Rbn is one segment
+       of the Rrep row with a dummy at each end, and every row dummy keeps
+       the units' own gap.
+     - The layout script and ``doc/lnta_core.png``, read here; LVS in CI
+       (``signoff/lnta_core.toml``). ``tests/test_layout_sizes.py`` checks
+       that the script's size table matches the four netlists, which LVS
+       does not do for resistor bodies.
+   * - 22
+     - The coupling bank was not interleaved: the PMOS-gate units filled
+       the top rows and the NMOS-gate units the bottom ones, and the fixed
+       caps were single squares.
+     - moderate
+     - Five columns of three slots alternate P and N around the fixed
+       pair, which sits in unit slots in the middle of the top row. The
+       fixed caps (8 and 10 um) are centred in unit-size slots but not made
+       of units, because their sizes are no multiple of one.
+     - The layout script and ``doc/lnta_core.png``, read here.
+   * - 23
+     - The layout script was turning into a generator, with a row-joining
+       loop for a cascode row that does not exist, an area-to-squares
+       splitter and size settings that were always 1.
+     - moderate
+     - The script writes out the two CS rows and the bank slots and keeps
+       one size table that mirrors the netlists. The loop, the splitter
+       and the constant settings are gone.
+     - The layout script, read here (709 lines, most of them the routing
+       of the feeds above).
