@@ -28,7 +28,7 @@ SIZES = {
     # coupling_bank
     "Cn_fix": dict(w=8, l=8),
     "Cp_fix": dict(w=10, l=10),
-    "Msw": dict(w=200, l=0.13, ng=40),
+    "Msw": dict(w=170, l=0.13, ng=34),
     "Rsw": dict(w=0.5, l=78),
     "Rbank": dict(w=0.5, l=97),
     "Cn_sw": [dict(w=40, l=40), dict(w=20, l=20)],

@@ -40,7 +40,7 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 | Block | File | Contents |
 |---|---|---|
 | lnta_cg | `spice/lnta_cg.spice` | NMOS CG (61.6u) with Rbn, PMOS CG (55u) with Rbp, gate replica at 1:10 from ib_cg, PMOS gate a fixed 0.2 V below cg_rf |
-| coupling_bank | `spice/coupling_bank.spice` | cap_cmim to the CS gates, series range switch (200u, bootstrapped gate) for range L |
+| coupling_bank | `spice/coupling_bank.spice` | cap_cmim to the CS gates, series range switch (170u, bootstrapped gate) for range L |
 | lnta_cs_unit | `spice/lnta_cs_unit.spice` | one 20 mS inverter-type unit at minimum length |
 | lnta_cs | `spice/lnta_cs.spice` | four units, NMOS gates from a replica, PMOS gates self-biased from cs_rf |
 | lnta_core | `spice/lnta_core.spice`, `layout/lnta_core.py` | the three blocks above, drawn as one cell; benches simulate its extracted netlist |
