@@ -1,15 +1,17 @@
+from pathlib import Path
+
 import pytest
 
 from golnt import breakdown, noise
 from golnt.ngdata import DataError
 
-CASES = "tests/cases"
+CASES = Path(__file__).resolve().parent / "cases"
 MOS = "onoise_n.xcore.xcg.xmn.nsg13_lv_nmos"
 RESISTOR = "onoise_r.xsum.r1"
 
 
 def test_raw_file_and_device_totals():
-    names, rows = breakdown.read_raw(f"{CASES}/noise_detail.raw")
+    names, rows = breakdown.read_raw(f"{CASES}/noise_detail.txt")
     assert len(rows) == 2 and names[0] == "frequency"
     assert rows[1][0] == 3e9
     totals = breakdown.device_totals(names, rows[0])
@@ -17,7 +19,7 @@ def test_raw_file_and_device_totals():
 
 
 def test_totals_must_add_up_to_the_output():
-    names, rows = breakdown.read_raw(f"{CASES}/noise_detail.raw")
+    names, rows = breakdown.read_raw(f"{CASES}/noise_detail.txt")
     row = list(rows[0])
     row[names.index("onoise_spectrum")] *= 2 ** 0.5
     with pytest.raises(DataError):
@@ -32,10 +34,10 @@ def test_plot_without_detail_fails():
 def test_missing_and_garbled_raw_files_fail(tmp_path):
     with pytest.raises(DataError):
         breakdown.read_raw(tmp_path / "none.raw")
-    text = open(f"{CASES}/noise_detail.raw").read()
-    (tmp_path / "short.raw").write_text(text.rsplit("\n", 3)[0] + "\n")
+    text = open(f"{CASES}/noise_detail.txt").read()
+    (tmp_path / "short.txt").write_text(text.rsplit("\n", 3)[0] + "\n")
     with pytest.raises(DataError):
-        breakdown.read_raw(tmp_path / "short.raw")
+        breakdown.read_raw(tmp_path / "short.txt")
     (tmp_path / "word.raw").write_text(text.replace("8.0e-09", "8.0e-0x", 1))
     with pytest.raises(DataError):
         breakdown.read_raw(tmp_path / "word.raw")
