@@ -148,16 +148,16 @@ NF estimates (see Noise figure).
 
 Supply power counts the vdd pin alone, without the reference current and
 the LO drive. It is judged at tt, and conv prints it at the other corners
-as well: 13.95 mW at ss_hot, 13.66 mW at ss_cold and 17.10 mW at ff_cold
-(conv, whole CI run of commit 2c8f17f). Range L conversion gain is 15.04,
-13.60, 15.93 and 14.98 dB at tt, ss_hot, ss_cold and ff_cold (conv, the
+as well: 14.66 mW at ss_hot, 12.69 mW at ss_cold and 18.38 mW at ff_cold
+(conv, whole CI run of commit 476417e). Range L conversion gain is 20.37,
+19.18, 20.91 and 20.69 dB at tt, ss_hot, ss_cold and ff_cold (conv, the
 same run).
 
 S11 is worst in range H with the 2 GHz LO at every corner. The s11 bench
 takes it from the pin phasors of a tone 10 MHz above a running LO, and
 from an .ac sweep with the LO held, and prints the worse of the two.
 
-.. list-table:: S11 with the LO running (dB), s11 bench, whole CI run of commit 2c8f17f
+.. list-table:: S11 with the LO running (dB), s11 bench, whole CI run of commit 476417e
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -169,33 +169,33 @@ from an .ac sweep with the LO held, and prints the worse of the two.
      - L, 1 GHz
      - L, 2 GHz
    * - tt
-     - -14.42
-     - -14.25
-     - -11.13
-     - -15.42
-     - -16.75
-     - -14.70
+     - -14.81
+     - -14.22
+     - -10.63
+     - -15.79
+     - -17.00
+     - -14.72
    * - ss_hot
-     - -15.24
-     - -14.64
-     - -11.11
-     - -16.29
-     - -17.21
-     - -14.59
+     - -15.19
+     - -14.15
+     - -10.41
+     - -16.19
+     - -16.86
+     - -14.29
    * - ss_cold
-     - -14.83
-     - -14.39
-     - -11.09
-     - -15.92
-     - -16.96
-     - -14.62
-   * - ff_cold
-     - -13.39
-     - -13.37
-     - -10.99
-     - -14.45
-     - -15.69
+     - -15.27
      - -14.37
+     - -10.64
+     - -16.29
+     - -17.19
+     - -14.60
+   * - ff_cold
+     - -14.23
+     - -14.01
+     - -10.84
+     - -15.45
+     - -17.03
+     - -15.19
 
 Production trim
 ---------------
@@ -208,10 +208,9 @@ through the CS path with that through the CG path, at a 1 GHz LO. Zero is
 exact cancellation, and a positive offset means the CS path is too
 strong. ``make trim-record`` runs the bench at the four corners and on the
 eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``. The record in the
-repository was made by ``make trim-record`` on the circuit of commit
-573db20 (5.4 minutes with three runs at a time, 15 CPU minutes), and its
-figures equal those of the whole CI run of commit 2c8f17f, the same
-circuit, to the printed digits.
+repository was made by ``make trim-record`` on commit 476417e, beside
+other runs, and its figures equal those of the whole CI run of the same
+commit to the printed digits.
 
 .. list-table:: Trim record by corner, trim bench, extracted core
    :header-rows: 1
@@ -225,35 +224,35 @@ circuit, to the printed digits.
      - Offset after trim (%)
    * - tt
      - 0
-     - 5.350
-     - 5.344
-     - -1.0
-     - -7.5
+     - 4.566
+     - 4.552
+     - -10.2
+     - -15.2
    * - ss_hot
-     - 4
-     - 6.466
-     - 6.465
-     - -17.9
-     - -16.0
+     - 1
+     - 5.474
+     - 5.472
+     - -23.1
+     - -25.9
    * - ss_cold
      - 0
-     - 4.827
-     - 4.818
-     - -2.4
-     - -8.4
+     - 4.147
+     - 4.136
+     - -16.8
+     - -21.3
    * - ff_cold
      - 0
-     - 4.749
-     - 4.732
-     - +11.9
-     - +3.9
+     - 3.994
+     - 3.966
+     - +8.3
+     - +1.5
 
-Every mismatch sample at tt takes code 0, with estimates of 5.257 to
-5.388 dB after trim and offsets of -9.8% to -1.9%. The trim buys at most
-0.017 dB (ff_cold), because the estimate is flat within about 0.01 dB over
-10% of offset. The search therefore does not steer the offset to zero, and
-the offset spread between corners (-17.9% to +11.9% at code 3) is wider
-than the code range.
+Every mismatch sample at tt takes code 0, with estimates of 4.535 to
+4.650 dB after trim and offsets of -19.7% to -14.0%. The trim buys at most
+0.028 dB (ff_cold), because the estimate is flat within a few hundredths
+of a dB over 10% of offset. The search therefore does not steer the offset
+to zero, and the offset spread between corners (-23.1% to +8.3% at code 3)
+is wider than the code range.
 
 Noise figure
 ------------
@@ -265,13 +264,19 @@ switch and TIA noise by .noise at baseband, with the mixer-input shunts of
 each LO. The two parts are combined with the folding factor of the 50%
 mixer.
 
-The nf row (5.0 dB or less after trim) is not met. The estimate is
-6.465 dB at ss_hot and 5.344 dB at tt, and it is worst with the 2 GHz LO at
-every corner (trim, whole CI run of commit 2c8f17f). The breakdown below
-is from the chosen core on its schematic with the extracted wire loads
-(trim bench at ss_hot and .noise runs of its deck with every device listed,
-2 GHz LO, code 5), where the estimate was 6.50 dB, F = 4.47. The shares
-are rounded and add to 4.44.
+The switch noise is counted once, in the RF part, where the on switch's
+noise folded through the mixer-node capacitance is the node's
+charge-sampling noise. The mixer-input shunts of the baseband part are
+noiseless loads.
+
+The nf row (5.0 dB or less after trim) is met at tt (4.552 dB), ss_cold
+(4.136 dB) and ff_cold (3.966 dB), and the eight mismatch samples at tt
+read 4.535 to 4.650 dB. It is not met at ss_hot, where the estimate is
+5.472 dB. The estimate is worst with the 2 GHz LO at every corner (trim,
+whole CI run of commit 476417e). The breakdown below is from the schematic
+core at ss_hot, a 2 GHz LO and the trimmed code 1 (``make breakdown``),
+where the estimate is 5.235 dB, F = 3.34. The drawn core adds about 0.2
+of F.
 
 .. list-table:: Noise factor by device group, ss_hot, 2 GHz LO
    :header-rows: 1
@@ -280,39 +285,36 @@ are rounded and add to 4.44.
    * - Source of noise
      - Share of F
    * - 50 ohm source
-     - 1.07
+     - 1.10
    * - CS units, PMOS and NMOS
-     - 1.03
+     - 0.77
    * - bias resistors Rbn and Rbp
-     - 0.38
+     - 0.39
    * - range switch
-     - 0.34
-   * - mixer switches, RF side (CG 0.27, CS 0.15)
-     - 0.42
-   * - CG devices, after cancellation
-     - 0.08
-   * - TIA OTAs (tia_cs 0.25, tia_cg 0.17)
-     - 0.42
-   * - summing network
-     - 0.20
-   * - switched-capacitor shunts at the mixer inputs (CG 0.19, CS 0.12)
+     - 0.22
+   * - mixer switches, RF side (CG 0.21, CS 0.10)
      - 0.31
-   * - TIA feedback networks and baseband sides of the switches
-     - 0.19
+   * - CG devices, after cancellation
+     - 0.09
+   * - TIA OTAs (tia_cs 0.16, tia_cg 0.12)
+     - 0.28
+   * - TIA feedback networks, summing network and baseband switch sides
+     - 0.17
 
-The row needs F = 3.16 at ss_hot, which leaves 2.09 beside the source.
-The LNTA with the RF side of the mixer switches contributes 2.27 on its
-own, so no baseband work can close the row. What bounds the LNTA is the
-S11 row. The CG input conductance is set by the match, and the CS
-units, the range switch and the coupling bank all add capacitance at rf_in
-and on the CS gates, where the drawn MIM bottom plates add about 6 fF per
-pF. In both sizing passes every step that bought S11 cost 0.3 to 0.7 dB of
-NF for each dB of S11. The best estimate, 5.73 dB at ss_hot, came from a
-core whose extracted S11 was -8.97 dB. A full cascode in the CS units does
-not fit the 1.14 V supply, and more CS current is held back by the 16 mW
-power row (15.46 mW at tt). The attempts, with their NF and S11 at ss_hot,
-are in the design notes, section LNTA core (both sizing tables) and
-section Drawn core.
+The row needs F = 3.16 at ss_hot, against 3.52 on the extracted core, so
+0.36 of F has to go. The third recorded pass at this figure counted the
+switch noise once (0.33 dB at ss_hot on its own), doubled the TIA feedback
+resistors, widened the range switch, narrowed the CG devices and let the CS
+current rise with temperature, and took the estimate from 6.465 dB to
+5.472 dB. What is left is held by the other rows: Rbn and Rbp cannot
+grow without CG headroom (109 mV at ss_cold against 100 mV), more CS gm
+needs more current than the 16 mW power row leaves at tt, a wider range
+switch or wider mixer switches cost S11 (0.41 dB of margin at ss_hot), and
+larger feedback resistors cost tia_cg phase margin (57.5 degrees at
+ss_hot against 55). Taking each as far as its row allows buys roughly 0.1
+to 0.15 of F, so about 5.3 dB is the expected floor of this architecture
+at ss_hot. The attempts, with their NF and S11, are in the design notes,
+section LNTA core, and section Drawn core.
 
 Curves
 ------

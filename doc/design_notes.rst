@@ -661,6 +661,139 @@ The range switch costs 0.040 of F an ohm (5.4 ohm at ss_hot). Rbn and Rbp
 can only grow with more headroom, since both their drops now come out of
 the NMOS CG margin, which is 109 mV at ss_cold.
 
+Merged circuit and the ss_hot row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The third pass, the doubled TIA feedback resistors (section Mixers and
+TIAs) and the redrawn core (section Drawn core) were merged on commit
+cc0ddb9. On the drawn core the doubled resistors took S11 at ss_hot in
+range H from -10.48 to -10.25 dB (s11 with ``--at range_h=1``, LO
+running), because the higher TIA input impedance at the IF raises the CS
+stage's voltage gain and its Miller capacitance. That left 0.25 dB of
+margin, so the range switch was narrowed until 0.3 dB came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - Range switch (merged circuit)
+     - S11 ss_hot, range H (dB)
+     - NF ss_hot (dB)
+     - Ron at tt / ss_hot (ohm)
+   * - 200u, ng=40
+     - -10.25
+     - 5.432
+     - 4.3 / 5.4
+   * - 170u, ng=34 (chosen)
+     - -10.41
+     - 5.472
+     - 5.0 / 6.4
+   * - 160u, ng=32
+     - -10.47
+     - 5.489
+     - not run
+
+Every figure of the table is from the extracted core (s11 and trim at
+ss_hot, one ``signoff sim`` run each, cc0ddb9 and two copies of it with
+the switch changed in the netlist and the drawing). At 200u the same
+commit gave 4.518 dB at tt.
+
+The whole CI run of commit 476417e gives 4.552 dB at tt, 5.472 dB at
+ss_hot, 4.136 dB at ss_cold and 3.966 dB at ff_cold, and 4.535 to
+4.650 dB in the eight mismatch samples at tt. The nf row is met at tt and
+nf_mismatch is met with 0.35 dB of margin. The ss_hot part of the nf row
+misses by 0.47 dB. This pass was its third recorded attempt, after the
+first LNTA pass and the second sizing pass of this section.
+
+The breakdown below compares the circuit before this pass (commit
+cc70773, the shunts already noiseless) with the merged one, at ss_hot, a
+2 GHz LO and the code that the trim picked on each (``make breakdown``,
+schematic core, because the extracted one has no device names). The
+shares add up to the trim bench's estimate at that code and LO: on
+cc70773 the trim bench gives the same 5.904 dB.
+
+.. list-table:: Share of F at ss_hot, 2 GHz LO, schematic core
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Source of noise
+     - cc70773, code 0
+     - 476417e, code 1
+   * - 50 ohm source
+     - 1.094
+     - 1.097
+   * - CS unit PMOS, four units
+     - 0.438
+     - 0.407
+   * - CS unit NMOS, four units
+     - 0.420
+     - 0.367
+   * - Rbn and Rbp
+     - 0.392
+     - 0.394
+   * - range switch
+     - 0.328
+     - 0.223
+   * - CG mixer switch, RF side
+     - 0.243
+     - 0.211
+   * - CS mixer switch, RF side
+     - 0.120
+     - 0.102
+   * - CG devices, after cancellation
+     - 0.067
+     - 0.091
+   * - tia_cs OTA
+     - 0.212
+     - 0.160
+   * - tia_cg OTA
+     - 0.167
+     - 0.119
+   * - tia_cg feedback network
+     - 0.115
+     - 0.060
+   * - summing network
+     - 0.211
+     - 0.052
+   * - tia_cs feedback network, baseband sides of the switches, rest
+     - 0.086
+     - 0.054
+   * - F
+     - 3.894 (5.904 dB)
+     - 3.338 (5.235 dB)
+
+The same commits give F = 4.11 and 3.52 on the extracted core (trim at
+ss_hot, cc70773 and the whole CI run of 476417e), so the drawing adds
+about 0.2 of F at ss_hot on both. The row needs F = 3.16, and 0.36 has to
+go. No single share that is left can give that within the other rows:
+
+- Rbn and Rbp (0.39) would need twice the resistance, and their drop comes
+  out of the NMOS CG headroom, which is 109 mV at ss_cold against the
+  100 mV row. A MOS current source in their place is noisier at the same
+  headroom, and an inductor has no place in this front end.
+- The CS units (0.77) would need about half as much gm again at ss_hot to
+  give 0.26, which costs more current than the 0.4 mW left under the
+  16 mW power row at tt. The current that rises with temperature is
+  already in, and at 1.14 V the CS NMOS has little Vds left for more.
+- The range switch (0.22) halves again only with about 85 fF more at
+  rf_in, about 0.6 dB of S11, where 0.41 dB is left at ss_hot.
+- The RF sides of the mixer switches (0.31) fall with wider switches,
+  which add capacitance at both LNTA outputs and so raise the CS Miller
+  capacitance and lower the CG input conductance, both of which S11 pays.
+- The baseband (0.45 in all, mostly the two OTAs) falls with more OTA
+  current, which the power row holds back, or with larger feedback
+  resistors, which the 57.5 degree phase margin of tia_cg at ss_hot
+  holds back (55 degrees is the limit, and R1 and R2 at 2.5 times gave
+  54.5 degrees).
+- The CG devices' residue (0.09) follows the cancellation offset of -26%
+  at ss_hot, which lies below the trim range. The estimate is flat in the
+  offset, and R2 10% lower gained 0.02 dB (section Mixers and TIAs).
+
+Taking every one of these as far as its row allows buys roughly 0.1 to
+0.15 of F, so we expect no more than about 5.3 dB at ss_hot from this
+architecture at 1.14 V and 16 mW, as the review's bound said. The row
+stays pending with 5.472 dB as its best figure on the extracted core.
+
 Drawn core
 ----------
 
@@ -865,6 +998,16 @@ Drawn core
   corners and range L were not run.
 - Left open: the CG gate feeds keep their 0.3 um Metal2 bias buses, 22 and
   34 ohm from Cbn and Cbp. The CG noise is cancelled, so they were left.
+- On the merged circuit (cc0ddb9, with the doubled TIA resistors and the
+  200u range switch) ``make rc-check`` prints the same feeds as above and
+  gives 4.686 dB at tt and 5.615 dB at ss_hot on the RC netlist, against
+  4.518 and 5.432 dB on the capacitance-only extraction of the same commit
+  (trim, one run each), so the wire resistance still costs 0.17 and
+  0.18 dB. Most of what is left sits in series with the input: 1.5 ohm
+  from the rf_in pin to the Mn sources and about 2 ohm from the pin
+  through the range switch to the bank are uncancelled, because they sit
+  in series with the source. The 170u switch of the final circuit has not
+  had an RC run.
 
 Mixers and TIAs
 ---------------
@@ -1825,3 +1968,10 @@ Simulation time
   At 1e-4, the bench as committed, the extracted run took 2137 s.
   ``make two-tone`` uses the extracted core because every other golnt
   bench judges it and the run stays outside CI.
+- The whole CI run of commit 476417e, in a clean clone with an empty HOME,
+  took 1323 s of wall time on 8 cores and 140.0 CPU minutes (138.8 user,
+  1.2 sys, from ``time``). The spec group of the whole circuit took
+  1006 s, its four planted faults 293 s, and the core's configuration ran
+  beside it (s11 in 844 s). The doubled TIA resistors and the redrawn core
+  left the budget where it was (134 CPU minutes before), and 180 CPU
+  minutes, the limit for a 2-core machine, leave room for about 40 more.

@@ -54,13 +54,15 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 ## Results
 
 The table below is the last whole CI run: `.ci/run` in a clean clone of
-commit 2c8f17f with an empty HOME on 2026-12-23, which took 1193 s
-(19.9 minutes) of wall time on 8 cores, both configurations included.
-`signoff/lnta_core.toml` signed off (DRC 0, LVS match, S11 -10.99 to
--14.7 dB on the extracted core, the open gate-strap fault caught).
-`signoff/golnt.toml` ended open, on the NF rows that the pending list holds,
-with its four planted faults caught. The table was made from that run's
-values with `python3 -m golnt.results`. signoff's own table calls every
+commit 476417e with an empty HOME on 2026-12-24, which took 1323 s
+(22.1 minutes) of wall time on 8 cores and 140.0 CPU minutes (138.8 user,
+1.2 sys, from `time`), both configurations included. CI must stay under
+180 CPU minutes so that it still fits its 120 minutes on a 2-core machine.
+`signoff/lnta_core.toml` signed off (DRC 0, LVS match, S11 -10.41 to
+-15.16 dB on the extracted core, the open gate-strap fault caught).
+`signoff/golnt.toml` ended open, on the nf row at ss_hot that the pending
+list holds, with its four planted faults caught. The table was made from
+that run's values with `python3 -m golnt.results`. signoff's own table calls every
 figure of a models configuration schematic, so the Source column says what
 each bench simulated: the extracted LNTA core with schematic mixers and
 TIAs, schematic blocks alone (tia_stb, and core_op, which holds the core's
@@ -69,37 +71,38 @@ NF figures are estimates (see below).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| s11 | at most -10 dB | -11.13 | -11.11 | -11.09 | -10.99 | extracted core |
-| conversion_gain_tt | at least 24 dB | 27.63 |  |  |  | extracted core |
-| conversion_gain | at least 24 dB | 27.63 | 25.82 | 28.09 | 28.07 | extracted core |
-| gain_step | 11 to 15 dB | 12.59 | 12.23 | 12.16 | 13.08 | extracted core |
-| power | at most 16 mW | 15.47 |  |  |  | extracted core |
-| nf (estimate) | at most 5 dB | 5.344 | 6.465 | 4.818 | 4.732 | extracted core |
-| nf_mismatch (estimate) | at most 5 dB | 5.388 |  |  |  | extracted core |
-| iip3_l | at least -6 dBm | 8.98 | 9.544 | 8.978 | 9.146 | model, fitted on the extracted core |
-| model_agreement | at most 1 dB | 0.7236 | 0.5416 | 0.5883 | 0.7364 | model against the extracted core |
-| tia_pm_dm | at least 55 deg | 72.88 | 64.73 | 80.46 | 71.87 | schematic |
-| tia_pm_cm | at least 55 deg | 72.58 | 68.05 | 75.68 | 69.54 | schematic |
-| startup | at most 30 mV | 0.0004892 | 0.0007577 | 0.007156 | 1.142e-05 | extracted core |
-| cg_headroom | at least 100 mV | 193.5 | 215.8 | 110.4 | 126.2 | schematic |
-| restart | at most 30 mV | 0.006214 | 0.006902 | 0.04608 | 0.0004219 | extracted core |
+| s11 | at most -10 dB | -10.63 | -10.41 | -10.64 | -10.84 | extracted core |
+| conversion_gain_tt | at least 24 dB | 33.18 |  |  |  | extracted core |
+| conversion_gain | at least 24 dB | 33.18 | 31.61 | 33.13 | 34 | extracted core |
+| gain_step | 11 to 15 dB | 12.8 | 12.43 | 12.23 | 13.31 | extracted core |
+| power | at most 16 mW | 15.6 |  |  |  | extracted core |
+| nf (estimate) | at most 5 dB | 4.552 | 5.472 | 4.136 | 3.966 | extracted core |
+| nf_mismatch (estimate) | at most 5 dB | 4.65 |  |  |  | extracted core |
+| iip3_l | at least -6 dBm | 9.787 | 9.725 | 10.07 | 9.561 | model, fitted on the extracted core |
+| model_agreement | at most 1 dB | 0.815 | 0.5873 | 0.55 | 0.8397 | model against the extracted core |
+| tia_pm_dm | at least 55 deg | 63.4 | 57.51 | 69.57 | 62.9 | schematic |
+| tia_pm_cm | at least 55 deg | 75.72 | 70.73 | 79.46 | 72.35 | schematic |
+| startup | at most 30 mV | 0.0006441 | 0.0009506 | 0.00505 | 3.698e-05 | extracted core |
+| cg_headroom | at least 100 mV | 237.8 | 162.5 | 109.3 | 216.8 | schematic |
+| restart | at most 30 mV | 0.004178 | 0.003478 | 0.0256 | 0.0003024 | extracted core |
 
 Rows that are not met are listed with their reasons in `signoff/pending`.
-The NF estimate misses 5.0 dB at tt and ss_hot, and in all 8 mismatch
-samples (5.257 to 5.388 dB), and the stretch rows (S11 of -14 dB, NF of
-4.0 dB) are not met. The design notes in `doc/design_notes.rst` hold the
-noise breakdown. The pending list also holds two figures of checks outside
-CI (the folding check and one crossing).
+The NF estimate meets 5.0 dB at tt, ss_cold and ff_cold and in all 8
+mismatch samples at tt (4.535 to 4.650 dB), and misses it at ss_hot
+(5.472 dB). The stretch rows (S11 of -14 dB, NF of 4.0 dB) are not met.
+The design notes in `doc/design_notes.rst` hold the noise breakdown and
+the attempts at the ss_hot figure. The pending list also holds one figure
+of a check outside CI (the folding check).
 
 | Trim, same run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| code chosen (3 is nominal) | 0 | 4 | 0 | 0 |
-| NF estimate at code 3, dB | 5.350 | 6.466 | 4.827 | 4.749 |
-| cancellation offset at code 3 | -1.0% | -17.9% | -2.4% | +11.9% |
-| cancellation offset after trim | -7.5% | -16.0% | -8.4% | +3.9% |
+| code chosen (3 is nominal) | 0 | 1 | 0 | 0 |
+| NF estimate at code 3, dB | 4.566 | 5.474 | 4.147 | 3.994 |
+| cancellation offset at code 3 | -10.2% | -23.1% | -16.8% | +8.3% |
+| cancellation offset after trim | -15.2% | -25.9% | -21.3% | +1.5% |
 
 The trim picks the lowest NF estimate, which at these corners lies within
-0.02 dB of the NF at code 3, so the chosen code need not bring the offset
+0.03 dB of the NF at code 3, so the chosen code need not bring the offset
 nearest zero.
 
 The curves below come from `make plots` (the s11 and trim benches through
@@ -181,9 +184,11 @@ with the LO held. The model bench then runs a two-tone in range L and takes
 iip3_l from levels whose products follow slopes 1 and 3. The agreement bench
 runs the conv deck itself on transistors and prints the gain error of each
 range. `make im3` draws the model's IM3 curve, and `make two-tone` runs one
-transistor point at -25 dBm per tone to compare with it: 5.04 dBm one-point
-IIP3 on the extracted core at tt against 1.79 dBm from the model at the same
-level and 8.98 dBm from its intercept (design notes, section Linearity).
+transistor point at -25 dBm per tone to compare with it. On the circuit
+before the TIA feedback resistors were doubled it gave 5.04 dBm one-point
+IIP3 on the extracted core at tt, against 1.79 dBm from the model at the same
+level and 8.98 dBm from its intercept (design notes, section Linearity). It
+has not been rerun on the present circuit.
 
 ## Tools
 
