@@ -321,10 +321,10 @@ Curves
 
 ``make plots`` runs the s11 and trim benches at the four corners and the
 conv bench at each LO frequency at tt and ss_hot, then draws the curves
-with ``golnt/plots.py``. The curves below come from one such run on
-commit f5dba9f. It took 30 minutes with three runs at a time, beside
-``make folding``, and its S11, NF and 1 GHz conversion figures equal those
-of the whole CI run of the same commit to the printed digits. The
+with ``golnt/plots.py``. The curves below come from one such run on the
+circuit of commit 476417e, with three runs at a time beside other runs,
+and its S11, NF and 1 GHz conversion figures equal those of the whole CI
+run of that commit to the printed digits. The
 plotting needs matplotlib, which CI does not install.
 
 .. figure:: s11.png
@@ -343,11 +343,11 @@ plotting needs matplotlib, which CI does not install.
    and ss_hot (conv bench with f_lo and f_rf set per run, extracted core).
 
 The conversion gain rows are judged at a 1 GHz LO. Over 0.5 to 2.0 GHz
-the range-H gain stays within 27.39 to 27.63 dB at tt and 25.45 to
-25.82 dB at ss_hot. Range L sits 0.5 to 0.7 dB lower at 0.5 GHz than at
-1 GHz, so the gain step runs from 13.24 dB at 0.5 GHz to 12.24 dB at
-2.0 GHz at tt, and from 12.72 to 11.89 dB at ss_hot (conv, make plots on
-commit f5dba9f).
+the range-H gain stays within 32.67 to 33.28 dB at tt and 30.99 to
+31.78 dB at ss_hot. Range L sits 0.4 to 0.5 dB lower at 0.5 GHz than at
+1 GHz, so the gain step runs from 13.40 dB at 0.5 GHz to 12.21 dB at
+2.0 GHz at tt, and from 13.02 to 11.95 dB at ss_hot (conv, the same make
+plots run).
 
 Linearity
 ---------
@@ -362,7 +362,7 @@ follow slopes 1 and 3.
 
    Fundamental and IM3 at the output against available power per tone in
    range L, tones 10 and 11 MHz above a 1 GHz LO, tt (model bench through
-   ``make im3`` on commit 0d29a1e, the model fitted on the
+   ``make im3`` on the circuit of commit 476417e, the model fitted on the
    extracted core). The lines have slopes 1 and 3 and meet at the
    intercept.
 
