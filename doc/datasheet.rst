@@ -366,11 +366,14 @@ follow slopes 1 and 3.
    extracted core). The lines have slopes 1 and 3 and meet at the
    intercept.
 
-One transistor point backs the model (``make two-tone``, outside CI):
-at -25 dBm per tone the extracted core's IM3 is 60.07 dB below the tone at
-tt, a one-point IIP3 of 5.04 dBm, against 53.57 dB below and 1.79 dBm from
-the model at the same level. At -30 dBm the schematic core, at a tolerance
-tight enough for its products to settle, gives 5.64 dBm and the model
-5.15 dBm. Near the output limits the model is therefore the pessimistic
-one. Both clear the -6 dBm limit by more than 10 dB. The design notes
-(section Linearity) give the runs and their tolerances.
+One transistor point backs the model (``make two-tone``, outside CI, on
+the circuit of commit 476417e): at -25 dBm per tone the extracted core's
+IM3 is 48.23 dB below the tone at tt, a one-point IIP3 of -0.89 dBm,
+against 38.2 dB below and -5.89 dBm from the model at the same level.
+Near the output limits the model is therefore still the pessimistic one,
+and its intercept of 9.79 dBm comes from levels 45 dB lower. The doubled
+TIA feedback resistors raised the range-L gain by 5.3 dB with the gain
+step kept, so the TIA outputs swing further in range L, and the
+transistor point fell from 5.04 dBm on the earlier circuit. Both points
+clear the -6 dBm limit, the transistor one by about 5 dB. The design
+notes (section Linearity) give the runs and their tolerances.

@@ -1006,8 +1006,11 @@ Drawn core
   0.18 dB. Most of what is left sits in series with the input: 1.5 ohm
   from the rf_in pin to the Mn sources and about 2 ohm from the pin
   through the range switch to the bank are uncancelled, because they sit
-  in series with the source. The 170u switch of the final circuit has not
-  had an RC run.
+  in series with the source. On the final circuit (170u switch, the
+  circuit of commit 476417e) ``make rc-check`` gives 4.707 dB at tt and
+  5.641 dB at ss_hot, against 4.552 and 5.472 dB in the whole CI run of
+  that commit, with the feeds as in the table above and 1.06 ohm from the
+  rf_in pin to the 34 switch fingers.
 
 Mixers and TIAs
 ---------------
@@ -1644,6 +1647,85 @@ of the run (both ranges for s11 and tia_stb).
   The trim deck itself failed at ff_cold_wcs at first, which is recorded
   under the noise estimate above.
 
+``make crossings`` was rerun on the circuit of commit 476417e, with the
+extracted core in s11, trim and conv and the LO running in s11. Each
+figure is the worst of the run (both ranges for s11 and tia_stb).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12
+
+   * - Figure (bench)
+     - ss_hot_wcs
+     - ff_hot_low
+     - ff_cold_wcs
+     - ss_cold_bcs
+   * - cg_vds_margin_mv (core_op)
+     - 119.3
+     - 112.4
+     - 189.4
+     - 152.2
+   * - range_switch_ron_ohm (core_op)
+     - 6.99
+     - 5.80
+     - 4.24
+     - 5.63
+   * - s11_worst_db (s11, LO running)
+     - -10.17
+     - -10.45
+     - -10.77
+     - -10.74
+   * - gain_h_db (conv)
+     - 32.13
+     - 32.85
+     - 34.36
+     - 32.53
+   * - gain_step_db (conv)
+     - 12.19
+     - 12.75
+     - 12.36
+     - 13.11
+   * - power_h_mw (conv)
+     - 13.55
+     - 15.80
+     - 16.71
+     - 13.57
+   * - pm_dm_deg (tia_stb)
+     - 63.29
+     - 60.58
+     - 70.38
+     - 62.15
+   * - pm_cm_deg (tia_stb)
+     - 76.12
+     - 73.20
+     - 82.26
+     - 69.87
+   * - restart_error_mv (startup)
+     - 0.031
+     - 0.0043
+     - 0.027
+     - 0.00028
+   * - nf_db, estimate (trim)
+     - 5.349
+     - 5.146
+     - 3.853
+     - 4.257
+   * - trim_code (trim)
+     - 2
+     - 0
+     - 0
+     - 0
+
+- Every project and specification row that CI judges holds at the four
+  crossings except the NF estimate at ss_hot_wcs and ff_hot_low, which
+  misses 5.0 dB as it does at the ss_hot CI corner, and the power, which
+  is judged at tt only (16.71 mW at ff_cold_wcs). signoff sim prints both
+  as missed, so the trim and conv runs there exit 1.
+- S11 keeps 0.17 dB of margin at ss_hot_wcs in range H, against 0.41 dB
+  at the ss_hot CI corner, which differs from it in the resistor and
+  capacitor corners. The CG headroom holds 112.4 mV at ff_hot_low with the
+  fixed PMOS gate offset.
+
 Model
 -----
 
@@ -1924,6 +2006,19 @@ present fit, ``make im3``):
   products are 16 to 30 uV at the output against node voltages near
   0.45 V. Fix: the bench moved to -25 dBm, where 1e-4 and 1e-5 agree to
   0.6 dB.
+
+- With the TIA feedback resistors doubled (section Mixers and TIAs) the
+  range-L gain rose by 5.3 dB at tt (20.37 against 15.04 dB), because the
+  range-L legs were rescaled to keep the gain step. ``make two-tone`` on
+  the circuit of commit 476417e gives IM3 48.23 dB below the tone at
+  -25 dBm, a one-point IIP3 of -0.89 dBm on the extracted core at tt
+  (22 minutes beside other runs), against 5.04 dBm before. The model bench on the same circuit
+  (``make im3``) gives 38.2 dB below the tone and -5.89 dBm at that level
+  and 9.79 dBm from its intercept, which is what the iip3_l row judges.
+  The row keeps about 5 dB on the transistor point. Holding the range-L
+  gain at its former level would move the gain step to about 18 dB,
+  outside the 11 to 15 dB row, and a step at the row's 15 dB edge would
+  win back only about 2.2 dB, so the loss was accepted for the NF.
 
 Simulation time
 ---------------

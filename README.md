@@ -106,8 +106,8 @@ The trim picks the lowest NF estimate, which at these corners lies within
 nearest zero.
 
 The curves below come from `make plots` (the s11 and trim benches through
-`signoff sim` at each corner, no mismatch) on commit f5dba9f, on the
-extracted core, and from `make im3` (the model bench at tt). The datasheet
+`signoff sim` at each corner, no mismatch) on the circuit of commit
+476417e, on the extracted core, and from `make im3` (the model bench at tt). The datasheet
 `doc/datasheet.rst` has them with the conversion gain over LO frequency.
 
 ![S11 over frequency at every corner, both ranges](doc/s11.png)
@@ -184,11 +184,11 @@ with the LO held. The model bench then runs a two-tone in range L and takes
 iip3_l from levels whose products follow slopes 1 and 3. The agreement bench
 runs the conv deck itself on transistors and prints the gain error of each
 range. `make im3` draws the model's IM3 curve, and `make two-tone` runs one
-transistor point at -25 dBm per tone to compare with it. On the circuit
-before the TIA feedback resistors were doubled it gave 5.04 dBm one-point
-IIP3 on the extracted core at tt, against 1.79 dBm from the model at the same
-level and 8.98 dBm from its intercept (design notes, section Linearity). It
-has not been rerun on the present circuit.
+transistor point at -25 dBm per tone to compare with it: -0.89 dBm one-point
+IIP3 on the extracted core at tt, against -5.89 dBm from the model at the
+same level and 9.79 dBm from its intercept (make two-tone and make im3 on the
+circuit of commit 476417e). Before the TIA feedback resistors were doubled
+the transistor point was 5.04 dBm (design notes, section Linearity).
 
 ## Tools
 
