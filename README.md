@@ -225,7 +225,7 @@ failed is on the pending list `signoff/pending`.
 | `spice/` | one subcircuit a block, the top `golnt` in `golnt.spice` |
 | `benches/` | ngspice testbenches (s11, conv, tia_stb, startup, core_op, two_tone, folding) and the trim and model-fit harnesses |
 | `model/` | the Verilog-A equivalent-baseband model |
-| `checks/` | `golnt_checks.toml`, the crossing corners for `make crossings` and `make folding`, outside CI |
+| `checks/` | configurations outside CI: `golnt_checks.toml` (crossing corners, folding, two-tone and breakdown benches), `lnta_core_rc.toml` and `golnt_rc.toml` (RC extraction for `make rc-check`) |
 | `layout/` | the script that draws the LNTA core with the kit's PCells, and its picture renderer |
 | `golnt/` | measurement, NF estimate, trim, model fit and datasheet code in Python |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted-fault patches in `tests/faults/` |
