@@ -1499,8 +1499,74 @@ Noise estimate
   offset as the bench does. So most of the CG gap comes from the check's
   drive and not from the estimate. Offsetting one path at a time (or the CS
   inputs the other way in a second pair of runs, and averaging) would fix
-  the check, at the cost of two more shunt transients a run. make folding
-  has not been rerun.
+  the check, at the cost of two more shunt transients a run.
+- The folding bench now offsets one path at a time, in two more shunt
+  transients a run. ``make folding`` on the circuit of commit 476417e (the
+  2 GHz runs started by hand, four at once, after the 0.5 GHz pairs)
+  gives the figures below, each the worse of the p and n sides.
+
+  .. list-table:: Baseband shunt against the estimate's, make folding on the circuit of 476417e
+     :header-rows: 1
+     :widths: 12 8 18 18 22
+
+     * - Corner
+       - LO
+       - CG path
+       - CS path
+       - CS path, node summed over the harmonics
+     * - tt
+       - 0.5 GHz
+       - +5.2%
+       - +13.6%
+       - +4.2%
+     * - tt
+       - 2 GHz
+       - +4.2%
+       - +11.1%
+       - +5.4%
+     * - ss_hot
+       - 0.5 GHz
+       - +5.6%
+       - +13.3%
+       - +4.9%
+     * - ss_hot
+       - 2 GHz
+       - +3.8%
+       - +12.0%
+       - +6.6%
+     * - ss_cold
+       - 0.5 GHz
+       - +6.6%
+       - +10.5%
+       - +4.3%
+     * - ss_cold
+       - 2 GHz
+       - +4.8%
+       - +10.3%
+       - +5.3%
+     * - ff_cold
+       - 0.5 GHz
+       - +4.9%
+       - +17.5%
+       - +4.5%
+     * - ff_cold
+       - 2 GHz
+       - +4.6%
+       - +13.2%
+       - +6.7%
+
+  The CG path now meets the 10% of the check everywhere. The CS path,
+  which the in-phase drive of the CG path had pulled down, now reads 10.3
+  to 17.5% above the estimate. Its output conductance is not flat over the
+  LO harmonics, and the estimate reads it at f_LO alone. Summed over the odd
+  harmonics to 15 f_LO, as the bench's "from every harmonic" figure does,
+  the CS gap falls to 4.2 to 6.7%. The estimate's lower CS shunt
+  overstates the CS path's switched-capacitor noise and OTA noise gain, so
+  the NF estimate errs on the high side. The folding of a seeded noise
+  current through the running switches reads 0.998 to 1.025 of ideal
+  switches on the CG path and 0.961 to 1.007 on the CS path. The 0.5 GHz
+  runs took 22 minutes a pair, and the four 2 GHz runs 20 minutes side
+  by side.
 
 Crossings
 ---------
