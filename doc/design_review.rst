@@ -31,9 +31,10 @@ that no test or run exists for it so far.
      - ``tests/test_noise.py``: a case that gives F = 3 and would give 4
        with one sideband, and the harmonic weight itself. ``make
        folding`` (outside CI) folds a seeded noise current through the
-       running kit switches: within 3% of ideal switches on the CG path
+       running kit switches: within 2.5% of ideal switches on the CG path
        and 4% on the CS path at every CI corner and at 0.5 and 2 GHz
-       (design notes, Noise estimate).
+       (make folding on the circuit of commit 476417e, design notes, Noise
+       estimate).
    * - 2
      - The ss_hot NF budget used 290 K sums. At 85 C every circuit source
        is 1.235 times noisier, rppd moves and gm_cs falls.
@@ -146,17 +147,19 @@ that no test or run exists for it so far.
        corrected shunts.
      - serious
      - Each TIA input sees, through its on switch, 2 R_out in parallel
-       with a noisy 1/(2 f_LO C), both read at each LO from the node's
-       simulated admittance with the switches off.
+       with 1/(2 f_LO C), both read at each LO from the node's simulated
+       admittance with the switches off. The shunt is a noiseless load
+       (case 19).
      - ``tests/test_trim.py``: the shunt formula against the transient of
        ``tests/cases/switched_node.sp`` (414 ohm at 2 GHz, 1030 ohm at
        0.5 GHz), so a formula off by 2 fails, and the deck's echoed shunts
        against the tables. ``make folding`` (outside CI) drives the kit's
-       switches from the biased core: on the present mixers the
-       transient shunts read 10 to 17.5% above the estimate's on the CG
-       path, which is listed as unmet in the pending file, and within 7.6%
-       on the CS path; the seeded noise folds within 3 to 4% of ideal
-       switches (make folding on commit f5dba9f, design notes).
+       switches from the biased core, one path at a time: the
+       transient shunts read 2.3 to 6.6% above the estimate's on the CG
+       path and 10.3 to 17.5% above it on the CS path, which is listed as
+       unmet in the pending file (4.2 to 6.7% with the CS node summed over
+       the harmonics); the seeded noise folds within 4% of ideal switches
+       (make folding on the circuit of commit 476417e, design notes).
    * - 14
      - The s11 bench held the LO static, so each LNTA output saw a switch
        into 10 pF at RF. With the LO running it sees the TIA input at the
