@@ -100,17 +100,14 @@ def resistances(resistors, sources, sinks):
         if a_merged != b_merged or a_merged is None:
             stamp(merged, a_merged, b_merged, conductance)
 
-    each = []
-    for sink in sinks:
-        if sink in sources:
-            each.append(0.0)
-        elif sink not in index:
-            each.append(np.inf)
-        else:
-            unit = np.zeros(len(inner))
-            unit[index[sink]] = 1.0
-            each.append(float(np.linalg.solve(single, unit)[index[sink]]))
-    each = np.array(each)
+    # one solve for every sink reached: the diagonal of the inverse at the sink rows
+    each = np.array([0.0 if sink in sources else np.inf for sink in sinks])
+    rows = [position for position, sink in enumerate(sinks) if sink not in sources and sink in index]
+    if rows:
+        columns = [index[sinks[position]] for position in rows]
+        units = np.zeros((len(inner), len(columns)))
+        units[columns, range(len(columns))] = 1.0
+        each[rows] = np.linalg.solve(single, units)[columns, range(len(columns))]
 
     if np.any(each == 0):
         together = 0.0
@@ -126,12 +123,6 @@ def resistances(resistors, sources, sinks):
 
 
 # FEEDS OF THE CORE
-
-def terminals(devices, model, net, position):
-    """Nodes at a terminal position of the devices of one model whose terminal sits on net."""
-    return [nodes[position] for name, kind, nodes in devices
-            if kind == model and len(nodes) > position and net_of(nodes[position]) == net]
-
 
 def mos_gates(devices, net, kinds=MOS):
     return [nodes[1] for name, kind, nodes in devices if kind in kinds and net_of(nodes[1]) == net]
