@@ -144,7 +144,7 @@ def by_group(device_shares):
 
 
 def control(source, vdd, lo_index, code):
-    """The trim deck's RF part, then detailed noise at one LO and one code."""
+    """The trim deck for one code, then detailed noise at one LO."""
     lo = trim.LO_HZ[lo_index]
     steps = trim.control(source, vdd)
     steps.add("set filetype=ascii")
@@ -152,20 +152,13 @@ def control(source, vdd, lo_index, code):
         steps.add(f"noise v(out_{output}) vs lin {len(noise.HARMONICS)} {lo:.6g} "
                   f"{noise.LAST_HARMONIC * lo:.6g} 1", "setplot previous", f"write detail_{output}.raw")
 
-    for bit in range(3):
-        steps.add(f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+    # the code's weights and operating points come from the trim steps, and the shunts then go back to this LO
+    trim.baseband_control(steps, code, vdd)
     for path in trim.PATHS:
         for side in ("p", "n"):
             steps.add(f"alter rout_{path}_{side} = $rout_{path}_{lo_index}",
                       f"alter rsc_{path}_{side} = $rsc_{path}_{lo_index}")
-    steps.add("op", f"wrdata operating_{code}_{lo_index}.dat {' '.join(trim.OPERATING_VECTORS)}")
-    for path in trim.PATHS:
-        for side in ("p", "n"):
-            steps.add(f"alter @iinj_{path}_{side}[acmag] = 0.5")
-        steps.ac(1, trim.IF_HZ, trim.IF_HZ, f"weight_{path}.dat", ("v(bb_p,bb_n)",))
-        for side in ("p", "n"):
-            steps.add(f"alter @iinj_{path}_{side}[acmag] = 0")
-    steps.add(f"noise v(bb_p,bb_n) vdummy lin 1 {trim.IF_HZ:.6g} {trim.IF_HZ:.6g} 1",
+    steps.add("op", f"noise v(bb_p,bb_n) vdummy lin 1 {trim.IF_HZ:.6g} {trim.IF_HZ:.6g} 1",
               "write detail_baseband.raw")
     return steps
 
@@ -187,7 +180,7 @@ def results(folder, lo_index, code):
     _, transfer = trim.rf_results(folder)[lo_index]
     w = {}
     for path in trim.PATHS:
-        table = read_table(folder / f"weight_{path}.dat", required=("v(bb_p,bb_n)",))
+        table = read_table(folder / f"weight_{path}_{code}_{lo_index}.dat", required=("v(bb_p,bb_n)",))
         w[path] = complex(table["v(bb_p,bb_n)"][0])
     names, rows = read_raw(folder / "detail_baseband.raw")
     if len(rows) != 1:
