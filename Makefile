@@ -18,7 +18,7 @@ GDS := build/gds/lnta_core.gds
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings folding two-tone im3 breakdown rc-check clean
+.PHONY: all layout sim test signoff pending check release plots trim-record results-table picture crossings folding two-tone im3 breakdown rc-check clean
 
 all: layout sim
 
@@ -67,6 +67,23 @@ check: test layout $(MODEL)
 	signoff run $(CONFIG) -j 12 || status=1; \
 	wait $$core || status=1; cat build/check_lnta_core.log; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# Release run, outside CI and not part of make check: every configuration in signoff/ with
+# --release, side by side as in make check, each into its own log. A verdict other than PASS or
+# OPEN, or a log with no verdict, fails the target after every run has ended.
+RELEASE_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+release: layout $(MODEL)
+	@mkdir -p build/release
+	@for config in $(RELEASE_CONFIGS); do \
+		jobs=""; [ "$$config" = "$(CONFIG)" ] && jobs="-j 12"; \
+		signoff run $$config --release $$jobs > build/release/$$(basename $$config .toml).log 2>&1 & \
+	done; wait; \
+	status=0; for config in $(RELEASE_CONFIGS); do \
+		log=build/release/$$(basename $$config .toml).log; \
+		verdict=$$(grep '^SIGNOFF ' $$log | tail -n 1); \
+		echo "$$config: $${verdict:-no verdict, see $$log}"; \
+		case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; exit $$status
 
 # Datasheet curves, outside CI: s11 and trim at every CI corner, conv at each LO tone pair (LO:RF)
 # at CONV_CORNERS, then the plots. signoff sim also exits 1 on a missed row (nf), so a run's exit

@@ -90,9 +90,20 @@ Rows that are not met are listed with their reasons in `signoff/pending`.
 The NF estimate meets 5.0 dB at tt, ss_cold and ff_cold and in all 8
 mismatch samples at tt (4.535 to 4.650 dB), and misses it at ss_hot
 (5.472 dB). The stretch rows (S11 of -14 dB, NF of 4.0 dB) are not met.
-The design notes in `doc/design_notes.rst` hold the noise breakdown and
-the attempts at the ss_hot figure. The pending list also holds one figure
-of a check outside CI (the folding check).
+The three attempts at the ss_hot figure, with the noise breakdown, are
+recorded in `doc/nf_ss_hot/` (NF at ss_hot, attempts 1 to 3). The pending
+list also holds one figure of a check outside CI (the folding check) and
+the two drawn configurations whose limits are copied but which are not
+built yet (mixers and baseband).
+
+At a release (`make release`) golnt is expected to end SIGNOFF OPEN on the
+nf row alone. The ss_hot part of that row is out of reach, and the locked
+limits name its three recorded attempts, so the row stands printed as
+unmet with its best figure of 5.472 dB. At 1.14 V and 85 C every share of
+the noise factor that is left is held by another row (CG headroom, the
+16 mW power row, S11 and the tia_cg phase margin), and taking each as far
+as its row allows stops near 5.3 dB. `signoff/lnta_core.toml` has no open
+row.
 
 | Trim, same run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -215,6 +226,7 @@ failed is on the pending list `signoff/pending`.
 | `make plots` | outside CI: the datasheet curves in `doc/` (needs matplotlib) |
 | `make results-table` | the datasheet's results table from a run's values (`VALUES=`, `RUN=`) |
 | `make check` | the test command: pytest, the drawn core, then `signoff run` whole on `signoff/golnt.toml` and `signoff/lnta_core.toml`, then the pending list |
+| `make release` | outside CI, not called by `make check`: the drawn core and the model, then `signoff run --release` on each configuration in `signoff/`, side by side, with a log each in `build/release/`; prints each verdict line and fails on FAIL, ERROR or a missing verdict (about 20 minutes) |
 
 `.ci/run` installs what the checks use and calls `make check`.
 
