@@ -302,19 +302,18 @@ of F.
      - 0.17
 
 The row needs F = 3.16 at ss_hot, against 3.52 on the extracted core, so
-0.36 of F has to go. The third recorded pass at this figure counted the
-switch noise once (0.33 dB at ss_hot on its own), doubled the TIA feedback
-resistors, widened the range switch, narrowed the CG devices and let the CS
-current rise with temperature, and took the estimate from 6.465 dB to
-5.472 dB. What is left is held by the other rows: Rbn and Rbp cannot
-grow without CG headroom (109 mV at ss_cold against 100 mV), more CS gm
-needs more current than the 16 mW power row leaves at tt, a wider range
+0.36 of F has to go. Three recorded attempts took the estimate at ss_hot
+from 6.465 dB (first LNTA pass) through 5.786 dB (second sizing pass) to
+5.472 dB (merged pass), counting the switch noise once on the way (0.33 dB
+at ss_hot on its own). What is left is held by the other rows: Rbn and Rbp
+cannot grow without CG headroom (109 mV at ss_cold against 100 mV), more CS
+gm needs more current than the 16 mW power row leaves at tt, a wider range
 switch or wider mixer switches cost S11 (0.41 dB of margin at ss_hot), and
-larger feedback resistors cost tia_cg phase margin (57.5 degrees at
-ss_hot against 55). Taking each as far as its row allows buys roughly 0.1
-to 0.15 of F, so about 5.3 dB is the expected floor of this architecture
-at ss_hot. The attempts, with their NF and S11, are in the design notes,
-section LNTA core, and section Drawn core.
+larger feedback resistors cost tia_cg phase margin (57.5 degrees at ss_hot
+against 55). Taking each as far as its row allows buys roughly 0.1 to 0.15
+of F, so about 5.3 dB is the expected floor of this architecture at ss_hot.
+The attempts, with their runs, NF, S11 and breakdowns, are recorded in NF
+at ss_hot, attempts 1 to 3.
 
 Curves
 ------

@@ -72,9 +72,12 @@ bank doubled, CS mixer 24, CS unit PMOS 32u (chosen)            5.79      -10.61
 
 The round settled on the bank caps doubled (alpha 0.96 on gn and 0.97 on gp
 at ss_hot and 1 GHz), the CS mixer switch at 24 fingers and the CS unit
-PMOS at 32u. Its extraction then read -8.72 dB at ss_hot with the LO
-running, because the cap_cmim model leaves out the bottom plates (design
-notes, section Coupling bank).
+PMOS at 32u. Drawn, it read -8.97 dB at ss_hot in range H with the LO
+running (s11, signoff sim on the extracted core), with 130 fF on gn, 143 fF
+on gp and 124 fF on xp against the 20 fF each of the estimates, because the
+cap_cmim model leaves out the bottom plates (design notes, section Coupling
+bank). With the extracted loads scaled to its cap sizes, its schematic read
+-8.72 dB (s11 deck cut to the 2 GHz point).
 
 Second round, extracted wire loads
 ----------------------------------
@@ -109,6 +112,8 @@ Figure                                    tt        ss_hot    ss_cold   ff_cold
 ========================================  ========  ========  ========  ========
 NF estimate after trim (dB)               5.36      6.50      4.86      4.73
 trim code                                 0         5         0         0
+cancellation offset at code 3 (%)         -0.6      -17.7     -2.2      +12.4
+cancellation offset after trim (%)        -7.1      -13.8     -8.3      +4.4
 S11 range H, LO running (dB)              -10.61    -10.38    -10.33    -10.67
 S11 range L, worse of both (dB)           -14.81    -14.51    -14.46    -14.29
 conversion gain range H (dB)              27.67     25.86     28.05     28.10
@@ -119,7 +124,10 @@ CG headroom (mV)                          194       216       110       126
 
 Drawn, this core read -11.09 dB at ss_hot, -11.07 dB at ss_cold,
 -11.14 dB at tt and -10.98 dB at ff_cold in range H with the LO running
-(s11, signoff sim on the extracted core).
+(s11, signoff sim on the extracted core). The whole run of
+``signoff/lnta_core.toml`` on these sizes gave the same range-H figures and
+-14.71, -14.59, -14.59 and -14.17 dB in range L at tt, ss_hot, ss_cold and
+ff_cold, and signed off.
 
 Breakdown at ss_hot
 -------------------

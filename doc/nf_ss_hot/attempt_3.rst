@@ -56,6 +56,15 @@ ss_hot, so 2 leaves 2.5 degrees. Above it each step of 0.5 buys about
 4.714 dB at tt (codes 2 and 0) with 57.52 degrees, a gain of 0.02 dB at tt,
 so R2 stays at twice its old value.
 
+On that copy at a factor of 2 the other rows moved little (one run a
+figure, extracted core except tia_stb). Range-H gain rose from 27.63 to
+33.45 dB at tt and from 25.82 to 31.60 dB at ss_hot, the gain step stayed
+within 0.1 dB (12.67 dB at tt), power stayed at 15.47 mW, and S11 rose by
+0.08 to 0.20 dB (-10.97 dB at tt, -10.92 dB at ss_hot). iip3_l read
+9.174 dBm at tt on the model, and the eight mismatch samples 4.670 to
+4.769 dB at tt. The figures before the change are those of the whole CI
+run of 2c8f17f.
+
 Range switch on the merged circuit
 ----------------------------------
 

@@ -242,4 +242,4 @@ failed is on the pending list `signoff/pending`.
 | `golnt/` | measurement, NF estimate, trim, model fit and datasheet code in Python |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted-fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, trim record, design review and design notes |
+| `doc/` | datasheet, trim record, design review, design notes, and the records of the three attempts at the ss_hot NF in `doc/nf_ss_hot/` |
