@@ -8,10 +8,12 @@ plan added case 18. The first working circuit was then reviewed by reading
 its netlists and benches and rerunning them (cases 13 to 17). Case 13 takes
 the place of an earlier case on the mixer-input capacitance, whose fix had
 halved the shunts. The drawn core, the model and the NF bound were reviewed
-last (cases 19 to 23 here, and 24 to 26, which belong to the model work and
-are not in this table yet). The table keeps each failing case, its severity, the fix,
-and what covers it in the project as it now stands. "Not covered yet" means
-that no test or run exists for it so far.
+next (cases 19 to 23 here, and 24 to 26, which belong to the model work and
+are not in this table yet). The third NF pass and the redrawn core were
+reviewed last, by a whole CI run in a clean clone, a reading of the changed
+netlists and benches, and DC sweeps of the supply at tt and ss_cold
+(cases 27 to 30). The table keeps each failing case, its severity, the fix,
+and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +293,56 @@ that no test or run exists for it so far.
        and the constant settings are gone.
      - The layout script, read here (709 lines, most of them the routing
        of the feeds above).
+   * - 27
+     - The CS bias moves with the supply. Half of the CS replica current
+       comes through rhigh from vdd, and cs_rf rises with vdd through the
+       PMOS gate divider, so the 1:60 mirror's Vds moves too. From 1.14 to
+       1.26 V at tt the CS current goes from 5.32 to 6.22 mA (+17%, gm per
+       unit 17.8 to 19.4 mS), and at ss_hot the low supply takes about 8%
+       of the CS current away where the NF row binds.
+     - serious
+     - The rising share of the CS current is taken from the iref domain
+       rather than from vdd, and the CS NMOS Vds is held with the supply.
+     - A make target outside CI that sweeps vdd from 1.14 to 1.26 V and
+       prints the CS current and gm at tt and ss_hot, and the supply-end
+       crossings of ``make crossings`` (ss_hot at 1.26 V, tt with bcs and
+       wcs resistors) for power, S11 and NF.
+   * - 28
+     - The PMOS CG gate offset is neither 5 uA nor fixed. Moffset is one
+       0.62 um finger against the replica's 3.08 um fingers and needs about
+       49 mV more Vgs, so at ss_cold and 1.14 V it carries 3.86 uA with a
+       Vds of 114.5 mV against a Vdsat of 145.8 mV, and cg_rf - vbp is
+       0.165 V, not 0.2 V. Its threshold sigma near 14 mV gives about
+       10 mV of offset, against the 9 mV that cg_headroom keeps at ss_cold.
+     - moderate
+     - Moffset drawn with the replica's finger width, or its current taken
+       from an iref mirror leg, Rfp retuned, and Moffset's saturation
+       margin printed.
+     - core_op in CI, which prints Moffset's Vds minus Vdsat at every
+       corner, and one core_op run at ss_cold with 8 fixed-seed mismatch
+       samples outside CI.
+   * - 29
+     - The stability bench judges the TIAs with stale loads. Its mixers
+       have 3 and 12 fingers where ``spice/golnt.spice`` has 4 and 32, and
+       its CS output stand-in is 300 ohm and 0.45 pF where the core's
+       operating point gives about 197 ohm and 0.77 pF. With golnt's sizes
+       the least margin is 57.44 degrees at ss_hot and 63.37 at tt, so no
+       verdict moves, but the bench would not see a change of the mixers.
+     - moderate
+     - One source for the mixer sizes, read by the top level and the
+       stability bench, and stand-ins taken from the core's operating
+       point.
+     - tia_stb in CI with the mixer cells of ``spice/golnt.spice``, and a
+       pytest case that the bench's mixer sizes are golnt's.
+   * - 30
+     - The gain and S11 rows are judged at trim code 3, while rows are
+       judged after trim and the trim picks code 0 at tt, ss_cold and
+       ff_cold and code 1 at ss_hot. Code 0 lowers R2 by 8.2% (2307 to
+       2118 ohm), which costs about 0.35 dB of gain in both ranges. No
+       verdict changes, and the model fit runs at code 3 too.
+     - moderate
+     - Each row holds at every code the trim can pick. conv and s11 run at
+       the code that is worst for their row, and the model fits at the
+       trim's code for the corner.
+     - conv and s11 in CI at the code worst for their rows, with the sweep
+       over the eight codes at ss_hot recorded in the design notes.
