@@ -32,19 +32,20 @@ PMOS went from 56u to 40u with 14% more CS current, the range switch from
 raised from 0.40 to 0.44 mA. With the CG headroom fixes of the same pass
 (design notes, section LNTA core) the estimate was 6.50 dB at ss_hot and
 5.35 dB at tt (signoff run, schematic), and 5.73 dB at ss_hot once the
-mixer-input shunts were corrected (design review, case 13). At a 2 GHz LO and code 7
-its F = 3.74 was 1.06 from the source, 1.79 from the LNTA with the RF side
-of the mixer switches, and 0.88 from the baseband. The LNTA part was the
-four CS units (0.87), both Rb (0.32), the range switch (0.24), the CG mixer
-switch (0.20), the CS mixer switch (0.11) and the CG devices (0.04).
+mixer-input shunts were corrected (design review, case 13). At a 2 GHz LO
+and code 7 its F = 3.74 was 1.06 from the source, 1.79 from the LNTA with
+the RF side of the mixer switches, and 0.88 from the baseband. The LNTA
+part was the four CS units (0.87), both Rb (0.32), the range switch (0.24),
+the CG mixer switch (0.20), the CS mixer switch (0.11) and the CG devices
+(0.04).
 
 First round, estimated wire loads
 ---------------------------------
 
 Each candidate was run on the schematic with the first wire-load estimates
 (40 fF on rf_in, 20 fF on gn, gp and xp), with the trim bench and with the
-s11 deck cut to its 2 GHz point and the LO running, both at ss_hot in
-range H.
+s11 deck cut to its 2 GHz point and the LO running, both at ss_hot in range
+H.
 
 ==============================================================  ========  ===================
 Change from the starting point                                  NF (dB)   S11 at 2 GHz (dB)
@@ -103,9 +104,9 @@ the chosen core with R2 and its trim bank 20% higher                6.50      -1
 
 Every step that bought S11 cost NF, at 0.3 to 0.7 dB of NF for each dB of
 S11, and no sizing tried met both rows with the bottom plates counted. The
-chosen core (the last row but one) gave these figures on the schematic
-with the extracted wire loads (trim with ``--samples 0``, conv, s11 and
-startup, one ``signoff sim`` run each).
+chosen core (the last row but one) gave these figures on the schematic with
+the extracted wire loads (trim with ``--samples 0``, conv, s11 and startup,
+one ``signoff sim`` run each).
 
 ========================================  ========  ========  ========  ========
 Figure                                    tt        ss_hot    ss_cold   ff_cold
@@ -122,12 +123,11 @@ supply power range H (mW)                 15.46     13.95     13.66     17.09
 CG headroom (mV)                          194       216       110       126
 ========================================  ========  ========  ========  ========
 
-Drawn, this core read -11.09 dB at ss_hot, -11.07 dB at ss_cold,
--11.14 dB at tt and -10.98 dB at ff_cold in range H with the LO running
-(s11, signoff sim on the extracted core). The whole run of
-``signoff/lnta_core.toml`` on these sizes gave the same range-H figures and
--14.71, -14.59, -14.59 and -14.17 dB in range L at tt, ss_hot, ss_cold and
-ff_cold, and signed off.
+Drawn, this core read -11.09 dB at ss_hot, -11.07 dB at ss_cold, -11.14 dB
+at tt and -10.98 dB at ff_cold in range H with the LO running (s11, signoff
+sim on the extracted core). The whole run of ``signoff/lnta_core.toml`` on
+these sizes gave the same range-H figures and -14.71, -14.59, -14.59 and
+-14.17 dB in range L at tt, ss_hot, ss_cold and ff_cold, and signed off.
 
 Breakdown at ss_hot
 -------------------

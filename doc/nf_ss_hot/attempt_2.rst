@@ -1,10 +1,10 @@
 NF at ss_hot, attempt 2 (second sizing pass)
 ============================================
 
-The second attempt resized the LNTA core from the circuit of commit
-cc70773 (attempt 1 with the switch noise counted once), spending the S11
-margin of the drawn core on noise. It ends at commit 5fb7690. Against
-cc70773 it changed:
+The second attempt resized the LNTA core from the circuit of commit cc70773
+(attempt 1 with the switch noise counted once), spending the S11 margin of
+the drawn core on noise. It ends at commit 5fb7690. Against cc70773 it
+changed:
 
 - range switch 120u to 200u (tried at 240u),
 - CG NMOS 100u to 61.6u, with its gate replica at 1:10 of it,
@@ -25,25 +25,25 @@ NF estimate after trim, schematic (dB)    4.626     5.555
 S11 range H, LO running, extracted (dB)   -10.70    -10.48
 ========================================  ========  ========
 
-The NF figures come from the trim bench with ``--samples 0``, one
-``signoff sim`` run a corner, on the schematic core (``--schematic``) and
-on the extracted core, and S11 from the s11 bench with ``--at range_h=1``
-on the extracted core. The extracted rows use the drawing of commit 8344070
-with the sizes of 5fb7690 put into its script, because the layout branch
-drew these sizes itself only later (commit 82019e3, part of attempt 3). Range L at ss_hot was not run on this
-drawing.
+The NF figures come from the trim bench with ``--samples 0``, one ``signoff
+sim`` run a corner, on the schematic core (``--schematic``) and on the
+extracted core, and S11 from the s11 bench with ``--at range_h=1`` on the
+extracted core. The extracted rows use the drawing of commit 8344070 with
+the sizes of 5fb7690 put into its script, because the layout branch drew
+these sizes itself only later (commit 82019e3, part of attempt 3). Range L
+at ss_hot was not run on this drawing.
 
 Starting point
 --------------
 
 On cc70773 the trim bench gave 4.869 dB at tt and 5.904 dB at ss_hot on the
 schematic, and 5.044 dB at tt on the extracted core, so the drawing cost
-0.18 dB of NF at tt. S11 in range H with the LO running read -12.76,
--12.80 and -12.38 dB at tt, ss_hot and ff_cold on the schematic, against
--11.13, -11.11 and -10.99 dB extracted (whole CI run of 2c8f17f). The
-drawing thus cost 1.4 to 1.7 dB of S11, and to keep 0.3 dB of margin drawn
-the schematic had to read about -11.9 dB at tt, -12.0 dB at ss_hot and
--11.7 dB at ff_cold.
+0.18 dB of NF at tt. S11 in range H with the LO running read -12.76, -12.80
+and -12.38 dB at tt, ss_hot and ff_cold on the schematic, against -11.13,
+-11.11 and -10.99 dB extracted (whole CI run of 2c8f17f). The drawing thus
+cost 1.4 to 1.7 dB of S11, and to keep 0.3 dB of margin drawn the schematic
+had to read about -11.9 dB at tt, -12.0 dB at ss_hot and -11.7 dB at
+ff_cold.
 
 Single levers
 -------------
@@ -101,10 +101,11 @@ S11 in range H with the LO running, on the schematic, was -12.39 dB at tt
 and -12.36 dB at ff_cold for the first row, and -12.30, -12.11 and
 -12.45 dB at tt, ss_hot and ff_cold for the 1:10 row. The 32u CS PMOS gave
 -12.05, -11.87, -11.92 and -12.19 dB at tt, ss_hot, ss_cold and ff_cold,
-which leaves too little at ss_hot once the drawing's 1.7 dB is added, so the
-CS PMOS stays at 28u. The 45u CS NMOS was dropped for the same reason. A
-49u CG NMOS with a 45u CG PMOS left 85 mV of NMOS headroom at ss_cold, and
-the 45u PMOS alone 92 mV, so the CG devices stop at 61.6u and 55u (core_op).
+which leaves too little at ss_hot once the drawing's 1.7 dB is added, so
+the CS PMOS stays at 28u. The 45u CS NMOS was dropped for the same reason.
+A 49u CG NMOS with a 45u CG PMOS left 85 mV of NMOS headroom at ss_cold,
+and the 45u PMOS alone 92 mV, so the CG devices stop at 61.6u and 55u
+(core_op).
 
 On the drawn core
 -----------------
@@ -158,8 +159,8 @@ Breakdown at ss_hot
 -------------------
 
 At ss_hot, a 2 GHz LO and code 3, F = 3.59 split into 1.10 from the source,
-1.83 from the LNTA with the RF side of the mixer switches, and 0.66 from the
-baseband (trim and .noise runs of its deck with every device listed,
+1.83 from the LNTA with the RF side of the mixer switches, and 0.66 from
+the baseband (trim and .noise runs of its deck with every device listed,
 schematic, commit 5fb7690).
 
 =====================================================  ===========

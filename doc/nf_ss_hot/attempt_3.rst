@@ -1,9 +1,9 @@
 NF at ss_hot, attempt 3 (merged pass)
 =====================================
 
-The third attempt joined three branches on commit cc0ddb9 and then
-narrowed the range switch. The circuit is that of commit 476417e. Against
-attempt 2 (commit 5fb7690) it changed:
+The third attempt joined three branches on commit cc0ddb9 and then narrowed
+the range switch. The circuit is that of commit 476417e. Against attempt 2
+(commit 5fb7690) it changed:
 
 - TIA feedback resistors doubled with half the feedback caps (commit
   9f868da): R1 from 2.4 to 4.8 kohm, R2 with its trim bank from 1.18 to
@@ -50,8 +50,8 @@ Factor      NF ss_hot  NF tt  pm_dm ss_hot
 
 At a factor of 2, F fell by 0.356 at ss_hot and 0.218 at tt, as the
 first-order scaling of the review of the drawn core gave (0.34 and 0.21).
-The least phase margin is the differential one of tia_cg in range H at
-ss_hot, so 2 leaves 2.5 degrees. Above it each step of 0.5 buys about
+At 2 the least margin, the differential one of tia_cg in range H at
+ss_hot, is 57.51 degrees, 2.5 degrees above the limit. Above it each step of 0.5 buys about
 0.07 dB and 3 degrees. R2 at 1.8 with R1 at 2 gave 5.739 dB at ss_hot and
 4.714 dB at tt (codes 2 and 0) with 57.52 degrees, a gain of 0.02 dB at tt,
 so R2 stays at twice its old value.
@@ -62,8 +62,8 @@ figure, extracted core except tia_stb). Range-H gain rose from 27.63 to
 within 0.1 dB (12.67 dB at tt), power stayed at 15.47 mW, and S11 rose by
 0.08 to 0.20 dB (-10.97 dB at tt, -10.92 dB at ss_hot). iip3_l read
 9.174 dBm at tt on the model, and the eight mismatch samples 4.670 to
-4.769 dB at tt. The figures before the change are those of the whole CI
-run of 2c8f17f.
+4.769 dB at tt. The figures before the change are those of the whole CI run
+of 2c8f17f.
 
 Range switch on the merged circuit
 ----------------------------------
@@ -131,9 +131,9 @@ The row needs F = 3.16 at ss_hot, and the extracted core gives 3.52, so
 0.36 of F has to go. No single share that is left can give that within the
 other rows:
 
-- Rbn and Rbp (0.39) would need twice the resistance to halve, and their
-  drop comes out of the NMOS CG headroom, which is 109 mV at ss_cold against
-  the 100 mV of the cg_headroom row. A MOS current source in their place is
+- Rbn and Rbp (0.39) would need twice the resistance to halve their share,
+  and their drop comes out of the NMOS CG headroom, which is 109 mV at
+  ss_cold against the 100 mV of the cg_headroom row. A MOS current source in their place is
   noisier at the same headroom, and the specification leaves no inductor in
   this front end.
 - The CS units (0.77) would need about half as much gm again at ss_hot to
