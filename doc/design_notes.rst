@@ -29,10 +29,10 @@ the replica string as its source resistor (Roffset). It was sized to sink
 5 uA, a tenth of the replica current at the same density, through Rfp, so
 that vbp sits 0.2 V below cg_rf and Vsd of Mp follows its Vsg one for one.
 A 35 kohm Rfp left 93 mV on the NMOS at ss_cold and 131 mV on the PMOS at
-ff_hot_low, and 40 kohm balances the two: 109.3 mV at ss_cold and 112.4 mV
-at ff_hot_low (core_op, commit 5fb7690). Moffset is one narrow finger
-against the replica's wide ones, so its current and the offset differ from
-the 5 uA and 0.2 V it was sized for (design review, case 28).
+ff_hot_low, and 40 kohm balances the two at 109.3 mV at ss_cold and
+112.4 mV at ff_hot_low (core_op, commit 5fb7690). Moffset is one narrow
+finger against the replica's wide ones, so its current and the offset
+differ from the 5 uA and 0.2 V it was sized for (design review, case 28).
 
 Input conductance in the two ranges. The CS Miller term with its capacitive
 mixer load adds about 3.5 mS of real part in range H, so no single CG size
@@ -48,7 +48,7 @@ conductance, which gave -10.5 to -10.8 dB in range H at the four CI corners
 sizing passes that traded the two are in the attempt records.
 
 S11 with the LO running. S11 with the LO held static read 0.8 dB better
-than in operation: -10.68 dB at ss_hot in range H on the static bench,
+than in operation, -10.68 dB at ss_hot in range H on the static bench,
 while the tone 10 MHz above a running 2 GHz LO saw 35.9 - j24.8 ohm at the
 pin (1.03 pF with 18.8 mS), which is -9.92 dB (s11 bench with the LO
 running, ss_hot, schematic core of the time). With the LO running, each
@@ -106,9 +106,9 @@ restart errors to 0.84 mV at ss_cold and 0.30 mV at tt, against 0.019 and
 through the high-ohmic CS gate feeds.
 
 Range switch. The series switch carries most of the range-H coupling
-current, and its noise is not cancelled: 0.040 of F an ohm at ss_hot (trim
-and .noise runs with every device listed, schematic, commit 5fb7690). Each
-added width puts its junction and the bank node on rf_in. It is 170u,
+current, and its noise is not cancelled, at 0.040 of F an ohm at ss_hot
+(trim and .noise runs with every device listed, schematic, commit 5fb7690).
+Each added width puts its junction and the bank node on rf_in. It is 170u,
 5.0 ohm at tt and 6.4 ohm at ss_hot, which keeps 0.3 dB of S11 margin at
 ss_hot with the doubled TIA resistors (attempt 3).
 
@@ -458,7 +458,7 @@ core, outside CI, with tones 10 and 11 MHz above a 1 GHz LO at trim code 3,
 and reads the weaker tone against the worse product.
 
 Tolerance of the two-tone bench. At the relative tolerance of 1e-3 that
-conv uses, the products did not follow the cubic slope: between -36 and
+conv uses, the products did not follow the cubic slope. Between -36 and
 -30 dBm the IM3 rose by 2.63 dB per dB on the extracted core and by 1.49 on
 the schematic core, because the products sit near the integration error. A
 1e-3 pair at -42 and -36 dBm still passed the slope check (2.81) with an
@@ -517,7 +517,7 @@ Drawn core
 ----------
 
 Extracted S11. The extracted core first lost about 2 dB of S11 in range H
-against its schematic with no wire load: -9.50 dB against -11.59 dB at
+against its schematic with no wire load, -9.50 dB against -11.59 dB at
 ss_hot and -9.79 dB against -11.90 dB at tt (s11 with the LO static,
 signoff sim on the extracted core). Dropping the bottom-plate capacitors
 from the extracted netlist gained 0.72 dB (xp) and 0.96 dB (gn and gp) at
@@ -602,9 +602,9 @@ On the redrawn core the RC extraction costs 0.13 to 0.18 dB against the
 capacitance-only one, where it cost 1.45 and 1.48 dB on cc70773. The
 bias.spice of the core branch in place of the layout branch's moved these
 figures by 0.04 dB or less (8344070, 4df1f11 and 82019e3, one trim run
-each). Most of what is left sits in series with the source, so it is not
-cancelled: 1.5 ohm from the rf_in pin to the Mn sources and about 2 ohm
-from the pin through the range switch to the bank.
+each). Most of what is left sits in series with the source and is not
+cancelled, about 1.5 ohm from the rf_in pin to the Mn sources and about
+2 ohm from the pin through the range switch to the bank.
 
 Capacitance of the wide feeds. On the old sizes the first wide buses
 (6b6dedc) carried 107 fF on gn and 119 fF on gp against 73 and 74 fF on

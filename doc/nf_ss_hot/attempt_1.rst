@@ -2,7 +2,7 @@ NF at ss_hot, attempt 1 (first LNTA pass)
 =========================================
 
 The first attempt at the ss_hot part of the nf row sized the LNTA core
-against the NF estimate and S11 together, in two rounds: first on the wire
+against the NF estimate and S11 together, in two rounds, first on the wire
 loads estimated before any drawing, then on the loads of the first
 extraction, which included the MIM bottom plates. The circuit is that of
 commit 11f6310. Its figures come from the whole CI run of commit 2c8f17f

@@ -6,7 +6,7 @@ the range switch. The circuit is that of commit 476417e. Against attempt 2
 (commit 5fb7690) it changed:
 
 - TIA feedback resistors doubled with half the feedback caps (commit
-  9f868da): R1 from 2.4 to 4.8 kohm, R2 with its trim bank from 1.18 to
+  9f868da), R1 from 2.4 to 4.8 kohm and R2 with its trim bank from 1.18 to
   2.36 kohm at code 3, so R Cf stays 6 ns,
 - the LNTA core redrawn with wide CS gate feeds, the supply pins on the CS
   source straps and the replicas beside their devices (commit 82019e3, the
@@ -139,7 +139,7 @@ other rows:
 - The CS units (0.77) would need about half as much gm again at ss_hot to
   give 0.26, which costs more current than the 0.4 mW left under the
   16 mW power row at tt. The current that rises with temperature is already
-  in, and at 1.14 V the CS NMOS has little Vds left for more: 8% more
+  in, and at 1.14 V the CS NMOS has little Vds left for more, so 8% more
   current raised its gm by 4% only (design notes, section LNTA core).
 - The range switch (0.22) halves again only with about 85 fF more at rf_in,
   about 0.6 dB of S11, where 0.41 dB is left at ss_hot.
