@@ -226,7 +226,7 @@ failed is on the pending list `signoff/pending`.
 | `make plots` | outside CI: the datasheet curves in `doc/` (needs matplotlib) |
 | `make results-table` | the datasheet's results table from a run's values (`VALUES=`, `RUN=`) |
 | `make check` | the test command: pytest, the drawn core, then `signoff run` whole on `signoff/golnt.toml` and `signoff/lnta_core.toml`, then the pending list |
-| `make release` | outside CI, not called by `make check`: the drawn core and the model, then `signoff run --release` on each configuration in `signoff/`, side by side, with a log each in `build/release/`; prints each verdict line and fails on FAIL, ERROR or a missing verdict (about 20 minutes) |
+| `make release` | outside CI, not called by `make check`: the drawn core and the model, then `signoff run --release` on each configuration in `signoff/`, side by side, with a log each in `build/release/`. It prints each verdict line and fails on FAIL, ERROR or a missing verdict (about 20 minutes) |
 
 `.ci/run` installs what the checks use and calls `make check`.
 
