@@ -18,7 +18,7 @@ GDS := build/gds/lnta_core.gds
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings folding two-tone im3 breakdown rc-check clean
+.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings supply-sweep folding two-tone im3 breakdown rc-check clean
 
 all: layout sim
 
@@ -115,6 +115,16 @@ crossings:
 	xargs -P 2 -L 1 sh -c 'signoff sim $(CHECKS) $$0 --corner $$1 --samples 0 --out build/crossings/$${0}_$$1 \
 		> build/crossings/$${0}_$$1.txt 2>&1; echo "$$0 $$1 exit $$?"' | tee build/crossings/summary.txt
 	@! grep -qv 'exit 0$$' build/crossings/summary.txt
+
+# Outside CI: CS current and gm per unit of the schematic bias and CS stage over the supply range.
+SUPPLY_CORNERS := tt ss_hot
+supply-sweep:
+	@mkdir -p build/supply_sweep
+	@for corner in $(SUPPLY_CORNERS); do \
+		signoff sim $(CHECKS) cs_supply --corner $$corner --at vdd=1.14,1.2,1.26 -j 2 \
+			--out build/supply_sweep/$$corner > build/supply_sweep/$$corner.txt 2>&1 || exit 1; \
+		grep '^cs_supply' build/supply_sweep/$$corner.txt; \
+	done
 
 # Outside CI: the share of F of every device and block at one corner, LO and trim code. The
 # schematic core is the default, because the extracted one has no device names to group by.

@@ -22,15 +22,24 @@ Xp_ref_cas pgate pgate p_ref vdd sg13_lv_pmos w=128u l=0.5u ng=8   ; 40 uA diode
 Xp_ref p_ref pgate vdd vdd sg13_lv_pmos w=64u l=2u ng=8
 Xp_cg_cas ib_cg pgate p_cg vdd sg13_lv_pmos w=160u l=0.5u ng=10    ; 50 uA into the CG gate replica
 Xp_cg p_cg pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=10
-Xp_cs_cas ib_cs pgate p_cs vdd sg13_lv_pmos w=160u l=0.5u ng=10    ; 50 uA into the CS gate replica
-Xp_cs p_cs pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=10
+Xp_cs_cas ib_cs pgate p_cs vdd sg13_lv_pmos w=224u l=0.5u ng=14    ; 70 uA into the CS gate replica, 28 uA more from rhigh below
+Xp_cs p_cs pgate vdd vdd sg13_lv_pmos w=112u l=2u ng=14
 Xc_pgate pgate vdd cap_cmim w=36.5u l=36.5u                        ; 2 pF, filters mirror noise above 25 MHz
 
 * CS CURRENT THAT RISES WITH TEMPERATURE
-* Half of the CS replica current comes through rhigh from vdd, and rhigh falls 2300 ppm/K.
-* The CS current is then 10% higher at ss_hot and 18% lower at ss_cold than with the mirror alone,
-* which holds gm_cs where the NF is worst. Power is judged at tt only.
-Xr_cs_vdd vdd ib_cs vss rhigh w=1u l=7.5u                         ; about 50 uA at tt
+* About 28 uA of the CS replica current is the gate-voltage difference between the reference
+* diode and a copy at a fourteenth of its current density, across rhigh. The difference stays
+* near 150 mV over the corners while rhigh falls 2300 ppm/K, so this share holds gm_cs at ss_hot.
+* It is referred to iref and vss alone, because a resistor from vdd moved the CS current 17%
+* over the supply range.
+Xn_rise_cas g_rise iref n_rise vss sg13_lv_nmos w=640u l=1u ng=40  ; reference fingers at 0.7 uA each
+Xn_rise n_rise iref s_rise vss sg13_lv_nmos w=160u l=2u ng=40
+Xr_rise s_rise vss vss rhigh w=2u l=7.6u                           ; 5.4 kohm, 28 uA at tt
+Xp_rise_ref_cas g_rise g_rise p_rise_ref vdd sg13_lv_pmos w=96u l=0.5u ng=6  ; diode of the rhigh leg
+Xp_rise_ref p_rise_ref g_rise vdd vdd sg13_lv_pmos w=48u l=2u ng=6
+Xp_rise_cas ib_cs g_rise p_rise vdd sg13_lv_pmos w=96u l=0.5u ng=6 ; rhigh share into the CS gate replica
+Xp_rise p_rise g_rise vdd vdd sg13_lv_pmos w=48u l=2u ng=6
+Xc_rise g_rise vdd cap_cmim w=36.5u l=36.5u                        ; 2 pF, filters the leg
 
 * COMMON-MODE REFERENCE
 * A 3/8 divider of equal units, so vcm follows vdd alone (0.428 V at 1.14 V, 0.473 V at 1.26 V).
