@@ -13,7 +13,7 @@ Vrange range_h 0 {vdd}
 Iref 0 iref 100u
 
 * BIAS
-Xbias iref ib_cg ib_cs ib_tcg ib_tcs vcm vdd 0 bias
+Xbias iref ib_cg ib_cs vbp ib_tcg ib_tcs vcm vdd 0 bias
 Rtcg vdd ib_tcg 10k
 Rtcs vdd ib_tcs 10k
 Rcs ib_cs 0 10k
@@ -39,7 +39,10 @@ let cg_n_vdsat = @n.xcg.xmn.nsg13_lv_nmos[vdss]
 let cg_p_vds = abs(@n.xcg.xmp.nsg13_lv_pmos[vds])
 let cg_p_vdsat = abs(@n.xcg.xmp.nsg13_lv_pmos[vdss])
 let range_switch_gds = @n.xbank.xmsw.nsg13_lv_nmos[gds]
-wrdata core_op.dat cg_n_vds cg_n_vdsat cg_p_vds cg_p_vdsat range_switch_gds
+let offset_vds = @n.xbias.xn_off_cas.nsg13_lv_nmos[vds]
+let offset_vdsat = @n.xbias.xn_off_cas.nsg13_lv_nmos[vdss]
+let offset_v = v(cg_rf) - v(vbp)
+wrdata core_op.dat cg_n_vds cg_n_vdsat cg_p_vds cg_p_vdsat range_switch_gds offset_vds offset_vdsat offset_v
 .endc
 
 .end

@@ -13,7 +13,7 @@ Vcs vdd vdd_cs 0
 Iref 0 iref 100u
 
 * BIAS AND LOADS
-Xbias iref ib_cg ib_cs ib_tcg ib_tcs vcm vdd 0 bias
+Xbias iref ib_cg ib_cs vbp ib_tcg ib_tcs vcm vdd 0 bias
 Rtcg vdd ib_tcg 10k
 Rtcs vdd ib_tcs 10k
 Xcg rf_in cg_rf ib_cg vbn vbp xp vdd 0 lnta_cg

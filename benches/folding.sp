@@ -20,7 +20,7 @@ Vrange range_h 0 {vdd}
 Iref 0 iref 100u
 
 * BIAS, OTA TAILS LOADED
-Xbias iref ib_cg ib_cs ib_tcg ib_tcs vcm vdd 0 bias
+Xbias iref ib_cg ib_cs ib_off ib_tcg ib_tcs vcm vdd 0 bias
 Rtcg vdd ib_tcg 10k
 Rtcs vdd ib_tcs 10k
 
@@ -29,7 +29,7 @@ Rsrc rf_block 0 50
 Cblock rf_block rf_in 100p
 
 * LNTA CORE
-Xcore rf_in cg_rf cs_rf ib_cg ib_cs range_h vdd 0 lnta_core
+Xcore rf_in cg_rf cs_rf ib_cg ib_cs ib_off range_h vdd 0 lnta_core
 
 * LO
 * The dc values hold lo_p on for the operating point and the static analyses.

@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vrange range_h 0 {vdd}
 Vtrim_hi trim_hi 0 {vdd}                 ; trim code 3, trim2 at vss
 Iref 0 iref 100u
-Xbias iref ib_cg ib_cs ib_tcg ib_tcs vcm vdd 0 bias
+Xbias iref ib_cg ib_cs ib_off ib_tcg ib_tcs vcm vdd 0 bias
 
 * RF PORT
 Vs src 0 dc 0 ac 1
@@ -17,7 +17,7 @@ Rs src port 50
 Cblock port rf_in 100p
 
 * LNTA CORE
-Xcore rf_in cg_rf cs_rf ib_cg ib_cs range_h vdd 0 lnta_core
+Xcore rf_in cg_rf cs_rf ib_cg ib_cs ib_off range_h vdd 0 lnta_core
 Itest_cg 0 cg_rf dc 0 ac 0
 Itest_cs 0 cs_rf dc 0 ac 0
 

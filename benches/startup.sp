@@ -31,7 +31,7 @@ Xdut rf_in lo_p lo_n iref vdd vdd vdd vss bb_p bb_n vdd vss golnt
 .ic v(xdut.cs_ip)={ic_level*vdd} v(xdut.cs_in)={ic_level*vdd} v(xdut.cs_op)={ic_level*vdd} v(xdut.cs_on)={ic_level*vdd}
 
 .control
-set nodes = ( bb_cm xdut.xcore.vbp xdut.xcore.gp xdut.xcore.vbn xdut.xcore.xp xdut.cg_rf xdut.cs_rf xdut.cg_op xdut.cg_on xdut.cs_op xdut.cs_on )
+set nodes = ( bb_cm xdut.ib_off xdut.xcore.gp xdut.xcore.vbn xdut.xcore.xp xdut.cg_rf xdut.cs_rf xdut.cg_op xdut.cg_on xdut.cs_op xdut.cs_on )
 
 * OPERATING POINT
 op

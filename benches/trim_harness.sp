@@ -14,7 +14,7 @@ Vtrim2 trim2 0 0
 
 * RF HARNESS BIAS
 Iref_rf vdd iref_rf 100u
-Xbias_rf iref_rf ib_cg_rf ib_cs_rf ib_tcg_rf ib_tcs_rf vcm_rf vdd 0 bias
+Xbias_rf iref_rf ib_cg_rf ib_cs_rf ib_off_rf ib_tcg_rf ib_tcs_rf vcm_rf vdd 0 bias
 Rtcg_rf vdd ib_tcg_rf 10k
 Rtcs_rf vdd ib_tcs_rf 10k
 
@@ -26,7 +26,7 @@ Cblock port rf_in 1u
 * LNTA CORE
 * Icancel sits where the channel noise of both CG devices enters at RF, from
 * cg_rf to rf_in (the PMOS source is bypassed to rf_in by Cxp).
-Xcore rf_in cg_rf cs_rf ib_cg_rf ib_cs_rf range_h vdd 0 lnta_core
+Xcore rf_in cg_rf cs_rf ib_cg_rf ib_cs_rf ib_off_rf range_h vdd 0 lnta_core
 Icancel cg_rf rf_in dc 0 ac 0
 
 * MIXERS, ONE SWITCH HELD ON
@@ -55,9 +55,10 @@ Hout_sum out_sum 0 poly(2) Vsense_cg Vsense_cs 0 1 1
 
 * BASEBAND HARNESS BIAS
 Iref_bb vdd iref_bb 100u
-Xbias_bb iref_bb ib_cg_bb ib_cs_bb ib_tcg_bb ib_tcs_bb vcm_bb vdd 0 bias
+Xbias_bb iref_bb ib_cg_bb ib_cs_bb ib_off_bb ib_tcg_bb ib_tcs_bb vcm_bb vdd 0 bias
 Rlcg_bb ib_cg_bb 0 10k
 Rlcs_bb ib_cs_bb 0 10k
+Rloff_bb vdd ib_off_bb 10k
 
 * CG-PATH SWITCHES AND MIXER-NODE SHUNTS
 * Each side is a mixer copy with one switch held on. Rout and Rsc are set per

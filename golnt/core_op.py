@@ -5,7 +5,8 @@ import sys
 
 from golnt.ngdata import DataError, print_figure, read_table
 
-VECTORS = ("cg_n_vds", "cg_n_vdsat", "cg_p_vds", "cg_p_vdsat", "range_switch_gds")
+VECTORS = ("cg_n_vds", "cg_n_vdsat", "cg_p_vds", "cg_p_vdsat", "range_switch_gds", "offset_vds", "offset_vdsat",
+           "offset_v")
 
 
 def vds_margin_mv(operating):
@@ -15,6 +16,11 @@ def vds_margin_mv(operating):
         abs(operating["cg_p_vds"][0]) - abs(operating["cg_p_vdsat"][0]),
     ]
     return 1e3 * min(margins)
+
+
+def offset_margin_mv(operating):
+    """Vds minus Vdsat of the output device of the PMOS CG gate offset leg."""
+    return 1e3 * (abs(operating["offset_vds"][0]) - abs(operating["offset_vdsat"][0]))
 
 
 def switch_resistance_ohm(operating):
@@ -29,6 +35,8 @@ def main():
     operating = read_table(os.path.join(folder, "core_op.dat"), required=VECTORS)
     print_figure("cg_vds_margin_mv", vds_margin_mv(operating))
     print_figure("range_switch_ron_ohm", switch_resistance_ohm(operating))
+    print_figure("offset_vds_margin_mv", offset_margin_mv(operating))
+    print_figure("cg_gate_offset_mv", 1e3 * float(operating["offset_v"][0]))
 
 
 if __name__ == "__main__":

@@ -19,9 +19,7 @@ SIZES = {
     "Rbp": dict(w=4.8, l=6.7),
     "Rrep": dict(w=4.8, l=6.7, count=10),
     "Rfn": dict(w=0.5, l=39),
-    "Rfp": dict(w=0.5, l=77),
-    "Moffset": dict(w=0.62, l=0.13, ng=1),
-    "Roffset": dict(w=0.5, l=73),
+    "Rfp": dict(w=0.5, l=33),
     "Cbn": dict(w=40, l=40),
     "Cbp": dict(w=40, l=40),
     "Cxp": dict(w=70, l=70),
@@ -41,7 +39,7 @@ SIZES = {
     "Rgp": dict(w=0.5, l=136),
     "Rgd": dict(w=0.5, l=252),
 }
-SEGMENTS = {"Rfp": 3, "Roffset": 3, "Rsw": 4, "Rbank": 4, "Rgn": 8, "Rgp": 4, "Rgd": 12}  # long rppd drawn folded
+SEGMENTS = {"Rfp": 3, "Rsw": 4, "Rbank": 4, "Rgn": 8, "Rgp": 4, "Rgd": 12}  # long rppd drawn folded
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -391,31 +389,7 @@ rect("m2", rfn.end[0], mrep.upper_y[0], mrep.x1, mrep.upper_y[1])
 assert rfn.end[2] + 0.3 < x_dummy_outer, "Rfn runs into the replica's dummy"
 
 # VBP BIAS
-# Moffset sits on the vbn bus left of the Cbn column, with Roffset below it. Its single narrow
-# finger is too short for strap halves, so both diffusions leave downward on Metal1.
-roffset = Resistor(S["Roffset"]["w"], S["Roffset"]["l"], SEGMENTS["Roffset"], 4.0, 11.0, horizontal=True)
-rect("m1", roffset.start[0], 0.5, roffset.start[2], roffset.start[3])
-x_offset = roffset.end[2] + 2.5
-y_offset = mn.y2 - S["Moffset"]["w"]
-moffset = place("nmos", dict(w=f'{S["Moffset"]["w"]}u', l=f'{S["Moffset"]["l"]}u', ng=S["Moffset"]["ng"]),
-                x_offset, y_offset)
-source, drain = [x_offset + um(box.center().x) for box in shapes_of(moffset, "m1")]
-gate = sum(x_offset + um(box.left) + x_offset + um(box.right) for box in shapes_of(moffset, "gatpoly")) / 2
-rect("gatpoly", gate - 0.165, mn.y2 + 0.10, gate + 0.165, mn.y2 + 0.55)
-rect("cont", gate - 0.08, mn.y2 + 0.25, gate + 0.08, mn.y2 + 0.41)
-rect("m1", gate - 0.2, mn.gate_y[0], gate + 0.2, mn.gate_y[1])
-cuts("m1", gate - 0.145, mn.gate_y[0], gate + 0.145, mn.gate_y[1])
-rect("m2", gate - 0.145, mn.gate_y[0], x_vbn_tm2, mn.gate_y[1])
-rect("m1", source - 0.08, y_offset - 0.9, source + 0.08, y_offset + 0.3)
-cuts("m1", source - 0.145, y_offset - 0.9, source + 0.145, y_offset - 0.6)
-rect("m2", roffset.end[0], y_offset - 0.9, source + 0.145, y_offset - 0.6)
-cuts("m1", *roffset.end)
-rect("m2", roffset.end[0], roffset.end[1], roffset.end[2], y_offset - 0.6)
-rect("m1", drain - 0.08, y_offset - 1.7, drain + 0.08, y_offset + 0.3)
-cuts("m1", drain - 0.145, y_offset - 1.7, drain + 0.145, y_offset - 1.4)
-rect("m3", drain - 0.3, y_offset - 1.7, drain + 0.3, mp.gate_y[1])
-cuts("m2", drain - 0.3, y_offset - 1.7, drain + 0.3, y_offset - 1.4)
-cuts("m2", drain - 0.3, mp.gate_y[0], drain + 0.3, mp.gate_y[1])
+# The offset current comes in from the bias on the vbp pin, so Rfp alone is drawn here.
 rect("m2", 0.4, mp.gate_y[0], mp.x2, mp.gate_y[1])
 label("m2", "vbp", 60, (mp.gate_y[0] + mp.gate_y[1]) / 2)
 

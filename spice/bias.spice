@@ -1,4 +1,4 @@
-.subckt bias iref ib_cg ib_cs ib_tcg ib_tcs vcm vdd vss
+.subckt bias iref ib_cg ib_cs ib_off ib_tcg ib_tcs vcm vdd vss
 
 * Every mirror leg is a self-cascode pair with a shared gate: a long lower device
 * and a wide upper one. Plain L = 2u legs were 8% off at tt from the Vds mismatch
@@ -12,6 +12,8 @@ Xn_tcg_cas ib_tcg iref n_tcg vss sg13_lv_nmos w=80u l=1u ng=5      ; 50 uA OTA t
 Xn_tcg n_tcg iref vss vss sg13_lv_nmos w=20u l=2u ng=5
 Xn_tcs_cas ib_tcs iref n_tcs vss sg13_lv_nmos w=80u l=1u ng=5      ; 50 uA OTA tail, tia_cs
 Xn_tcs n_tcs iref vss vss sg13_lv_nmos w=20u l=2u ng=5
+Xn_off_cas ib_off iref n_off vss sg13_lv_nmos w=16u l=1u ng=1      ; 10 uA PMOS CG gate offset through Rfp
+Xn_off n_off iref vss vss sg13_lv_nmos w=4u l=2u ng=1
 Xn_pref_cas pgate iref n_pref vss sg13_lv_nmos w=64u l=1u ng=4     ; 40 uA into the PMOS diode
 Xn_pref n_pref iref vss vss sg13_lv_nmos w=16u l=2u ng=4
 Xc_ngate iref vss cap_cmim w=36.5u l=36.5u                         ; 2 pF, filters reference noise above 80 MHz

@@ -10,7 +10,7 @@
 .subckt golnt rf_in lo_p lo_n iref range_h trim0 trim1 trim2 bb_p bb_n vdd vss
 
 * LNTA
-Xcore rf_in cg_rf cs_rf ib_cg ib_cs range_h vdd vss lnta_core
+Xcore rf_in cg_rf cs_rf ib_cg ib_cs ib_off range_h vdd vss lnta_core
 
 * MIXERS
 Xmix_cg cg_rf cg_sw lo_p lo_n cg_ip cg_in vss mixer side=45u fingers=4      ; Ron 68 ohm at ss_hot, low for the CG input conductance
@@ -24,6 +24,6 @@ Xtia_cs cs_ip cs_in cs_op cs_on range_h trim0 trim1 trim2 vcm ib_tcs vdd vss tia
 Xsum cg_op cg_on cs_op cs_on bb_p bb_n vss sum_network
 
 * BIAS
-Xbias iref ib_cg ib_cs ib_tcg ib_tcs vcm vdd vss bias
+Xbias iref ib_cg ib_cs ib_off ib_tcg ib_tcs vcm vdd vss bias
 
 .ends golnt

@@ -29,10 +29,10 @@ XRbp vdd xp vss rppd w=4.8u l=6.7u                             ; 375 ohm
 XCxp1 rf_in xp cap_cmim w=70u l=70u                            ; 7.4 pF, 43 ohm at 0.5 GHz
 
 * PMOS GATE SELF-BIAS
-* Moffset sinks a fixed 5 uA through Rfp, so vbp sits a fixed 0.2 V below cg_rf and Vsd of Mp is its Vsg
-* less 0.2 V. A divider to vss scaled the Vsg spread by 1.45 and starved Mp at ff, 1.14 V and 85 C.
-XRfp cg_rf vbp vss rppd w=0.5u l=77u                           ; 40 kohm, sets the 0.2 V offset
-XMoffset vbp vbn offset vss sg13_lv_nmos w=0.62u l=0.13u ng=1  ; 1:10 of Mrep at the same density
-XRoffset offset vss vss rppd w=0.5u l=73u                      ; 37.5 kohm, ten times the replica string
+* The 10 uA offset leg of the bias mirror sinks from vbp through Rfp, so vbp sits a fixed
+* 0.17 V below cg_rf and Vsd of Mp is its Vsg less 0.17 V. A divider to vss scaled the Vsg
+* spread by 1.45 and starved Mp at ff, 1.14 V and 85 C. An offset device in the core, gated
+* from vbn, has no room to saturate at ss_cold, because vbp is near 0.27 V there.
+XRfp cg_rf vbp vss rppd w=0.5u l=33u                           ; 17 kohm, 0.17 V at 10 uA at tt, 0.15 to 0.18 V over the corners
 XCbp vbp vdd cap_cmim w=40u l=40u                              ; 2.4 pF
 .ends lnta_cg

@@ -2,7 +2,7 @@
 .include coupling_bank.spice
 .include lnta_cs.spice
 
-.subckt lnta_core rf_in cg_rf cs_rf ib_cg ib_cs range_h vdd vss
+.subckt lnta_core rf_in cg_rf cs_rf ib_cg ib_cs vbp range_h vdd vss
 
 * STAGES
 Xcg rf_in cg_rf ib_cg vbn vbp xp vdd vss lnta_cg

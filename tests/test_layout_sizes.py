@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 # netlist of each drawn device, and its instance name there where it differs
 NETLISTS = {
-    "lnta_cg": ["Mn", "Mp", "Rbn", "Rbp", "Rfn", "Rfp", "Moffset", "Roffset", "Cbn", "Cbp", ("Cxp", "Cxp1"),
+    "lnta_cg": ["Mn", "Mp", "Rbn", "Rbp", "Rfn", "Rfp", "Cbn", "Cbp", ("Cxp", "Cxp1"),
                 ("Mrep_cg", "Mrep")],
     "coupling_bank": ["Cn_fix", "Cp_fix", "Msw", "Rsw", "Rbank"],
     "lnta_cs": ["Rgn", "Rgp", "Rgd", ("Mrep_cs", "Mrep")],

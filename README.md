@@ -39,7 +39,7 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 
 | Block | File | Contents |
 |---|---|---|
-| lnta_cg | `spice/lnta_cg.spice` | NMOS CG (61.6u) with Rbn, PMOS CG (55u) with Rbp, gate replica at 1:10 from ib_cg, PMOS gate a fixed 0.2 V below cg_rf |
+| lnta_cg | `spice/lnta_cg.spice` | NMOS CG (61.6u) with Rbn, PMOS CG (55u) with Rbp, gate replica at 1:10 from ib_cg, PMOS gate held 0.17 V below cg_rf by a 10 uA leg of the bias mirror through Rfp |
 | coupling_bank | `spice/coupling_bank.spice` | cap_cmim to the CS gates, series range switch (170u, bootstrapped gate) for range L |
 | lnta_cs_unit | `spice/lnta_cs_unit.spice` | one 20 mS inverter-type unit at minimum length |
 | lnta_cs | `spice/lnta_cs.spice` | four units, NMOS gates from a replica, PMOS gates self-biased from cs_rf |
@@ -48,7 +48,7 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 | ota | `spice/ota.spice` | two-stage Miller OTA, PMOS pair, resistive-sense CMFB, release of the stuck state |
 | tia_cg, tia_cs | `spice/tia_cg.spice`, `spice/tia_cs.spice` | the OTA sized for each path, R1 or R2, feedback and baseband caps, range-L steps, 3-bit R2 trim |
 | sum_network | `spice/sum_network.spice` | four 2 kohm rppd, CS outputs crossed |
-| bias | `spice/bias.spice` | self-cascode mirrors from iref, an rhigh leg from vdd that makes the CS current rise with temperature, vcm divider at 3/8 of vdd |
+| bias | `spice/bias.spice` | self-cascode mirrors from iref, a gate-voltage difference across rhigh that makes the CS current rise with temperature, an offset leg for the PMOS CG gate, vcm divider at 3/8 of vdd |
 | golnt | `spice/golnt.spice` | top level, connections only |
 
 ## Results
