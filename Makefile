@@ -6,6 +6,8 @@ BENCHES := s11 conv trim tia_stb startup core_op model agreement
 CI_CORNERS := tt ss_hot ss_cold ff_cold
 CROSSINGS := ss_hot_wcs ff_hot_low ff_cold_wcs ss_cold_bcs
 CROSSING_BENCHES := core_op tia_stb startup s11 trim conv
+SUPPLY_CROSSINGS := ss_hot_high tt_bcs tt_wcs
+SUPPLY_CROSSING_BENCHES := conv s11 trim
 FOLDING_LO_GHZ := 0.5 2
 CONV_CORNERS := tt ss_hot
 CONV_TONES_GHZ := 0.5:0.51 1:1.01 1.5:1.51 2:2.01
@@ -18,7 +20,7 @@ GDS := build/gds/lnta_core.gds
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings supply-sweep folding two-tone im3 breakdown rc-check clean
+.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings supply-crossings supply-sweep folding two-tone im3 breakdown rc-check clean
 
 all: layout sim
 
@@ -107,14 +109,25 @@ results-table:
 picture: layout
 	$(PYTHON) layout/render.py $(GDS) doc/lnta_core.png
 
-# Outside CI: the shortest bench of each block at the crossings, two runs at a time.
-# Every run goes ahead, and the exit code says whether any missed a row or failed.
-crossings:
+# Outside CI: the shortest bench of each block at the crossings, and power, S11 and NF at the
+# supply-end crossings, two runs at a time. supply-crossings runs the latter alone. Every run goes
+# ahead, and the exit code says whether any missed a row or failed.
+CROSSING_RUNS = for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done; \
+	for corner in $(SUPPLY_CROSSINGS); do for bench in $(SUPPLY_CROSSING_BENCHES); do echo "$$bench $$corner"; done; done
+SUPPLY_CROSSING_RUNS = for corner in $(SUPPLY_CROSSINGS); do for bench in $(SUPPLY_CROSSING_BENCHES); do \
+	echo "$$bench $$corner"; done; done
+RUN_CROSSINGS = xargs -P 2 -L 1 sh -c 'signoff sim $(CHECKS) $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$${0}_$$1 \
+	> build/crossings/$${0}_$$1.txt 2>&1; echo "$$0 $$1 exit $$?"'
+
+crossings: layout
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
-	xargs -P 2 -L 1 sh -c 'signoff sim $(CHECKS) $$0 --corner $$1 --samples 0 --out build/crossings/$${0}_$$1 \
-		> build/crossings/$${0}_$$1.txt 2>&1; echo "$$0 $$1 exit $$?"' | tee build/crossings/summary.txt
+	@{ $(CROSSING_RUNS); } | $(RUN_CROSSINGS) | tee build/crossings/summary.txt
 	@! grep -qv 'exit 0$$' build/crossings/summary.txt
+
+supply-crossings: layout
+	@mkdir -p build/crossings
+	@{ $(SUPPLY_CROSSING_RUNS); } | $(RUN_CROSSINGS) | tee build/crossings/supply_summary.txt
+	@! grep -qv 'exit 0$$' build/crossings/supply_summary.txt
 
 # Outside CI: CS current and gm per unit of the schematic bias and CS stage over the supply range.
 SUPPLY_CORNERS := tt ss_hot
