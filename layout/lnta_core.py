@@ -19,7 +19,7 @@ SIZES = {
     "Rbp": dict(w=4.8, l=6.7),
     "Rrep": dict(w=4.8, l=6.7, count=10),
     "Rfn": dict(w=0.5, l=39),
-    "Rfp": dict(w=0.5, l=33),
+    "Rfp": dict(w=0.5, l=32),
     "Cbn": dict(w=40, l=40),
     "Cbp": dict(w=40, l=40),
     "Cxp": dict(w=70, l=70),

@@ -12,8 +12,6 @@ Xn_tcg_cas ib_tcg iref n_tcg vss sg13_lv_nmos w=80u l=1u ng=5      ; 50 uA OTA t
 Xn_tcg n_tcg iref vss vss sg13_lv_nmos w=20u l=2u ng=5
 Xn_tcs_cas ib_tcs iref n_tcs vss sg13_lv_nmos w=80u l=1u ng=5      ; 50 uA OTA tail, tia_cs
 Xn_tcs n_tcs iref vss vss sg13_lv_nmos w=20u l=2u ng=5
-Xn_off_cas ib_off iref n_off vss sg13_lv_nmos w=16u l=1u ng=1      ; 10 uA PMOS CG gate offset through Rfp
-Xn_off n_off iref vss vss sg13_lv_nmos w=4u l=2u ng=1
 Xn_pref_cas pgate iref n_pref vss sg13_lv_nmos w=64u l=1u ng=4     ; 40 uA into the PMOS diode
 Xn_pref n_pref iref vss vss sg13_lv_nmos w=16u l=2u ng=4
 Xc_ngate iref vss cap_cmim w=36.5u l=36.5u                         ; 2 pF, filters reference noise above 80 MHz
@@ -26,6 +24,8 @@ Xp_cg_cas ib_cg pgate p_cg vdd sg13_lv_pmos w=160u l=0.5u ng=10    ; 50 uA into 
 Xp_cg p_cg pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=10
 Xp_cs_cas ib_cs pgate p_cs vdd sg13_lv_pmos w=224u l=0.5u ng=14    ; 70 uA into the CS gate replica, 28 uA more from rhigh below
 Xp_cs p_cs pgate vdd vdd sg13_lv_pmos w=112u l=2u ng=14
+Xp_off_cas off_d pgate p_off vdd sg13_lv_pmos w=32u l=0.5u ng=2    ; 10 uA into the offset diode
+Xp_off p_off pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 Xc_pgate pgate vdd cap_cmim w=36.5u l=36.5u                        ; 2 pF, filters mirror noise above 25 MHz
 
 * CS CURRENT THAT RISES WITH TEMPERATURE
@@ -42,6 +42,15 @@ Xp_rise_ref p_rise_ref g_rise vdd vdd sg13_lv_pmos w=48u l=2u ng=6
 Xp_rise_cas ib_cs g_rise p_rise vdd sg13_lv_pmos w=96u l=0.5u ng=6 ; rhigh share into the CS gate replica
 Xp_rise p_rise g_rise vdd vdd sg13_lv_pmos w=48u l=2u ng=6
 Xc_rise g_rise vdd cap_cmim w=36.5u l=36.5u                        ; 2 pF, filters the leg
+
+* PMOS CG GATE OFFSET
+* The sink copies its own diode at a quarter of the mirror's finger current. That lowers the
+* self-cascode's compliance to about 0.18 V, under vbp, which is near 0.27 V at the ss corners
+* and 1.14 V. A copy of the 10 uA reference fingers kept only 31 mV of margin there.
+Xn_off_d_cas off_d off_d n_off_d vss sg13_lv_nmos w=64u l=1u ng=4  ; 10 uA diode, 2.5 uA a finger
+Xn_off_d n_off_d off_d vss vss sg13_lv_nmos w=16u l=2u ng=4
+Xn_off_cas ib_off off_d n_off vss sg13_lv_nmos w=64u l=1u ng=4     ; 10 uA through Rfp
+Xn_off n_off off_d vss vss sg13_lv_nmos w=16u l=2u ng=4
 
 * COMMON-MODE REFERENCE
 * A 3/8 divider of equal units, so vcm follows vdd alone (0.428 V at 1.14 V, 0.473 V at 1.26 V).

@@ -33,6 +33,6 @@ XCxp1 rf_in xp cap_cmim w=70u l=70u                            ; 7.4 pF, 43 ohm 
 * 0.17 V below cg_rf and Vsd of Mp is its Vsg less 0.17 V. A divider to vss scaled the Vsg
 * spread by 1.45 and starved Mp at ff, 1.14 V and 85 C. An offset device in the core, gated
 * from vbn, has no room to saturate at ss_cold, because vbp is near 0.27 V there.
-XRfp cg_rf vbp vss rppd w=0.5u l=33u                           ; 17 kohm, 0.17 V at 10 uA at tt, 0.15 to 0.18 V over the corners
+XRfp cg_rf vbp vss rppd w=0.5u l=32u                           ; 16.6 kohm, 0.17 V at tt, 0.15 to 0.18 V over the corners
 XCbp vbp vdd cap_cmim w=40u l=40u                              ; 2.4 pF
 .ends lnta_cg
