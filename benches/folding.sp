@@ -39,9 +39,8 @@ Rlo_p lo_p_src lo_p 25
 Rlo_n lo_n_src lo_n 25
 
 * MIXERS
-* Sizes as on the Xmix lines of golnt. The post checks that they agree.
-Xmix_cg cg_rf cg_sw lo_p lo_n cg_ip cg_in 0 mixer side=45u fingers=4
-Xmix_cs cs_rf cs_sw lo_p lo_n cs_ip cs_in 0 mixer side=73u fingers=32
+Xmix_cg cg_rf cg_sw lo_p lo_n cg_ip cg_in 0 mixer_cg
+Xmix_cs cs_rf cs_sw lo_p lo_n cs_ip cs_in 0 mixer_cs
 
 * TIA INPUTS HELD AT THE COMMON MODE
 Vcg_p cg_ip 0 {0.375*vdd+hold_cg}

@@ -1,6 +1,5 @@
 * The model command includes this netlist after the kit header and the cell
-* netlist, which alone defines lnta_core. It sets mix_cg_side, mix_cg_fingers,
-* mix_cs_side and mix_cs_fingers from the Xmix lines of the top level.
+* netlist, which alone defines lnta_core, mixer_cg and mixer_cs.
 .include spice/tia_cg.spice
 .include spice/tia_cs.spice
 
@@ -26,8 +25,8 @@ Vlo_p lo_p 0 {vdd}
 Vlo_n lo_n 0 0
 Vsense_cg cg_rf cg_mix 0
 Vsense_cs cs_rf cs_mix 0
-Xmix_cg cg_mix cg_sw lo_p lo_n cg_bp cg_bn 0 mixer side={mix_cg_side} fingers={mix_cg_fingers}
-Xmix_cs cs_mix cs_sw lo_p lo_n cs_bp cs_bn 0 mixer side={mix_cs_side} fingers={mix_cs_fingers}
+Xmix_cg cg_mix cg_sw lo_p lo_n cg_bp cg_bn 0 mixer_cg
+Xmix_cs cs_mix cs_sw lo_p lo_n cs_bp cs_bn 0 mixer_cs
 Vswitch_cg cg_bp cg_ip 0
 Vswitch_cs cs_bp cs_ip 0
 Vreturn_cg cg_bn cg_in 0

@@ -1,20 +1,34 @@
 * golnt TIA loop gain, differential and common mode, trim codes 0 and 7
 
+.include spice/mixer_cg.spice
+.include spice/mixer_cs.spice
 .include spice/ota.spice
 .include spice/tia_cg.spice
 .include spice/tia_cs.spice
+.include spice/sum_network.spice
+.include spice/bias.spice
 
 .param trim_high=0
 
 * SUPPLIES AND CONTROLS
 Vdd vdd 0 {vdd}
-Vcm vcm 0 {0.375*vdd}
-Icg ib_tcg 0 50u
-Ics ib_tcs 0 50u
+Iref 0 iref 100u
 Vrange range_h 0 {range_h*vdd}
 Vtrim0 trim0 0 {trim_high*vdd}
 Vtrim1 trim1 0 {trim_high*vdd}
 Vtrim2 trim2 0 {trim_high*vdd}
+
+* BIAS
+Xbias iref ib_cg ib_cs ib_tcg ib_tcs vcm vdd 0 bias
+
+* RF PORT
+Rsrc rf_block 0 50
+Cblock rf_block rf_in 100p
+
+* LNTA CORE
+* The core loads the mixers with its own output resistance and capacitance at
+* the corner's operating point.
+Xcore rf_in cg_rf cs_rf ib_cg ib_cs range_h vdd 0 lnta_core
 
 * STATIC LO, ONE SWITCH OF EACH MIXER ON
 Vlo_p lo_p_src 0 {vdd}
@@ -22,15 +36,9 @@ Vlo_n lo_n_src 0 0
 Rlo_p lo_p_src lo_p 25
 Rlo_n lo_n_src lo_n 25
 
-* LNTA OUTPUTS
-Rcg_out cg_rf 0 2k
-Ccg_out cg_rf 0 0.15p
-Rcs_out cs_rf 0 300
-Ccs_out cs_rf 0 0.45p
-
 * MIXERS
-Xmix_cg cg_rf cg_sw lo_p lo_n cg_ip cg_in 0 mixer side=45u fingers=3
-Xmix_cs cs_rf cs_sw lo_p lo_n cs_ip cs_in 0 mixer side=73u fingers=12
+Xmix_cg cg_rf cg_sw lo_p lo_n cg_ip cg_in 0 mixer_cg
+Xmix_cs cs_rf cs_sw lo_p lo_n cs_ip cs_in 0 mixer_cs
 
 * TIAS, BROKEN AT THE OTA CORE OUTPUTS
 Xota_cg cg_in cg_ip cgx_p cgx_n cg_op cg_on vcm ib_tcg vdd 0 tia_cg_ota
@@ -62,6 +70,8 @@ foreach code 0 7
     alterparam trim_high=1
     reset
   end
+  op
+  wrdata stb_op_{$code}.dat v(cg_op) v(cg_on) v(cs_op) v(cs_on) v(vcm) v(cg_rf) v(cs_rf)
   foreach phase 180 0
     if $phase = 180
       set mode = dm

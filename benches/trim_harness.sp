@@ -1,6 +1,5 @@
 * The trim command includes this netlist after the kit header and the cell
-* netlist, which alone defines lnta_core. It sets mix_cg_side, mix_cg_fingers,
-* mix_cs_side and mix_cs_fingers from the Xmix lines of the top level.
+* netlist, which alone defines lnta_core, mixer_cg and mixer_cs.
 .include spice/tia_cg.spice
 .include spice/tia_cs.spice
 
@@ -32,8 +31,8 @@ Icancel cg_rf rf_in dc 0 ac 0
 * MIXERS, ONE SWITCH HELD ON
 Vlo_p lo_p 0 {vdd}
 Vlo_n lo_n 0 0
-Xmix_cg cg_rf cg_sw lo_p lo_n cg_p cg_n 0 mixer side={mix_cg_side} fingers={mix_cg_fingers}
-Xmix_cs cs_rf cs_sw lo_p lo_n cs_p cs_n 0 mixer side={mix_cs_side} fingers={mix_cs_fingers}
+Xmix_cg cg_rf cg_sw lo_p lo_n cg_p cg_n 0 mixer_cg
+Xmix_cs cs_rf cs_sw lo_p lo_n cs_p cs_n 0 mixer_cs
 Itest_cg 0 cg_sw dc 0 ac 0
 Itest_cs 0 cs_sw dc 0 ac 0
 
@@ -63,11 +62,11 @@ Rlcs_bb ib_cs_bb 0 10k
 * Each side is a mixer copy with one switch held on. Rout and Rsc are set per
 * LO by the control part. Both are noiseless: the switch noise sampled on the
 * mixer-node capacitance is already folded by the RF harness.
-Xbmix_cg_p bcg_px bcg_px high 0 bcg_ip bcg_in 0 mixer side={mix_cg_side} fingers={mix_cg_fingers}
+Xbmix_cg_p bcg_px bcg_px high 0 bcg_ip bcg_in 0 mixer_cg
 Rout_cg_p bcg_px bcg_pr 1k noisy=0
 Rsc_cg_p bcg_px bcg_pr 1k noisy=0
 Cret_cg_p bcg_pr 0 1u
-Xbmix_cg_n bcg_nx bcg_nx 0 high bcg_ip bcg_in 0 mixer side={mix_cg_side} fingers={mix_cg_fingers}
+Xbmix_cg_n bcg_nx bcg_nx 0 high bcg_ip bcg_in 0 mixer_cg
 Rout_cg_n bcg_nx bcg_nr 1k noisy=0
 Rsc_cg_n bcg_nx bcg_nr 1k noisy=0
 Cret_cg_n bcg_nr 0 1u
@@ -75,11 +74,11 @@ Iinj_cg_p 0 bcg_ip dc 0 ac 0
 Iinj_cg_n bcg_in 0 dc 0 ac 0
 
 * CS-PATH SWITCHES AND MIXER-NODE SHUNTS
-Xbmix_cs_p bcs_px bcs_px high 0 bcs_ip bcs_in 0 mixer side={mix_cs_side} fingers={mix_cs_fingers}
+Xbmix_cs_p bcs_px bcs_px high 0 bcs_ip bcs_in 0 mixer_cs
 Rout_cs_p bcs_px bcs_pr 1k noisy=0
 Rsc_cs_p bcs_px bcs_pr 1k noisy=0
 Cret_cs_p bcs_pr 0 1u
-Xbmix_cs_n bcs_nx bcs_nx 0 high bcs_ip bcs_in 0 mixer side={mix_cs_side} fingers={mix_cs_fingers}
+Xbmix_cs_n bcs_nx bcs_nx 0 high bcs_ip bcs_in 0 mixer_cs
 Rout_cs_n bcs_nx bcs_nr 1k noisy=0
 Rsc_cs_n bcs_nx bcs_nr 1k noisy=0
 Cret_cs_n bcs_nr 0 1u

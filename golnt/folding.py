@@ -7,7 +7,6 @@ post of that bench.
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -104,18 +103,6 @@ def log_periods(log):
         if len(words) == 3 and words[0] == "folding_periods":
             return int(round(float(words[1]))), int(round(float(words[2])))
     raise DataError("the run log does not give the noise transient's periods")
-
-
-def check_mixer_sizes(deck_text):
-    """The bench's mixers carry the sizes of the top level."""
-    for path in PATHS:
-        match = re.search(rf"^Xmix_{path}\s+(.*)$", deck_text, re.MULTILINE | re.IGNORECASE)
-        if not match:
-            raise DataError(f"the folding bench has no Xmix_{path} line")
-        values = dict(word.split("=", 1) for word in match.group(1).split() if "=" in word)
-        expected = dict(zip(("side", "fingers"), trim.mixer_parameters(path)))
-        if values != expected:
-            raise DataError(f"Xmix_{path} of the folding bench is {values}, the top level has {expected}")
 
 
 # SHUNTS
@@ -270,7 +257,7 @@ def main():
     if not log_path.is_file():
         raise DataError(f"{log_path}: no run log")
     log = log_path.read_text(errors="replace")
-    check_mixer_sizes(DECK.read_text())
+    trim.check_mixer_cells(DECK.read_text(), DECK.name)
     lo = log_lo(log)
     gains = log_values(log, "noise_gain")
 

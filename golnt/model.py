@@ -10,7 +10,7 @@ import numpy as np
 from golnt import iip3
 from golnt.ngdata import DataError, print_figure, read_table
 from golnt.ngspice import run, write_spiceinit
-from golnt.trim import core_source, mixer_parameters
+from golnt.trim import core_source
 
 ROOT = Path(__file__).resolve().parent.parent
 FIT_HARNESS = ROOT / "benches" / "model_fit.sp"
@@ -50,11 +50,7 @@ HOLDS = ("rhold_rf", "rhold_xp", "rhold_gn", "rhold_gp", "rhold_cg", "rhold_cs")
 # FIT DECK
 
 def fit_netlist(header, cells):
-    lines = ["* golnt model fit", f".include {header}", f".include {cells}"]
-    for path in PATHS:
-        side, fingers = mixer_parameters(path)
-        lines.append(f".param mix_{path}_side={side} mix_{path}_fingers={fingers}")
-    lines.append(f".include {FIT_HARNESS}")
+    lines = ["* golnt model fit", f".include {header}", f".include {cells}", f".include {FIT_HARNESS}"]
     return "\n".join(lines) + "\n\n"
 
 

@@ -60,8 +60,22 @@ def case_margin(folder, path, code, mode):
     return phase_margin(voltages["frequency"], gain)
 
 
+def check_operating_point(folder, code, tolerance=0.1):
+    """Every TIA output of one code within 100 mV of vcm, so that no loop is judged in a stuck state."""
+    name = f"stb_op_{code}.dat"
+    vectors = ("v(cg_op)", "v(cg_on)", "v(cs_op)", "v(cs_on)")
+    table = read_table(Path(folder) / name, required=vectors + ("v(vcm)",))
+    reference = float(table["v(vcm)"][0])
+    for vector in vectors:
+        level = float(table[vector][0])
+        if abs(level - reference) > tolerance:
+            raise DataError(f"{name}: {vector} at {level:.3f} V against vcm {reference:.3f} V")
+
+
 def least_margins(folder):
     """Least differential and common-mode margin over both TIAs and both codes."""
+    for code in CODES:
+        check_operating_point(folder, code)
     least = {}
     for mode in MODES:
         least[mode] = min(case_margin(folder, path, code, mode) for path in PATHS for code in CODES)

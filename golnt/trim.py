@@ -26,6 +26,7 @@ NOMINAL_CODE = 3
 REFERENCE_LO_HZ = 1.0e9
 PATHS = ("cg", "cs")
 HARNESS = ROOT / "benches" / "trim_harness.sp"
+TOP_LEVEL = ROOT / "spice" / "golnt.spice"
 CORE_BLOCKS = ("lnta_cg", "lnta_cs", "coupling_bank")
 OPERATING_VECTORS = ("v(bcg_op)", "v(bcg_on)", "v(bcs_op)", "v(bcs_on)", "v(vcm_bb)")
 
@@ -35,16 +36,39 @@ OUTPUT_SHARE = 0.5
 TRANSFERS_PER_PERIOD = 1.0
 
 
-def mixer_parameters(path):
-    """(side, fingers) of a path's mixer, as the top level sets them."""
-    text = (ROOT / "spice" / "golnt.spice").read_text()
-    match = re.search(rf"^Xmix_{path}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise DataError(f"golnt.spice has no Xmix_{path} line")
-    values = dict(word.split("=", 1) for word in match.group(1).split(";")[0].split() if "=" in word)
-    if set(values) != {"side", "fingers"}:
-        raise DataError(f"Xmix_{path} sets {sorted(values)}, the harness expects side and fingers")
-    return values["side"], values["fingers"]
+def mixer_cells(text, where):
+    """{path: cell} of the Xmix lines in a netlist, which must set no parameters."""
+    cells = {}
+    for path in PATHS:
+        match = re.search(rf"^Xmix_{path}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise DataError(f"{where} has no Xmix_{path} line")
+        words = match.group(1).split(";")[0].split()
+        if any("=" in word for word in words):
+            raise DataError(f"Xmix_{path} of {where} sets parameters; the mixer cells hold their own sizes")
+        cells[path] = words[-1].lower()
+    return cells
+
+
+def check_mixer_cells(text, where):
+    """Every mixer instance of a bench is the fixed cell that the top level uses for its path.
+
+    A size on the line, a cell of the wrong path or a mixer defined in the
+    bench itself fails, so that no bench judges a copy of the mixers.
+    """
+    expected = mixer_cells(TOP_LEVEL.read_text(), TOP_LEVEL.name)
+    used = mixer_cells(text, where)
+    if used != expected:
+        raise DataError(f"{where} uses mixers {used}, the top level {expected}")
+    if re.search(r"^\s*\.subckt\s+mixer", text, re.MULTILINE | re.IGNORECASE):
+        raise DataError(f"{where} defines a mixer of its own")
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0][0] not in "xX" or not words[-1].lower().startswith("mixer"):
+            continue
+        path = next((name for name in PATHS if f"_{name}" in words[0].lower()), None)
+        if any("=" in word for word in words) or words[-1].lower() != expected.get(path):
+            raise DataError(f"{where}: {words[0]} is not the top level's {path} mixer ({line.strip()})")
 
 
 def core_source(cells_text):
@@ -68,11 +92,8 @@ def core_source(cells_text):
 
 def netlist(header, cells):
     """Includes and parameters ahead of the harness netlist."""
-    lines = ["* golnt noise estimate and trim", f".include {header}", f".include {cells}"]
-    for path in PATHS:
-        side, fingers = mixer_parameters(path)
-        lines.append(f".param mix_{path}_side={side} mix_{path}_fingers={fingers}")
-    lines.append(f".include {HARNESS}")
+    lines = ["* golnt noise estimate and trim", f".include {header}", f".include {cells}",
+             f".include {HARNESS}"]
     return "\n".join(lines) + "\n\n"
 
 

@@ -1,6 +1,7 @@
 * golnt top level
 
-.include mixer.spice
+.include mixer_cg.spice
+.include mixer_cs.spice
 .include ota.spice
 .include tia_cg.spice
 .include tia_cs.spice
@@ -13,8 +14,8 @@
 Xcore rf_in cg_rf cs_rf ib_cg ib_cs range_h vdd vss lnta_core
 
 * MIXERS
-Xmix_cg cg_rf cg_sw lo_p lo_n cg_ip cg_in vss mixer side=45u fingers=4      ; Ron 68 ohm at ss_hot, low for the CG input conductance
-Xmix_cs cs_rf cs_sw lo_p lo_n cs_ip cs_in vss mixer side=73u fingers=32     ; Ron 8 ohm at ss_hot, low so the CS stage has less voltage gain and Miller capacitance
+Xmix_cg cg_rf cg_sw lo_p lo_n cg_ip cg_in vss mixer_cg
+Xmix_cs cs_rf cs_sw lo_p lo_n cs_ip cs_in vss mixer_cs
 
 * TIAS
 Xtia_cg cg_ip cg_in cg_op cg_on range_h vcm ib_tcg vdd vss tia_cg

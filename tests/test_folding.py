@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from golnt import folding, noise, trim
+from golnt import folding, noise
 from golnt.ngdata import DataError
 
 LO = 2e9
@@ -173,14 +173,6 @@ def test_log_values_need_both_paths():
         folding.log_values("noise_gain cg 1e-3\n", "noise_gain")
     with pytest.raises(DataError):
         folding.log_lo("no frequency here\n")
-
-
-def test_mixer_sizes_must_follow_the_top_level():
-    folding.check_mixer_sizes(folding.DECK.read_text())
-    side, fingers = trim.mixer_parameters("cs")
-    wrong = folding.DECK.read_text().replace(f"fingers={fingers}", f"fingers={int(fingers) + 1}")
-    with pytest.raises(DataError):
-        folding.check_mixer_sizes(wrong)
 
 
 def test_commutated_tone_lands_at_the_if_with_2_over_pi():

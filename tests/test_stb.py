@@ -48,7 +48,15 @@ def write_case(folder, path, code, mode, margin):
     write_table(folder / f"stb_{path}_{code}_{mode}_i.dat", {"frequency": FREQUENCY, "iy": iy})
 
 
+def write_operating_point(folder, code, outputs=(0.45, 0.45, 0.45, 0.45), vcm=0.45):
+    names = ("v(cg_op)", "v(cg_on)", "v(cs_op)", "v(cs_on)", "v(vcm)", "v(cg_rf)", "v(cs_rf)")
+    values = (*outputs, vcm, 0.62, 0.58)
+    (folder / f"stb_op_{code}.dat").write_text(" ".join(names) + "\n" + " ".join(f"{v:.6e}" for v in values) + "\n")
+
+
 def write_all(folder, margins):
+    for code in stb.CODES:
+        write_operating_point(folder, code)
     for path in stb.PATHS:
         for code in stb.CODES:
             for mode in stb.MODES:
@@ -105,3 +113,28 @@ def test_swapped_sign():
     vx, vy, iy = injections(loop)
     with pytest.raises(DataError, match="not negative feedback"):
         stb.phase_margin(FREQUENCY, stb.loop_gain(-vx, vy, iy))
+
+
+def test_stuck_tia_fails_either_code(tmp_path):
+    write_all(tmp_path, {})
+    stb.least_margins(tmp_path)
+    for code in stb.CODES:
+        write_operating_point(tmp_path, code, outputs=(0.45, 0.45, 1.10, 0.45))
+        with pytest.raises(DataError, match="v\\(cs_op\\)"):
+            stb.least_margins(tmp_path)
+        write_operating_point(tmp_path, code)
+
+
+def test_operating_point_within_tolerance_passes_and_beyond_fails(tmp_path):
+    write_operating_point(tmp_path, 0, outputs=(0.53, 0.37, 0.45, 0.45))
+    stb.check_operating_point(tmp_path, 0)
+    write_operating_point(tmp_path, 0, outputs=(0.45, 0.34, 0.45, 0.45))
+    with pytest.raises(DataError, match="v\\(cg_on\\)"):
+        stb.check_operating_point(tmp_path, 0)
+
+
+def test_missing_operating_point(tmp_path):
+    write_all(tmp_path, {})
+    (tmp_path / "stb_op_7.dat").unlink()
+    with pytest.raises(DataError, match="no such simulation table"):
+        stb.least_margins(tmp_path)

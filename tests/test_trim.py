@@ -141,14 +141,10 @@ def test_harness_never_includes_the_core():
     assert ".subckt" not in text
 
 
-def test_deck_header_takes_the_mixer_sizes_from_the_top_level():
+def test_deck_header_leaves_the_mixers_to_the_cell_netlist():
     header = trim.netlist("/run/header.spice", "/run/cells.spice")
     lines = header.strip().splitlines()
-    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
-    assert lines[-1] == f".include {trim.HARNESS}"
-    for path in trim.PATHS:
-        side, fingers = trim.mixer_parameters(path)
-        assert f".param mix_{path}_side={side} mix_{path}_fingers={fingers}" in lines
+    assert lines[1:] == [".include /run/header.spice", ".include /run/cells.spice", f".include {trim.HARNESS}"]
 
 
 def test_cancel_transfers_from_table(tmp_path):

@@ -44,7 +44,7 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 | lnta_cs_unit | `spice/lnta_cs_unit.spice` | one 20 mS inverter-type unit at minimum length |
 | lnta_cs | `spice/lnta_cs.spice` | four units, NMOS gates from a replica, PMOS gates self-biased from cs_rf |
 | lnta_core | `spice/lnta_core.spice`, `layout/lnta_core.py` | the three blocks above, drawn as one cell; benches simulate its extracted netlist |
-| mixer | `spice/mixer.spice` | coupling cap and two NMOS switches, switch fingers set per path |
+| mixer_cg, mixer_cs | `spice/mixer_cg.spice`, `spice/mixer_cs.spice` | coupling cap and two NMOS switches, one fixed cell a path (4 and 32 fingers) |
 | ota | `spice/ota.spice` | two-stage Miller OTA, PMOS pair, resistive-sense CMFB, release of the stuck state |
 | tia_cg, tia_cs | `spice/tia_cg.spice`, `spice/tia_cs.spice` | the OTA sized for each path, R1 or R2, feedback and baseband caps, range-L steps, 3-bit R2 trim |
 | sum_network | `spice/sum_network.spice` | four 2 kohm rppd, CS outputs crossed |
