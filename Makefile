@@ -13,12 +13,13 @@ PLOT_JOBS ?= 3
 VALUES ?= build/signoff/golnt/spec/values.csv
 RUN ?=
 RC_CORNERS := tt ss_hot
+SWEEP_CORNER ?= ss_hot
 PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings folding two-tone im3 breakdown rc-check clean
+.PHONY: all layout sim test signoff pending check plots trim-record results-table picture crossings folding two-tone im3 breakdown rc-check code-sweep clean
 
 all: layout sim
 
@@ -152,6 +153,22 @@ rc-check: layout $(MODEL)
 	xargs -P 2 -I CORNER sh -c 'signoff sim checks/golnt_rc.toml trim --corner CORNER --samples 0 -j 1 \
 		--out build/rc_check/trim_CORNER > build/rc_check/trim_CORNER.txt 2>&1; echo "trim CORNER exit $$?"'
 	@grep -h "^trim" build/rc_check/trim_*.txt
+
+# Outside CI: conv and s11 at each of the eight trim codes at SWEEP_CORNER, two runs at a time,
+# then the table of their figures and the code worst for each bench's rows. signoff sim exits 1
+# on a missed row, so its exit code and CPU time are only listed; the table fails on a missing run.
+code-sweep: layout $(MODEL)
+	@mkdir -p build/code_sweep
+	@for bench in conv s11; do \
+		/usr/bin/time -f "$$bench CPU %U s user %S s sys, %e s wall" -o build/code_sweep/$$bench.time \
+		signoff sim $(CONFIG) $$bench --corner $(SWEEP_CORNER) --samples 0 --at code=0,1,2,3,4,5,6,7 -j 2 \
+			--out build/code_sweep/$$bench > build/code_sweep/$$bench.txt 2>&1; \
+		echo "$$bench exit $$?"; cat build/code_sweep/$$bench.time; \
+	done
+	$(PYTHON) -m golnt.code_sweep build/code_sweep/conv build/code_sweep/s11 signoff/golnt.limits.toml \
+		$(SWEEP_CORNER) "make code-sweep at $(SWEEP_CORNER) on commit $$(git rev-parse --short HEAD)" \
+		> build/code_sweep/table.md
+	@cat build/code_sweep/table.md
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ golnt conversion gain and supply power, range H and range L
 .include spice/golnt.spice
 
 .param f_lo=1g f_rf=1.01g rf_emf=2m
+.param code=3                            ; trim code, trim2 the most significant bit
 
 * A relative tolerance of 1e-3 in place of the project's 1e-4 moves the gains by
 * 0.02 dB or less on the extracted core and takes 40% less time (design notes,
@@ -17,9 +18,13 @@ golnt conversion gain and supply power, range H and range L
 * SUPPLIES AND STATIC PINS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vtrim_hi trim_hi 0 {vdd}                 ; trim code 3, trim2 at vss
 Vrange range_h 0 {vdd}
 Iref 0 iref 100u
+
+* TRIM CODE
+Vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
+Vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vtrim2 trim2 0 {vdd*floor(code/4)}
 
 * RF PORT
 * 2 mV EMF into a 50 ohm port gives about 1 mV at the pin.
@@ -39,7 +44,7 @@ Rload bb_p bb_n 10k
 Cload bb_p bb_n 1p
 
 * DUT
-Xdut rf_in lo_p lo_n iref range_h trim_hi trim_hi vss bb_p bb_n vdd vss golnt
+Xdut rf_in lo_p lo_n iref range_h trim0 trim1 trim2 bb_p bb_n vdd vss golnt
 
 .control
 set wr_singlescale

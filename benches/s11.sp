@@ -3,6 +3,7 @@ golnt input reflection, 0.5 to 2.0 GHz, LO running and LO static
 .include spice/golnt.spice
 
 .param range_h=1 f_lo=1g f_if=10meg rf_emf=10m
+.param code=3                            ; trim code, trim2 the most significant bit
 
 * A relative tolerance of 1e-3 in place of the project's 1e-4 nearly halves the
 * time points of the LO-running transients and moves S11 at 2 GHz by 0.002 dB
@@ -13,8 +14,12 @@ golnt input reflection, 0.5 to 2.0 GHz, LO running and LO static
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrange range_h 0 {range_h*vdd}
-Vtrim_hi trim_hi 0 {vdd}                 ; trim code 3, trim2 at vss
 Iref 0 iref 100u
+
+* TRIM CODE
+Vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
+Vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vtrim2 trim2 0 {vdd*floor(code/4)}
 
 * RF PORT
 * The port is the rf_in pin. Vport senses the current into it, so that both
@@ -36,7 +41,7 @@ Rload bb_p bb_n 10k
 Cload bb_p bb_n 1p
 
 * DUT
-Xdut rf_in lo_p lo_n iref range_h trim_hi trim_hi vss bb_p bb_n vdd vss golnt
+Xdut rf_in lo_p lo_n iref range_h trim0 trim1 trim2 bb_p bb_n vdd vss golnt
 
 .control
 set wr_singlescale
