@@ -12,8 +12,8 @@ from golnt.trim import CODES
 BENCHES = ("conv", "s11")
 RANGES = (1, 0)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-CODE = re.compile(r"(?:^|_)code_(\d+)(?:_|$)")
-RANGE = re.compile(r"(?:^|_)range_h_(\d)(?:_|$)")
+# signoff names a run folder CORNER_code_3.0 or CORNER_code_3.0_range_h_1
+SETTING = re.compile(r"_(code|range_h)_(\d+)(?:\.0+)?")
 COLUMNS = (("code", "code"), ("gain_h_db", "gain H (dB)"), ("gain_l_db", "gain L (dB)"),
            ("gain_step_db", "step (dB)"), ("power_h_mw", "power H (mW)"),
            ("s11_h_db", "S11 H (dB)"), ("s11_l_db", "S11 L (dB)"))
@@ -51,11 +51,13 @@ def collect(folder, bench, corner):
     runs = {}
     base = Path(folder) / "spec" / bench
     for run in sorted(base.glob(f"{corner}_*")):
-        code = CODE.search(run.name[len(corner):])
-        if not code:
+        rest = run.name[len(corner):]
+        if not re.fullmatch(f"(?:{SETTING.pattern})+", rest):
             continue
-        level = RANGE.search(run.name[len(corner):])
-        key = (int(code.group(1)), int(level.group(1)) if level else None)
+        settings = {name: int(value) for name, value in SETTING.findall(rest)}
+        if "code" not in settings:
+            continue
+        key = (settings["code"], settings.get("range_h"))
         runs[key] = read_figures(run / "post.log")
     codes = sorted({code for code, _ in runs})
     if codes != list(CODES):
