@@ -155,8 +155,9 @@ rc-check: layout $(MODEL)
 	@grep -h "^trim" build/rc_check/trim_*.txt
 
 # Outside CI: conv and s11 at each of the eight trim codes at SWEEP_CORNER, two runs at a time,
-# then the table of their figures and the code worst for each bench's rows. signoff sim exits 1
-# on a missed row, so its exit code and CPU time are only listed; the table fails on a missing run.
+# then the table of their figures and the code worst for each bench's rows in doc/code_sweep.md.
+# signoff sim exits 1 on a missed row, so its exit code and CPU time are only listed, and the
+# table fails on a missing run.
 code-sweep: layout $(MODEL)
 	@mkdir -p build/code_sweep
 	@for bench in conv s11; do \
@@ -168,7 +169,10 @@ code-sweep: layout $(MODEL)
 	$(PYTHON) -m golnt.code_sweep build/code_sweep/conv build/code_sweep/s11 signoff/golnt.limits.toml \
 		$(SWEEP_CORNER) "make code-sweep at $(SWEEP_CORNER) on commit $$(git rev-parse --short HEAD)" \
 		> build/code_sweep/table.md
-	@cat build/code_sweep/table.md
+	@{ echo; echo "CPU time of the runs, one ngspice thread each:"; echo; \
+		sed 's/^/- /' build/code_sweep/conv.time build/code_sweep/s11.time; } >> build/code_sweep/table.md
+	cp build/code_sweep/table.md doc/code_sweep.md
+	@cat doc/code_sweep.md
 
 clean:
 	rm -rf build

@@ -14,9 +14,8 @@ RANGES = (1, 0)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 # signoff names a run folder CORNER_code_3.0 or CORNER_code_3.0_range_h_1
 SETTING = re.compile(r"_(code|range_h)_(\d+)(?:\.0+)?")
-COLUMNS = (("code", "code"), ("gain_h_db", "gain H (dB)"), ("gain_l_db", "gain L (dB)"),
-           ("gain_step_db", "step (dB)"), ("power_h_mw", "power H (mW)"),
-           ("s11_h_db", "S11 H (dB)"), ("s11_l_db", "S11 L (dB)"))
+COLUMNS = (("code", "Code"), ("gain_h_db", "Gain H"), ("gain_l_db", "Gain L"), ("gain_step_db", "Step"),
+           ("power_h_mw", "Power H"), ("s11_h_db", "S11 H"), ("s11_l_db", "S11 L"))
 
 
 # RUN FOLDERS
@@ -138,14 +137,15 @@ def worst_codes(table, rows):
 # REPORT
 
 def report(table, chosen, by_row, source):
-    lines = [f"Trim code sweep, {source}.", "",
+    lines = ["# Trim code sweep", "",
+             f"conv and s11 at each trim code, from {source}. Gains and S11 in dB, power in mW.", "",
              "| " + " | ".join(title for _, title in COLUMNS) + " |",
              "|" + "---|" * len(COLUMNS)]
     for code in CODES:
         row = table[code]
         cells = [str(code)] + [f"{row[key]:.2f}" for key, _ in COLUMNS[1:]]
         lines.append("| " + " | ".join(cells) + " |")
-    lines += ["", "| Row | Worst code | Margin |", "|---|---|---|"]
+    lines += ["", "| Row | Worst code | Margin (dB) |", "|---|---|---|"]
     lines += [f"| {name} | {code} | {least:.2f} |" for name, (code, least) in by_row.items()]
     lines.append("")
     for bench, (code, name, least) in chosen.items():

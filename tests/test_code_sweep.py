@@ -92,7 +92,7 @@ def test_report_lists_every_code(tmp_path, capsys):
     code_sweep.main([str(tmp_path / "conv"), str(tmp_path / "s11"), str(ROOT / "signoff" / "golnt.limits.toml"),
                      "ss_hot", "a test sweep"])
     text = capsys.readouterr().out
-    assert text.startswith("Trim code sweep, a test sweep.")
+    assert text.splitlines()[2] == "conv and s11 at each trim code, from a test sweep. Gains and S11 in dB, power in mW."
     assert "| 7 | 25.70 | 12.70 | 13.00 | 12.10 | -10.50 | -14.00 |" in text
     assert "conv: code 0, nearest a limit on conversion_gain (gain_h_db) by 1.00." in text
 

@@ -211,7 +211,7 @@ failed is on the pending list `signoff/pending`.
 | `make two-tone` | outside CI: one transistor two-tone point in range L at tt, -25 dBm per tone |
 | `make im3` | outside CI: the model bench at tt and its range-L IM3 curve in `doc/im3_l.png` (needs matplotlib) |
 | `make breakdown` | outside CI: the share of F of every device and block from the trim deck at one corner, LO and code (`CORNER=ss_hot CODE=5 LO_GHZ=2`), schematic core unless `CORE_VIEW=` is set empty |
-| `make code-sweep` | outside CI: conv and s11 at each of the eight trim codes at ss_hot (`SWEEP_CORNER=` for another), the table of their figures in `build/code_sweep/table.md` and the code worst for each bench's rows, which the two decks take as their default |
+| `make code-sweep` | outside CI: conv and s11 at each of the eight trim codes at ss_hot (`SWEEP_CORNER=` for another), the table of their figures in `doc/code_sweep.md` and the code worst for each bench's rows, which the two decks take as their default |
 | `make trim-record` | outside CI: the trim bench at every corner and with the 8 mismatch samples, written to `doc/trim_record.csv` |
 | `make plots` | outside CI: the datasheet curves in `doc/` (needs matplotlib) |
 | `make results-table` | the datasheet's results table from a run's values (`VALUES=`, `RUN=`) |
