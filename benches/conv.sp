@@ -3,7 +3,7 @@ golnt conversion gain and supply power, range H and range L
 .include spice/golnt.spice
 
 .param f_lo=1g f_rf=1.01g rf_emf=2m
-.param code=3                            ; trim code, trim2 the most significant bit
+.param code=7                            ; of the eight codes, the gain step is nearest its limit here (make code-sweep, ss_hot)
 
 * A relative tolerance of 1e-3 in place of the project's 1e-4 moves the gains by
 * 0.02 dB or less on the extracted core and takes 40% less time (design notes,

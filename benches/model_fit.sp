@@ -1,12 +1,14 @@
 * The model command includes this netlist after the kit header and the cell
-* netlist, which alone defines lnta_core, mixer_cg and mixer_cs.
+* netlist, which alone defines lnta_core, mixer_cg and mixer_cs, and the trim code.
 .include spice/tia_cg.spice
 .include spice/tia_cs.spice
 
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}
 Vrange range_h 0 {vdd}
-Vtrim_hi trim_hi 0 {vdd}                 ; trim code 3, trim2 at vss
+Vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
+Vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vtrim2 trim2 0 {vdd*floor(code/4)}
 Iref 0 iref 100u
 Xbias iref ib_cg ib_cs ib_tcg ib_tcs vcm vdd 0 bias
 
@@ -36,7 +38,7 @@ Itest_cs_sw 0 cs_sw dc 0 ac 0
 
 * TIAS, SUMMING NETWORK AND LOAD
 Xtia_cg cg_ip cg_in cg_op cg_on range_h vcm ib_tcg vdd 0 tia_cg
-Xtia_cs cs_ip cs_in cs_op cs_on range_h trim_hi trim_hi 0 vcm ib_tcs vdd 0 tia_cs
+Xtia_cs cs_ip cs_in cs_op cs_on range_h trim0 trim1 trim2 vcm ib_tcs vdd 0 tia_cs
 Xsum cg_op cg_on cs_op cs_on bb_p bb_n 0 sum_network
 Rload bb_p bb_n 10k
 Cload bb_p bb_n 1p

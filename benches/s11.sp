@@ -3,7 +3,7 @@ golnt input reflection, 0.5 to 2.0 GHz, LO running and LO static
 .include spice/golnt.spice
 
 .param range_h=1 f_lo=1g f_if=10meg rf_emf=10m
-.param code=3                            ; trim code, trim2 the most significant bit
+.param code=6                            ; S11 is worst at this code of the eight (make code-sweep, ss_hot)
 
 * A relative tolerance of 1e-3 in place of the project's 1e-4 nearly halves the
 * time points of the LO-running transients and moves S11 at 2 GHz by 0.002 dB

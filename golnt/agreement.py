@@ -13,6 +13,7 @@ from golnt.ngspice import run, write_spiceinit
 ROOT = Path(__file__).resolve().parent.parent
 CONV_DECK = ROOT / "benches" / "conv.sp"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+CODE = re.compile(r"^\s*\.param\s+code\s*=", re.IGNORECASE)
 
 
 def inline(path, listed, seen=None):
@@ -47,8 +48,15 @@ def inline(path, listed, seen=None):
 
 
 def conv_deck(header, cells, listed):
-    """The conv deck after the kit header and the cell netlist, title line first."""
+    """The conv deck after the kit header and the cell netlist, title line first, at the model's trim code.
+
+    ngspice keeps the last of two .param lines, so the code follows the deck's own.
+    """
     body = inline(CONV_DECK, listed).splitlines()
+    codes = [index for index, line in enumerate(body) if CODE.match(line)]
+    if len(codes) != 1:
+        raise DataError(f"{CONV_DECK.name} sets the trim code on {len(codes)} lines, one expected")
+    body.insert(codes[0] + 1, f".param code={model.FIT_CODE}")
     return "\n".join([body[0], f".include {header}", f".include {cells}", *body[1:]]) + "\n"
 
 

@@ -336,3 +336,21 @@ def test_im3_table_reads_back_in_order(tmp_path):
     path = tmp_path / model.IM3_TABLE
     model.write_im3_table(path, [-40.0, -30.0], [-28.0, -18.5], [-100.0, -71.25])
     assert plots.read_im3(path) == [(-40.0, -28.0, -100.0), (-30.0, -18.5, -71.25)]
+
+
+def test_agreement_conv_deck_runs_at_the_fit_code():
+    text = agreement.conv_deck("/run/header.spice", "/run/cells.spice", {"mixer_cg", "mixer_cs", "lnta_core"})
+    lines = text.splitlines()
+    codes = [index for index, line in enumerate(lines) if line.startswith(".param code=")]
+    assert len(codes) == 2 and codes[1] == codes[0] + 1
+    assert lines[codes[1]] == f".param code={model.FIT_CODE}"
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+
+
+def test_agreement_conv_deck_needs_one_code_line(tmp_path, monkeypatch):
+    for text in ("conv copy\n.param f_lo=1g\n.end\n", "conv copy\n.param code=1\n.param code=2\n.end\n"):
+        deck = tmp_path / "conv.sp"
+        deck.write_text(text)
+        monkeypatch.setattr(agreement, "CONV_DECK", deck)
+        with pytest.raises(DataError, match="trim code"):
+            agreement.conv_deck("/run/header.spice", "/run/cells.spice", set())
