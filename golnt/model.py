@@ -10,7 +10,7 @@ import numpy as np
 from golnt import iip3
 from golnt.ngdata import DataError, print_figure, read_table
 from golnt.ngspice import run, write_spiceinit
-from golnt.trim import core_source, mixer_parameters
+from golnt.trim import core_source
 
 ROOT = Path(__file__).resolve().parent.parent
 FIT_HARNESS = ROOT / "benches" / "model_fit.sp"
@@ -29,6 +29,7 @@ FIT_VOLTS = 0.06                   # window of the LNTA polynomial
 FIT_SWING = 0.3                    # widest window of the output-stage polynomial, differential volts
 LOAD_OHMS = 10e3
 HOLD_AMPS = 1e-6                   # largest drive current at the operating point
+FIT_CODE = 3                       # trim code of the fit, and of the agreement's transistor run
 # The differential TIA input impedance at the IF reaches the mixer input at
 # the LO scaled by 2/pi^2, from the fundamental of the switching alone.
 REFLECTION = 2.0 / math.pi ** 2
@@ -50,11 +51,8 @@ HOLDS = ("rhold_rf", "rhold_xp", "rhold_gn", "rhold_gp", "rhold_cg", "rhold_cs")
 # FIT DECK
 
 def fit_netlist(header, cells):
-    lines = ["* golnt model fit", f".include {header}", f".include {cells}"]
-    for path in PATHS:
-        side, fingers = mixer_parameters(path)
-        lines.append(f".param mix_{path}_side={side} mix_{path}_fingers={fingers}")
-    lines.append(f".include {FIT_HARNESS}")
+    lines = ["* golnt model fit", f".include {header}", f".include {cells}", f".param code={FIT_CODE}",
+             f".include {FIT_HARNESS}"]
     return "\n".join(lines) + "\n\n"
 
 

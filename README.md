@@ -44,7 +44,7 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 | lnta_cs_unit | `spice/lnta_cs_unit.spice` | one 20 mS inverter-type unit at minimum length |
 | lnta_cs | `spice/lnta_cs.spice` | four units, NMOS gates from a replica, PMOS gates self-biased from cs_rf |
 | lnta_core | `spice/lnta_core.spice`, `layout/lnta_core.py` | the three blocks above, drawn as one cell; benches simulate its extracted netlist |
-| mixer | `spice/mixer.spice` | coupling cap and two NMOS switches, switch fingers set per path |
+| mixer_cg, mixer_cs | `spice/mixer_cg.spice`, `spice/mixer_cs.spice` | coupling cap and two NMOS switches, one fixed cell a path (4 and 32 fingers) |
 | ota | `spice/ota.spice` | two-stage Miller OTA, PMOS pair, resistive-sense CMFB, release of the stuck state |
 | tia_cg, tia_cs | `spice/tia_cg.spice`, `spice/tia_cs.spice` | the OTA sized for each path, R1 or R2, feedback and baseband caps, range-L steps, 3-bit R2 trim |
 | sum_network | `spice/sum_network.spice` | four 2 kohm rppd, CS outputs crossed |
@@ -222,6 +222,7 @@ failed is on the pending list `signoff/pending`.
 | `make two-tone` | outside CI: one transistor two-tone point in range L at tt, -25 dBm per tone |
 | `make im3` | outside CI: the model bench at tt and its range-L IM3 curve in `doc/im3_l.png` (needs matplotlib) |
 | `make breakdown` | outside CI: the share of F of every device and block from the trim deck at one corner, LO and code (`CORNER=ss_hot CODE=5 LO_GHZ=2`), schematic core unless `CORE_VIEW=` is set empty |
+| `make code-sweep` | outside CI: conv and s11 at each of the eight trim codes at ss_hot (`SWEEP_CORNER=` for another), the table of their figures in `doc/code_sweep.md` and the code worst for each bench's rows, which the two decks take as their default |
 | `make trim-record` | outside CI: the trim bench at every corner and with the 8 mismatch samples, written to `doc/trim_record.csv` |
 | `make plots` | outside CI: the datasheet curves in `doc/` (needs matplotlib) |
 | `make results-table` | the datasheet's results table from a run's values (`VALUES=`, `RUN=`) |
