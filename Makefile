@@ -16,6 +16,7 @@ VALUES ?= build/signoff/golnt/spec/values.csv
 RUN ?=
 RC_CORNERS := tt ss_hot
 SWEEP_CORNER ?= ss_hot
+SWEEP_JOBS ?= 2
 PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
 MODEL := build/model/golnt_bb.osdi
@@ -202,7 +203,7 @@ code-sweep: layout $(MODEL)
 	@mkdir -p build/code_sweep
 	@for bench in conv s11; do \
 		/usr/bin/time -f "$$bench CPU %U s user %S s sys, %e s wall" -o build/code_sweep/$$bench.time \
-		signoff sim $(CONFIG) $$bench --corner $(SWEEP_CORNER) --samples 0 --at code=0,1,2,3,4,5,6,7 -j 2 \
+		signoff sim $(CONFIG) $$bench --corner $(SWEEP_CORNER) --samples 0 --at code=0,1,2,3,4,5,6,7 -j $(SWEEP_JOBS) \
 			--out build/code_sweep/$$bench > build/code_sweep/$$bench.txt 2>&1; \
 		echo "$$bench exit $$?"; cat build/code_sweep/$$bench.time; \
 	done
