@@ -195,7 +195,7 @@ rc-check: layout $(MODEL)
 		--out build/rc_check/trim_CORNER > build/rc_check/trim_CORNER.txt 2>&1; echo "trim CORNER exit $$?"'
 	@grep -h "^trim" build/rc_check/trim_*.txt
 
-# Outside CI: conv and s11 at each of the eight trim codes at SWEEP_CORNER, two runs at a time,
+# Outside CI: conv and s11 at each of the eight trim codes at SWEEP_CORNER, SWEEP_JOBS runs at a time,
 # then the table of their figures and the code worst for each bench's rows in doc/code_sweep.md.
 # signoff sim exits 1 on a missed row, so its exit code and CPU time are only listed, and the
 # table fails on a missing run.

@@ -30,9 +30,28 @@ the replica string as its source resistor (Roffset). It was sized to sink
 that vbp sits 0.2 V below cg_rf and Vsd of Mp follows its Vsg one for one.
 A 35 kohm Rfp left 93 mV on the NMOS at ss_cold and 131 mV on the PMOS at
 ff_hot_low, and 40 kohm balances the two at 109.3 mV at ss_cold and
-112.4 mV at ff_hot_low (core_op, commit 5fb7690). Moffset is one narrow
-finger against the replica's wide ones, so its current and the offset
-differ from the 5 uA and 0.2 V it was sized for (design review, case 28).
+112.4 mV at ff_hot_low (core_op, commit 5fb7690).
+
+Offset device in the core. Moffset was one 0.62 um finger against the
+replica's 3.08 um fingers, so it needed about 49 mV more Vgs, sat in the
+linear region at ss_cold and 1.14 V, and gave an offset of 0.165 V in
+place of 0.2 V (design review, case 28). A copy at the replica's finger
+width needs the 0.19 V string drop at its source, and vbp is near 0.27 V at
+ss_cold and 1.14 V, which leaves it 0.03 to 0.07 V of Vds. Moffset and
+Roffset therefore left the core, and a 10 uA leg of the bias mirror sinks
+the offset current from vbp through Rfp, on a new core pin. A plain copy of
+the reference fingers kept only 31.5 and 36.7 mV above Vdsat at ss_hot and
+ss_cold. A single 16u/2u device kept 150 mV, but its current followed vbp,
+so the offset rose from 181 to 194 mV over the supply at ss_cold and the CG
+headroom fell to 94 mV at ff_hot_low. The leg is now a self-cascode copy of
+its own 10 uA diode at a quarter of the reference density, and Rfp is
+16.6 kohm. The leg keeps 84.7 mV above Vdsat at ss_cold, the offset is
+169.3 mV at tt and 151.8 to 179.1 mV over the CI corners, and the CG
+headroom is 117.5 mV at ss_cold and 116 mV at ff_hot_low (core_op, commit
+08c8b56). With the 8 fixed-seed mismatch samples at ss_cold the least CG
+headroom is 104.1 mV, the leg keeps 78.4 mV, and the offset has a sigma of
+2.5 mV (core_op through ``checks/golnt_checks.toml``, 08c8b56). core_op
+prints the leg's margin and the offset in CI.
 
 Input conductance in the two ranges. The CS Miller term with its capacitive
 mixer load adds about 3.5 mS of real part in range H, so no single CG size
@@ -183,6 +202,22 @@ inputs as separate ports, and the stability bench instantiates the same two
 cells with the loops broken between the ports. Its tables at tt were
 identical byte for byte to those before the change (tia_stb, tt).
 
+Loads of the stability bench. The stability bench still instantiated the
+mixers with 3 and 12 fingers where the top level has 4 and 32, and stood
+the LNTA outputs in as fixed resistors and capacitors (design review, case
+29). The mixers are now two fixed cells, ``mixer_cg`` and ``mixer_cs``,
+which the top level and every bench instantiate with no sizes on the line,
+and a pytest case fails on a bench that copies sizes onto a mixer. The
+stability bench drives them from the extracted core with the bias block, so
+the TIAs see the core's own output impedance at the corner. The least
+differential margin at ss_hot fell from 57.51 to 56.45 degrees, now on
+tia_cs at code 0 in range L. In copies of the bench at ss_hot in range L,
+golnt's mixers with the old stand-ins gave 58.25 degrees, a 197 ohm and
+0.77 pF stand-in 57.44, and the real core with ideal TIA bias currents
+56.18, against 58.63 on the old bench (tia_stb, commit 5f35516). A run now
+takes about 46 CPU seconds against 11, because it simulates the extracted
+core.
+
 Feedback resistors doubled for noise (commit 9f868da). R1 went from 2.4 to
 4.8 kohm and R2 with its trim bank from 1.18 to 2.36 kohm at code 3, with
 every feedback cap halved, so R Cf stays 6 ns. The range-L legs were
@@ -225,15 +260,39 @@ natural logarithm in ngspice expressions and breaks the kit's model cards
 with "Undefined parameter [l]". Parameter names avoid function names.
 
 CS current that rises with temperature. The CS gm falls about 10% at 85 C
-at a fixed current, so an rhigh resistor from vdd now feeds the CS replica
-beside a mirror leg of half its former size. With rhigh falling 2300 ppm/K
-and the CS PMOS gate at 0.65 of cs_rf, the CS current is 5.77, 5.74, 4.22
-and 7.19 mA at tt, ss_hot, ss_cold and ff_cold, against 5.74, 5.23, 5.13
-and 6.24 mA with the mirror alone and the gate at 0.75 (operating point).
-Part of the rise at ss_hot comes from its low bcs rhigh, so the ss_hot_wcs
-crossing gets less of it. The NF at ss_cold rose from 4.016 to 4.125 dB and
-the tt power from 15.57 to 15.60 mW (conv, tt). The same leg makes the CS
-current follow the supply (design review, case 27).
+at a fixed current. The first fix fed the CS replica through an rhigh
+resistor from vdd beside a mirror leg of half its former size. With rhigh
+falling 2300 ppm/K, the CS current was 5.77, 5.74, 4.22 and 7.19 mA at tt,
+ss_hot, ss_cold and ff_cold, against 5.74, 5.23, 5.13 and 6.24 mA with the
+mirror alone (operating point).
+
+CS current against the supply. The resistor from vdd made the CS current
+follow the supply, 5.32, 5.77 and 6.22 mA at 1.14, 1.20 and 1.26 V at tt
+(+17%) and +19.8% at ss_hot (``make supply-sweep``, commit 0b8ace7, design
+review, case 27). The rising share now comes from the gate-voltage
+difference between the reference diode and a copy at a fourteenth of its
+density, across rhigh (about 28 uA at tt), and 70 uA come from the PMOS
+mirror, so both are referred to iref and vss. Over 1.14 to 1.26 V the CS
+current now moves 8.0% at tt (5.545 to 5.988 mA, gm per unit 18.23 to
+18.98 mS) and 8.6% at ss_hot (5.968 to 6.482 mA), and it is 5.77, 5.97,
+4.74 and 6.31 mA at tt, ss_hot, ss_cold and ff_cold at their own supplies
+(``make supply-sweep``, commit 08c8b56). What is left comes from the units'
+channel-length modulation. cs_rf moves about 155 mV over the supply while
+the replica sits at its own Vgs, and with the rhigh leg replaced by an
+ideal current the spread is still 7.4%. No passive divider on the PMOS
+gates gives cs_rf a slope below 1 V/V against vdd, and a lower cs_rf takes
+NMOS headroom, so this part stays.
+
+Size of the rising share. The gate-voltage difference stays at 143 to
+157 mV over the corners, because the reference fingers are in moderate
+inversion, so the rise with temperature comes from rhigh alone, and the CS
+current also follows the rhigh corner (6.11 mA at tt_bcs, 5.55 mA at
+tt_wcs). A first split of 50 uA from each leg gave 6.36 mA at ss_hot with
+cs_rf down to 0.39 V, which put the 0.41 dB of S11 margin at ss_hot at risk
+through the Miller capacitance, so the rhigh share is 28 uA. The NF
+estimate at ss_hot went from 5.472 to 5.46 dB and at tt from 4.552 to
+4.557 dB (trim, commit 08c8b56), and the power at tt from 15.60 to
+15.65 mW (conv, code 3, 08c8b56).
 
 No CG current that rises with temperature. A CG bias leg 10% wider (6% more
 CG current) took 38 mV of NMOS CG margin at ss_cold and 42 mV at ss_hot_wcs
@@ -622,6 +681,24 @@ on cc70773).
 
 Left open. The CG gate feeds keep their 0.3 um Metal2 bias buses, 22 and
 34 ohm from Cbn and Cbp. The CG noise is cancelled, so they were left.
+
+Benches
+-------
+
+Trim code of the rows. conv and s11 ran at code 3, while the trim picks
+code 0 at tt, ss_cold and ff_cold and code 1 at ss_hot, and the rows are
+judged after trim at whatever code it picks (design review, case 30). Both
+decks now take the code as a parameter, and ``make code-sweep`` runs them
+at the eight codes (``doc/code_sweep.md``, written by the target). At
+ss_hot the range-H gain rises from 31.32 dB at code 0 to 32.15 dB at code 7
+and the step falls from 12.50 to 12.35 dB, while S11 moves by 0.04 dB in
+range H and 0.01 dB in range L (make code-sweep at ss_hot, commit bf5f3ad,
+which has the circuit of 08c8b56). Each bench runs in CI at the code whose
+row comes nearest its limit. For conv that is the step at code 7, with
+1.35 dB of margin against 7.32 dB for the gain at code 0, so the printed
+range-H gain is up to 0.83 dB above that of code 0. For s11 it is range H
+at code 6, which ties with code 7 at -10.38 dB. The model fit and the
+agreement bench's own conv run stay at code 3, the model's fitting code.
 
 Simulation time
 ---------------

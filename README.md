@@ -217,7 +217,9 @@ failed is on the pending list `signoff/pending`.
 | `make layout` | draws the LNTA core into `build/gds/lnta_core.gds` with `layout/lnta_core.py` |
 | `make picture` | renders the drawn core into `doc/lnta_core.png` |
 | `make rc-check` | outside CI: an RC extraction of the drawn core, the resistance of each feed that carries signal, and the NF estimate on it at tt and ss_hot |
-| `make crossings` | outside CI: the shortest bench of each block at the four crossing corners, results in `doc/design_notes.rst` |
+| `make crossings` | outside CI: the shortest bench of each block at the four crossing corners, and conv, s11 and trim at the three supply-end crossings, results in `doc/design_notes.rst` |
+| `make supply-crossings` | outside CI: conv, s11 and trim alone at the supply-end crossings (ss_hot at 1.26 V, tt with bcs and with wcs resistors) |
+| `make supply-sweep` | outside CI: CS current and gm per unit of the schematic bias and CS stage at vdd 1.14, 1.20 and 1.26 V, at tt and ss_hot |
 | `make folding` | outside CI: the mixer-input shunts and noise folding of the running switches against the noise estimate |
 | `make two-tone` | outside CI: one transistor two-tone point in range L at tt, -25 dBm per tone |
 | `make im3` | outside CI: the model bench at tt and its range-L IM3 curve in `doc/im3_l.png` (needs matplotlib) |
