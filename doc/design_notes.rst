@@ -610,7 +610,9 @@ bench at tt and ss_hot on the whole circuit through
 5fb7690) every CS gate finger is under 3 ohm from its bank plates, and the
 mean finger sees 1.42 ohm on gn and 2.21 ohm on gp (29.6 and 15.6 ohm on
 cc70773). The circuit of 476417e shows the same feeds and 1.06 ohm from the
-rf_in pin to the 34 switch fingers.
+rf_in pin to the 34 switch fingers. The drawing of 08c8b56, with Moffset
+and Roffset moved out of the core, gives every feed of the table to the
+printed digits (make rc-check, commit 1ef62ee).
 
 .. table:: Feeds of the RC-extracted core (make rc-check)
 
@@ -655,6 +657,8 @@ of each source stripe, and the row as a whole sees 0.52 ohm.
    cc0ddb9, merged circuit, 200u range switch               RC          4.686  5.615
    476417e, 170u range switch (whole CI run for C)          C           4.552  5.472
    476417e, 170u range switch                               RC          4.707  5.641
+   08c8b56, offset leg in the bias, CS share off the supply C           4.557  5.460
+   1ef62ee, the same circuit                                RC          4.710  5.630
    =======================================================  ==========  =====  =========
 
 On the redrawn core the RC extraction costs 0.13 to 0.18 dB against the
