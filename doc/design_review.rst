@@ -301,12 +301,16 @@ and the test or run that covers it.
        unit 17.8 to 19.4 mS), and at ss_hot the low supply takes about 8%
        of the CS current away where the NF row binds.
      - serious
-     - The rising share of the CS current is taken from the iref domain
-       rather than from vdd, and the CS NMOS Vds is held with the supply.
-     - A make target outside CI that sweeps vdd from 1.14 to 1.26 V and
-       prints the CS current and gm at tt and ss_hot, and the supply-end
-       crossings of ``make crossings`` (ss_hot at 1.26 V, tt with bcs and
-       wcs resistors) for power, S11 and NF.
+     - The rising share is the gate-voltage difference between the
+       reference diode and a low-density copy across rhigh, referred to
+       iref and vss. The CS current now moves 8.0% at tt and 8.6% at
+       ss_hot over the supply range. The rest is the units' channel-length
+       modulation, because cs_rf still follows vdd, and no passive divider
+       holds it (design notes, Bias).
+     - ``make supply-sweep`` (CS current and gm at 1.14, 1.20 and 1.26 V at
+       tt and ss_hot) and ``make supply-crossings`` (ss_hot at 1.26 V, tt
+       with bcs and with wcs resistors) for power, S11 and NF, both outside
+       CI and recorded in the design notes.
    * - 28
      - The PMOS CG gate offset is neither 5 uA nor fixed. Moffset is one
        0.62 um finger against the replica's 3.08 um fingers and needs about
@@ -315,12 +319,13 @@ and the test or run that covers it.
        0.165 V, not 0.2 V. Its threshold sigma near 14 mV gives about
        10 mV of offset, against the 9 mV that cg_headroom keeps at ss_cold.
      - moderate
-     - Moffset drawn with the replica's finger width, or its current taken
-       from an iref mirror leg, Rfp retuned, and Moffset's saturation
-       margin printed.
-     - core_op in CI, which prints Moffset's Vds minus Vdsat at every
-       corner, and one core_op run at ss_cold with 8 fixed-seed mismatch
-       samples outside CI.
+     - A copy at the replica's finger width has no room to saturate inside
+       the core, so Moffset and Roffset left it. A 10 uA self-cascode leg of
+       the bias mirror, copying its own diode at a quarter of the reference
+       density, sinks the offset current from vbp through Rfp (16.6 kohm).
+     - core_op in CI, which prints the leg's Vds minus Vdsat and the offset
+       at every corner, and one core_op run at ss_cold with 8 fixed-seed
+       mismatch samples outside CI (least CG headroom 104.1 mV).
    * - 29
      - The stability bench judges the TIAs with stale loads. Its mixers
        have 3 and 12 fingers where ``spice/golnt.spice`` has 4 and 32, and
@@ -329,11 +334,13 @@ and the test or run that covers it.
        the least margin is 57.44 degrees at ss_hot and 63.37 at tt, so no
        verdict moves, but the bench would not see a change of the mixers.
      - moderate
-     - One source for the mixer sizes, read by the top level and the
-       stability bench, and stand-ins taken from the core's operating
-       point.
-     - tia_stb in CI with the mixer cells of ``spice/golnt.spice``, and a
-       pytest case that the bench's mixer sizes are golnt's.
+     - The mixers are two fixed cells, ``mixer_cg`` and ``mixer_cs``, which
+       the top level and every bench instantiate with no sizes. The
+       stability bench drives them from the extracted core and the bias
+       block in place of stand-ins. The least margin at ss_hot is now
+       56.45 degrees, on tia_cs in range L.
+     - tia_stb in CI, and ``tests/test_mixers.py``, which fails on a bench
+       that copies sizes onto a mixer or defines its own.
    * - 30
      - The gain and S11 rows are judged at trim code 3, while rows are
        judged after trim and the trim picks code 0 at tt, ss_cold and
@@ -341,8 +348,10 @@ and the test or run that covers it.
        2118 ohm), which costs about 0.35 dB of gain in both ranges. No
        verdict changes, and the model fit runs at code 3 too.
      - moderate
-     - Each row holds at every code the trim can pick. conv and s11 run at
-       the code that is worst for their row, and the model fits at the
-       trim's code for the corner.
-     - conv and s11 in CI at the code worst for their rows, with the sweep
-       over the eight codes at ss_hot recorded in the design notes.
+     - conv and s11 take the code as a parameter. A sweep over the eight
+       codes at ss_hot put conv at code 7, where the step comes nearest its
+       limit, and s11 at code 6, where range H is worst. The model fit and
+       the agreement bench stay at code 3 until the model work fits at the
+       trim's code.
+     - conv and s11 in CI at those codes, and ``make code-sweep`` at ss_hot,
+       recorded in ``doc/code_sweep.md`` and the design notes (Benches).
