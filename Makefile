@@ -60,20 +60,21 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# The two configurations run side by side, the core's into a log that is printed after the whole
-# circuit's. The pending list is printed whatever the verdicts, and the verdicts decide the exit code.
-# signoff splits its job count among the planted faults, so the whole circuit gets 12 jobs on
-# 8 cores: the gain_step fault then reruns conv at its four corners at once.
+# The two configurations run one after the other, CHECK_JOBS simulations at a time. CPU time per
+# run grows with the number of runs at once on this machine (conv at tt: 168 s alone, 186 s with
+# four at once, about 280 s with eight), so CI keeps four to hold its CPU minutes near what a
+# 2-core machine spends. The pending list is printed whatever the verdicts, and the verdicts
+# decide the exit code.
+CHECK_JOBS ?= 4
 check: test layout $(MODEL)
 	@mkdir -p build
 	@status=0; \
-	signoff run $(CORE_CONFIG) > build/check_lnta_core.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG) -j 12 || status=1; \
-	wait $$core || status=1; cat build/check_lnta_core.log; \
+	signoff run $(CONFIG) -j $(CHECK_JOBS) || status=1; \
+	signoff run $(CORE_CONFIG) -j $(CHECK_JOBS) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # Release run, outside CI and not part of make check: every configuration in signoff/ with
-# --release, side by side as in make check, each into its own log. A verdict other than PASS or
+# --release, side by side, each into its own log. A verdict other than PASS or
 # OPEN, or a log with no verdict, fails the target after every run has ended.
 RELEASE_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 release: layout $(MODEL)
