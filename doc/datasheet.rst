@@ -136,9 +136,12 @@ Results
 Each figure is the worst over the points that its row covers, judged
 against the specification's limit. The Source column says what the bench
 simulated: "extracted core" is the extracted LNTA core with schematic
-mixers, TIAs, summing network and bias, and "schematic" is a bench that
-holds schematic blocks alone (tia_stb, and core_op, which reads the core's
-operating point from its schematic). iip3_l is the model's, fitted in the
+mixers, TIAs, summing network and bias (tia_stb included, whose TIAs
+see the core through the mixers), and "schematic" is core_op, which reads
+the core's operating point from its schematic. The rows are judged after
+trim at whatever code the trim picks, so conv runs at code 7 and s11 at
+code 6, the codes whose rows come nearest their limits in a sweep of the
+eight codes at ss_hot (``doc/code_sweep.md``). iip3_l is the model's, fitted in the
 same run on the extracted core, and model_agreement is the larger of the
 two ranges' differences between the model's conversion gain and that of a
 transistor conv run at the same corner. The nf and nf_mismatch figures are
@@ -148,16 +151,16 @@ NF estimates (see Noise figure).
 
 Supply power counts the vdd pin alone, without the reference current and
 the LO drive. It is judged at tt, and conv prints it at the other corners
-as well: 14.66 mW at ss_hot, 12.69 mW at ss_cold and 18.38 mW at ff_cold
-(conv, whole CI run of commit 476417e). Range L conversion gain is 20.37,
-19.18, 20.91 and 20.69 dB at tt, ss_hot, ss_cold and ff_cold (conv, the
+as well: 14.99 mW at ss_hot, 13.35 mW at ss_cold and 17.31 mW at ff_cold
+(conv, whole CI run of commit aac797e). Range L conversion gain is 21.00,
+19.80, 21.72 and 21.08 dB at tt, ss_hot, ss_cold and ff_cold (conv, the
 same run).
 
 S11 is worst in range H with the 2 GHz LO at every corner. The s11 bench
 takes it from the pin phasors of a tone 10 MHz above a running LO, and
 from an .ac sweep with the LO held, and prints the worse of the two.
 
-.. list-table:: S11 with the LO running (dB), s11 bench, whole CI run of commit 476417e
+.. list-table:: S11 with the LO running (dB), s11 bench, whole CI run of commit aac797e
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -169,32 +172,32 @@ from an .ac sweep with the LO held, and prints the worse of the two.
      - L, 1 GHz
      - L, 2 GHz
    * - tt
-     - -14.81
-     - -14.22
-     - -10.63
-     - -15.79
-     - -17.00
+     - -14.77
+     - -14.18
+     - -10.61
+     - -15.76
+     - -16.99
      - -14.72
    * - ss_hot
-     - -15.19
-     - -14.15
-     - -10.41
-     - -16.19
+     - -15.17
+     - -14.12
+     - -10.38
+     - -16.18
      - -16.86
-     - -14.29
+     - -14.30
    * - ss_cold
-     - -15.27
-     - -14.37
-     - -10.64
-     - -16.29
-     - -17.19
+     - -15.18
+     - -14.29
+     - -10.57
+     - -16.28
+     - -17.17
      - -14.60
    * - ff_cold
-     - -14.23
+     - -14.21
      - -14.01
-     - -10.84
-     - -15.45
-     - -17.03
+     - -10.87
+     - -15.41
+     - -17.01
      - -15.19
 
 Production trim
@@ -207,12 +210,9 @@ cancellation offset compares the CG channel noise that reaches the output
 through the CS path with that through the CG path, at a 1 GHz LO. Zero is
 exact cancellation, and a positive offset means the CS path is too
 strong. ``make trim-record`` runs the bench at the four corners and on the
-eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``. The record in the
-repository was made by ``make trim-record`` on commit 476417e, beside
-other runs, and its figures equal those of the whole CI run of the same
-commit to the printed digits.
+eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``.
 
-.. list-table:: Trim record by corner, trim bench, extracted core
+.. list-table:: Trim by corner, trim bench, extracted core, whole CI run of commit aac797e
    :header-rows: 1
    :widths: 16 10 18 18 19 19
 
@@ -224,34 +224,33 @@ commit to the printed digits.
      - Offset after trim (%)
    * - tt
      - 0
-     - 4.566
-     - 4.552
-     - -10.2
-     - -15.2
+     - 4.571
+     - 4.557
+     - -10.0
+     - -15.1
    * - ss_hot
      - 1
-     - 5.474
-     - 5.472
-     - -23.1
-     - -25.9
+     - 5.463
+     - 5.46
+     - -22.1
+     - -25.0
    * - ss_cold
      - 0
-     - 4.147
-     - 4.136
-     - -16.8
-     - -21.3
+     - 4.083
+     - 4.071
+     - -12.7
+     - -17.4
    * - ff_cold
      - 0
-     - 3.994
-     - 3.966
-     - +8.3
-     - +1.5
+     - 4.071
+     - 4.045
+     - +2.6
+     - -3.9
 
-Every mismatch sample at tt takes code 0, with estimates of 4.535 to
-4.650 dB after trim and offsets of -19.7% to -14.0%. The trim buys at most
-0.028 dB (ff_cold), because the estimate is flat within a few hundredths
+The eight mismatch samples at tt give estimates of 4.520 to 4.588 dB
+after trim (the same run). The trim buys at most 0.026 dB (ff_cold), because the estimate is flat within a few hundredths
 of a dB over 10% of offset. The search therefore does not steer the offset
-to zero, and the offset spread between corners (-23.1% to +8.3% at code 3)
+to zero, and the offset spread between corners (-22.1% to +2.6% at code 3)
 is wider than the code range.
 
 Noise figure
@@ -269,13 +268,14 @@ noise folded through the mixer-node capacitance is the node's
 charge-sampling noise. The mixer-input shunts of the baseband part are
 noiseless loads.
 
-The nf row (5.0 dB or less after trim) is met at tt (4.552 dB), ss_cold
-(4.136 dB) and ff_cold (3.966 dB), and the eight mismatch samples at tt
-read 4.535 to 4.650 dB. It is not met at ss_hot, where the estimate is
-5.472 dB. The estimate is worst with the 2 GHz LO at every corner (trim,
-whole CI run of commit 476417e). The breakdown below is from the schematic
-core at ss_hot, a 2 GHz LO and the trimmed code 1 (``make breakdown``),
-where the estimate is 5.235 dB, F = 3.34. The drawn core adds about 0.2
+The nf row (5.0 dB or less after trim) is met at tt (4.557 dB), ss_cold
+(4.071 dB) and ff_cold (4.045 dB), and the eight mismatch samples at tt
+read 4.520 to 4.588 dB. It is not met at ss_hot, where the estimate is
+5.46 dB. The estimate is worst with the 2 GHz LO at every corner (trim,
+whole CI run of commit aac797e). The breakdown below is from the schematic
+core of commit 476417e, before the CS bias was taken off the supply, at
+ss_hot, a 2 GHz LO and the trimmed code 1 (``make breakdown``), where the
+estimate is 5.235 dB, F = 3.34. The drawn core adds about 0.2
 of F.
 
 .. list-table:: Noise factor by device group, ss_hot, 2 GHz LO

@@ -294,6 +294,13 @@ estimate at ss_hot went from 5.472 to 5.46 dB and at tt from 4.552 to
 4.557 dB (trim, commit 08c8b56), and the power at tt from 15.60 to
 15.65 mW (conv, code 3, 08c8b56).
 
+Warning from the rhigh leg. Runs that include the bias print an r3_cmc
+warning that V(i1,c) of Xr_rise exceeds vmax, at the start of an analysis
+(CI run of commit aac797e, conv at tt and ss_cold, core_op at ss_cold, the
+trim and model-fit harnesses). The kit's model card leaves vmax at its
+default of 9.9e9 V, so only a Newton iterate of the operating-point search
+can cross it, while the converged leg sits near 0.15 V.
+
 No CG current that rises with temperature. A CG bias leg 10% wider (6% more
 CG current) took 38 mV of NMOS CG margin at ss_cold and 42 mV at ss_hot_wcs
 (core_op, commit cc70773), and the CG devices' noise is cancelled, so their

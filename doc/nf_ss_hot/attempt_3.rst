@@ -163,3 +163,27 @@ first-order bound of the review of the drawn core (5.2 to 5.5 dB at
 ss_hot) for this architecture at 1.14 V, 85 C and 16 mW at tt with S11
 held. The best figure of the row at ss_hot is therefore 5.472 dB, from the
 whole CI run of 476417e on the extracted core.
+
+Run after the third attempt
+---------------------------
+
+The CS bias was then taken off the supply and the PMOS CG gate offset
+moved into the bias block (design notes, sections Bias and LNTA core). The
+CS current at ss_hot rose from 5.74 to 5.97 mA, and the rest of the
+circuit is that of this attempt. The whole CI run of commit aac797e, on the
+extracted core, gives these figures.
+
+==================================  ========  ========
+Figure, whole CI run of aac797e     tt        ss_hot
+==================================  ========  ========
+NF estimate after trim (dB)         4.557     5.46
+trim code                           0         1
+S11, worst of both ranges (dB)      -10.61    -10.38
+==================================  ========  ========
+
+The 4% of CS current bought 0.012 dB at ss_hot. At 1.14 V it gives the
+CS units about 2% more gm, which on their share of 0.77 is about 0.015 of
+F, or 0.02 dB, so the run agrees with the breakdown above. 5.46 dB is the
+row's best figure at ss_hot. The RC extraction of the same drawing gives 5.63 dB at ss_hot
+(make rc-check, commit 1ef62ee).
+

@@ -64,32 +64,33 @@ commit 476417e with an empty HOME on 2026-12-24, which took 1323 s
 list holds, with its four planted faults caught. The table was made from
 that run's values with `python3 -m golnt.results`. signoff's own table calls every
 figure of a models configuration schematic, so the Source column says what
-each bench simulated: the extracted LNTA core with schematic mixers and
-TIAs, schematic blocks alone (tia_stb, and core_op, which holds the core's
-schematic apart), or the model, fitted in the same run on the extracted core.
+each bench simulated: the extracted LNTA core with schematic mixers,
+TIAs and bias (tia_stb included, whose TIAs see the core through the
+mixers), the schematic alone (core_op, which holds the core's schematic
+apart), or the model, fitted in the same run on the extracted core.
 NF figures are estimates (see below).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| s11 | at most -10 dB | -10.63 | -10.41 | -10.64 | -10.84 | extracted core |
-| conversion_gain_tt | at least 24 dB | 33.18 |  |  |  | extracted core |
-| conversion_gain | at least 24 dB | 33.18 | 31.61 | 33.13 | 34 | extracted core |
-| gain_step | 11 to 15 dB | 12.8 | 12.43 | 12.23 | 13.31 | extracted core |
-| power | at most 16 mW | 15.6 |  |  |  | extracted core |
-| nf (estimate) | at most 5 dB | 4.552 | 5.472 | 4.136 | 3.966 | extracted core |
-| nf_mismatch (estimate) | at most 5 dB | 4.65 |  |  |  | extracted core |
-| iip3_l | at least -6 dBm | 9.787 | 9.725 | 10.07 | 9.561 | model, fitted on the extracted core |
-| model_agreement | at most 1 dB | 0.815 | 0.5873 | 0.55 | 0.8397 | model against the extracted core |
-| tia_pm_dm | at least 55 deg | 63.4 | 57.51 | 69.57 | 62.9 | schematic |
-| tia_pm_cm | at least 55 deg | 75.72 | 70.73 | 79.46 | 72.35 | schematic |
-| startup | at most 30 mV | 0.0006441 | 0.0009506 | 0.00505 | 3.698e-05 | extracted core |
-| cg_headroom | at least 100 mV | 237.8 | 162.5 | 109.3 | 216.8 | schematic |
-| restart | at most 30 mV | 0.004178 | 0.003478 | 0.0256 | 0.0003024 | extracted core |
+| s11 | at most -10 dB | -10.61 | -10.38 | -10.57 | -10.87 | extracted core |
+| conversion_gain_tt | at least 24 dB | 33.7 |  |  |  | extracted core |
+| conversion_gain | at least 24 dB | 33.7 | 32.15 | 33.91 | 34.23 | extracted core |
+| gain_step | 11 to 15 dB | 12.7 | 12.35 | 12.19 | 13.15 | extracted core |
+| power | at most 16 mW | 15.65 |  |  |  | extracted core |
+| nf (estimate) | at most 5 dB | 4.557 | 5.46 | 4.071 | 4.045 | extracted core |
+| nf_mismatch (estimate) | at most 5 dB | 4.588 |  |  |  | extracted core |
+| iip3_l | at least -6 dBm | 9.802 | 9.631 | 9.644 | 10.09 | model, fitted on the extracted core |
+| model_agreement | at most 1 dB | 0.8194 | 0.6254 | 0.6512 | 0.8015 | model against the extracted core |
+| tia_pm_dm | at least 55 deg | 63.68 | 56.43 | 69.63 | 63.42 | extracted core |
+| tia_pm_cm | at least 55 deg | 75.96 | 70.83 | 79.56 | 72.7 | extracted core |
+| startup | at most 30 mV | 0.0006685 | 0.001031 | 0.008584 | 2.141e-05 | extracted core |
+| cg_headroom | at least 100 mV | 235.5 | 169 | 117.5 | 223.6 | schematic |
+| restart | at most 30 mV | 0.005267 | 0.004982 | 0.04744 | 0.0003626 | extracted core |
 
 Rows that are not met are listed with their reasons in `signoff/pending`.
 The NF estimate meets 5.0 dB at tt, ss_cold and ff_cold and in all 8
-mismatch samples at tt (4.535 to 4.650 dB), and misses it at ss_hot
-(5.472 dB). The stretch rows (S11 of -14 dB, NF of 4.0 dB) are not met.
+mismatch samples at tt (4.520 to 4.588 dB), and misses it at ss_hot
+(5.46 dB). The stretch rows (S11 of -14 dB, NF of 4.0 dB) are not met.
 The three attempts at the ss_hot figure, with the noise breakdown, are
 recorded in `doc/nf_ss_hot/` (NF at ss_hot, attempts 1 to 3). The pending
 list also holds one figure of a check outside CI (the folding check) and
@@ -99,18 +100,28 @@ built yet (mixers and baseband).
 At a release (`make release`) golnt is expected to end SIGNOFF OPEN on the
 nf row alone. The ss_hot part of that row is out of reach, and the locked
 limits name its three recorded attempts, so the row stands printed as
-unmet with its best figure of 5.472 dB. At 1.14 V and 85 C every share of
+unmet with its best figure of 5.46 dB. At 1.14 V and 85 C every share of
 the noise factor that is left is held by another row (CG headroom, the
 16 mW power row, S11 and the tia_cg phase margin), and taking each as far
 as its row allows stops near 5.3 dB. `signoff/lnta_core.toml` has no open
-row.
+row. The release run (`make release` on commit 4fcff77, whose circuit is
+that of the table, 2081 s of wall time) ended with these verdicts:
+
+```
+signoff/golnt.toml: SIGNOFF OPEN golnt (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+signoff/lnta_core.toml: SIGNOFF PASS lnta_core: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+Its spec group failed on the nf row alone (5.46 dB at ss_hot), which
+signoff printed as unmet and recorded as out of reach with the three
+records, and its four planted faults were caught.
 
 | Trim, same run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | code chosen (3 is nominal) | 0 | 1 | 0 | 0 |
-| NF estimate at code 3, dB | 4.566 | 5.474 | 4.147 | 3.994 |
-| cancellation offset at code 3 | -10.2% | -23.1% | -16.8% | +8.3% |
-| cancellation offset after trim | -15.2% | -25.9% | -21.3% | +1.5% |
+| NF estimate at code 3, dB | 4.571 | 5.463 | 4.083 | 4.071 |
+| cancellation offset at code 3 | -10.0% | -22.1% | -12.7% | +2.6% |
+| cancellation offset after trim | -15.1% | -25.0% | -17.4% | -3.9% |
 
 The trim picks the lowest NF estimate, which at these corners lies within
 0.03 dB of the NF at code 3, so the chosen code need not bring the offset
