@@ -751,12 +751,20 @@ core. ``make two-tone`` uses the extracted core, which every other golnt
 bench judges, because the run stays outside CI.
 
 CI time. The whole CI run of commit 476417e, in a clean clone with an empty
-HOME, took 1323 s of wall time on 8 cores and 140.0 CPU minutes (138.8
-user, 1.2 sys, from ``time``). The spec group of the whole circuit took
-1006 s, its four planted faults 293 s, and the core's configuration ran
-beside it (s11 in 844 s). The doubled TIA resistors and the redrawn core
-left the budget where it was (134 CPU minutes before), and 180 CPU minutes,
-the limit for a 2-core machine, leave room for about 40 more.
+HOME, took 1323 s of wall time on 8 cores and 140.0 CPU minutes, with the
+whole circuit at 12 jobs beside the core's configuration. On the circuit
+of 4fcff77 the same arrangement (``make release``) took 2081 s and
+229.6 CPU minutes. The CPU time of one run grows with the number of runs
+at once on this machine: conv at tt took 168 s alone and 185 to 187 s
+each with four at once, and the code sweep's conv runs about 280 s each
+with eight at once, against about 205 s with two. ``make check`` therefore
+runs the two configurations one after the other, four simulations at a
+time. The whole CI run of commit aac797e then took 3560 s and 198.4 CPU
+minutes (197.1 user, 1.3 sys), still over the 180 CPU minutes of the
+2-core budget. Against 476417e the stability bench now simulates the
+extracted core (about 46 CPU s a run against 11, 16 runs with its planted
+fault), and the rest of the work is unchanged, so most of the rise is the
+dependence on load above. The item stays open in the pending list.
 
 Crossings
 ---------

@@ -54,14 +54,16 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 ## Results
 
 The table below is the last whole CI run: `.ci/run` in a clean clone of
-commit 476417e with an empty HOME on 2026-12-24, which took 1323 s
-(22.1 minutes) of wall time on 8 cores and 140.0 CPU minutes (138.8 user,
-1.2 sys, from `time`), both configurations included. CI must stay under
-180 CPU minutes so that it still fits its 120 minutes on a 2-core machine.
-`signoff/lnta_core.toml` signed off (DRC 0, LVS match, S11 -10.41 to
--15.16 dB on the extracted core, the open gate-strap fault caught).
-`signoff/golnt.toml` ended open, on the nf row at ss_hot that the pending
-list holds, with its four planted faults caught. The table was made from
+commit aac797e with an empty HOME on 2026-12-24. It ran both
+configurations one after the other, four simulations at a time, and took
+3560 s (59.3 minutes) of wall time on 8 cores and 198.4 CPU minutes (197.1
+user, 1.3 sys, from `time`). That is over the 180 CPU minutes that let CI
+fit its 120 minutes on a 2-core machine, and the pending list holds it as
+an open item (`ci_cpu_time`). `signoff/lnta_core.toml` signed off (DRC 0,
+LVS match, S11 -10.38 to -15.11 dB on the extracted core, the open
+gate-strap fault caught). `signoff/golnt.toml` ended open, on the nf row at
+ss_hot that the pending list holds, with its four planted faults caught.
+The table was made from
 that run's values with `python3 -m golnt.results`. signoff's own table calls every
 figure of a models configuration schematic, so the Source column says what
 each bench simulated: the extracted LNTA core with schematic mixers,
