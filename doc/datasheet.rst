@@ -210,7 +210,7 @@ cancellation offset compares the CG channel noise that reaches the output
 through the CS path with that through the CG path, at a 1 GHz LO. Zero is
 exact cancellation, and a positive offset means the CS path is too
 strong. ``make trim-record`` runs the bench at the four corners and on the
-eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``.
+eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``. The record in the repository was made on commit ad46b6f, whose circuit is that of the CI run above, and it gives the same figures to the printed digits.
 
 .. list-table:: Trim by corner, trim bench, extracted core, whole CI run of commit aac797e
    :header-rows: 1
