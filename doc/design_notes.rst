@@ -735,7 +735,10 @@ limit moved the figures by 0.03 to 0.06 dB, so the step limits stay. The
 s11 bench runs its LO at 0.5, 1.0 and 2.0 GHz, because S11 was worst at
 2 GHz in range H and at 0.5 or 2 GHz in range L at every corner, and the
 1.5 GHz point took 6 of the 18 minutes. The other benches keep the
-project's 1e-4, which they need against stalls.
+project's 1e-4, which they need against stalls. A truncation-error factor
+(trtol) of 20 in place of 7 took a quarter fewer time points in s11, but
+moved S11 at 0.5 GHz in range L by 0.06 dB at tt (on the circuit of
+bbf2624), so it was not taken either.
 
 Jobs and the conv step. With three planted faults the gain_step fault got 2
 of the 8 jobs, so its four conv reruns would have run two at a time at the
@@ -765,6 +768,24 @@ minutes (197.1 user, 1.3 sys), still over the 180 CPU minutes of the
 extracted core (about 46 CPU s a run against 11, 16 runs with its planted
 fault), and the rest of the work is unchanged, so most of the rise is the
 dependence on load above. The item stays open in the pending list.
+
+Operating points. Newton iteration from zero does not converge on the
+whole circuit, so every .op, .ac and .noise stepped gmin, about 400
+iterations and 1.1 s on the extracted core, and the trim bench's 148
+small-signal analyses took 178 s a run at tt. The trim and model-fit
+harnesses now solve the operating point once in a short run of their own
+and start every analysis there with ``.nodeset`` lines
+(``golnt.ngspice.operating_guess``), which takes 5 to 11 iterations. The
+first version set the trim pins too, at code 0, and every code with two or
+more bits set stepped gmin again at 3.7 to 5 s, because the nodesets held
+the inverted trim lines on the wrong side. A node that moves by more than
+10 mV between code 0 and code 7 (range H and L for the fit) is now left
+out. The nodesets only set where each iteration starts: the trim table at
+tt came out identical to the CI run of aac797e, and a trim run took 62 s
+against 178 s. The fit parameters agree to the printed four digits, and
+iip3_l at tt moved from 9.802 to 9.818 dBm, because it is taken where the
+model's IM3 lies near -218 dB and the last digits of the operating point
+reach it.
 
 Crossings
 ---------

@@ -9,7 +9,7 @@ import numpy as np
 
 from golnt import iip3
 from golnt.ngdata import DataError, print_figure, read_table
-from golnt.ngspice import run, write_spiceinit
+from golnt.ngspice import operating_guess, run, write_spiceinit
 from golnt.trim import core_source
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -277,9 +277,11 @@ def fit(folder, header, cells, vdd):
     """Every model parameter at the run's corner, per range, and notes."""
     folder = Path(folder)
     source = core_source(Path(cells).read_text())
-    deck = folder / "model_fit.sp"
-    deck.write_text(fit_netlist(header, cells) + fit_control(source, vdd))
     write_spiceinit(folder, ROOT)
+    circuit = fit_netlist(header, cells)
+    ranges = [f"alter vrange dc = {vdd * level:g}" for level in RANGES.values()]
+    deck = folder / "model_fit.sp"
+    deck.write_text(circuit + operating_guess(circuit, folder, ranges) + fit_control(source, vdd))
     log = run(deck, folder)
     if f"lnta_core: {source}" not in log:
         raise DataError("the fit log does not say which lnta_core was simulated")

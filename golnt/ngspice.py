@@ -5,7 +5,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from golnt.ngdata import DataError
+import numpy as np
+
+from golnt.ngdata import DataError, read_table
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -42,3 +44,48 @@ def run(deck, folder, timeout=1800):
         if marker in text:
             raise DataError(f"ngspice reported '{marker}', see {log}")
     return text
+
+
+def steady_nodes(tables, spread=0.01):
+    """{node: voltage} of the nodes that move by `spread` volts or less across operating-point tables.
+
+    Device-internal nodes and branch currents carry a '#' in their names and are left out.
+    The voltage is the first table's.
+    """
+    if not tables:
+        raise DataError("no operating-point table")
+    nodes = {}
+    for name, value in tables[0].items():
+        if "#" in name:
+            continue
+        values = [table.get(name) for table in tables]
+        if any(item is None or item.size != 1 or np.iscomplexobj(item) for item in values):
+            raise DataError(f"{name} is not a node voltage at one operating point in every table")
+        levels = [float(item[0]) for item in values]
+        if max(levels) - min(levels) <= spread:
+            nodes[name] = levels[0]
+    if not nodes:
+        raise DataError("no node holds its voltage across the operating points")
+    return nodes
+
+
+def operating_guess(netlist, folder, states=("",)):
+    """.nodeset lines that start every analysis of `netlist` next to its operating point.
+
+    Newton iteration from zero does not converge on the whole circuit, so each .op, .ac
+    and .noise otherwise steps gmin, about 400 iterations. From the guess it takes about
+    ten. Each state is a few control lines (a trim code, a range) run before an .op; a
+    node that moves between states is left out, because a nodeset on the wrong side of a
+    switch sent the iteration back to gmin stepping. The nodesets only set where the
+    iteration starts, so the operating points and the results stay those of the circuit.
+    """
+    folder = Path(folder)
+    steps = ["set wr_singlescale", "set wr_vecnames"]
+    for index, state in enumerate(states):
+        steps += [state, "op", f"wrdata operating_guess_{index}.dat all"]
+    deck = folder / "operating_guess.sp"
+    deck.write_text(netlist + ".control\n" + "\n".join(line for line in steps if line) + "\nquit\n.endc\n.end\n")
+    run(deck, folder)
+    tables = [read_table(folder / f"operating_guess_{index}.dat") for index in range(len(states))]
+    lines = [f".nodeset v({name})={value:.10g}" for name, value in steady_nodes(tables).items()]
+    return "\n".join(["* OPERATING POINT GUESS", *lines]) + "\n\n"

@@ -16,7 +16,7 @@ import numpy as np
 
 from golnt import noise
 from golnt.ngdata import DataError, print_figure, read_table
-from golnt.ngspice import run, write_spiceinit
+from golnt.ngspice import operating_guess, run, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 LO_HZ = (0.5e9, 1.0e9, 1.5e9, 2.0e9)
@@ -159,11 +159,14 @@ def control(source, vdd):
     return steps
 
 
+def trim_lines(code, vdd):
+    """Control lines that set the trim pins to a code."""
+    return "\n".join(f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(3))
+
+
 def baseband_control(steps, code, vdd):
     """Weights and baseband noise of one trim code at every LO."""
-    for bit in range(3):
-        level = vdd if (code >> bit) & 1 else 0
-        steps.add(f"alter vtrim{bit} dc = {level}")
+    steps.add(trim_lines(code, vdd))
     for index, lo in enumerate(LO_HZ):
         for path in PATHS:
             for side in ("p", "n"):
@@ -303,8 +306,10 @@ def main():
     for code in CODES:
         baseband_control(steps, code, vdd)
     write_spiceinit(folder, ROOT)
+    circuit = netlist(os.environ["SIGNOFF_HEADER"], cells)
+    codes = [trim_lines(code, vdd) for code in (CODES[0], CODES[-1])]
     deck = folder / "trim.sp"
-    deck.write_text(netlist(os.environ["SIGNOFF_HEADER"], cells) + steps.text())
+    deck.write_text(circuit + operating_guess(circuit, folder, codes) + steps.text())
     log = run(deck, folder)
     if f"lnta_core: {source}" not in log:
         raise DataError("the run log does not say which lnta_core was simulated")
