@@ -152,7 +152,7 @@ NF estimates (see Noise figure).
 Supply power counts the vdd pin alone, without the reference current and
 the LO drive. It is judged at tt, and conv prints it at the other corners
 as well: 14.99 mW at ss_hot, 13.35 mW at ss_cold and 17.31 mW at ff_cold
-(conv, whole CI run of commit aac797e). Range L conversion gain is 21.00,
+(conv, whole CI run of commit d0432d7). Range L conversion gain is 21.00,
 19.80, 21.72 and 21.08 dB at tt, ss_hot, ss_cold and ff_cold (conv, the
 same run).
 
@@ -160,7 +160,7 @@ S11 is worst in range H with the 2 GHz LO at every corner. The s11 bench
 takes it from the pin phasors of a tone 10 MHz above a running LO, and
 from an .ac sweep with the LO held, and prints the worse of the two.
 
-.. list-table:: S11 with the LO running (dB), s11 bench, whole CI run of commit aac797e
+.. list-table:: S11 with the LO running (dB), s11 bench, whole CI run of commit d0432d7
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -212,7 +212,7 @@ exact cancellation, and a positive offset means the CS path is too
 strong. ``make trim-record`` runs the bench at the four corners and on the
 eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``. The record in the repository was made on commit ad46b6f, whose circuit is that of the CI run above, and it gives the same figures to the printed digits.
 
-.. list-table:: Trim by corner, trim bench, extracted core, whole CI run of commit aac797e
+.. list-table:: Trim by corner, trim bench, extracted core, whole CI run of commit d0432d7
    :header-rows: 1
    :widths: 16 10 18 18 19 19
 
@@ -272,7 +272,7 @@ The nf row (5.0 dB or less after trim) is met at tt (4.557 dB), ss_cold
 (4.071 dB) and ff_cold (4.045 dB), and the eight mismatch samples at tt
 read 4.520 to 4.588 dB. It is not met at ss_hot, where the estimate is
 5.46 dB. The estimate is worst with the 2 GHz LO at every corner (trim,
-whole CI run of commit aac797e). The breakdown below is from the schematic
+whole CI run of commit d0432d7). The breakdown below is from the schematic
 core of commit 476417e, before the CS bias was taken off the supply, at
 ss_hot, a 2 GHz LO and the trimmed code 1 (``make breakdown``), where the
 estimate is 5.235 dB, F = 3.34. The drawn core adds about 0.2

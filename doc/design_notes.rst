@@ -767,7 +767,12 @@ minutes (197.1 user, 1.3 sys), still over the 180 CPU minutes of the
 2-core budget. Against 476417e the stability bench now simulates the
 extracted core (about 46 CPU s a run against 11, 16 runs with its planted
 fault), and the rest of the work is unchanged, so most of the rise is the
-dependence on load above. The item stays open in the pending list.
+dependence on load above. With the operating-point guess in the trim and
+fit harnesses (below) the whole CI run of commit d0432d7 took 3088 s and
+166.5 CPU minutes (165.4 user, 1.1 sys), with the same figures except
+iip3_l, which moved by 0.02 dB or less. By the times of the run folders,
+the 12 trim runs took 562 s against about 2300 s before, and the 16 s11
+runs of the two configurations, 5937 s, are now close to 60% of the whole.
 
 Operating points. Newton iteration from zero does not converge on the
 whole circuit, so every .op, .ac and .noise stepped gmin, about 400

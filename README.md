@@ -54,12 +54,11 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 ## Results
 
 The table below is the last whole CI run: `.ci/run` in a clean clone of
-commit aac797e with an empty HOME on 2026-12-24. It ran both
+commit d0432d7 with an empty HOME on 2026-12-24. It ran both
 configurations one after the other, four simulations at a time, and took
-3560 s (59.3 minutes) of wall time on 8 cores and 198.4 CPU minutes (197.1
-user, 1.3 sys, from `time`). That is over the 180 CPU minutes that let CI
-fit its 120 minutes on a 2-core machine, and the pending list holds it as
-an open item (`ci_cpu_time`). `signoff/lnta_core.toml` signed off (DRC 0,
+3088 s (51.5 minutes) of wall time on 8 cores and 166.5 CPU minutes (165.4
+user, 1.1 sys, from `time`), inside the 180 CPU minutes that let CI fit
+its 120 minutes on a 2-core machine. `signoff/lnta_core.toml` signed off (DRC 0,
 LVS match, S11 -10.38 to -15.11 dB on the extracted core, the open
 gate-strap fault caught). `signoff/golnt.toml` ended open, on the nf row at
 ss_hot that the pending list holds, with its four planted faults caught.
@@ -81,7 +80,7 @@ NF figures are estimates (see below).
 | power | at most 16 mW | 15.65 |  |  |  | extracted core |
 | nf (estimate) | at most 5 dB | 4.557 | 5.46 | 4.071 | 4.045 | extracted core |
 | nf_mismatch (estimate) | at most 5 dB | 4.588 |  |  |  | extracted core |
-| iip3_l | at least -6 dBm | 9.802 | 9.631 | 9.644 | 10.09 | model, fitted on the extracted core |
+| iip3_l | at least -6 dBm | 9.818 | 9.632 | 9.633 | 10.07 | model, fitted on the extracted core |
 | model_agreement | at most 1 dB | 0.8194 | 0.6254 | 0.6512 | 0.8015 | model against the extracted core |
 | tia_pm_dm | at least 55 deg | 63.68 | 56.43 | 69.63 | 63.42 | extracted core |
 | tia_pm_cm | at least 55 deg | 75.96 | 70.83 | 79.56 | 72.7 | extracted core |
