@@ -19,10 +19,11 @@ SWEEP_CORNER ?= ss_hot
 SWEEP_JOBS ?= 2
 PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
+DRAWN := lnta_core
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout sim test signoff pending check release plots trim-record results-table picture crossings supply-crossings supply-sweep folding two-tone im3 breakdown rc-check code-sweep clean
+.PHONY: all layout extracted sim test signoff pending check release plots trim-record results-table picture crossings supply-crossings supply-sweep folding two-tone im3 breakdown rc-check code-sweep clean
 
 all: layout sim
 
@@ -35,10 +36,17 @@ layout:
 	@mkdir -p $(dir $(GDS))
 	$(PYTHON) layout/lnta_core.py $(GDS)
 
+# Netlists that every simulation of a drawn cell reads: Magic's capacitance-only extraction, with the
+# parallel fingers of each device joined into one instance with m (golnt.merge). Joined, they give
+# the same operating point and small-signal figures as the fingers, in under half the CPU time.
+extracted: layout
+	signoff extract checks/drawn.toml $(DRAWN) --to build/magic
+	@for cell in $(DRAWN); do $(PYTHON) -m golnt.merge build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; done
+
 # Every bench runs and prints its figures. A missed row is named on the last line and leaves the
 # exit code at 0, since make check is the gate. A bench that gives no figure (a crash, a missing
 # deck or an unmeasured row) ends the job with an error.
-sim: layout $(MODEL)
+sim: extracted $(MODEL)
 	@mkdir -p build/sim
 	@failed=""; for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/sim/$$bench > build/sim/$$bench.txt 2>&1; \
@@ -53,7 +61,7 @@ sim: layout $(MODEL)
 test: $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout $(MODEL)
+signoff: extracted $(MODEL)
 	signoff run $(CONFIG)
 
 pending:
@@ -66,7 +74,7 @@ pending:
 # 2-core machine spends. The pending list is printed whatever the verdicts, and the verdicts
 # decide the exit code.
 CHECK_JOBS ?= 4
-check: test layout $(MODEL)
+check: test extracted $(MODEL)
 	@mkdir -p build
 	@status=0; \
 	signoff run $(CONFIG) -j $(CHECK_JOBS) || status=1; \
@@ -77,7 +85,7 @@ check: test layout $(MODEL)
 # --release, side by side, each into its own log. A verdict other than PASS or
 # OPEN, or a log with no verdict, fails the target after every run has ended.
 RELEASE_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-release: layout $(MODEL)
+release: extracted $(MODEL)
 	@mkdir -p build/release
 	@for config in $(RELEASE_CONFIGS); do \
 		jobs=""; [ "$$config" = "$(CONFIG)" ] && jobs="-j 12"; \
@@ -93,7 +101,7 @@ release: layout $(MODEL)
 # Datasheet curves, outside CI: s11 and trim at every CI corner, conv at each LO tone pair (LO:RF)
 # at CONV_CORNERS, then the plots. signoff sim also exits 1 on a missed row (nf), so a run's exit
 # code is only listed, and the plots fail instead on any run that left a table out.
-plots: layout
+plots: extracted
 	@mkdir -p build/plots
 	@{ for corner in $(CONV_CORNERS); do for tones in $(CONV_TONES_GHZ); do \
 		echo "conv_$${corner}_$${tones%%:*}ghz conv $$corner $$tones"; done; done; \
@@ -105,14 +113,14 @@ plots: layout
 
 # Range-L IM3 curve of the datasheet, outside CI: the model bench at tt, whose fit runs on the
 # extracted core, then the two-tone sweep that it wrote.
-im3: layout $(MODEL)
+im3: extracted $(MODEL)
 	signoff sim $(CONFIG) model --corner tt --out build/im3
 	$(PYTHON) -m golnt.plots --im3 build/im3/spec/model/tt/im3_l.csv doc/im3_l.png
 
 # Production trim record, outside CI: the trim bench at every CI corner and its mismatch samples.
 # signoff sim exits non-zero while the nf rows miss, so its status is reported and the record is
 # written only when every corner and sample has its run.
-trim-record: layout
+trim-record: extracted
 	@signoff sim $(CONFIG) trim --samples 8 -j 3 --out build/trim_record || \
 		echo "trim-record: signoff sim reports a missed row or a failed run"
 	$(PYTHON) -m golnt.trim_record build/trim_record/spec/values.csv build/trim_record/spec/trim \
@@ -139,19 +147,19 @@ SUPPLY_CROSSING_RUNS = for corner in $(SUPPLY_CROSSINGS); do for bench in $(SUPP
 RUN_CROSSINGS = xargs -P 2 -L 1 sh -c 'signoff sim $(CHECKS) $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$${0}_$$1 \
 	> build/crossings/$${0}_$$1.txt 2>&1; echo "$$0 $$1 exit $$?"'
 
-crossings: layout
+crossings: extracted
 	@mkdir -p build/crossings
 	@{ $(CROSSING_RUNS); } | $(RUN_CROSSINGS) | tee build/crossings/summary.txt
 	@! grep -qv 'exit 0$$' build/crossings/summary.txt
 
-supply-crossings: layout
+supply-crossings: extracted
 	@mkdir -p build/crossings
 	@{ $(SUPPLY_CROSSING_RUNS); } | $(RUN_CROSSINGS) | tee build/crossings/supply_summary.txt
 	@! grep -qv 'exit 0$$' build/crossings/supply_summary.txt
 
 # Outside CI: CS current and gm per unit of the schematic bias and CS stage over the supply range.
 SUPPLY_CORNERS := tt ss_hot
-supply-sweep:
+supply-sweep: extracted
 	@mkdir -p build/supply_sweep
 	@for corner in $(SUPPLY_CORNERS); do \
 		signoff sim $(CHECKS) cs_supply --corner $$corner --at vdd=1.14,1.2,1.26 -j 2 \
@@ -164,13 +172,13 @@ supply-sweep:
 CODE ?= 3
 LO_GHZ ?= 2
 CORE_VIEW ?= --schematic
-breakdown: $(MODEL)
+breakdown: extracted $(MODEL)
 	BREAKDOWN_CODE=$(CODE) BREAKDOWN_LO_GHZ=$(LO_GHZ) signoff sim $(CHECKS) breakdown --corner $(CORNER) \
 		--samples 0 -j 1 $(CORE_VIEW) --out build/breakdown/$(CORNER)
 	@cat build/breakdown/$(CORNER)/spec/breakdown/$(CORNER)/command.log
 
 # Outside CI: shunts and noise folding of the running mixers at every CI corner and two LO frequencies.
-folding:
+folding: extracted
 	@mkdir -p build/folding
 	@status=0; for lo in $(FOLDING_LO_GHZ); do \
 		$(PYTHON) -m golnt.folding sources $$lo build/folding/noise.sp || exit 1; \
@@ -180,7 +188,7 @@ folding:
 	done; cat build/folding/*ghz.txt; exit $$status
 
 # Outside CI: one two-tone point in range L on the extracted core at tt, about 25 minutes.
-two-tone: layout
+two-tone: extracted
 	signoff sim $(CHECKS) two_tone --corner tt --out build/two_tone
 
 # Outside CI: an RC extraction of the drawn core, the resistance of each feed that carries
@@ -188,9 +196,9 @@ two-tone: layout
 # The trim bench exits 1 while the nf rows miss, so its exit code is only listed.
 rc-check: layout $(MODEL)
 	@mkdir -p build/rc_check
-	signoff extract checks/lnta_core_rc.toml
-	cp build/extracted/lnta_core.spice build/rc_check/lnta_core.spice
-	$(PYTHON) -m golnt.feeds build/rc_check/lnta_core.spice
+	signoff extract checks/drawn_rc.toml lnta_core --to build/rc_check/magic
+	$(PYTHON) -m golnt.feeds build/rc_check/magic/lnta_core.spice
+	$(PYTHON) -m golnt.merge build/rc_check/magic/lnta_core.spice build/rc_check/lnta_core.spice
 	@for corner in $(RC_CORNERS); do echo $$corner; done | \
 	xargs -P 2 -I CORNER sh -c 'signoff sim checks/golnt_rc.toml trim --corner CORNER --samples 0 -j 1 \
 		--out build/rc_check/trim_CORNER > build/rc_check/trim_CORNER.txt 2>&1; echo "trim CORNER exit $$?"'
@@ -200,7 +208,7 @@ rc-check: layout $(MODEL)
 # then the table of their figures and the code worst for each bench's rows in doc/code_sweep.md.
 # signoff sim exits 1 on a missed row, so its exit code and CPU time are only listed, and the
 # table fails on a missing run.
-code-sweep: layout $(MODEL)
+code-sweep: extracted $(MODEL)
 	@mkdir -p build/code_sweep
 	@for bench in conv s11; do \
 		/usr/bin/time -f "$$bench CPU %U s user %S s sys, %e s wall" -o build/code_sweep/$$bench.time \
