@@ -792,6 +792,25 @@ iip3_l at tt moved from 9.802 to 9.818 dBm, because it is taken where the
 model's IM3 lies near -218 dB and the last digits of the operating point
 reach it.
 
+Joined fingers. Magic writes every finger as its own device, and the 170
+MOS fingers of the core cost two thirds of a golnt run: conv at tt took
+219 s on Magic's netlist and 72 s with the schematic core (three runs at
+once, the same 7,700 time points). ``make extracted`` now joins the
+fingers that share their four nets, model, w and l into one instance with
+``m`` (``golnt.merge``), and signoff simulates that netlist through each
+drawn cell's ``extracted`` key. Every parasitic capacitor and resistor
+stays. We first joined them with ``ng``, which gave conv at tt a range-L
+gain 0.9 dB higher: the model's ``ng`` leaves out about 1 fF of gate
+capacitance a finger (60 fingers of 2.5u at 1 GHz, 179 fF as fingers and
+120 fF with ``ng=60``), while ``m`` repeats the finger exactly, in a .op and
+an .ac of the two forms side by side. With ``m`` the trim bench at tt gives
+the same figures to the last printed digit, and conv at tt takes 106 s
+against 219 s, with gains within 0.04 dB in range H and 0.1 dB in range L,
+which is the scatter of the transient's time steps. The same holds for the
+schematic cells, whose ``ng`` devices carry less gate capacitance than
+their drawn fingers, and is one reason the extracted core reads
+differently.
+
 Crossings
 ---------
 

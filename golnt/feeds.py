@@ -28,8 +28,9 @@ def parse(path):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    if not any(line.lower().startswith(".subckt") for line in lines):
-        raise DataError(f"{path} holds no subcircuit")
+    cells = [line.split()[1] for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if len(cells) != 1:
+        raise DataError(f"{path} holds {len(cells)} subcircuits, one expected")
 
     resistors, devices = [], []
     for line in lines:
@@ -50,7 +51,7 @@ def parse(path):
             devices.append((words[0], nodes[-1], nodes[:-1]))
     if not resistors:
         raise DataError(f"{path} has no wiring resistors, so it is no RC extraction")
-    return resistors, devices
+    return cells[0], resistors, devices
 
 
 def resistances(resistors, sources, sinks):
@@ -172,10 +173,30 @@ def feeds(devices):
     ]
 
 
+# FEEDS OF A MIXER
+
+def mixer_feeds(devices):
+    """Source and sink nodes of the signal and LO wiring of one mixer."""
+    switch_ends = mos_ends(devices, "lo_p", "sw") + mos_ends(devices, "lo_n", "sw")
+    return [
+        ("rf pin to coupling cap", ["rf"], plates(devices, "rf", "sw")),
+        ("coupling cap to switch sources", plates(devices, "sw", "rf"), switch_ends),
+        ("lo_p switch drains to bb_p pin", mos_ends(devices, "lo_p", "bb_p"), ["bb_p"]),
+        ("lo_n switch drains to bb_n pin", mos_ends(devices, "lo_n", "bb_n"), ["bb_n"]),
+        ("lo_p pin to switch gates", ["lo_p"], mos_gates(devices, "lo_p")),
+        ("lo_n pin to switch gates", ["lo_n"], mos_gates(devices, "lo_n")),
+    ]
+
+
+TABLES = {"lnta_core": feeds, "mixer_cg": mixer_feeds, "mixer_cs": mixer_feeds}
+
+
 def report(path):
-    resistors, devices = parse(path)
+    cell, resistors, devices = parse(path)
+    if cell not in TABLES:
+        raise DataError(f"{path}: no feeds are listed for the cell {cell}")
     rows = []
-    for name, sources, sinks in feeds(devices):
+    for name, sources, sinks in TABLES[cell](devices):
         if not sources or not sinks:
             raise DataError(f"{path}: no nodes for the feed '{name}'")
         each, together = resistances(resistors, sources, sinks)
@@ -192,7 +213,7 @@ def main(argv):
     except DataError as error:
         print(f"feeds: {error}", file=sys.stderr)
         return 1
-    print(f"{'feed':34} {'ends':>5} {'all, ohm':>9} {'worst':>8} {'mean':>8}")
+    print(f"{'feed of ' + argv[1].split('/')[-1]:34} {'ends':>5} {'all, ohm':>9} {'worst':>8} {'mean':>8}")
     for name, count, together, worst, mean in rows:
         print(f"{name:34} {count:5d} {together:9.2f} {worst:8.2f} {mean:8.2f}")
     return 0

@@ -116,3 +116,50 @@ def test_feed_without_nodes_fails(tmp_path):
     text = CORE.replace("gp__g1 vdd__a", "vss__c vdd__a")
     with pytest.raises(DataError):
         feeds.report(write(tmp_path, text))
+
+
+# A small extracted mixer: the cap, two interleaved pairs of switches, and their LO and baseband wiring.
+MIXER = """\
+* mixer_cg, extracted by Magic
+.subckt mixer_cg rf sw lo_p lo_n bb_p bb_n vss
+X0 sw__t rf__b cap_cmim l=45u w=45u
+X1 bb_p__d1 lo_p__g1 sw__s1 vss sg13_lv_nmos w=10u l=0.2u
+X2 bb_n__d1 lo_n__g1 sw__s1 vss sg13_lv_nmos w=10u l=0.2u
+X3 sw__s2 lo_n__g2 bb_n__d2 vss sg13_lv_nmos w=10u l=0.2u
+X4 sw__s2 lo_p__g2 bb_p__d2 vss sg13_lv_nmos w=10u l=0.2u
+Rw0 rf rf__b 0.5
+Rw1 sw__t sw__m 1
+Rw2 sw__m sw__s1 2
+Rw3 sw__m sw__s2 2
+Rw4 bb_p bb_p__d1 3
+Rw5 bb_p bb_p__d2 3
+Rw6 bb_n bb_n__d1 4
+Rw7 bb_n bb_n__d2 2
+Rw8 lo_p lo_p__g1 10
+Rw9 lo_p lo_p__g2 30
+Rw10 lo_n lo_n__g1 20
+Rw11 lo_n lo_n__g2 20
+Rw12 sw sw__t 0
+.ends mixer_cg
+"""
+
+
+def test_mixer_feeds(tmp_path):
+    rows = {name: (count, together, worst) for name, count, together, worst, mean
+            in feeds.report(write(tmp_path, MIXER, "mixer_cg.spice"))}
+    assert rows["rf pin to coupling cap"] == pytest.approx((1, 0.5, 0.5))
+    assert rows["coupling cap to switch sources"] == pytest.approx((4, 2.0, 3.0))
+    assert rows["lo_p switch drains to bb_p pin"] == pytest.approx((1, 1.5, 1.5))
+    assert rows["lo_n switch drains to bb_n pin"] == pytest.approx((1, 4.0 / 3.0, 4.0 / 3.0))
+    assert rows["lo_p pin to switch gates"] == pytest.approx((2, 7.5, 30.0))
+    assert rows["lo_n pin to switch gates"] == pytest.approx((2, 10.0, 20.0))
+
+
+def test_unknown_cell_fails(tmp_path):
+    with pytest.raises(DataError):
+        feeds.report(write(tmp_path, MIXER.replace("mixer_cg", "mixer_if")))
+
+
+def test_two_subcircuits_fail(tmp_path):
+    with pytest.raises(DataError):
+        feeds.report(write(tmp_path, MIXER + MIXER.replace("mixer_cg", "mixer_cs")))
