@@ -2,8 +2,7 @@
 
 * COUPLING
 * alpha_cg is near Cc/(Cc + Co), so the cap is sized against the CG output node capacitance.
-Xcc rf sw cap_cmim w=45u l=45u                           ; 3.0 pF
-Xwire_sw sw vss cparasitic c=30f                         ; switch-node trunk estimate
+Xcc sw rf cap_cmim w=45u l=45u                           ; 3.0 pF, top plate first and on sw, the node where parasitics cost most
 
 * SWITCHES
 * L = 0.2u beats minimum length because the halo implant raises Vth at 0.13u.

@@ -1,8 +1,7 @@
 .subckt mixer_cs rf sw lo_p lo_n bb_p bb_n vss
 
 * COUPLING
-Xcc rf sw cap_cmim w=73u l=73u                           ; 8.0 pF, large against the CS output node capacitance
-Xwire_sw sw vss cparasitic c=30f                         ; switch-node trunk estimate
+Xcc sw rf cap_cmim w=73u l=73u                           ; 8.0 pF, large against the CS output node capacitance, top plate first and on sw
 
 * SWITCHES
 * L = 0.2u beats minimum length because the halo implant raises Vth at 0.13u.
