@@ -30,10 +30,12 @@ $(MODEL): model/golnt_bb.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# The drawn core is rebuilt on every call, because a planted fault patches the script in a copy.
+# The drawn core and mixers are rebuilt on every call, because a planted fault patches a script
+# in a copy.
 layout:
 	@mkdir -p $(dir $(GDS))
 	$(PYTHON) layout/lnta_core.py $(GDS)
+	$(PYTHON) layout/mixer.py
 
 # Every bench runs and prints its figures. A missed row is named on the last line and leaves the
 # exit code at 0, since make check is the gate. A bench that gives no figure (a crash, a missing
@@ -125,9 +127,11 @@ results-table:
 	$(PYTHON) -m golnt.datasheet "$(RUN)" < build/results.md > build/results_table.rst
 	cp build/results_table.rst doc/results_table.rst
 
-# Picture of the drawn core for the docs, outside CI.
+# Pictures of the drawn core and mixers for the docs, outside CI.
 picture: layout
 	$(PYTHON) layout/render.py $(GDS) doc/lnta_core.png
+	$(PYTHON) layout/render.py build/gds/mixer_cg.gds doc/mixer_cg.png
+	$(PYTHON) layout/render.py build/gds/mixer_cs.gds doc/mixer_cs.png
 
 # Outside CI: the shortest bench of each block at the crossings, and power, S11 and NF at the
 # supply-end crossings, two runs at a time. supply-crossings runs the latter alone. Every run goes

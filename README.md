@@ -44,7 +44,7 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 | lnta_cs_unit | `spice/lnta_cs_unit.spice` | one 20 mS inverter-type unit at minimum length |
 | lnta_cs | `spice/lnta_cs.spice` | four units, NMOS gates from a replica, PMOS gates self-biased from cs_rf |
 | lnta_core | `spice/lnta_core.spice`, `layout/lnta_core.py` | the three blocks above, drawn as one cell; benches simulate its extracted netlist |
-| mixer_cg, mixer_cs | `spice/mixer_cg.spice`, `spice/mixer_cs.spice` | coupling cap and two NMOS switches, one fixed cell a path (4 and 32 fingers) |
+| mixer_cg, mixer_cs | `spice/mixer_cg.spice`, `spice/mixer_cs.spice`, `layout/mixer.py` | coupling cap and two NMOS switches, one fixed cell a path (4 and 32 fingers), each drawn as its own cell |
 | ota | `spice/ota.spice` | two-stage Miller OTA, PMOS pair, resistive-sense CMFB, release of the stuck state |
 | tia_cg, tia_cs | `spice/tia_cg.spice`, `spice/tia_cs.spice` | the OTA sized for each path, R1 or R2, feedback and baseband caps, range-L steps, 3-bit R2 trim |
 | sum_network | `spice/sum_network.spice` | four 2 kohm rppd, CS outputs crossed |
@@ -226,8 +226,8 @@ failed is on the pending list `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | draws the LNTA core, then runs every bench once at the typical corner through `signoff sim`, prints its figures and ends with a line naming the rows that miss (`CORNER=ss_hot make` for another corner); it fails only when a bench gives no figure, since `make check` is the gate |
-| `make layout` | draws the LNTA core into `build/gds/lnta_core.gds` with `layout/lnta_core.py` |
-| `make picture` | renders the drawn core into `doc/lnta_core.png` |
+| `make layout` | draws the LNTA core into `build/gds/lnta_core.gds` with `layout/lnta_core.py`, and the two mixers into `build/gds/mixer_cg.gds` and `build/gds/mixer_cs.gds` with `layout/mixer.py` |
+| `make picture` | renders the drawn core and mixers into `doc/lnta_core.png`, `doc/mixer_cg.png` and `doc/mixer_cs.png` |
 | `make rc-check` | outside CI: an RC extraction of the drawn core, the resistance of each feed that carries signal, and the NF estimate on it at tt and ss_hot |
 | `make crossings` | outside CI: the shortest bench of each block at the four crossing corners, and conv, s11 and trim at the three supply-end crossings, results in `doc/design_notes.rst` |
 | `make supply-crossings` | outside CI: conv, s11 and trim alone at the supply-end crossings (ss_hot at 1.26 V, tt with bcs and with wcs resistors) |
@@ -253,7 +253,7 @@ failed is on the pending list `signoff/pending`.
 | `benches/` | ngspice testbenches (s11, conv, tia_stb, startup, core_op, two_tone, folding) and the trim and model-fit harnesses |
 | `model/` | the Verilog-A equivalent-baseband model |
 | `checks/` | configurations outside CI: `golnt_checks.toml` (crossing corners, folding, two-tone and breakdown benches), `lnta_core_rc.toml` and `golnt_rc.toml` (RC extraction for `make rc-check`) |
-| `layout/` | the script that draws the LNTA core with the kit's PCells, and its picture renderer |
+| `layout/` | the scripts that draw the LNTA core and the mixers with the kit's PCells, and their picture renderer |
 | `golnt/` | measurement, NF estimate, trim, model fit and datasheet code in Python |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted-fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
