@@ -31,10 +31,12 @@ $(MODEL): model/golnt_bb.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# The drawn core is rebuilt on every call, because a planted fault patches the script in a copy.
+# The drawn core and mixers are rebuilt on every call, because a planted fault patches a script
+# in a copy.
 layout:
 	@mkdir -p $(dir $(GDS))
 	$(PYTHON) layout/lnta_core.py $(GDS)
+	$(PYTHON) layout/mixer.py
 
 # Netlists that every simulation of a drawn cell reads: Magic's capacitance-only extraction, with the
 # parallel fingers of each device joined into one instance with m (golnt.merge). Joined, they give
@@ -133,9 +135,11 @@ results-table:
 	$(PYTHON) -m golnt.datasheet "$(RUN)" < build/results.md > build/results_table.rst
 	cp build/results_table.rst doc/results_table.rst
 
-# Picture of the drawn core for the docs, outside CI.
+# Pictures of the drawn core and mixers for the docs, outside CI.
 picture: layout
 	$(PYTHON) layout/render.py $(GDS) doc/lnta_core.png
+	$(PYTHON) layout/render.py build/gds/mixer_cg.gds doc/mixer_cg.png
+	$(PYTHON) layout/render.py build/gds/mixer_cs.gds doc/mixer_cs.png
 
 # Outside CI: the shortest bench of each block at the crossings, and power, S11 and NF at the
 # supply-end crossings, two runs at a time. supply-crossings runs the latter alone. Every run goes
