@@ -1,5 +1,6 @@
 CONFIG := signoff/golnt.toml
 CORE_CONFIG := signoff/lnta_core.toml
+MIXER_CONFIG := signoff/mixers.toml
 CHECKS := checks/golnt_checks.toml
 CORNER ?= tt
 BENCHES := s11 conv trim tia_stb startup core_op model agreement
@@ -19,7 +20,7 @@ SWEEP_CORNER ?= ss_hot
 SWEEP_JOBS ?= 2
 PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
-DRAWN := lnta_core
+DRAWN := lnta_core mixer_cg mixer_cs
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -70,7 +71,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# The two configurations run one after the other, CHECK_JOBS simulations at a time. CPU time per
+# The three configurations run one after the other, CHECK_JOBS simulations at a time. CPU time per
 # run grows with the number of runs at once on this machine (conv at tt: 168 s alone, 186 s with
 # four at once, about 280 s with eight), so CI keeps four to hold its CPU minutes near what a
 # 2-core machine spends. The pending list is printed whatever the verdicts, and the verdicts
@@ -81,6 +82,7 @@ check: test extracted $(MODEL)
 	@status=0; \
 	signoff run $(CONFIG) -j $(CHECK_JOBS) || status=1; \
 	signoff run $(CORE_CONFIG) -j $(CHECK_JOBS) || status=1; \
+	signoff run $(MIXER_CONFIG) -j $(CHECK_JOBS) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # Release run, outside CI and not part of make check: every configuration in signoff/ with
@@ -195,14 +197,16 @@ folding: extracted
 two-tone: extracted
 	signoff sim $(CHECKS) two_tone --corner tt --out build/two_tone
 
-# Outside CI: an RC extraction of the drawn core, the resistance of each feed that carries
+# Outside CI: an RC extraction of the drawn core and mixers, the resistance of each feed that carries
 # uncancelled signal, and the NF estimate on that netlist at RC_CORNERS, two runs at a time.
 # The trim bench exits 1 while the nf rows miss, so its exit code is only listed.
 rc-check: layout $(MODEL)
 	@mkdir -p build/rc_check
-	signoff extract checks/drawn_rc.toml lnta_core --to build/rc_check/magic
-	$(PYTHON) -m golnt.feeds build/rc_check/magic/lnta_core.spice
-	$(PYTHON) -m golnt.merge build/rc_check/magic/lnta_core.spice build/rc_check/lnta_core.spice
+	signoff extract checks/drawn_rc.toml $(DRAWN) --to build/rc_check/magic
+	@for cell in $(DRAWN); do \
+		$(PYTHON) -m golnt.feeds build/rc_check/magic/$$cell.spice && \
+		$(PYTHON) -m golnt.merge build/rc_check/magic/$$cell.spice build/rc_check/$$cell.spice || exit 1; \
+	done
 	@for corner in $(RC_CORNERS); do echo $$corner; done | \
 	xargs -P 2 -I CORNER sh -c 'signoff sim checks/golnt_rc.toml trim --corner CORNER --samples 0 -j 1 \
 		--out build/rc_check/trim_CORNER > build/rc_check/trim_CORNER.txt 2>&1; echo "trim CORNER exit $$?"'

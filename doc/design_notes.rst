@@ -611,7 +611,7 @@ end.
 Feed resistance. A feed is the resistance between node groups of the
 RC-extracted netlist, with the sources shorted, to each end alone and to
 all ends together (``golnt/feeds.py``). ``make rc-check`` extracts the core
-through ``checks/lnta_core_rc.toml``, prints the feeds and runs the trim
+through ``checks/drawn_rc.toml``, prints the feeds and runs the trim
 bench at tt and ss_hot on the whole circuit through
 ``checks/golnt_rc.toml``. On the final drawing (82019e3, the sizes of
 5fb7690) every CS gate finger is under 3 ohm from its bank plates, and the

@@ -31,25 +31,36 @@ def benches(*configurations):
     return found
 
 
+DRAWN_LABELS = {(): "schematic", ("lnta_core",): "extracted core",
+                ("lnta_core", "mixer_cg", "mixer_cs"): "extracted core and mixers"}
+
+
+def drawn_cells(text):
+    """Names of the cells that a run's netlist holds as Magic extractions, sorted."""
+    marks = [line[1:].split(",")[0].strip() for line in text.splitlines()
+             if line.startswith("*") and line.rstrip().endswith(EXTRACTED_MARK)]
+    return tuple(sorted(marks))
+
+
 def core_source(spec_folder, bench):
-    """'extracted core' or 'schematic', from the cell netlists of every run of a bench.
+    """What every run of a bench simulated: 'schematic', 'extracted core' or 'extracted core and mixers'.
 
     signoff's own table calls every figure of a models configuration schematic,
-    so the source is read from what the runs simulated.
+    so the source is read from the cell netlists of the runs.
     """
     runs = sorted(Path(spec_folder, bench).glob("*/"))
     if not runs:
         raise DataError(f"{spec_folder}: no runs of {bench}")
-    extracted = []
+    found = set()
     for run in runs:
         cells = run / "cells.spice"
-        text = cells.read_text(errors="replace") if cells.is_file() else ""
-        extracted.append(EXTRACTED_MARK in text)
-    if all(extracted):
-        return "extracted core"
-    if not any(extracted):
-        return "schematic"
-    raise DataError(f"{spec_folder}: runs of {bench} disagree on the core's netlist")
+        found.add(drawn_cells(cells.read_text(errors="replace") if cells.is_file() else ""))
+    if len(found) != 1:
+        raise DataError(f"{spec_folder}: runs of {bench} disagree on the drawn cells, {sorted(found)}")
+    (drawn,) = found
+    if drawn not in DRAWN_LABELS:
+        raise DataError(f"{spec_folder}: {bench} simulated the extracted cells {', '.join(drawn)}, which have no label")
+    return DRAWN_LABELS[drawn]
 
 
 # Rows whose figure is an NF estimate, so labelled in every table.

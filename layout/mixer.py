@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 # from the row up to TopMetal2.
 CELLS = {
     "mixer_cg": dict(cap=45, w=40, ng=4, risers=1),
-    "mixer_cs": dict(cap=73, w=320, ng=32, risers=4),  # one MIM, 5329 um2 against 5625 um2 (MIM.g)
+    "mixer_cs": dict(cap=73, w=320, ng=32, risers=8),  # one MIM, 5329 um2 against 5625 um2 (MIM.g)
 }
 LENGTH = 0.2
 
@@ -128,9 +128,10 @@ def draw(name, size):
     assert len(gates) == fingers and len(stripes) == fingers + 1
 
     # DIFFUSION STRAPS
-    # sw takes a 1 um Metal2 strap on the row axis, 1 um clear of the bb straps on each side,
-    # to keep its share of the node capacitance small.
-    bands = {"bb_n": (0.05, axis - 1.5), "sw": (axis - 0.5, axis + 0.5), "bb_p": (axis + 1.5, height - 0.05)}
+    # sw takes a 2 um Metal2 strap on the row axis, 0.5 um clear of the bb straps on each side.
+    # Against a 1 um strap it adds about 1 fF to the CG node and 6 fF to the CS node, and it halves
+    # the via resistance that sits in series with every switch (make rc-check).
+    bands = {"bb_n": (0.05, axis - 1.5), "sw": (axis - 1.0, axis + 1.0), "bb_p": (axis + 1.5, height - 0.05)}
     x_end = x1 - 3.0  # left end of the bb and LO lines, past the tie ring
     for index, x in enumerate(stripes):
         cuts("m1", x - 0.105, bands[stripe_net(index)][0], x + 0.105, bands[stripe_net(index)][1], side=0.01)
@@ -187,16 +188,16 @@ def draw(name, size):
     label("m5", "rf", x_cap + side + 1.6, axis)
 
     # SW LINE
-    # Each riser is Metal2 to TopMetal2 on the sw strap. The CS row has four, so no point of its
-    # narrow strap is more than 5 um from one and the strap adds little to the 8 ohm switches.
+    # Each riser is a 4 um via stack from Metal2 to Metal5 on the sw strap, under one TopMetal1
+    # bar. The CS row takes eight, because its 8 ohm switches see every ohm of the feed.
     # TopMetal1 may not cross the MIM edge, so TopMetal2 carries sw onto the top plate.
     pitch = (x2 - x1) / size["risers"]
     risers = [x1 + (index + 0.5) * pitch for index in range(size["risers"])]
     for x in risers:
-        stack("m2", "m5", x - 1.0, axis - 0.5, x + 1.0, axis + 0.5)
-        cuts("m5", x - 1.0, axis - 1.0, x + 1.0, axis + 1.0)
-        cuts("tm1", x - 1.0, axis - 1.0, x + 1.0, axis + 1.0)
-    rect("tm2", risers[0] - 1.0, axis - 1.0, x_cap + 1.0, axis + 1.0)
+        stack("m2", "m5", x - 2.0, axis - 1.0, x + 2.0, axis + 1.0)
+        cuts("m5", x - 2.0, axis - 2.0, x + 2.0, axis + 2.0)
+    cuts("tm1", risers[0] - 2.0, axis - 2.0, risers[-1] + 2.0, axis + 2.0)
+    rect("tm2", risers[0] - 2.0, axis - 2.0, x_cap + 1.0, axis + 2.0)
     cuts("tm1", x_cap + 0.55, axis - 2.5, x_cap + 5.55, axis + 2.5)
     label("tm2", "sw", risers[0], axis)
 

@@ -52,7 +52,13 @@ def test_source_of_each_bench(tmp_path):
         run_folder(tmp_path, "s11", corner, "* lnta_core, extracted by Magic\n.subckt lnta_core a b\n.ends\n")
         run_folder(tmp_path, "tia_stb", corner, None)
     run_folder(tmp_path, "startup", "tt", ".subckt bias a b\n.ends\n")
+    drawn = "".join(f"* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends\n" for cell in ("mixer_cs", "lnta_core", "mixer_cg"))
+    run_folder(tmp_path, "conv", "tt", drawn + ".subckt ota a b\n.ends\n")
+    run_folder(tmp_path, "mixer_only", "tt", "* mixer_cg, extracted by Magic\n")
     assert core_source(tmp_path, "s11") == "extracted core"
+    assert core_source(tmp_path, "conv") == "extracted core and mixers"
+    with pytest.raises(DataError):
+        core_source(tmp_path, "mixer_only")
     assert core_source(tmp_path, "tia_stb") == "schematic"
     assert core_source(tmp_path, "startup") == "schematic"
 
@@ -62,6 +68,10 @@ def test_mixed_or_missing_runs_fail(tmp_path):
     run_folder(tmp_path, "conv", "ss_hot", ".subckt lnta_core a b\n.ends\n")
     with pytest.raises(DataError):
         core_source(tmp_path, "conv")
+    run_folder(tmp_path, "s11", "tt", "* lnta_core, extracted by Magic\n* mixer_cg, extracted by Magic\n* mixer_cs, extracted by Magic\n")
+    run_folder(tmp_path, "s11", "ss_hot", "* lnta_core, extracted by Magic\n")
+    with pytest.raises(DataError):
+        core_source(tmp_path, "s11")
     with pytest.raises(DataError):
         core_source(tmp_path, "trim")
 

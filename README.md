@@ -228,7 +228,7 @@ failed is on the pending list `signoff/pending`.
 | `make` | draws the LNTA core, then runs every bench once at the typical corner through `signoff sim`, prints its figures and ends with a line naming the rows that miss (`CORNER=ss_hot make` for another corner); it fails only when a bench gives no figure, since `make check` is the gate |
 | `make layout` | draws the LNTA core into `build/gds/lnta_core.gds` with `layout/lnta_core.py`, and the two mixers into `build/gds/mixer_cg.gds` and `build/gds/mixer_cs.gds` with `layout/mixer.py` |
 | `make picture` | renders the drawn core and mixers into `doc/lnta_core.png`, `doc/mixer_cg.png` and `doc/mixer_cs.png` |
-| `make rc-check` | outside CI: an RC extraction of the drawn core, the resistance of each feed that carries signal, and the NF estimate on it at tt and ss_hot |
+| `make rc-check` | outside CI: an RC extraction of the drawn core and mixers, the resistance of each feed that carries signal, and the NF estimate on them at tt and ss_hot |
 | `make crossings` | outside CI: the shortest bench of each block at the four crossing corners, and conv, s11 and trim at the three supply-end crossings, results in `doc/design_notes.rst` |
 | `make supply-crossings` | outside CI: conv, s11 and trim alone at the supply-end crossings (ss_hot at 1.26 V, tt with bcs and with wcs resistors) |
 | `make supply-sweep` | outside CI: CS current and gm per unit of the schematic bias and CS stage at vdd 1.14, 1.20 and 1.26 V, at tt and ss_hot |
@@ -240,7 +240,7 @@ failed is on the pending list `signoff/pending`.
 | `make trim-record` | outside CI: the trim bench at every corner and with the 8 mismatch samples, written to `doc/trim_record.csv` |
 | `make plots` | outside CI: the datasheet curves in `doc/` (needs matplotlib) |
 | `make results-table` | the datasheet's results table from a run's values (`VALUES=`, `RUN=`) |
-| `make check` | the test command: pytest, the drawn core, then `signoff run` whole on `signoff/golnt.toml` and `signoff/lnta_core.toml`, then the pending list |
+| `make check` | the test command: pytest, the drawn core and mixers, then `signoff run` whole on `signoff/golnt.toml`, `signoff/lnta_core.toml` and `signoff/mixers.toml`, then the pending list |
 | `make release` | outside CI, not called by `make check`: the drawn core and the model, then `signoff run --release` on each configuration in `signoff/`, side by side, with a log each in `build/release/`. It prints each verdict line and fails on FAIL, ERROR or a missing verdict (about 20 minutes) |
 
 `.ci/run` installs what the checks use and calls `make check`.
@@ -252,7 +252,7 @@ failed is on the pending list `signoff/pending`.
 | `spice/` | one subcircuit a block, the top `golnt` in `golnt.spice` |
 | `benches/` | ngspice testbenches (s11, conv, tia_stb, startup, core_op, two_tone, folding) and the trim and model-fit harnesses |
 | `model/` | the Verilog-A equivalent-baseband model |
-| `checks/` | configurations outside CI: `golnt_checks.toml` (crossing corners, folding, two-tone and breakdown benches), `lnta_core_rc.toml` and `golnt_rc.toml` (RC extraction for `make rc-check`) |
+| `checks/` | configurations outside CI: `golnt_checks.toml` (crossing corners, folding, two-tone and breakdown benches), `drawn.toml` (capacitance-only extraction for `make extracted`), `drawn_rc.toml` and `golnt_rc.toml` (RC extraction for `make rc-check`) |
 | `layout/` | the scripts that draw the LNTA core and the mixers with the kit's PCells, and their picture renderer |
 | `golnt/` | measurement, NF estimate, trim, model fit and datasheet code in Python |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted-fault patches in `tests/faults/` |
