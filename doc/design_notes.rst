@@ -693,6 +693,79 @@ on cc70773).
 Left open. The CG gate feeds keep their 0.3 um Metal2 bias buses, 22 and
 34 ohm from Cbn and Cbp. The CG noise is cancelled, so they were left.
 
+Drawn mixers
+------------
+
+Each mixer is one leaf cell drawn by ``layout/mixer.py``. The two switches
+of a path share one finger row in lo_p, lo_n, lo_n, lo_p order, so both
+gates have the same centroid and every sw stripe lies between a lo_p and a
+lo_n finger. lo_p leaves the row at the top and lo_n at the bottom as
+mirror images, each a poly bar over the whole row under a Metal1 strap and
+a Metal2 line, so the two LO lines load the LO buffer alike (3.87 ohm from
+each pin to its gates on mixer_cg and 1.39 ohm on mixer_cs). A substrate
+tie ring surrounds the row, and the MIM coupling cap sits beside it on the
+row axis.
+
+.. table:: Drawn mixers (signoff run signoff/mixers.toml, commit 973b7af)
+
+   ========  ===========  ===========  =============================
+   Cell      Area (um2)   Wiring on    Largest wiring capacitances
+                          sw (fF)      (fF)
+   ========  ===========  ===========  =============================
+   mixer_cg  2751         22           rf to vss 20.4, sw to vss 8.2
+   mixer_cs  8906         111          sw to bb_p and bb_n 39.5 each
+   ========  ===========  ===========  =============================
+
+Coupling cap plates. The Metal5 bottom plate carries the larger parasitic
+to the substrate, and either side of the cap can take it. With 10 fF on
+the CG side and 27 fF on the CS side added once on sw and once on rf, the
+trim bench gave 5.487 and 5.489 dB at ss_hot (--samples 0, circuit of
+9a30245). The bottom plate is on rf, the LNTA output, because that keeps
+the switched node small, and its capacitance sets the charge noise that
+the estimate folds and the Miller load of the CS stage. The drawn bottom
+plates put 20.4 fF (CG) and 47.6 fF (CS) on the LNTA outputs. The
+schematic lists sw first, as the LVS needs for the top plate.
+
+Switch feed. The first drawing had a 1 um Metal2 sw strap and 2 um via
+risers to TopMetal2, four on the CS row and one on the CG row. The RC
+extraction gave 2.24 ohm from the cap to the 64 CS switch sources
+together, against the 8 ohm Ron of the CS switches at ss_hot, and 8.40 ohm
+on the CG side against 68 ohm. Most of it sat in the via stacks, which had
+a single TopVia1 each. The strap is now 2 um, the risers are 4 um stacks
+under one TopMetal1 bar, and the CS row has eight, which gives 0.59 and
+2.36 ohm for about 14 fF more on the CS node and 2 fF on the CG node.
+
+.. table:: Feeds of the RC-extracted mixers (make rc-check, commit 973b7af)
+
+   ===================================  ==================  ==================
+   Feed, ohm (all ends / worst end)     mixer_cg            mixer_cs
+   ===================================  ==================  ==================
+   rf pin to the coupling cap           0.09                0.09
+   coupling cap to the switch sources   2.36 / 4.76         0.59 / 3.94
+   lo_p drains to the bb_p pin          0.87                0.41
+   lo_n drains to the bb_n pin          1.27                0.45
+   lo_p or lo_n pin to the gates        3.87                1.39
+   ===================================  ==================  ==================
+
+NF cost. The trim bench (--samples 0) on the circuit of 973b7af gave the
+figures below. Against the schematic mixers with their 30 fF switch-node
+estimate (4.557 and 5.460 dB, whole CI run of d0432d7), the extracted
+mixers cost 0.03 dB at tt and 0.04 dB at ss_hot, most of it from the sw
+to bb capacitance of the CS row. Resistance in the core and the mixers
+together costs 0.18 dB at tt and 0.20 dB at ss_hot, against 0.15 and
+0.17 dB for the core alone (1ef62ee), so the mixer wiring resistance costs
+about 0.03 dB.
+
+.. table:: NF estimate after trim with drawn mixers (trim, --samples 0, commit 973b7af)
+
+   ==========================  =====  =========  ==================
+   Extraction of core, mixers  NF tt  NF ss_hot  Code tt / ss_hot
+                               (dB)   (dB)
+   ==========================  =====  =========  ==================
+   C, C                        4.590  5.501      0 / 1
+   RC, RC                      4.772  5.700      0 / 3
+   ==========================  =====  =========  ==================
+
 Benches
 -------
 

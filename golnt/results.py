@@ -8,7 +8,9 @@ from pathlib import Path
 from golnt.ngdata import DataError
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-EXTRACTED_MARK = "extracted by Magic"
+# signoff heads each drawn cell of a run's netlist with one of these, the second where the
+# configuration names a netlist that the project made from Magic's (make extracted).
+EXTRACTED_MARKS = ("extracted by Magic", "extracted by the project")
 
 
 def limits(*configurations):
@@ -38,8 +40,8 @@ DRAWN_LABELS = {(): "schematic", ("lnta_core",): "extracted core",
 def drawn_cells(text):
     """Names of the cells that a run's netlist holds as Magic extractions, sorted."""
     marks = [line[1:].split(",")[0].strip() for line in text.splitlines()
-             if line.startswith("*") and line.rstrip().endswith(EXTRACTED_MARK)]
-    return tuple(sorted(marks))
+             if line.startswith("*") and line.rstrip().endswith(EXTRACTED_MARKS)]
+    return tuple(sorted(set(marks)))
 
 
 def core_source(spec_folder, bench):

@@ -52,7 +52,8 @@ def test_source_of_each_bench(tmp_path):
         run_folder(tmp_path, "s11", corner, "* lnta_core, extracted by Magic\n.subckt lnta_core a b\n.ends\n")
         run_folder(tmp_path, "tia_stb", corner, None)
     run_folder(tmp_path, "startup", "tt", ".subckt bias a b\n.ends\n")
-    drawn = "".join(f"* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends\n" for cell in ("mixer_cs", "lnta_core", "mixer_cg"))
+    drawn = "".join(f"* {cell}, extracted by the project\n* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends\n"
+                    for cell in ("mixer_cs", "lnta_core", "mixer_cg"))
     run_folder(tmp_path, "conv", "tt", drawn + ".subckt ota a b\n.ends\n")
     run_folder(tmp_path, "mixer_only", "tt", "* mixer_cg, extracted by Magic\n")
     assert core_source(tmp_path, "s11") == "extracted core"
