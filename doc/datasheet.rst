@@ -21,14 +21,21 @@ process, supply and temperature, and it is chosen once per part by the
 production trim below.
 
 The LNTA core (CG stage, CS units, bias resistors and coupling bank) is
-drawn by ``layout/lnta_core.py`` and every golnt testbench simulates its
-extracted netlist. The mixers, TIAs, summing network and bias mirrors are
-simulated as schematics with estimated wire loads.
+drawn by ``layout/lnta_core.py``, and the two mixers by ``layout/mixer.py``.
+Every golnt testbench simulates their extracted netlists. The TIAs, summing
+network and bias mirrors are simulated as schematics.
 
 .. figure:: lnta_core.png
    :width: 60%
 
    Drawn LNTA core (``make picture``).
+
+.. figure:: mixer_cs.png
+   :width: 45%
+
+   Drawn mixer_cs, with the 32 + 32 switch fingers interleaved beside the 8 pF
+   coupling cap (``make picture``). mixer_cg is the same plan with 4 + 4 fingers
+   and a 3 pF cap.
 
 Pins
 ----
@@ -135,14 +142,14 @@ Results
 
 Each figure is the worst over the points that its row covers, judged
 against the specification's limit. The Source column says what the bench
-simulated: "extracted core" is the extracted LNTA core with schematic
-mixers, TIAs, summing network and bias (tia_stb included, whose TIAs
-see the core through the mixers), and "schematic" is core_op, which reads
+simulated: "extracted core and mixers" is the extracted LNTA core and
+mixers with schematic TIAs, summing network and bias (tia_stb included,
+whose TIAs see the core through the mixers), and "schematic" is core_op, which reads
 the core's operating point from its schematic. The rows are judged after
 trim at whatever code the trim picks, so conv runs at code 7 and s11 at
 code 6, the codes whose rows come nearest their limits in a sweep of the
 eight codes at ss_hot (``doc/code_sweep.md``). iip3_l is the model's, fitted in the
-same run on the extracted core, and model_agreement is the larger of the
+same run on the extracted core and mixers, and model_agreement is the larger of the
 two ranges' differences between the model's conversion gain and that of a
 transistor conv run at the same corner. The nf and nf_mismatch figures are
 NF estimates (see Noise figure).
