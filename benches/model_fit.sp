@@ -80,3 +80,13 @@ Rhold_cs hold_cs cs_rf 1e12
 * TIA INPUT CURRENT FOR THE SWING LIMIT
 Itia_cg cg_in cg_ip dc 0
 Itia_cs cs_in cs_ip dc 0
+
+* TIA TWO-TONE CURRENTS
+* The fit sets each amplitude and frequency before its transient, and sets
+* Rsource to the resistance that the running mixer shows each TIA at the IF.
+Rsource_cg cg_ip cg_in 1e12
+Rsource_cs cs_ip cs_in 1e12
+Itone_cg_1 cg_in cg_ip dc 0 sin(0 0 10meg)
+Itone_cg_2 cg_in cg_ip dc 0 sin(0 0 11meg)
+Itone_cs_1 cs_in cs_ip dc 0 sin(0 0 10meg)
+Itone_cs_2 cs_in cs_ip dc 0 sin(0 0 11meg)

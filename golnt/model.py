@@ -10,7 +10,7 @@ import numpy as np
 from golnt import iip3
 from golnt.ngdata import DataError, print_figure, read_table
 from golnt.ngspice import operating_guess, run, write_spiceinit
-from golnt.trim import core_source
+from golnt.trim import core_source, mixer_shunts
 
 ROOT = Path(__file__).resolve().parent.parent
 FIT_HARNESS = ROOT / "benches" / "model_fit.sp"
@@ -35,6 +35,16 @@ FIT_CODE = 3                       # trim code of the fit, and of the agreement'
 REFLECTION = 2.0 / math.pi ** 2
 
 TWO_TONE_HZ = (10e6, 11e6)
+
+# The tone currents into each TIA aim its two-tone peak (twice the linear side
+# amplitude of a tone) at a share of its swing limit. Part of each current flows
+# in the source resistance, so the peaks come out lower, most on tia_cs.
+TONE_PEAKS = (0.25, 0.5)           # fit levels
+CHECK_PEAK = 0.375                 # agreement level, between the fit levels
+TONE_SETTLE = 0.15e-6
+TONE_WINDOW = 1e-6
+TONE_STEP = 2e-9
+TONE_POINTS = 1000                 # uniform samples of the window after resampling
 TWO_TONE_LEVELS_DBM = tuple(float(level) for level in range(-70, -15, 5))
 TWO_TONE_SETTLE = 1e-6
 TWO_TONE_WINDOW = 1e-6
@@ -56,11 +66,17 @@ def fit_netlist(header, cells):
     return "\n".join(lines) + "\n\n"
 
 
-def fit_control(source, vdd):
+def operating_steps(source):
+    """Solve the operating point and move the drive offsets onto it."""
     steps = ["set wr_singlescale", "set wr_vecnames", f'echo "lnta_core: {source}"', "op",
              f"wrdata operating.dat {' '.join(OPERATING_VECTORS)}"]
     for offset, vector in OFFSETS.items():
         steps += [f"let level = {vector}", f'set {offset} = "$&level"', f"alter {offset} dc = ${offset}"]
+    return steps
+
+
+def fit_control(source, vdd):
+    steps = operating_steps(source)
 
     # AC at the LO and at baseband, range H then range L
     for name, level in RANGES.items():
@@ -97,6 +113,31 @@ def fit_control(source, vdd):
     for path in PATHS:
         steps += [f"dc itia_{path} {-TIA_SWEEP_AMPS:g} {TIA_SWEEP_AMPS:g} {TIA_SWEEP_STEP:g}",
                   f"wrdata tia_{path}_dc.dat v({path}_op) v({path}_on)"]
+    return ".control\n" + "\n".join(steps) + "\nquit\n.endc\n.end\n"
+
+
+def tone_control(source, sources, drives):
+    """Two-tone transients in range L, one for each (path, current) in `drives`.
+
+    The LNTA outputs are held and both mixers switched off, and each TIA sees
+    its source resistance at the IF in `sources`. The raw time points are
+    written, because ngspice steps off the output grid (see resample).
+    """
+    steps = operating_steps(source)
+    steps += ["alter vrange dc = 0", "alter vlo_p dc = 0"]
+    steps += [f"alter {hold} = 1m" for hold in HOLDS]
+    steps += [f"alter rsource_{path} = {sources[path]:.6g}" for path in PATHS]
+    steps.append("save " + " ".join(f"{path}_op {path}_on" for path in PATHS))
+    start = TONE_SETTLE - 4 * TONE_STEP
+    stop = TONE_SETTLE + TONE_WINDOW + 4 * TONE_STEP
+    counts = dict.fromkeys(PATHS, 0)
+    for path, current in drives:
+        tones = [f"@itone_{path}_{number + 1}[sin]" for number in range(len(TWO_TONE_HZ))]
+        steps += [f"alter {tone} = [ 0 {current:.6g} {frequency:g} ]" for tone, frequency in zip(tones, TWO_TONE_HZ)]
+        steps += [f"tran {TONE_STEP:g} {stop:g} {start:g} {TONE_STEP:g}",
+                  f"wrdata tone_{path}_{counts[path]}.dat v({path}_op) v({path}_on)", "destroy all"]
+        steps += [f"alter {tone} = [ 0 0 {frequency:g} ]" for tone, frequency in zip(tones, TWO_TONE_HZ)]
+        counts[path] += 1
     return ".control\n" + "\n".join(steps) + "\nquit\n.endc\n.end\n"
 
 
@@ -176,7 +217,7 @@ def lo_transfers(folder, name):
             "transfer": single(rf, f"i(vsense_{path})") * (output + held) / output / pin,
             "output": output, "held": held, "baseband_rf": baseband / sensed,
             "switch": ((switch_node - baseband) / switched).real,
-            "capacitance": admittance.imag / (2 * math.pi * F_LO)}
+            "capacitance": admittance.imag / (2 * math.pi * F_LO), "conductance": admittance.real}
     return result
 
 
@@ -228,6 +269,18 @@ def switched_capacitance(capacitance, lo=F_LO):
     return 1.0 / (2.0 * lo * capacitance)
 
 
+def source_resistance(part, lo=F_LO):
+    """Differential resistance that a TIA input pair sees with the LO running.
+
+    Each side sees its on switch and, behind it, the LNTA output and the
+    switched node capacitance as the noise estimate takes them.
+    """
+    if part["conductance"] <= 0 or part["capacitance"] <= 0:
+        raise DataError(f"mixer input of {part['conductance']:.4g} S and {part['capacitance']:.4g} F is not an RC load")
+    output, switched = mixer_shunts(part["conductance"], part["capacitance"], lo)
+    return 2.0 * (part["switch"] + output * switched / (output + switched))
+
+
 def summing_resistors(weight_cg, weight_cs, load=LOAD_OHMS):
     """Each side's summing resistors from the two path weights into the differential load."""
     if weight_cg <= 0 or weight_cs >= 0:
@@ -240,11 +293,12 @@ def summing_resistors(weight_cg, weight_cs, load=LOAD_OHMS):
 
 
 def output_stage(folder, path, transimpedance):
-    """Swing limit, even-order and cubic terms of one TIA's output stage, from its DC sweep.
+    """Swing limit of one TIA's output stage, and its even-order and cubic terms at DC, from its DC sweep.
 
     Each output side is fitted against the linear side voltage x. The limit is
-    the smaller excursion from the common mode before the outputs fold back, and
-    the cubic term is what the sweep shows beyond the tanh limit's own -x^3/(3 vsw^2).
+    the smaller excursion from the common mode before the outputs fold back.
+    The terms at DC are kept as notes only, because the loop gain at the IF is
+    far lower and stage_terms fits the model's terms there.
     """
     table = read_table(Path(folder) / f"tia_{path}_dc.dat", required=(f"v({path}_op)", f"v({path}_on)"))
     current = table.get("i-sweep")
@@ -270,26 +324,174 @@ def output_stage(folder, path, transimpedance):
     _, c2, _ = polynomial_terms(linear, common - common[middle], window)
     if not 0.5 < a1 < 2.0:
         raise DataError(f"TIA {path}: DC gain {a1:.3f} of the AC one")
-    return swing, c2 / a1, a3 / a1 + 1.0 / (3.0 * swing ** 2)
+    return swing, c2 / a1, a3 / a1
 
 
-def fit(folder, header, cells, vdd):
-    """Every model parameter at the run's corner, per range, and notes."""
+# TWO-TONE AT THE IF
+
+def tone_currents(swing, transimpedance_if, peaks=TONE_PEAKS):
+    """Tone current of each level into one TIA, from its swing limit and its transimpedance at the IF.
+
+    A source current I moves each output side by I times the differential
+    transimpedance, and two equal tones peak at twice the amplitude of one.
+    """
+    if not swing > 0 or not abs(transimpedance_if) > 0:
+        raise DataError(f"swing {swing:.4g} V and transimpedance {abs(transimpedance_if):.4g} ohm give no drive")
+    return [peak * swing / (2.0 * abs(transimpedance_if)) for peak in peaks]
+
+
+def resample(time, signal, grid):
+    """Signal at the grid times by cubic Lagrange interpolation through the four nearest raw points.
+
+    ngspice leaves the output grid after its first steps and cuts a step now and
+    then, and linearize interpolates linearly, which put spurs about 70 dB below
+    the tones at a 2 ns step, level with the products at a quarter of the swing.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise DataError("time and signal differ in shape")
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise DataError("time runs backwards in the transient")
+    keep = np.concatenate([[True], steps > 0])
+    time, signal = time[keep], signal[keep]
+
+    first = np.searchsorted(time, grid) - 2
+    if first.size == 0 or first.min() < 0 or first.max() + 3 >= time.size:
+        raise DataError(f"the transient from {time[0]:.4g} to {time[-1]:.4g} s does not cover the window")
+    result = np.zeros(len(grid))
+    for j in range(4):
+        weight = np.ones(len(grid))
+        for m in range(4):
+            if m != j:
+                weight *= (grid - time[first + m]) / (time[first + j] - time[first + m])
+        result += weight * signal[first + j]
+    return result
+
+
+def phasors(grid, signal, frequencies):
+    """Complex peak amplitude of each frequency over a uniform grid of whole periods, end left out."""
+    grid = np.asarray(grid, dtype=float)
+    span = (grid[-1] - grid[0]) * grid.size / (grid.size - 1)
+    for frequency in frequencies:
+        periods = frequency * span
+        if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+            raise DataError(f"window of {span:.4g} s holds {periods:.4f} periods of {frequency:.4g} Hz")
+    return [2.0 * np.mean(signal * np.exp(-2j * np.pi * frequency * (grid - grid[0]))) for frequency in frequencies]
+
+
+def tone_phasors(folder, path, index):
+    """Tones and products of the side voltage (op - on) / 2 of one two-tone level, and the common mode at f2 - f1."""
+    name = f"tone_{path}_{index}.dat"
+    table = read_table(Path(folder) / name, required=("time", f"v({path}_op)", f"v({path}_on)"))
+    grid = TONE_SETTLE + TONE_WINDOW * np.arange(TONE_POINTS) / TONE_POINTS
+    positive = resample(table["time"], table[f"v({path}_op)"], grid)
+    negative = resample(table["time"], table[f"v({path}_on)"], grid)
+    f1, f2 = TWO_TONE_HZ
+    side = iip3.TwoTone(*phasors(grid, (positive - negative) / 2.0, (f1, f2, 2 * f1 - f2, 2 * f2 - f1)))
+    (common,) = phasors(grid, (positive + negative) / 2.0, (f2 - f1,))
+    weaker, stronger = sorted((abs(side.f1), abs(side.f2)))
+    if weaker <= 0 or 20.0 * math.log10(stronger / weaker) > iip3.TONE_MISMATCH_DB:
+        raise DataError(f"{name}: tones of {abs(side.f1):.4g} and {abs(side.f2):.4g} V")
+    return side, common
+
+
+def level_terms(side, common):
+    """Tone amplitude, cubic term at each product and even term of one level, the terms complex.
+
+    For x = X1 cos(w1 t + p1) + X2 cos(w2 t + p2), a term k3 x^3 gives 3/4 k3 X1^2 X2
+    at 2 w1 - w2 with the phase 2 p1 - p2, and k2 x^2 gives k2 X1 X2 at w2 - w1.
+    """
+    low = 4.0 / 3.0 * side.im3_low / (side.f1 ** 2 * np.conj(side.f2))
+    high = 4.0 / 3.0 * side.im3_high / (side.f2 ** 2 * np.conj(side.f1))
+    even = common / (side.f2 * np.conj(side.f1))
+    return math.sqrt(abs(side.f1) * abs(side.f2)), low, high, even
+
+
+def small_signal(amplitudes, values):
+    """Value at zero amplitude of a term that moves as the square of the amplitude, from two levels."""
+    (lower, upper), (at_lower, at_upper) = amplitudes, values
+    if not (0 < lower and 1.1 * lower < upper and math.isfinite(upper)):
+        raise DataError(f"levels of {lower:.4g} and {upper:.4g} V do not separate the orders")
+    return (at_lower * upper ** 2 - at_upper * lower ** 2) / (upper ** 2 - lower ** 2)
+
+
+def signed(value):
+    """Magnitude with the sign of the real part, as k_cg and alpha are taken."""
+    if not (abs(value) > 0 and math.isfinite(abs(value))):
+        raise DataError(f"term of {value}")
+    return abs(value) if value.real >= 0 else -abs(value)
+
+
+def stage_terms(folder, path):
+    """Even and cubic terms of one TIA's output stage at the IF, and the phase of the cubic term in degrees.
+
+    Both fit levels are extrapolated to zero amplitude, which leaves out the
+    fifth-order growth between them, so the cubic term is the small-signal one
+    that the intercept reads. The worse of the two products is kept, as the
+    two-tone bench reads it. The products lie well off phase with the tones,
+    because the loop gain at the IF is far from real, and a real k3 keeps their
+    size with the sign of their in-phase part.
+    """
+    levels = [level_terms(*tone_phasors(folder, path, index)) for index in range(len(TONE_PEAKS))]
+    amplitudes = [level[0] for level in levels]
+    low, high, even = (small_signal(amplitudes, [level[column] for level in levels]) for column in (1, 2, 3))
+    cubic = high if abs(high) >= abs(low) else low
+    return signed(even), signed(cubic), math.degrees(np.angle(cubic))
+
+
+def stage_im3_dbc(folder, path, index):
+    """Worse product against the weaker tone of one TIA two-tone level, dBc, and its tone amplitude on a side."""
+    side, _ = tone_phasors(folder, path, index)
+    product = max(abs(side.im3_low), abs(side.im3_high))
+    if not product > 0:
+        raise DataError(f"TIA {path}, level {index}: no product")
+    return 20.0 * math.log10(product / min(abs(side.f1), abs(side.f2))), math.sqrt(abs(side.f1) * abs(side.f2))
+
+
+def check_source(log, source):
+    if f"lnta_core: {source}" not in log:
+        raise DataError("the fit log does not say which lnta_core was simulated")
+
+
+def fit(folder, header, cells, vdd, check=False):
+    """Every model parameter at the run's corner, per range, and notes.
+
+    With `check`, each TIA also runs a two-tone level at CHECK_PEAK for the agreement bench.
+    """
     folder = Path(folder)
     source = core_source(Path(cells).read_text())
     write_spiceinit(folder, ROOT)
-    circuit = fit_netlist(header, cells)
+    netlist = fit_netlist(header, cells)
     ranges = [f"alter vrange dc = {vdd * level:g}" for level in RANGES.values()]
+    circuit = netlist + operating_guess(netlist, folder, ranges)
     deck = folder / "model_fit.sp"
-    deck.write_text(circuit + operating_guess(circuit, folder, ranges) + fit_control(source, vdd))
-    log = run(deck, folder)
-    if f"lnta_core: {source}" not in log:
-        raise DataError("the fit log does not say which lnta_core was simulated")
-    return parameters_from_tables(folder)
+    deck.write_text(circuit + fit_control(source, vdd))
+    check_source(run(deck, folder), source)
+    parameters, notes = parameters_from_tables(folder)
+
+    # TIA TWO-TONE AT THE IF
+    peaks = TONE_PEAKS + ((CHECK_PEAK,) if check else ())
+    baseband = baseband_transfers(folder, "l")
+    lo = lo_transfers(folder, "l")
+    sources = {path: source_resistance(lo[path]) for path in PATHS}
+    drives = [(path, current) for path in PATHS for current in
+              tone_currents(parameters["l"][f"vsw_{path}"], baseband[path]["transimpedance_if"], peaks)]
+    for path in PATHS:
+        notes[f"tia_source_{path}_ohm"] = sources[path]
+    deck = folder / "model_tones.sp"
+    deck.write_text(circuit + tone_control(source, sources, drives))
+    check_source(run(deck, folder), source)
+    for path in PATHS:
+        k2, k3, notes[f"k3_phase_{path}_deg"] = stage_terms(folder, path)
+        for name in RANGES:
+            parameters[name].update({f"k2_{path}": k2, f"k3_{path}": k3})
+    return parameters, notes
 
 
 def parameters_from_tables(folder):
-    """Model parameters per range, and notes, from the fit run's tables."""
+    """Model parameters per range but the output-stage terms, and notes, from the fit run's tables."""
     cg, cs, drawn = lnta_curves(folder)
     rb = 1.0 / (drawn - cg[0])
     if rb <= 0:
@@ -319,9 +521,9 @@ def parameters_from_tables(folder):
         notes[f"path_phase_{name}_deg"] = math.degrees(np.angle(lo["cs"]["transfer"] / lo["cg"]["transfer"]))
 
     for path in PATHS:
-        vsw, k2, k3 = output_stage(folder, path, parameters["l"][f"rt_{path}"])
+        vsw, notes[f"k2_dc_{path}"], notes[f"k3_dc_{path}"] = output_stage(folder, path, parameters["l"][f"rt_{path}"])
         for name in RANGES:
-            parameters[name].update({f"vsw_{path}": vsw, f"k2_{path}": k2, f"k3_{path}": k3})
+            parameters[name][f"vsw_{path}"] = vsw
     return parameters, notes
 
 
@@ -411,6 +613,39 @@ def conversion_gain_db(folder, parameters, name):
     if pin <= 0 or output <= 0:
         raise DataError(f"model gain run {name}: no tone")
     return 20.0 * math.log10(output / pin)
+
+
+def stage_alone(parameters, path):
+    """Parameters that leave one TIA as the only nonlinearity: the other path's gm and the LNTA cubic terms at zero."""
+    other = {"cg": "cs", "cs": "cg"}[path]
+    return dict(parameters, gm3_cg=0.0, gm3_cs=0.0, **{f"gm_{other}": 0.0})
+
+
+def stage_emf(values, path, amplitude, frequency=F_IF):
+    """EMF of each tone that gives one TIA of the model a linear side amplitude `amplitude` at `frequency`."""
+    node = 1.0 / (1.0 / values["rb"] + values["gm_cg"])
+    current = values["k_cg"] * values["gm_cg"] if path == "cg" else values["alpha"] * values["gm_cs"]
+    current *= (2.0 / math.pi * values[f"ro_{path}"] / (values[f"ro_{path}"] + values[f"rmix_{path}"])
+                * values[f"rsc_{path}"] / (values[f"rsc_{path}"] + values[f"rtia_{path}"]))
+    side = abs(values[f"rt_{path}"] * current / (1.0 + 1j * frequency / values[f"fp_{path}"])) / 2.0
+    side *= node / (node + iip3.SOURCE_OHMS)
+    if not side > 0:
+        raise DataError(f"the model passes no signal to TIA {path}")
+    return amplitude / side
+
+
+def stage_model_im3_dbc(folder, parameters, path, amplitude, prefix="stage"):
+    """Worse product against the weaker tone at the model's output, dBc, with one TIA driven alone."""
+    folder = Path(folder)
+    alone = stage_alone(parameters, path)
+    deck = folder / f"model_{prefix}_{path}.sp"
+    deck.write_text(model_deck(alone, [stage_emf(alone, path, amplitude)], TWO_TONE_HZ, f"{prefix}_{path}"))
+    write_model_spiceinit(folder)
+    run(deck, folder)
+    table = settled(read_table(folder / f"{prefix}_{path}_0.dat", required=("time", "bb_p", "bb_n")))
+    output = iip3.two_tone_amplitudes(table["time"], table["bb_p"] - table["bb_n"], *TWO_TONE_HZ)
+    fundamental, product = iip3.output_powers_db(output)
+    return product - fundamental
 
 
 def write_im3_table(path, levels, fundamentals, products):

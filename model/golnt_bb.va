@@ -34,8 +34,8 @@ module golnt_bb(rf, bb_p, bb_n);
 
     // TIA OUTPUT STAGES
     parameter real vsw_cg = 0.3 from (0:inf);        // half the differential swing limit
-    parameter real k2_cg = 0;                        // even-order term of each output, per volt
-    parameter real k3_cg = 0;                        // cubic term ahead of the limit, per square volt
+    parameter real k2_cg = 0;                        // common-mode term of each output at the IF, per volt
+    parameter real k3_cg = 0;                        // cubic term at the IF, per square volt
     parameter real vsw_cs = 0.3 from (0:inf);
     parameter real k2_cs = 0;
     parameter real k3_cs = 0;
@@ -46,6 +46,12 @@ module golnt_bb(rf, bb_p, bb_n);
 
     real v, v_gate, i_cg, i_cs, i_cg_bb, i_cs_bb;
     real x_cg, x_cs, y_cg, y_cs, cg_p, cg_n, cs_p, cs_n;
+
+    analog function real turn;                       // largest input of a rising cubic stage
+        input k3;
+        real k3;
+        turn = k3 < 0 ? sqrt(-1 / (3 * k3)) : 1e30;
+    endfunction
 
     analog begin
         // INPUT NODE
@@ -69,14 +75,18 @@ module golnt_bb(rf, bb_p, bb_n);
         I(tia_cs) <+ ddt(V(tia_cs)) / (2 * `M_PI * fp_cs);
 
         // OUTPUT STAGES
+        // A compressive cubic folds back past its turning point, so x is held
+        // there. Below the clip the stage is the fitted polynomial exactly.
         x_cg = V(tia_cg) / 2;
-        y_cg = x_cg + k3_cg * x_cg * x_cg * x_cg;
-        cg_p = vsw_cg * tanh(y_cg / vsw_cg) + k2_cg * x_cg * x_cg;
-        cg_n = -vsw_cg * tanh(y_cg / vsw_cg) + k2_cg * x_cg * x_cg;
+        x_cg = min(max(x_cg, -turn(k3_cg)), turn(k3_cg));
+        y_cg = min(max(x_cg + k3_cg * x_cg * x_cg * x_cg, -vsw_cg), vsw_cg);
+        cg_p = y_cg + k2_cg * x_cg * x_cg;
+        cg_n = -y_cg + k2_cg * x_cg * x_cg;
         x_cs = V(tia_cs) / 2;
-        y_cs = x_cs + k3_cs * x_cs * x_cs * x_cs;
-        cs_p = vsw_cs * tanh(y_cs / vsw_cs) + k2_cs * x_cs * x_cs;
-        cs_n = -vsw_cs * tanh(y_cs / vsw_cs) + k2_cs * x_cs * x_cs;
+        x_cs = min(max(x_cs, -turn(k3_cs)), turn(k3_cs));
+        y_cs = min(max(x_cs + k3_cs * x_cs * x_cs * x_cs, -vsw_cs), vsw_cs);
+        cs_p = y_cs + k2_cs * x_cs * x_cs;
+        cs_n = -y_cs + k2_cs * x_cs * x_cs;
 
         // SUMMING, CS PATH CROSSED
         I(bb_p) <+ (V(bb_p) - cg_p) / rsum_cg + (V(bb_p) - cs_n) / rsum_cs;
