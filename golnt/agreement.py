@@ -1,4 +1,4 @@
-"""Conversion gain of the fitted model against the transistor conv deck at the same corner."""
+"""Conversion gain and TIA products of the fitted model against transistors at the same corner."""
 
 import math
 import os
@@ -76,6 +76,18 @@ def gain_errors_db(model_db, transistor_db):
     return {key: abs(model_db[key] - transistor_db[key]) for key in model.RANGES}
 
 
+def im3_errors_db(model_dbc, transistor_dbc):
+    """Return {path: |model - transistor|} in dB from two {path: IM3 in dBc} maps, one entry a TIA."""
+    for name, products in (("model", model_dbc), ("transistor", transistor_dbc)):
+        if set(products) != set(model.PATHS):
+            raise DataError(f"{name} products for TIAs {sorted(products)}")
+        for path in model.PATHS:
+            value = products[path]
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value >= 0:
+                raise DataError(f"{name} product of TIA {path} is {value!r}, a finite number of dBc below 0 expected")
+    return {path: abs(model_dbc[path] - transistor_dbc[path]) for path in model.PATHS}
+
+
 def transistor_gains(folder, header, cells, listed):
     folder = Path(folder)
     deck = folder / "conv.sp"
@@ -94,9 +106,27 @@ def transistor_gains(folder, header, cells, listed):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    parameters, notes = model.fit(folder, header, cells, float(os.environ["SIGNOFF_VDD"]))
+    parameters, notes = model.fit(folder, header, cells, float(os.environ["SIGNOFF_VDD"]), check=True)
     model.print_parameters(parameters, notes)
     model_gains = {name: model.conversion_gain_db(folder, parameters[name], name) for name in model.RANGES}
+
+    # TIA PRODUCTS AT THE IF, RANGE L
+    # The same stages with the terms of their DC sweeps are printed as notes, which
+    # shows what the row would make of a fit that misses the loop gain at the IF.
+    check = len(model.TONE_PEAKS)
+    dc_fit = dict(parameters["l"])
+    for path in model.PATHS:
+        dc_fit.update({f"k2_{path}": notes[f"k2_dc_{path}"], f"k3_{path}": notes[f"k3_dc_{path}"]})
+    transistor_im3, model_im3, dc_fit_im3 = {}, {}, {}
+    for path in model.PATHS:
+        transistor_im3[path], amplitude = model.stage_im3_dbc(folder, path, check)
+        model_im3[path] = model.stage_model_im3_dbc(folder, parameters["l"], path, amplitude)
+        dc_fit_im3[path] = model.stage_model_im3_dbc(folder, dc_fit, path, amplitude, "dc_fit")
+        print(f"# TIA {path}: {transistor_im3[path]:.2f} dBc on transistors at {1e3 * amplitude:.1f} mV a side, "
+              f"{model_im3[path]:.2f} dBc from the model, {dc_fit_im3[path]:.2f} dBc with the DC-fit terms")
+    im3_errors = im3_errors_db(model_im3, transistor_im3)
+    dc_fit_errors = im3_errors_db(dc_fit_im3, transistor_im3)
+    print("# tia_im3_error_db with the DC-fit terms: " + ", ".join(f"{path} {dc_fit_errors[path]:.2f}" for path in model.PATHS))
 
     listed = {line.split()[1].lower() for line in Path(cells).read_text().splitlines()
               if line.lower().startswith(".subckt")}
@@ -107,6 +137,11 @@ def main():
     for name in model.RANGES:
         print_figure(f"model_gain_{name}_db", model_gains[name])
         print_figure(f"transistor_gain_{name}_db", gains[name])
+    for path in model.PATHS:
+        print_figure("tia_im3_error_db", im3_errors[path])
+    for path in model.PATHS:
+        print_figure(f"model_im3_{path}_dbc", model_im3[path])
+        print_figure(f"transistor_im3_{path}_dbc", transistor_im3[path])
 
 
 if __name__ == "__main__":

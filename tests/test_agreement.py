@@ -1,6 +1,6 @@
 import pytest
 
-from golnt.agreement import gain_errors_db
+from golnt.agreement import gain_errors_db, im3_errors_db
 from golnt.ngdata import DataError
 
 MODEL = {"h": 26.5, "l": 13.0}
@@ -40,3 +40,26 @@ def test_missing_or_garbled_gain_fails(gains):
         gain_errors_db(gains, TRANSISTOR)
     with pytest.raises(DataError):
         gain_errors_db(MODEL, gains)
+
+
+# TIA PRODUCTS
+
+def test_im3_errors_known_in_both_orders():
+    model_dbc, transistor_dbc = {"cg": -69.4, "cs": -66.4}, {"cg": -68.3, "cs": -60.0}
+    assert im3_errors_db(model_dbc, transistor_dbc) == pytest.approx({"cg": 1.1, "cs": 6.4})
+    assert im3_errors_db(transistor_dbc, model_dbc) == pytest.approx({"cg": 1.1, "cs": 6.4})
+
+
+@pytest.mark.parametrize("products", [
+    {"cg": -69.4},
+    {"cg": -69.4, "cs": -66.4, "sum": -80.0},
+    {"cg": -69.4, "cs": float("nan")},
+    {"cg": -69.4, "cs": "-66.4"},
+    {"cg": -69.4, "cs": 3.0},
+    {},
+])
+def test_missing_or_garbled_products_fail(products):
+    with pytest.raises(DataError):
+        im3_errors_db(products, {"cg": -68.3, "cs": -60.0})
+    with pytest.raises(DataError):
+        im3_errors_db({"cg": -68.3, "cs": -60.0}, products)
