@@ -8,12 +8,15 @@ golnt two-tone intermodulation, range L
 * products fell by 5.5, 4.8 and 0.6 dB from 1e-3 to 1e-6 on the schematic core,
 * and at -25 dBm by 0.6 dB from 1e-4 to 1e-5 (design notes, linearity).
 .param f_lo=1g f_rf1=1.01g f_rf2=1.011g rf_emf=35.57m window=1u
+.param code=7                            ; the model's fit code, the worst of the eight for iip3_l
 .csparam stop_time={40n+window}
 
 * SUPPLIES AND STATIC PINS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vtrim_hi trim_hi 0 {vdd}                 ; trim code 3, trim2 at vss
+Vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
+Vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vtrim2 trim2 0 {vdd*floor(code/4)}
 Vrange range_h 0 0
 Iref 0 iref 100u
 
@@ -34,7 +37,7 @@ Rload bb_p bb_n 10k
 Cload bb_p bb_n 1p
 
 * DUT
-Xdut rf_in lo_p lo_n iref range_h trim_hi trim_hi vss bb_p bb_n vdd vss golnt
+Xdut rf_in lo_p lo_n iref range_h trim0 trim1 trim2 bb_p bb_n vdd vss golnt
 
 .control
 set wr_singlescale

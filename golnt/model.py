@@ -29,7 +29,7 @@ FIT_VOLTS = 0.06                   # window of the LNTA polynomial
 FIT_SWING = 0.3                    # widest window of the output-stage polynomial, differential volts
 LOAD_OHMS = 10e3
 HOLD_AMPS = 1e-6                   # largest drive current at the operating point
-FIT_CODE = 3                       # trim code of the fit, and of the agreement's transistor run
+FIT_CODE = 7                       # the worst of the eight for iip3_l, and the agreement's transistor run
 # The differential TIA input impedance at the IF reaches the mixer input at
 # the LO scaled by 2/pi^2, from the fundamental of the switching alone.
 REFLECTION = 2.0 / math.pi ** 2
