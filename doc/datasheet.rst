@@ -144,10 +144,25 @@ code 6, the codes whose rows come nearest their limits in a sweep of the
 eight codes at ss_hot (``doc/code_sweep.md``). iip3_l is the model's, fitted in the
 same run on the extracted core, and model_agreement is the larger of the
 two ranges' differences between the model's conversion gain and that of a
-transistor conv run at the same corner. The nf and nf_mismatch figures are
+transistor conv run at the same corner. tia_im3_agreement is the larger of
+the two TIAs' differences between the model's IM3 and the transistors' in
+a two-tone at the IF (see Linearity). The nf and nf_mismatch figures are
 NF estimates (see Noise figure).
 
 .. include:: results_table.rst
+
+The model's fit at the IF came after that run, so its rows are given here
+from the model and agreement benches on commit fca151a, at the fit's code 7.
+
+.. table:: Model rows after the fit at the IF (model and agreement benches, commit fca151a)
+
+   ==================  ===============  ======  ======  =======  =======
+   Row                 Limit            tt      ss_hot  ss_cold  ff_cold
+   ==================  ===============  ======  ======  =======  =======
+   iip3_l              at least -6 dBm  -1.93   -2.47   -2.36    -0.66
+   model_agreement     at most 1 dB     0.904   0.697   0.688    0.861
+   tia_im3_agreement   at most 2 dB     1.036   1.101   0.912    0.689
+   ==================  ===============  ======  ======  =======  =======
 
 Supply power counts the vdd pin alone, without the reference current and
 the LO drive. It is judged at tt, and conv prints it at the other corners
@@ -352,27 +367,50 @@ Linearity
 ---------
 
 Range L is judged on the equivalent-baseband model (``model/golnt_bb.va``),
-whose parameters come from DC and AC sweeps of the blocks at the run's
-corner, on the extracted core, in the same run as its two-tone test. The
-intercept is extrapolated from -70 and -65 dBm per tone, where the products
-follow slopes 1 and 3.
+fitted in the same run on the extracted core at the run's corner and at
+trim code 7, the code worst for this row. The LNTA and mixer terms come
+from DC and AC sweeps of the blocks. Each TIA's cubic and even terms come
+from a two-tone at 10 and 11 MHz into that TIA, with the source resistance
+that the running mixer shows it, because the OTA loop gain at the IF is far
+below its DC value. Each TIA output stage of the model is that polynomial
+with a hard clip at the swing limit of its DC sweep. The intercept is
+extrapolated from -70 and -65 dBm per tone, where the products follow
+slopes 1 and 3.
+
+.. table:: Range-L IIP3 and the TIA terms at the IF (model bench, commit fca151a)
+
+   =======  ===========  ==================  ==================
+   Corner   iip3_l       k3 of tia_cg        k3 of tia_cs
+            (dBm)        (1/V^2)             (1/V^2)
+   =======  ===========  ==================  ==================
+   tt       -1.93        -0.079              -0.208
+   ss_hot   -2.47        -0.135              -0.327
+   ss_cold  -2.36        -0.075              -0.198
+   ff_cold  -0.66        -0.061              -0.171
+   =======  ===========  ==================  ==================
+
+The results table's iip3_l figures come from the earlier model, whose TIA
+terms came from DC sweeps under a tanh limit, and read about 11 dB
+optimistic. The table above replaces them until the next whole CI run.
 
 .. figure:: im3_l.png
 
    Fundamental and IM3 at the output against available power per tone in
    range L, tones 10 and 11 MHz above a 1 GHz LO, tt (model bench through
-   ``make im3`` on the circuit of commit 476417e, the model fitted on the
-   extracted core). The lines have slopes 1 and 3 and meet at the
-   intercept.
+   ``make im3`` on commit fca151a, the model fitted on the extracted core).
+   The lines have slopes 1 and 3 and meet at the intercept.
 
-One transistor point backs the model (``make two-tone``, outside CI, on
-the circuit of commit 476417e): at -25 dBm per tone the extracted core's
-IM3 is 48.23 dB below the tone at tt, a one-point IIP3 of -0.89 dBm,
-against 38.2 dB below and -5.89 dBm from the model at the same level.
-Near the output limits the model is therefore still the pessimistic one,
-and its intercept of 9.79 dBm comes from levels 45 dB lower. The doubled
-TIA feedback resistors raised the range-L gain by 5.3 dB with the gain
-step kept, so the TIA outputs swing further in range L, and the
-transistor point fell from 5.04 dBm on the earlier circuit. Both points
-clear the -6 dBm limit, the transistor one by about 5 dB. The design
-notes (section Linearity) give the runs and their tolerances.
+One transistor point backs the model (``make two-tone``, outside CI, at
+code 7 on commit 0abe2b1). At -25 dBm per tone the extracted core's IM3 is
+45.42 dB below the tone at tt, a one-point IIP3 of -2.29 dBm, against
+46.10 dB below and -1.95 dBm from the model at the same level. Their
+products at the output agree to 0.01 dB, and the model's tone is 0.67 dB
+higher. Range L is held by tia_cs, and the row keeps about 3.5 dB on the
+-6 dBm limit at every corner.
+
+The LNTA's gm' is fitted and left out of the model's signal path. Its
+products at f2 - f1 and near 2 f_LO are not converted to the IF by the
+mixers, and they act on the intercept only through the voltage that they
+leave at rf_in. We estimate that this moves iip3_l by +0.12 dB at tt, and
+by -0.13 to +0.39 dB with the CS units' share bounded. The design notes
+(section Linearity) give the runs and the estimate.

@@ -459,18 +459,20 @@ on switch with the TIA input at the IF, and the error fell to 0.55 and
 Output-stage limit. A tanh limit sized from the cubic term of the TIA DC
 sweep within +-0.15 V a side gave limits of 2.3 to 3.8 V, while the sweep
 shows the outputs clip hard near 0.28 V (tia_cs, ss_hot) and fold back
-beyond. The limit is now the smaller excursion of the sweep, and the cubic
-term the sweep's own less the tanh's -1/(3 vsw^2). On the circuit of commit
-2c8f17f the model's IM3 at -20 dBm per tone was 36.2 dB below the
-fundamental at tt, a single-point IIP3 of -1.9 dBm (model bench).
+beyond. The limit is now the smaller excursion of the sweep. The cubic
+term was first taken from the same sweep, less the tanh's -1/(3 vsw^2),
+until the fit at the IF replaced both (section Linearity).
 
 A fault on iip3_l. The range-L bank polarity fault does not reach the model
 bench, whose fit harness drives the core's range pin itself, and it would
 not fail iip3_l either (1.2 dBm with the range-H parameters in range L,
-ss_hot model run, against -6 dBm). A sign slip in the fit is planted
-instead (``tests/faults/model_output_cubic.patch``, the tanh's own cubic
-added where it should be removed), which gives -9.24 dBm at tt (model
-bench, patched copy). Ten circuit slips did not fail the row (patched
+ss_hot model run, against -6 dBm). A slip in the model is planted
+instead (``tests/faults/model_output_cubic.patch``), which first added the
+tanh's own cubic where it should have been removed. With the polynomial
+stage the patch applies each fitted cubic to the TIA's differential node
+voltage rather than to the side voltage, eight times the fitted term, and
+gives -10.81 dBm at tt against -1.93 dBm clean (model bench, patched copy
+of commit fca151a). Ten circuit slips did not fail the row (patched
 copies, model bench at tt, fit of commit 56b092a, clean 8.91 dBm), each
 made in the core's schematic and layout script alike.
 
@@ -520,8 +522,8 @@ Linearity
 
 The IIP3 row is judged on the model, and one transistor point in range L
 backs it: ``make two-tone`` runs the two_tone bench at tt on the extracted
-core, outside CI, with tones 10 and 11 MHz above a 1 GHz LO at trim code 3,
-and reads the weaker tone against the worse product.
+core, outside CI, with tones 10 and 11 MHz above a 1 GHz LO at the model's
+trim code, and reads the weaker tone against the worse product.
 
 Tolerance of the two-tone bench. At the relative tolerance of 1e-3 that
 conv uses, the products did not follow the cubic slope. Between -36 and
@@ -578,6 +580,137 @@ transistor point keeps about 5 dB on the limit. Holding the range-L gain at
 its former level would move the gain step to about 18 dB, outside the 11 to
 15 dB row, and a step at the row's 15 dB edge would win back only about
 2.2 dB, so the loss was accepted for the NF.
+
+TIA cubic at the IF. The model printed 9.79 dBm while the transistor point
+gave -0.89 dBm at -25 dBm per tone (above), so the model was about 10 dB
+optimistic where the row is judged. Three causes were found:
+
+- Each TIA's cubic came from its DC sweep, but the OTA loop gain at 10 MHz
+  is far below its DC value, so the products at the IF are much larger.
+  The fitted term at the IF is 4 to 31 times the DC one (table below).
+- The tanh limit with the fitted cubic ahead of it left a fifth-order term
+  of -x^5/(5 vsw^4) that no fit had seen. It set the model's one-point
+  figures near the output limit and made the model look pessimistic there.
+- A first fit at the IF, with the LNTA outputs held and one switch of each
+  mixer on, showed each TIA about 2 kohm at its inputs. With the LO running,
+  tia_cs sees its on switch, the CS output and the switched node
+  capacitance, 226 ohm differential at tt, which lowers its loop gain
+  further. That fit gave 3.65 dBm at code 3 (model bench at tt, on a
+  working copy before the source resistor was added), and the fit with
+  the running mixer's source resistance gives -1.07 dBm (code 3, below).
+
+The fit harness now drives each TIA in range L with two tone currents at
+10 and 11 MHz at two levels, aimed at a quarter and a half of its swing
+limit. Both mixers are off and a differential resistor across the TIA
+inputs stands for the running mixer, twice the on switch plus the LNTA
+output (2 R_out) in parallel with 1/(2 f_LO C), as the noise estimate
+takes them. The side voltage is resampled from ngspice's own time points by
+cubic interpolation, because linear interpolation left spurs about 70 dB
+below the tones, level with the products. Each product gives a complex
+cubic term, the two levels are extrapolated to zero amplitude, and the
+worse product is kept. The products lie 93 to 151 degrees off the tones, so
+the real k3 of the model takes the size of the term and the sign of its
+in-phase part. At tt that sign is the pessimistic one, since both signs
+reversed give -1.59 dBm against -1.93 dBm. Each output stage of the model
+is now x + k3 x^3 with a hard clip at the swing limit of the DC sweep, and
+the even term k2 x^2 on both sides. A compressive cubic is held at its turning point, where it
+would otherwise fold back. No order is left in the stage that the fit did
+not see.
+
+.. table:: TIA output-stage terms in range L at code 7 (model bench, commit fca151a)
+
+   =======  =======  ==========  =========  ===========  ==========  ========
+   Corner   TIA      k3 at IF    Phase      k3 at DC     k2 at IF    Source
+                     (1/V^2)     (deg)      (1/V^2)      (1/V)       (ohm)
+   =======  =======  ==========  =========  ===========  ==========  ========
+   tt       tia_cg   -0.0788     -97.4      -0.0156      -0.0383     3143
+   tt       tia_cs   -0.2076     -150.9     -0.0073      -0.0223     226.5
+   ss_hot   tia_cg   -0.1354     -92.7      -0.0279      -0.0453     3179
+   ss_hot   tia_cs   -0.3268     -144.3     -0.0138      -0.0263     241.0
+   ss_cold  tia_cg   -0.0752     -93.6      -0.0122      -0.0262     3177
+   ss_cold  tia_cs   -0.1983     -144.0     -0.0064      -0.0160     249.7
+   ff_cold  tia_cg   -0.0611     -100.7     -0.0147      -0.0371     3144
+   ff_cold  tia_cs   -0.1707     -145.0     -0.0063      -0.0203     200.3
+   =======  =======  ==========  =========  ===========  ==========  ========
+
+With the fit at the IF, range L is held by tia_cs. At tt its stage alone
+gives -1.69 dBm, tia_cg alone 16.24 dBm and the LNTA alone 11.83 dBm (the
+fitted model of the tt model run below, the other terms set to zero
+outside CI), so the CG input stage no longer sets the intercept as it did
+with the DC fit. The same model with the DC-sweep terms in its stages gives
+9.20 dBm.
+
+Trim code of the fit. The larger R2 of a higher code swings tia_cs further
+in range L. At tt the model gives -0.45, -1.07 and -1.93 dBm at codes 0, 3
+and 7 (model bench on commit fca151a, the code set in a copy for 0 and 3),
+so the fit, the agreement bench and ``make two-tone`` run at code 7. With
+it iip3_l is -1.93, -2.47, -2.36 and -0.66 dBm at tt, ss_hot, ss_cold and
+ff_cold (model bench, commit fca151a).
+
+Model against the transistor point. ``make two-tone`` at code 7 on commit
+0abe2b1 gives IM3 45.42 dB below the tone at -25 dBm per tone, a one-point
+IIP3 of -2.29 dBm (extracted core, tt). The model at the same level gives
+46.10 dB below the tone, -1.95 dBm, and -1.93 dBm from its intercept
+(model bench, tt, commit fca151a). The products at the output agree to
+0.01 dB (-59.25 and -59.26 dB re 1 V). The 0.34 dB between the one-point
+figures comes from the tone, which the model puts 0.67 dB higher, as the
+range-L gain error of the agreement bench shows.
+
+TIA agreement row. The agreement bench also runs each TIA's two-tone at a
+third level, aimed at 3/8 of its swing, and drives the model's stage to
+the same side amplitude with the other path and the LNTA cubic terms off.
+tia_im3_agreement holds the difference of the worse products against the
+weaker tone to 2 dB, which keeps the stage's share of the intercept within
+1 dB. The old model fails it at every TIA.
+
+.. table:: TIA IM3 of the model against transistors, range L, code 7 (agreement bench, commit fca151a)
+
+   ========  =======  ============  ===========  ==========  ==============  ============
+   Corner    TIA      Transistors   IF fit       Error       DC fit, tanh    DC terms,
+                      (dBc)         (dBc)        (dB)        error (dB)      clip (dB)
+   ========  =======  ============  ===========  ==========  ==============  ============
+   tt        tia_cg   -68.34        -69.38       1.04        5.76            15.13
+   tt        tia_cs   -66.03        -66.43       0.41        8.08            29.45
+   ss_hot    tia_cg   -65.49        -66.59       1.10
+   ss_hot    tia_cs   -64.56        -64.91       0.34
+   ss_cold   tia_cg   -70.59        -71.50       0.91
+   ss_cold   tia_cs   -68.15        -68.57       0.42
+   ff_cold   tia_cg   -71.82        -72.50       0.69
+   ff_cold   tia_cs   -65.50        -65.66       0.16
+   ========  =======  ============  ===========  ==========  ==============  ============
+
+The "DC fit, tanh" column is the model file of commit f8ccf88 with its DC-fit
+terms, driven from the tables of the tt agreement run outside CI. The last
+column is the bench's own note, the polynomial stage with the DC-sweep
+terms. The IF fit errs by 0.2 to 1.1 dB, most on tia_cg, whose products
+grow about 17% between the fit levels and which the model takes at zero
+amplitude.
+
+A slip that only the IF fit sees. ``tests/faults/tia_cs_miller_large.patch``
+draws the tia_cs OTA's Miller capacitors at 140u a side, not 70u. The DC
+sweep does not move (k3 at DC -0.0073 per square volt with and without the
+slip), while k3 at the IF goes from -0.21 to -3.99, and iip3_l falls from
+-1.93 to -8.16 dBm at tt (model bench, patched copy of fca151a). With the
+DC-sweep terms in its stages the model would have read 15.08 dBm. The
+starved output fault still fails the row at -21.81 dBm (the same run on
+its own patched copy).
+
+LNTA gm'. The fit measures gm' of both LNTA paths (-21.6 and -91.0 mA/V^2
+at tt) and keeps it out of the model, whose baseband signal path would pass
+the second-order products at 1 and 21 MHz to the output. In the circuit
+those products leave the LNTA at f2 - f1 and near 2 f_LO, where the mixers
+do not convert them to the IF. They reach iip3_l only through the voltage
+that they leave at rf_in, which mixes with the tones again. The node
+impedance from an .ac of the fit harness at tt is 116 ohm at 1 MHz and
+25 ohm near 2.02 GHz, and the second-order interaction term
+-(2/3) gm'^2 (2 Z(f2 - f1) + Z(2 f_LO)) moves the CG cubic from 0.106 to
+0.026 A/V^3, which moves iip3_l from -1.93 to -1.81 dBm. The CS units see
+the voltage near 2 f_LO through the bank. Taking their share with either
+sign, and with the 1 MHz voltage passed to their gates fully or not at all,
+moves iip3_l by -0.13 to +0.39 dB in all (the fitted model of the tt model
+run on commit fca151a, the terms changed outside CI). The transistor point
+above, which holds every order, agrees with the model's products to
+0.01 dB.
 
 Drawn core
 ----------
@@ -708,8 +841,9 @@ which has the circuit of 08c8b56). Each bench runs in CI at the code whose
 row comes nearest its limit. For conv that is the step at code 7, with
 1.35 dB of margin against 7.32 dB for the gain at code 0, so the printed
 range-H gain is up to 0.83 dB above that of code 0. For s11 it is range H
-at code 6, which ties with code 7 at -10.38 dB. The model fit and the
-agreement bench's own conv run stay at code 3, the model's fitting code.
+at code 6, which ties with code 7 at -10.38 dB. The model fit, the
+agreement bench's own conv run and ``make two-tone`` run at code 7, the
+worst code for iip3_l (section Linearity).
 
 Simulation time
 ---------------

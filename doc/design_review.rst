@@ -8,8 +8,7 @@ plan added case 18. The first working circuit was then reviewed by reading
 its netlists and benches and rerunning them (cases 13 to 17). Case 13 takes
 the place of an earlier case on the mixer-input capacitance, whose fix had
 halved the shunts. The drawn core, the model and the NF bound were reviewed
-next (cases 19 to 23 here, and 24 to 26, which belong to the model work and
-are not in this table yet). The third NF pass and the redrawn core were
+next (cases 19 to 26). The third NF pass and the redrawn core were
 reviewed last, by a whole CI run in a clean clone, a reading of the changed
 netlists and benches, and DC sweeps of the supply at tt and ss_cold
 (cases 27 to 30). The table keeps each failing case, its severity, the fix,
@@ -130,15 +129,13 @@ and the test or run that covers it.
        model with linear TIAs cannot show.
      - moderate
      - The model holds the TIA output limit. Range-L step near 14 dB.
-     - iip3_l in CI on the model, whose TIA output stages carry a tanh
-       limit with their own gm' and gm'' fitted from a DC sweep of each
-       TIA. The small-signal IIP3 is near +9 dBm, and the single-point
-       IIP3 falls to about -2 dBm at -20 dBm a tone as the TIA outputs
-       clip (model bench, design notes). ``make two-tone`` runs the
-       transistor point outside CI at -25 dBm a tone, where its products
-       settle at the project's tolerance: 5.04 dBm one-point on the
-       extracted core at tt, against 1.79 dBm from the model at that level
-       (design notes, section Linearity).
+     - iip3_l in CI on the model, whose TIA output stages are fitted at
+       the IF and clip at the limit of each TIA's DC sweep (cases 24 and
+       25). ``make two-tone`` runs the transistor point outside CI at
+       -25 dBm a tone, where its products settle at the project's
+       tolerance: -2.29 dBm one-point on the extracted core at tt, against
+       -1.95 dBm from the model at that level (design notes, section
+       Linearity).
    * - 13
      - The NF estimate halved the shunts at the mixer inputs. It put R_out
        in parallel with 1/(4 f_LO C) on each side, where a 1 kohm, 0.5 pF
@@ -293,6 +290,41 @@ and the test or run that covers it.
        and the constant settings are gone.
      - The layout script, read here (709 lines, most of them the routing
        of the feeds above).
+   * - 24
+     - The model took each TIA's nonlinearity from a DC sweep, but the OTA
+       loop gain at 10 MHz is far below its DC value. A two-tone into
+       tia_cs alone gave IM3 15 dB above its DC fit, and the range-L IIP3
+       came near 5 dBm against the 9 dBm printed.
+     - serious
+     - Each TIA's cubic and even terms come from a two-tone at 10 and
+       11 MHz in the fit harness, at two levels extrapolated to zero
+       amplitude, at trim code 7. The TIA sees the source resistance of
+       the running mixer (226 ohm differential for tia_cs at tt), which
+       lowers its loop gain further. iip3_l is now -1.93 dBm at tt, and
+       -0.66 to -2.47 dBm over the corners.
+     - iip3_l in CI, and ``make two-tone`` at code 7 (-2.29 dBm one-point
+       on transistors against -1.95 dBm from the model at -25 dBm a tone).
+   * - 25
+     - The tanh output stage left a fifth-order term of -x^5/(5 vsw^4)
+       that no fit had seen, and it set the model's one-point figures near
+       the output limit.
+     - moderate
+     - Each output stage is the fitted polynomial with a hard clip at the
+       swing limit, held at the turning point of a compressive cubic.
+     - ``tests/test_model.py``, which compiles the model with OpenVAF and
+       checks the stage against a known polynomial and limit in ngspice.
+   * - 26
+     - Nothing in CI compared the model's nonlinear terms with transistors.
+       model_agreement checks linear gain, and both iip3_l faults caught
+       only DC damage.
+     - moderate
+     - The agreement bench compares each TIA's IF two-tone in the model
+       with the transistors' at a third level. A tia_cs Miller capacitor
+       at four times its area, which the DC sweep does not see, is
+       planted and fails iip3_l (-8.16 dBm at tt).
+     - tia_im3_agreement in CI (at most 2 dB, 0.69 to 1.10 dB over the
+       corners, where the earlier model errs by 5.76 and 8.08 dB at tt),
+       and the tia_cs_miller_large fault.
    * - 27
      - The CS bias moves with the supply. Half of the CS replica current
        comes through rhigh from vdd, and cs_rf rises with vdd through the
@@ -350,8 +382,8 @@ and the test or run that covers it.
      - moderate
      - conv and s11 take the code as a parameter. A sweep over the eight
        codes at ss_hot put conv at code 7, where the step comes nearest its
-       limit, and s11 at code 6, where range H is worst. The model fit and
-       the agreement bench stay at code 3 until the model work fits at the
-       trim's code.
+       limit, and s11 at code 6, where range H is worst. The model fit,
+       the agreement bench and ``make two-tone`` run at code 7, the worst
+       of codes 0, 3 and 7 for iip3_l at tt (-0.45, -1.07 and -1.93 dBm).
      - conv and s11 in CI at those codes, and ``make code-sweep`` at ss_hot,
        recorded in ``doc/code_sweep.md`` and the design notes (Benches).

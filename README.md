@@ -88,6 +88,12 @@ NF figures are estimates (see below).
 | cg_headroom | at least 100 mV | 235.5 | 169 | 117.5 | 223.6 | schematic |
 | restart | at most 30 mV | 0.005267 | 0.004982 | 0.04744 | 0.0003626 | extracted core |
 
+The model's fit at the IF came after that run. On commit fca151a, at its
+fit code 7, the model and agreement benches give iip3_l of -1.93, -2.47,
+-2.36 and -0.66 dBm, model_agreement of 0.904, 0.697, 0.688 and 0.861 dB,
+and the new project row tia_im3_agreement (at most 2 dB) of 1.036, 1.101,
+0.912 and 0.689 dB at tt, ss_hot, ss_cold and ff_cold.
+
 Rows that are not met are listed with their reasons in `signoff/pending`.
 The NF estimate meets 5.0 dB at tt, ss_cold and ff_cold and in all 8
 mismatch samples at tt (4.520 to 4.588 dB), and misses it at ss_hot
@@ -193,25 +199,34 @@ tone at f stands for an RF tone f above the LO. It holds the input node with
 Rb and the CG current, the CS current through the range's alpha, gm and gm''
 of both LNTA stages, the current dividers of the LNTA outputs against the
 mixer inputs and of the switch-node capacitance against the TIA inputs, the
-2/pi conversion, each TIA's transimpedance with its pole, and a tanh swing
-limit on each TIA output with its own gm' and gm''. The LNTA's gm' terms are
-fitted and printed but left out of the signal path, because a real-valued
-baseband model would pass their 1 to 22 MHz products to the output, where
-the mixers keep the circuit's away.
+2/pi conversion, and each TIA's transimpedance with its pole. Each TIA
+output stage is its fitted cubic and even terms with a hard clip at its
+swing limit, so no order is left that the fit did not see. The LNTA's gm'
+terms are fitted and printed but left out of the signal path, because a
+real-valued baseband model would pass their 1 to 21 MHz products to the
+output, where the mixers keep the circuit's away. They move iip3_l by
+about +0.1 dB (datasheet, Linearity).
 
 Nothing is fitted once and kept. The model and agreement benches
 (`golnt/model.py`, `golnt/agreement.py`) first run the harness
-`benches/model_fit.sp` on the extracted core at the run's corner: DC sweeps
-of the CG path, of the CS gates and of each TIA's input current, and .ac
-with the LO held. The model bench then runs a two-tone in range L and takes
-iip3_l from levels whose products follow slopes 1 and 3. The agreement bench
-runs the conv deck itself on transistors and prints the gain error of each
-range. `make im3` draws the model's IM3 curve, and `make two-tone` runs one
-transistor point at -25 dBm per tone to compare with it: -0.89 dBm one-point
-IIP3 on the extracted core at tt, against -5.89 dBm from the model at the
-same level and 9.79 dBm from its intercept (make two-tone and make im3 on the
-circuit of commit 476417e). Before the TIA feedback resistors were doubled
-the transistor point was 5.04 dBm (design notes, section Linearity).
+`benches/model_fit.sp` on the extracted core at the run's corner and at
+trim code 7, the code worst for iip3_l: DC sweeps of the CG path, of the CS
+gates and of each TIA's input current, .ac with the LO held, and a two-tone
+at 10 and 11 MHz into each TIA in range L at two levels, with the source
+resistance that the running mixer shows it. The TIA terms come from that
+two-tone, because the OTA loop gain at the IF is far below its DC value.
+The model bench then runs a two-tone in range L and takes iip3_l from
+levels whose products follow slopes 1 and 3. The agreement bench runs the
+conv deck itself on transistors and prints the gain error of each range,
+and compares each TIA's two-tone at a third level with the model's
+(tia_im3_agreement). `make im3` draws the model's IM3 curve, and
+`make two-tone` runs one transistor point at -25 dBm per tone to compare
+with it: -2.29 dBm one-point IIP3 on the extracted core at tt, against
+-1.95 dBm from the model at the same level and -1.93 dBm from its
+intercept (make two-tone at code 7 on commit 0abe2b1, model bench on
+commit fca151a). The earlier model, with TIA terms from DC sweeps under a
+tanh limit, printed 9.79 dBm where the transistor point was -0.89 dBm
+(design notes, section Linearity).
 
 ## Tools
 
