@@ -797,7 +797,7 @@ of each source stripe, and the row as a whole sees 0.52 ohm.
    cc0ddb9, merged circuit, 200u range switch               RC          4.686  5.615
    476417e, 170u range switch (whole CI run for C)          C           4.552  5.472
    476417e, 170u range switch                               RC          4.707  5.641
-   08c8b56, offset leg in the bias, CS share off the supply C           4.557  5.460
+   08c8b56, offset leg in the bias, CS share off supply     C           4.557  5.460
    1ef62ee, the same circuit                                RC          4.710  5.630
    =======================================================  ==========  =====  =========
 
