@@ -158,31 +158,18 @@ NF estimates (see Noise figure).
 
 .. include:: results_table.rst
 
-The model's fit at the IF came after that run, so its rows are given here
-from the model and agreement benches on commit fca151a, at the fit's code 7.
-
-.. table:: Model rows after the fit at the IF (model and agreement benches, commit fca151a)
-
-   ==================  ===============  ======  ======  =======  =======
-   Row                 Limit            tt      ss_hot  ss_cold  ff_cold
-   ==================  ===============  ======  ======  =======  =======
-   iip3_l              at least -6 dBm  -1.93   -2.47   -2.36    -0.66
-   model_agreement     at most 1 dB     0.904   0.697   0.688    0.861
-   tia_im3_agreement   at most 2 dB     1.036   1.101   0.912    0.689
-   ==================  ===============  ======  ======  =======  =======
-
 Supply power counts the vdd pin alone, without the reference current and
 the LO drive. It is judged at tt, and conv prints it at the other corners
-as well: 14.99 mW at ss_hot, 13.35 mW at ss_cold and 17.31 mW at ff_cold
-(conv, whole CI run of commit d0432d7). Range L conversion gain is 21.00,
-19.80, 21.72 and 21.08 dB at tt, ss_hot, ss_cold and ff_cold (conv, the
+as well: 14.98 mW at ss_hot, 13.34 mW at ss_cold and 17.30 mW at ff_cold
+(conv, whole CI run of commit 942b3b4). Range L conversion gain is 21.12,
+19.69, 21.56 and 20.97 dB at tt, ss_hot, ss_cold and ff_cold (conv, the
 same run).
 
 S11 is worst in range H with the 2 GHz LO at every corner. The s11 bench
 takes it from the pin phasors of a tone 10 MHz above a running LO, and
 from an .ac sweep with the LO held, and prints the worse of the two.
 
-.. list-table:: S11 with the LO running (dB), s11 bench, whole CI run of commit d0432d7
+.. list-table:: S11 with the LO running (dB), s11 bench, make release on commit 942b3b4 (the figures of its whole CI run)
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -194,32 +181,32 @@ from an .ac sweep with the LO held, and prints the worse of the two.
      - L, 1 GHz
      - L, 2 GHz
    * - tt
-     - -14.77
+     - -14.81
      - -14.18
-     - -10.61
-     - -15.76
+     - -10.64
+     - -15.78
      - -16.99
-     - -14.72
+     - -14.73
    * - ss_hot
-     - -15.17
-     - -14.12
-     - -10.38
-     - -16.18
-     - -16.86
+     - -15.21
+     - -14.14
+     - -10.41
+     - -16.20
+     - -16.88
      - -14.30
    * - ss_cold
-     - -15.18
-     - -14.29
+     - -15.26
+     - -14.30
      - -10.57
-     - -16.28
-     - -17.17
-     - -14.60
+     - -16.30
+     - -17.16
+     - -14.57
    * - ff_cold
-     - -14.21
-     - -14.01
+     - -14.25
+     - -14.02
      - -10.87
      - -15.41
-     - -17.01
+     - -17.02
      - -15.19
 
 Production trim
@@ -232,9 +219,9 @@ cancellation offset compares the CG channel noise that reaches the output
 through the CS path with that through the CG path, at a 1 GHz LO. Zero is
 exact cancellation, and a positive offset means the CS path is too
 strong. ``make trim-record`` runs the bench at the four corners and on the
-eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``. The record in the repository was made on commit ad46b6f, whose circuit is that of the CI run above, and it gives the same figures to the printed digits.
+eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``. The record in the repository was made on commit ad46b6f, with the schematic mixers and their wire estimates, so its figures lie 0.01 to 0.05 dB below those of the CI run above.
 
-.. list-table:: Trim by corner, trim bench, extracted core, whole CI run of commit d0432d7
+.. list-table:: Trim by corner, trim bench, extracted core and mixers, whole CI run of commit 942b3b4
    :header-rows: 1
    :widths: 16 10 18 18 19 19
 
@@ -246,33 +233,33 @@ eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``. The
      - Offset after trim (%)
    * - tt
      - 0
-     - 4.571
-     - 4.557
-     - -10.0
-     - -15.1
+     - 4.604
+     - 4.59
+     - -11.2
+     - -16.2
    * - ss_hot
      - 1
-     - 5.463
-     - 5.46
-     - -22.1
-     - -25.0
+     - 5.503
+     - 5.501
+     - -23.5
+     - -26.2
    * - ss_cold
      - 0
-     - 4.083
-     - 4.071
-     - -12.7
-     - -17.4
+     - 4.105
+     - 4.093
+     - -14.1
+     - -18.6
    * - ff_cold
      - 0
-     - 4.071
-     - 4.045
-     - +2.6
-     - -3.9
+     - 4.099
+     - 4.073
+     - +1.7
+     - -4.7
 
-The eight mismatch samples at tt give estimates of 4.520 to 4.588 dB
+The eight mismatch samples at tt give estimates of 4.534 to 4.674 dB
 after trim (the same run). The trim buys at most 0.026 dB (ff_cold), because the estimate is flat within a few hundredths
 of a dB over 10% of offset. The search therefore does not steer the offset
-to zero, and the offset spread between corners (-22.1% to +2.6% at code 3)
+to zero, and the offset spread between corners (-23.5% to +1.7% at code 3)
 is wider than the code range.
 
 Noise figure
@@ -290,11 +277,11 @@ noise folded through the mixer-node capacitance is the node's
 charge-sampling noise. The mixer-input shunts of the baseband part are
 noiseless loads.
 
-The nf row (5.0 dB or less after trim) is met at tt (4.557 dB), ss_cold
-(4.071 dB) and ff_cold (4.045 dB), and the eight mismatch samples at tt
-read 4.520 to 4.588 dB. It is not met at ss_hot, where the estimate is
-5.46 dB. The estimate is worst with the 2 GHz LO at every corner (trim,
-whole CI run of commit d0432d7). The breakdown below is from the schematic
+The nf row (5.0 dB or less after trim) is met at tt (4.590 dB), ss_cold
+(4.093 dB) and ff_cold (4.073 dB), and the eight mismatch samples at tt
+read 4.534 to 4.674 dB. It is not met at ss_hot, where the estimate is
+5.501 dB. The estimate is worst with the 2 GHz LO at every corner (trim,
+whole CI run of commit 942b3b4). The breakdown below is from the schematic
 core of commit 476417e, before the CS bias was taken off the supply, at
 ss_hot, a 2 GHz LO and the trimmed code 1 (``make breakdown``), where the
 estimate is 5.235 dB, F = 3.34. The drawn core adds about 0.2
@@ -323,8 +310,8 @@ of F.
    * - TIA feedback networks, summing network and baseband switch sides
      - 0.17
 
-The row needs F = 3.16 at ss_hot, against 3.52 on the extracted core, so
-0.36 of F has to go. Three recorded attempts took the estimate at ss_hot
+The row needs F = 3.16 at ss_hot, against 3.55 on the extracted core and
+mixers (5.501 dB), so 0.39 of F has to go. Three recorded attempts took the estimate at ss_hot
 from 6.465 dB (first LNTA pass) through 5.786 dB (second sizing pass) to
 5.472 dB (merged pass), counting the switch noise once on the way (0.33 dB
 at ss_hot on its own). What is left is held by the other rows: Rbn and Rbp

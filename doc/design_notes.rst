@@ -980,6 +980,11 @@ fit harnesses (below) the whole CI run of commit d0432d7 took 3088 s and
 iip3_l, which moved by 0.02 dB or less. By the times of the run folders,
 the 12 trim runs took 562 s against about 2300 s before, and the 16 s11
 runs of the two configurations, 5937 s, are now close to 60% of the whole.
+With the fingers joined, the extracted mixers, the IF two-tone of the fit
+and the third configuration (signoff/mixers.toml), the whole CI run of
+commit 942b3b4 took 713 s of wall time and 39.8 CPU minutes (2331 s user,
+59 s sys), and ``make release`` on the same commit took 467 s and
+49.9 CPU minutes.
 
 Operating points. Newton iteration from zero does not converge on the
 whole circuit, so every .op, .ac and .noise stepped gmin, about 400

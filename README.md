@@ -54,81 +54,83 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 ## Results
 
 The table below is the last whole CI run: `.ci/run` in a clean clone of
-commit d0432d7 with an empty HOME on 2026-12-24. It ran both
+commit 942b3b4 with an empty HOME on 2026-12-24. It ran the three
 configurations one after the other, four simulations at a time, and took
-3088 s (51.5 minutes) of wall time on 8 cores and 166.5 CPU minutes (165.4
-user, 1.1 sys, from `time`), inside the 180 CPU minutes that let CI fit
-its 120 minutes on a 2-core machine. `signoff/lnta_core.toml` signed off (DRC 0,
-LVS match, S11 -10.38 to -15.11 dB on the extracted core, the open
-gate-strap fault caught). `signoff/golnt.toml` ended open, on the nf row at
-ss_hot that the pending list holds, with its four planted faults caught.
-The table was made from
-that run's values with `python3 -m golnt.results`. signoff's own table calls every
-figure of a models configuration schematic, so the Source column says what
-each bench simulated: the extracted LNTA core with schematic mixers,
-TIAs and bias (tia_stb included, whose TIAs see the core through the
-mixers), the schematic alone (core_op, which holds the core's schematic
-apart), or the model, fitted in the same run on the extracted core.
-NF figures are estimates (see below).
+713 s of wall time on 8 cores and 39.8 CPU minutes (2331 s user, 59 s sys,
+from `time`), inside the 180 CPU minutes that let CI fit its 120 minutes on
+a 2-core machine. The drop from 166.5 CPU minutes (d0432d7) comes from
+joining the extracted fingers into one instance each (design notes,
+Simulation time). `signoff/lnta_core.toml` and `signoff/mixers.toml` signed
+off (DRC 0 and LVS match on the core and both mixers, S11 -10.41 to
+-15.13 dB, range-H conversion gain 32.01 to 34.1 dB with the LO running,
+and the open gate-strap and open LO-gate faults caught). `signoff/golnt.toml`
+ended open, on the nf row at ss_hot that the pending list holds, with its
+five planted faults caught. The table was made from that run's values with
+`python3 -m golnt.results`. signoff's own table calls every figure of a
+models configuration schematic, so the Source column says what each bench
+simulated: the extracted LNTA core and mixers with schematic TIAs and bias
+(tia_stb included, whose TIAs see the core through the mixers), the
+schematic alone (core_op, which holds the core's schematic apart), or the
+model, fitted in the same run on the extracted core and mixers. NF figures
+are estimates (see below).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| s11 | at most -10 dB | -10.61 | -10.38 | -10.57 | -10.87 | extracted core |
-| conversion_gain_tt | at least 24 dB | 33.7 |  |  |  | extracted core |
-| conversion_gain | at least 24 dB | 33.7 | 32.15 | 33.91 | 34.23 | extracted core |
-| gain_step | 11 to 15 dB | 12.7 | 12.35 | 12.19 | 13.15 | extracted core |
-| power | at most 16 mW | 15.65 |  |  |  | extracted core |
-| nf (estimate) | at most 5 dB | 4.557 | 5.46 | 4.071 | 4.045 | extracted core |
-| nf_mismatch (estimate) | at most 5 dB | 4.588 |  |  |  | extracted core |
-| iip3_l | at least -6 dBm | 9.818 | 9.632 | 9.633 | 10.07 | model, fitted on the extracted core |
-| model_agreement | at most 1 dB | 0.8194 | 0.6254 | 0.6512 | 0.8015 | model against the extracted core |
-| tia_pm_dm | at least 55 deg | 63.68 | 56.43 | 69.63 | 63.42 | extracted core |
-| tia_pm_cm | at least 55 deg | 75.96 | 70.83 | 79.56 | 72.7 | extracted core |
-| startup | at most 30 mV | 0.0006685 | 0.001031 | 0.008584 | 2.141e-05 | extracted core |
+| s11 | at most -10 dB | -10.64 | -10.41 | -10.57 | -10.87 | extracted core and mixers |
+| conversion_gain_tt | at least 24 dB | 33.61 |  |  |  | extracted core and mixers |
+| conversion_gain | at least 24 dB | 33.61 | 32.01 | 33.76 | 34.1 | extracted core and mixers |
+| gain_step | 11 to 15 dB | 12.5 | 12.32 | 12.2 | 13.13 | extracted core and mixers |
+| power | at most 16 mW | 15.65 |  |  |  | extracted core and mixers |
+| nf (estimate) | at most 5 dB | 4.59 | 5.501 | 4.093 | 4.073 | extracted core and mixers |
+| nf_mismatch (estimate) | at most 5 dB | 4.674 |  |  |  | extracted core and mixers |
+| iip3_l | at least -6 dBm | -1.894 | -2.361 | -2.282 | -0.6444 | model, fitted on the extracted core and mixers |
+| model_agreement | at most 1 dB | 0.7101 | 0.7041 | 0.7663 | 0.9151 | model against the extracted core and mixers |
+| tia_pm_dm | at least 55 deg | 63.68 | 56.35 | 69.63 | 63.41 | extracted core and mixers |
+| tia_pm_cm | at least 55 deg | 75.96 | 70.83 | 79.56 | 72.7 | extracted core and mixers |
+| startup | at most 30 mV | 0.0006685 | 0.001031 | 0.008582 | 2.1e-05 | extracted core and mixers |
 | cg_headroom | at least 100 mV | 235.5 | 169 | 117.5 | 223.6 | schematic |
-| restart | at most 30 mV | 0.005267 | 0.004982 | 0.04744 | 0.0003626 | extracted core |
-
-The model's fit at the IF came after that run. On commit fca151a, at its
-fit code 7, the model and agreement benches give iip3_l of -1.93, -2.47,
--2.36 and -0.66 dBm, model_agreement of 0.904, 0.697, 0.688 and 0.861 dB,
-and the new project row tia_im3_agreement (at most 2 dB) of 1.036, 1.101,
-0.912 and 0.689 dB at tt, ss_hot, ss_cold and ff_cold.
+| restart | at most 30 mV | 0.005267 | 0.004982 | 0.04744 | 0.0003618 | extracted core and mixers |
+| tia_im3_agreement | at most 2 dB | 1.027 | 1.1 | 0.9076 | 0.6956 | model against the extracted core and mixers |
 
 Rows that are not met are listed with their reasons in `signoff/pending`.
 The NF estimate meets 5.0 dB at tt, ss_cold and ff_cold and in all 8
-mismatch samples at tt (4.520 to 4.588 dB), and misses it at ss_hot
-(5.46 dB). The stretch rows (S11 of -14 dB, NF of 4.0 dB) are not met.
-The three attempts at the ss_hot figure, with the noise breakdown, are
-recorded in `doc/nf_ss_hot/` (NF at ss_hot, attempts 1 to 3). The pending
-list also holds one figure of a check outside CI (the folding check) and
-the two drawn configurations whose limits are copied but which are not
-built yet (mixers and baseband).
+mismatch samples at tt (4.534 to 4.674 dB), and misses it at ss_hot
+(5.501 dB). The drawn mixers cost 0.03 to 0.04 dB of it against their
+schematics with estimated wiring (design notes, Drawn mixers). The stretch
+rows (S11 of -14 dB, NF of 4.0 dB) are not met. The three attempts at the
+ss_hot figure, with the noise breakdown, are recorded in `doc/nf_ss_hot/`
+(NF at ss_hot, attempts 1 to 3). The pending list also holds one figure of
+a check outside CI (the folding check) and the drawn baseband, whose limits
+are copied but which is not built yet.
 
 At a release (`make release`) golnt is expected to end SIGNOFF OPEN on the
 nf row alone. The ss_hot part of that row is out of reach, and the locked
 limits name its three recorded attempts, so the row stands printed as
-unmet with its best figure of 5.46 dB. At 1.14 V and 85 C every share of
-the noise factor that is left is held by another row (CG headroom, the
-16 mW power row, S11 and the tia_cg phase margin), and taking each as far
-as its row allows stops near 5.3 dB. `signoff/lnta_core.toml` has no open
-row. The release run (`make release` on commit 4fcff77, whose circuit is
-that of the table, 2081 s of wall time) ended with these verdicts:
+unmet, now at 5.501 dB. At 1.14 V and 85 C every share of the noise factor
+that is left is held by another row (CG headroom, the 16 mW power row, S11
+and the tia_cg phase margin), and taking each as far as its row allows
+stops near 5.3 dB. `signoff/lnta_core.toml` and `signoff/mixers.toml` have
+no open row. The release run (`make release` on commit 942b3b4, the circuit
+of the table, 467 s of wall time and 49.9 CPU minutes) ended with these
+verdicts:
 
 ```
 signoff/golnt.toml: SIGNOFF OPEN golnt (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 signoff/lnta_core.toml: SIGNOFF PASS lnta_core: 6 passed; not applicable: lef, rebuilt, goals
+signoff/mixers.toml: SIGNOFF PASS mixers: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-Its spec group failed on the nf row alone (5.46 dB at ss_hot), which
+Its spec group failed on the nf row alone (5.501 dB at ss_hot), which
 signoff printed as unmet and recorded as out of reach with the three
-records, and its four planted faults were caught.
+records, and its five planted faults were caught. Its figures are those of
+the CI run to the printed digits.
 
 | Trim, same run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | code chosen (3 is nominal) | 0 | 1 | 0 | 0 |
-| NF estimate at code 3, dB | 4.571 | 5.463 | 4.083 | 4.071 |
-| cancellation offset at code 3 | -10.0% | -22.1% | -12.7% | +2.6% |
-| cancellation offset after trim | -15.1% | -25.0% | -17.4% | -3.9% |
+| NF estimate at code 3, dB | 4.604 | 5.503 | 4.105 | 4.099 |
+| cancellation offset at code 3 | -11.2% | -23.5% | -14.1% | +1.7% |
+| cancellation offset after trim | -16.2% | -26.2% | -18.6% | -4.7% |
 
 The trim picks the lowest NF estimate, which at these corners lies within
 0.03 dB of the NF at code 3, so the chosen code need not bring the offset
