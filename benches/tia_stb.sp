@@ -2,7 +2,6 @@
 
 .include spice/mixer_cg.spice
 .include spice/mixer_cs.spice
-.include spice/ota.spice
 .include spice/tia_cg.spice
 .include spice/tia_cs.spice
 .include spice/sum_network.spice

@@ -2,7 +2,6 @@
 
 .include mixer_cg.spice
 .include mixer_cs.spice
-.include ota.spice
 .include tia_cg.spice
 .include tia_cs.spice
 .include sum_network.spice

@@ -1,5 +1,7 @@
 * golnt CG-path TIA
 
+.include tia_cg_ota.spice
+
 .subckt tia_cg inp inn outp outn range_h vcm ib vdd vss
 Xota inn inp outp outn outp outn vcm ib vdd vss tia_cg_ota
 Xnet inp inn outp outn range_h vdd vss tia_cg_network
@@ -32,9 +34,3 @@ Xinv_n range_l range_h vss vss sg13_lv_nmos w=1u l=0.13u
 Xinv_p range_l range_h vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 .ends tia_cg_network
-
-* OTA SIZES
-* The stability bench instantiates this cell too, with its loops broken.
-.subckt tia_cg_ota inp inn outp outn sense_p sense_n vcm ib vdd vss
-Xota inp inn outp outn sense_p sense_n vcm ib vdd vss ota ntail=64 npair=128 nout=24 cside=60u lzero=2u   ; 1.6 mA tail
-.ends tia_cg_ota

@@ -1,5 +1,7 @@
 * golnt CS-path TIA
 
+.include tia_cs_ota.spice
+
 .subckt tia_cs inp inn outp outn range_h trim0 trim1 trim2 vcm ib vdd vss
 Xota inn inp outp outn outp outn vcm ib vdd vss tia_cs_ota
 Xnet inp inn outp outn range_h trim0 trim1 trim2 vdd vss tia_cs_network
@@ -57,9 +59,3 @@ Xs_l2 low trim2_b l2 vss sg13_lv_nmos w=40u l=0.2u ng=4
 Xr_l2 l2 out vss rppd w=0.5u l=81.05u
 
 .ends tia_cs_feedback
-
-* OTA SIZES
-* The stability bench instantiates this cell too, with its loops broken.
-.subckt tia_cs_ota inp inn outp outn sense_p sense_n vcm ib vdd vss
-Xota inp inn outp outn sense_p sense_n vcm ib vdd vss ota ntail=88 npair=176 nout=24 cside=70u lzero=2u   ; 2.2 mA tail
-.ends tia_cs_ota

@@ -45,7 +45,7 @@ def test_missing_and_garbled_raw_files_fail(tmp_path):
 
 def test_groups_keep_the_ota_core_out_of_the_lnta():
     assert breakdown.group_of("onoise_n.xcore.xcs.xunit3.xmp.nsg13_lv_pmos") == "CS unit PMOS"
-    assert breakdown.group_of("onoise_n.xtia_cs.xota.xota.xcore.xp_in_n.nsg13_lv_pmos") == "tia_cs OTA"
+    assert breakdown.group_of("onoise_n.xtia_cs.xota.xp_in_n.nsg13_lv_pmos") == "tia_cs OTA"
     assert breakdown.group_of("onoise_n.xcore.xbank.xmsw.nsg13_lv_nmos") == "range switch"
     assert breakdown.group_of("onoise_n.xnothere.xm1.nsg13_lv_nmos") == breakdown.OTHER
 

@@ -45,8 +45,8 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 | lnta_cs | `spice/lnta_cs.spice` | four units, NMOS gates from a replica, PMOS gates self-biased from cs_rf |
 | lnta_core | `spice/lnta_core.spice`, `layout/lnta_core.py` | the three blocks above, drawn as one cell; benches simulate its extracted netlist |
 | mixer_cg, mixer_cs | `spice/mixer_cg.spice`, `spice/mixer_cs.spice`, `layout/mixer.py` | coupling cap and two NMOS switches, one fixed cell a path (4 and 32 fingers), each drawn as its own cell |
-| ota | `spice/ota.spice` | two-stage Miller OTA, PMOS pair, resistive-sense CMFB, release of the stuck state |
-| tia_cg, tia_cs | `spice/tia_cg.spice`, `spice/tia_cs.spice` | the OTA sized for each path, R1 or R2, feedback and baseband caps, range-L steps, 3-bit R2 trim |
+| tia_cg_ota, tia_cs_ota | `spice/tia_cg_ota.spice`, `spice/tia_cs_ota.spice`, `layout/ota.py` | two-stage Miller OTA, PMOS pair, resistive-sense CMFB, release of the stuck state, one sizing a path, each drawn as its own cell |
+| tia_cg, tia_cs | `spice/tia_cg.spice`, `spice/tia_cs.spice` | the OTA of each path with R1 or R2, feedback and baseband caps, range-L steps, 3-bit R2 trim |
 | sum_network | `spice/sum_network.spice` | four 2 kohm rppd, CS outputs crossed |
 | bias | `spice/bias.spice` | self-cascode mirrors from iref, a gate-voltage difference across rhigh that makes the CS current rise with temperature, an offset leg for the PMOS CG gate, vcm divider at 3/8 of vdd |
 | golnt | `spice/golnt.spice` | top level, connections only |
