@@ -32,12 +32,12 @@ $(MODEL): model/golnt_bb.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# The drawn core and mixers are rebuilt on every call, because a planted fault patches a script
-# in a copy.
+# The drawn cells are rebuilt on every call, because a planted fault patches a script in a copy.
 layout:
 	@mkdir -p $(dir $(GDS))
 	$(PYTHON) layout/lnta_core.py $(GDS)
 	$(PYTHON) layout/mixer.py
+	$(PYTHON) layout/ota.py
 
 # Netlists that every simulation of a drawn cell reads: Magic's capacitance-only extraction, with the
 # parallel fingers of each device joined into one instance with m (golnt.merge). Joined, they give
