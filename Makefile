@@ -20,7 +20,7 @@ SWEEP_CORNER ?= ss_hot
 SWEEP_JOBS ?= 2
 PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
-DRAWN := lnta_core mixer_cg mixer_cs
+DRAWN := lnta_core mixer_cg mixer_cs tia_cg_ota tia_cs_ota
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
