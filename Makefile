@@ -21,6 +21,8 @@ SWEEP_JOBS ?= 2
 PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
 DRAWN := lnta_core mixer_cg mixer_cs tia_cg_ota tia_cs_ota
+# drawn cells whose signal feeds golnt.feeds knows, for make rc-check
+FED := lnta_core mixer_cg mixer_cs
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -137,11 +139,12 @@ results-table:
 	$(PYTHON) -m golnt.datasheet "$(RUN)" < build/results.md > build/results_table.rst
 	cp build/results_table.rst doc/results_table.rst
 
-# Pictures of the drawn core and mixers for the docs, outside CI.
+# Pictures of the drawn cells for the docs, outside CI.
 picture: layout
 	$(PYTHON) layout/render.py $(GDS) doc/lnta_core.png
 	$(PYTHON) layout/render.py build/gds/mixer_cg.gds doc/mixer_cg.png
 	$(PYTHON) layout/render.py build/gds/mixer_cs.gds doc/mixer_cs.png
+	$(PYTHON) layout/render.py build/gds/tia_cs_ota.gds doc/tia_cs_ota.png
 
 # Outside CI: the shortest bench of each block at the crossings, and power, S11 and NF at the
 # supply-end crossings, two runs at a time. supply-crossings runs the latter alone. Every run goes
@@ -197,13 +200,13 @@ folding: extracted
 two-tone: extracted
 	signoff sim $(CHECKS) two_tone --corner tt --out build/two_tone
 
-# Outside CI: an RC extraction of the drawn core and mixers, the resistance of each feed that carries
+# Outside CI: an RC extraction of the drawn core and mixers (FED), the resistance of each feed that carries
 # uncancelled signal, and the NF estimate on that netlist at RC_CORNERS, two runs at a time.
 # The trim bench exits 1 while the nf rows miss, so its exit code is only listed.
 rc-check: layout $(MODEL)
 	@mkdir -p build/rc_check
-	signoff extract checks/drawn_rc.toml $(DRAWN) --to build/rc_check/magic
-	@for cell in $(DRAWN); do \
+	signoff extract checks/drawn_rc.toml $(FED) --to build/rc_check/magic
+	@for cell in $(FED); do \
 		$(PYTHON) -m golnt.feeds build/rc_check/magic/$$cell.spice && \
 		$(PYTHON) -m golnt.merge build/rc_check/magic/$$cell.spice build/rc_check/$$cell.spice || exit 1; \
 	done

@@ -22,8 +22,10 @@ production trim below.
 
 The LNTA core (CG stage, CS units, bias resistors and coupling bank) is
 drawn by ``layout/lnta_core.py``, and the two mixers by ``layout/mixer.py``.
-Every golnt testbench simulates their extracted netlists. The TIAs, summing
-network and bias mirrors are simulated as schematics.
+Every golnt testbench simulates their extracted netlists. The two TIA OTAs are
+drawn by ``layout/ota.py`` and pass DRC and LVS, but the benches still
+simulate them, the TIA feedback networks, the summing network and the bias
+mirrors as schematics.
 
 .. figure:: lnta_core.png
    :width: 60%
@@ -36,6 +38,14 @@ network and bias mirrors are simulated as schematics.
    Drawn mixer_cs, with the 32 + 32 switch fingers interleaved beside the 8 pF
    coupling cap (``make picture``). mixer_cg is the same plan with 4 + 4 fingers
    and a 3 pF cap.
+
+.. figure:: tia_cs_ota.png
+   :width: 45%
+
+   Drawn tia_cs_ota (``make picture``). The input pair is the top row, the
+   other PMOS devices the middle one, and the NMOS devices and resistors the
+   bottom one, under a channel of one Metal4 track a net.
+   The Miller caps stand at the two ends above, the sense caps between them.
 
 Pins
 ----

@@ -243,8 +243,8 @@ failed is on the pending list `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | draws the LNTA core, then runs every bench once at the typical corner through `signoff sim`, prints its figures and ends with a line naming the rows that miss (`CORNER=ss_hot make` for another corner); it fails only when a bench gives no figure, since `make check` is the gate |
-| `make layout` | draws the LNTA core into `build/gds/lnta_core.gds` with `layout/lnta_core.py`, and the two mixers into `build/gds/mixer_cg.gds` and `build/gds/mixer_cs.gds` with `layout/mixer.py` |
-| `make picture` | renders the drawn core and mixers into `doc/lnta_core.png`, `doc/mixer_cg.png` and `doc/mixer_cs.png` |
+| `make layout` | draws the LNTA core into `build/gds/lnta_core.gds` with `layout/lnta_core.py`, the two mixers into `build/gds/mixer_cg.gds` and `build/gds/mixer_cs.gds` with `layout/mixer.py`, and the two TIA OTAs into `build/gds/tia_cg_ota.gds` and `build/gds/tia_cs_ota.gds` with `layout/ota.py` |
+| `make picture` | renders the drawn core, mixers and CS-path OTA into `doc/lnta_core.png`, `doc/mixer_cg.png`, `doc/mixer_cs.png` and `doc/tia_cs_ota.png` |
 | `make rc-check` | outside CI: an RC extraction of the drawn core and mixers, the resistance of each feed that carries signal, and the NF estimate on them at tt and ss_hot |
 | `make crossings` | outside CI: the shortest bench of each block at the four crossing corners, and conv, s11 and trim at the three supply-end crossings, results in `doc/design_notes.rst` |
 | `make supply-crossings` | outside CI: conv, s11 and trim alone at the supply-end crossings (ss_hot at 1.26 V, tt with bcs and with wcs resistors) |
