@@ -38,13 +38,13 @@ class Ota:
         Even stripes go to common and odd ones to the side of their unit. Side a takes the upper
         band and the top gate bar, side b the lower band and the bottom bar.
         """
-        c = self.canvas
+        canvas = self.canvas
         room = 3.0 if pads else 0.0
-        cell = c.place(kind, dict(w=f"{w:g}u", l=f"{l:g}u", ng=ng), x + room, y)
-        active = c.shapes_of(cell, "activ")[0]
+        cell = canvas.place(kind, dict(w=f"{w:g}u", l=f"{l:g}u", ng=ng), x + room, y)
+        active = canvas.shapes_of(cell, "activ")[0]
         x1, x2, height = x + room + um(active.left), x + room + um(active.right), um(active.height())
-        stripes = [x + room + um(box.center().x) for box in c.shapes_of(cell, "m1")]
-        fingers = [(x + room + um(box.left), x + room + um(box.right)) for box in c.shapes_of(cell, "gatpoly")]
+        stripes = [x + room + um(box.center().x) for box in canvas.shapes_of(cell, "m1")]
+        fingers = [(x + room + um(box.left), x + room + um(box.right)) for box in canvas.shapes_of(cell, "gatpoly")]
         assert len(stripes) == ng + 1 and len(fingers) == ng, (kind, w, ng)
 
         def side(unit):
@@ -57,11 +57,12 @@ class Ota:
         right = max(x2 + room, x + 2 * pins * PITCH + 1.5)
 
         # DIFFUSION BANDS
+        # A finger too narrow for two bands takes its stripes out sideways to pads.
         if pads:
-            c.rect("m1", x + 0.2, y, stripes[0] + 0.08, y + height)
-            c.rect("m1", stripes[1] - 0.08, y, right - 0.2, y + height)
-            c.cuts("m1", x + 0.2, y, x1 - 0.3, y + height)
-            c.cuts("m1", x2 + 0.3, y, right - 0.2, y + height)
+            canvas.rect("m1", x + 0.2, y, stripes[0] + 0.08, y + height)
+            canvas.rect("m1", stripes[1] - 0.08, y, right - 0.2, y + height)
+            canvas.cuts("m1", x + 0.2, y, x1 - 0.3, y + height)
+            canvas.cuts("m1", x2 + 0.3, y, right - 0.2, y + height)
             self.pins.append((stripe_nets[0], y, y + height, x, x1 - 0.3))
             self.pins.append((stripe_nets[1], y, y + height, x2 + 0.3, right))
         else:
@@ -71,9 +72,9 @@ class Ota:
             bands = {net: (y + 0.05 + i * (band + 0.3), y + 0.05 + i * (band + 0.3) + band)
                      for i, net in enumerate(nets)}
             for stripe, net in zip(stripes, stripe_nets):
-                c.cuts("m1", stripe - 0.105, bands[net][0], stripe + 0.105, bands[net][1], side=0.01)
+                canvas.cuts("m1", stripe - 0.105, bands[net][0], stripe + 0.105, bands[net][1], side=0.01)
             for net, (low, high) in bands.items():
-                c.rect("m2", x, low, right, high)
+                canvas.rect("m2", x, low, right, high)
                 self.pins.append((net, low, high, x, right))
 
         # GATE BARS
@@ -89,23 +90,23 @@ class Ota:
             def away(distance):
                 return edge + sign * distance
 
-            c.rect("gatpoly", g1 - 0.1, away(0.40), g2 + 0.1, away(0.85))
+            canvas.rect("gatpoly", g1 - 0.1, away(0.40), g2 + 0.1, away(0.85))
             for (left, right_edge), owner in zip(fingers, finger_bars):
                 if owner == bar or len(gates) == 1:
-                    c.rect("gatpoly", left, away(0.0), right_edge, away(0.40))
+                    canvas.rect("gatpoly", left, away(0.0), right_edge, away(0.40))
             for i in range(count):
-                c.rect("cont", start + i * 0.36, away(0.55), start + i * 0.36 + 0.16, away(0.71))
-            c.rect("m1", start - 0.05, away(0.50), max(start + count * 0.36 - 0.15, start + 0.4), away(0.80))
+                canvas.rect("cont", start + i * 0.36, away(0.55), start + i * 0.36 + 0.16, away(0.71))
+            canvas.rect("m1", start - 0.05, away(0.50), max(start + count * 0.36 - 0.15, start + 0.4), away(0.80))
             for i in range(0, count, 3):
                 centre = start + i * 0.36 + 0.08
-                c.cuts("m1", centre - 0.145, away(0.50), centre + 0.145, away(0.80))
-            c.rect("m2", x, away(0.50), right, away(1.50))
+                canvas.cuts("m1", centre - 0.145, away(0.50), centre + 0.145, away(0.80))
+            canvas.rect("m2", x, away(0.50), right, away(1.50))
             self.pins.append((gates[bar == "b"], min(away(0.5), away(1.5)), max(away(0.5), away(1.5)), x, right))
         return right, height
 
     def block(self, kind, bulk, devices, x, y):
         """Devices side by side behind one tie, in one well for PMOS."""
-        c = self.canvas
+        canvas = self.canvas
         tie = x + 5.5
         start = cursor = tie + 2.2
         heights = []
@@ -120,32 +121,32 @@ class Ota:
         # A tie beside the first device and a strip over the gate bars, joined on Metal1, keep every
         # diffusion within 20 um of a tie (LU.a, LU.b).
         tap = "ntap1" if kind == "pmos" else "ptap1"
-        c.place(tap, dict(w="1u", l=f"{tall:g}u"), tie, y)
-        c.place(tap, dict(w=f"{end - tie:g}u", l="1u"), tie, y + tall + 2.0)
-        c.rect("m1", tie + 0.08, y + tall - 0.5, tie + 0.92, y + tall + 2.5)
+        canvas.place(tap, dict(w="1u", l=f"{tall:g}u"), tie, y)
+        canvas.place(tap, dict(w=f"{end - tie:g}u", l="1u"), tie, y + tall + 2.0)
+        canvas.rect("m1", tie + 0.08, y + tall - 0.5, tie + 0.92, y + tall + 2.5)
         middle = y + tall / 2
-        c.cuts("m1", tie + 0.08, middle - 0.4, tie + 0.92, middle + 0.4)
-        c.rect("m2", x, middle - 0.4, tie + 0.92, middle + 0.4)
+        canvas.cuts("m1", tie + 0.08, middle - 0.4, tie + 0.92, middle + 0.4)
+        canvas.rect("m2", x, middle - 0.4, tie + 0.92, middle + 0.4)
         self.pins.append((bulk, middle - 0.4, middle + 0.4, x, tie + 0.5))
         if kind == "pmos":
-            c.rect("nwell", tie - 0.4, y - 0.4, end + 0.4, y + tall + 3.4)
+            canvas.rect("nwell", tie - 0.4, y - 0.4, end + 0.4, y + tall + 3.4)
         assert start > tie
         return end, tall + 3.0
 
     def resistors(self, parts, x, y):
         """Horizontal rppd bars stacked one above the other, heads out on Metal2 to each side."""
-        c = self.canvas
+        canvas = self.canvas
         room = len(parts) * PITCH + 1.5
         body = x + room + 0.5
         length = max(part[1] for part in parts)
         far = body + length + 0.5 + room
         step = y
         for w, l, left_net, right_net in parts:
-            c.place("rppd", dict(w=f"{w:g}u", l=f"{l:g}u", b=0), body + l, step, rotation=1)
+            canvas.place("rppd", dict(w=f"{w:g}u", l=f"{l:g}u", b=0), body + l, step, rotation=1)
             heads = ((body - 0.43, body - 0.13, left_net, x), (body + l + 0.13, body + l + 0.43, right_net, far))
             for head_left, head_right, net, end in heads:
-                c.cuts("m1", head_left, step + 0.02, head_right, step + w - 0.02)
-                c.rect("m2", min(end, head_left), step + 0.02, max(end, head_right), step + w - 0.02)
+                canvas.cuts("m1", head_left, step + 0.02, head_right, step + w - 0.02)
+                canvas.rect("m2", min(end, head_left), step + 0.02, max(end, head_right), step + w - 0.02)
                 low, high = min(end, head_left), max(end, head_right)
                 self.pins.append((net, step + 0.02, step + w - 0.02, low, high))
             step += w + 1.0  # SalBlock of neighbours 0.42 um apart
@@ -154,22 +155,22 @@ class Ota:
     def cap(self, w, top_net, bottom_net, x, y, mirror):
         """A MIM with its bottom plate dropped on Metal5 and its top plate taken up to TopMetal2 and
         down beside the cap, because TopMetal1 may not cross the MIM edge."""
-        c = self.canvas
-        c.place("cmim", dict(w=f"{w:g}u", l=f"{w:g}u"), x, y)
+        canvas = self.canvas
+        canvas.place("cmim", dict(w=f"{w:g}u", l=f"{w:g}u"), x, y)
         bottom = (x + w - 3.0, x + w - 1.0) if mirror else (x + 1.0, x + 3.0)
         plate = (x + 0.55, x + 5.5) if mirror else (x + w - 5.5, x + w - 0.55)
         self.drops.append((bottom_net, *bottom, y))
-        c.cuts("tm1", plate[0], y + 0.55, plate[1], y + min(w, 20) - 0.55)
-        c.rect("tm2", plate[0], y - 7.0, plate[1], y + min(w, 20) - 0.55)
-        c.cuts("m5", plate[0], y - 7.0, plate[1], y - 3.0)
-        c.cuts("tm1", plate[0], y - 7.0, plate[1], y - 3.0)
+        canvas.cuts("tm1", plate[0], y + 0.55, plate[1], y + min(w, 20) - 0.55)
+        canvas.rect("tm2", plate[0], y - 7.0, plate[1], y + min(w, 20) - 0.55)
+        canvas.cuts("m5", plate[0], y - 7.0, plate[1], y - 3.0)
+        canvas.cuts("tm1", plate[0], y - 7.0, plate[1], y - 3.0)
         self.drops.append((top_net, plate[0] + 1.5, plate[1] - 1.5, y - 3.0))
 
     # ROUTING
 
     def route(self, bottom):
         """Give every pin a riser on a free grid place, narrow pins first, then wide pins a few more."""
-        c = self.canvas
+        canvas = self.canvas
         taken = set()
         risers = []
 
@@ -200,20 +201,20 @@ class Ota:
             y = track[net]
             middle = (low + high) / 2
             reach = min(high - low, 1.0) / 2
-            c.cuts("m2", x - 0.2, middle - reach, x + 0.2, middle + reach)
-            c.rect("m3", x - 0.2, middle - reach, x + 0.2, y + 0.25)
-            c.cuts("m3", x - 0.2, y - 0.25, x + 0.2, y + 0.25)
+            canvas.cuts("m2", x - 0.2, middle - reach, x + 0.2, middle + reach)
+            canvas.rect("m3", x - 0.2, middle - reach, x + 0.2, y + 0.25)
+            canvas.cuts("m3", x - 0.2, y - 0.25, x + 0.2, y + 0.25)
             spans[net] += [x - 0.2, x + 0.2]
         for net, left, right, top in self.drops:
             y = track[net]
-            c.rect("m5", left, y - 0.25, right, top)
-            c.cuts("m4", left, y - 0.25, right, y + 0.25)
+            canvas.rect("m5", left, y - 0.25, right, top)
+            canvas.cuts("m4", left, y - 0.25, right, y + 0.25)
             spans[net] += [left, right]
         for net in nets:
             y = track[net]
-            c.rect("m4", min(spans[net]) - 0.3, y - 0.25, max(spans[net]) + 0.3, y + 0.25)
+            canvas.rect("m4", min(spans[net]) - 0.3, y - 0.25, max(spans[net]) + 0.3, y + 0.25)
             if net in PORTS:
-                c.label("m4", net, min(spans[net]), y)
+                canvas.label("m4", net, min(spans[net]), y)
         return bottom + len(nets) * PITCH
 
 
@@ -232,7 +233,7 @@ def draw(name, size):
         (0.5, 4, 1, "vss", ("stuck_b",), ("cm",), True),
     ], 0, y)
     tallest = height
-    # zero resistors side by side, one above the other at one length
+    # zero resistors stacked, one a side, at one size
     x, height = ota.resistors([(2, size["lzero"], "x1p", "zp"), (2, size["lzero"], "x1n", "zn")], x + BLOCK_GAP, y)
     tallest = max(tallest, height)
     # CMFB degeneration, a matched pair
@@ -259,11 +260,15 @@ def draw(name, size):
     ], 0, y)
     tallest = height
     x, height = ota.block("pmos", "csense", [(40, 0.2, 4, "csense", ("ncm",), ("cm",))], x + BLOCK_GAP, y)
+    tallest = max(tallest, height)
     x, height = ota.block("pmos", "cref", [(40, 0.2, 4, "cref", ("nref",), ("vcm",))], x + BLOCK_GAP, y)
+    tallest = max(tallest, height)
+    # release pull-downs a, b, b, a and the detector PMOS
     x, height = ota.block("pmos", "vdd", [
         (80, 0.13, 16, "vss", ("inp", "inn"), ("stuck_b",)),
         (2, 0.13, 1, "vdd", ("stuck_b",), ("cm",)),
     ], x + BLOCK_GAP, y)
+    tallest = max(tallest, height)
     width = max(width, x)
 
     # INPUT PAIR
