@@ -39,7 +39,7 @@ Rlo_n lo_n_src lo_n 25
 Xmix_cg cg_rf cg_sw lo_p lo_n cg_ip cg_in 0 mixer_cg
 Xmix_cs cs_rf cs_sw lo_p lo_n cs_ip cs_in 0 mixer_cs
 
-* TIAS, BROKEN AT THE OTA CORE OUTPUTS
+* TIAS, BROKEN AT THE OTA OUTPUTS
 Xota_cg cg_in cg_ip cgx_p cgx_n cg_op cg_on vcm ib_tcg vdd 0 tia_cg_ota
 Xnet_cg cg_ip cg_in cg_op cg_on range_h vdd 0 tia_cg_network
 Vcg_p cg_op cgx_p dc 0 ac 0
