@@ -67,9 +67,12 @@ class Ota:
             self.pins.append((stripe_nets[1], y, y + height, x2 + 0.3, right))
         else:
             nets = [sides[1], common, sides[0]] if len(sides) == 2 else [common, sides[0]]
-            band = (height - 0.1 - 0.3 * (len(nets) - 1)) / len(nets)
+            # Bands stay 0.8 um wide at most, because their overlap with the other nets' stripes
+            # and with each other loads the pair's drains.
+            share = (height - 0.1) / len(nets)
+            band = min(share - 0.3, 0.8)
             assert band >= 0.29, (kind, w, ng)
-            bands = {net: (y + 0.05 + i * (band + 0.3), y + 0.05 + i * (band + 0.3) + band)
+            bands = {net: (y + 0.05 + (i + 0.5) * share - band / 2, y + 0.05 + (i + 0.5) * share + band / 2)
                      for i, net in enumerate(nets)}
             for stripe, net in zip(stripes, stripe_nets):
                 canvas.cuts("m1", stripe - 0.105, bands[net][0], stripe + 0.105, bands[net][1], side=0.01)
