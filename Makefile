@@ -138,11 +138,12 @@ results-table:
 	$(PYTHON) -m golnt.datasheet "$(RUN)" < build/results.md > build/results_table.rst
 	cp build/results_table.rst doc/results_table.rst
 
-# Pictures of the drawn core and mixers for the docs, outside CI.
+# Pictures of the drawn core, mixers and summing network for the docs, outside CI.
 picture: layout
 	$(PYTHON) layout/render.py $(GDS) doc/lnta_core.png
 	$(PYTHON) layout/render.py build/gds/mixer_cg.gds doc/mixer_cg.png
 	$(PYTHON) layout/render.py build/gds/mixer_cs.gds doc/mixer_cs.png
+	$(PYTHON) layout/render.py build/gds/sum_network.gds doc/sum_network.png
 
 # Outside CI: the shortest bench of each block at the crossings, and power, S11 and NF at the
 # supply-end crossings, two runs at a time. supply-crossings runs the latter alone. Every run goes
