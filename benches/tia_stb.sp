@@ -3,7 +3,9 @@
 .include spice/mixer_cg.spice
 .include spice/mixer_cs.spice
 .include spice/ota.spice
+.include spice/tia_cg_network.spice
 .include spice/tia_cg.spice
+.include spice/tia_cs_network.spice
 .include spice/tia_cs.spice
 .include spice/sum_network.spice
 .include spice/bias.spice

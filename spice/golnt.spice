@@ -3,7 +3,9 @@
 .include mixer_cg.spice
 .include mixer_cs.spice
 .include ota.spice
+.include tia_cg_network.spice
 .include tia_cg.spice
+.include tia_cs_network.spice
 .include tia_cs.spice
 .include sum_network.spice
 .include bias.spice

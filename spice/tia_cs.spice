@@ -1,7 +1,5 @@
 * golnt CS-path TIA
 
-.include tia_cs_network.spice
-
 .subckt tia_cs inp inn outp outn range_h trim0 trim1 trim2 vcm ib vdd vss
 Xota inn inp outp outn outp outn vcm ib vdd vss tia_cs_ota
 Xnet inp inn outp outn range_h trim0 trim1 trim2 vdd vss tia_cs_network
