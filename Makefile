@@ -20,7 +20,7 @@ SWEEP_CORNER ?= ss_hot
 SWEEP_JOBS ?= 2
 PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
-DRAWN := lnta_core mixer_cg mixer_cs sum_network
+DRAWN := lnta_core mixer_cg mixer_cs tia_cg_network sum_network
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -38,6 +38,7 @@ layout:
 	@mkdir -p $(dir $(GDS))
 	$(PYTHON) layout/lnta_core.py $(GDS)
 	$(PYTHON) layout/mixer.py
+	$(PYTHON) layout/network.py
 	$(PYTHON) layout/sum_network.py
 
 # Netlists that every simulation of a drawn cell reads: Magic's capacitance-only extraction, with the
