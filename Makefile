@@ -20,7 +20,8 @@ SWEEP_CORNER ?= ss_hot
 SWEEP_JOBS ?= 2
 PYTHON ?= python3
 GDS := build/gds/lnta_core.gds
-DRAWN := lnta_core mixer_cg mixer_cs tia_cg_network sum_network
+DRAWN := lnta_core mixer_cg mixer_cs tia_cg_network tia_cs_network sum_network
+RC_DRAWN := lnta_core mixer_cg mixer_cs  # the cells whose feeds golnt.feeds lists
 MODEL := build/model/golnt_bb.osdi
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -32,7 +33,7 @@ $(MODEL): model/golnt_bb.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# The drawn core and mixers are rebuilt on every call, because a planted fault patches a script
+# The drawn cells are rebuilt on every call, because a planted fault patches a script
 # in a copy.
 layout:
 	@mkdir -p $(dir $(GDS))
@@ -205,8 +206,8 @@ two-tone: extracted
 # The trim bench exits 1 while the nf rows miss, so its exit code is only listed.
 rc-check: layout $(MODEL)
 	@mkdir -p build/rc_check
-	signoff extract checks/drawn_rc.toml $(DRAWN) --to build/rc_check/magic
-	@for cell in $(DRAWN); do \
+	signoff extract checks/drawn_rc.toml $(RC_DRAWN) --to build/rc_check/magic
+	@for cell in $(RC_DRAWN); do \
 		$(PYTHON) -m golnt.feeds build/rc_check/magic/$$cell.spice && \
 		$(PYTHON) -m golnt.merge build/rc_check/magic/$$cell.spice build/rc_check/$$cell.spice || exit 1; \
 	done

@@ -46,8 +46,9 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 | lnta_core | `spice/lnta_core.spice`, `layout/lnta_core.py` | the three blocks above, drawn as one cell; benches simulate its extracted netlist |
 | mixer_cg, mixer_cs | `spice/mixer_cg.spice`, `spice/mixer_cs.spice`, `layout/mixer.py` | coupling cap and two NMOS switches, one fixed cell a path (4 and 32 fingers), each drawn as its own cell |
 | ota | `spice/ota.spice` | two-stage Miller OTA, PMOS pair, resistive-sense CMFB, release of the stuck state |
-| tia_cg, tia_cs | `spice/tia_cg.spice`, `spice/tia_cs.spice` | the OTA sized for each path, R1 or R2, feedback and baseband caps, range-L steps, 3-bit R2 trim |
-| sum_network | `spice/sum_network.spice` | four 2 kohm rppd, CS outputs crossed |
+| tia_cg, tia_cs | `spice/tia_cg.spice`, `spice/tia_cs.spice` | the OTA sized for each path with its feedback network |
+| tia_cg_network, tia_cs_network | `spice/tia_cg_network.spice`, `spice/tia_cs_network.spice`, `layout/network.py` | R1 or R2 as rppd units, feedback and baseband caps, range-L steps, 3-bit R2 trim, each drawn as its own cell |
+| sum_network | `spice/sum_network.spice`, `layout/sum_network.py` | four 2 kohm resistors of two rppd units each in common centroid, CS outputs crossed |
 | bias | `spice/bias.spice` | self-cascode mirrors from iref, a gate-voltage difference across rhigh that makes the CS current rise with temperature, an offset leg for the PMOS CG gate, vcm divider at 3/8 of vdd |
 | golnt | `spice/golnt.spice` | top level, connections only |
 
@@ -244,7 +245,7 @@ failed is on the pending list `signoff/pending`.
 |---|---|
 | `make` | draws the LNTA core, then runs every bench once at the typical corner through `signoff sim`, prints its figures and ends with a line naming the rows that miss (`CORNER=ss_hot make` for another corner); it fails only when a bench gives no figure, since `make check` is the gate |
 | `make layout` | draws the LNTA core into `build/gds/lnta_core.gds` with `layout/lnta_core.py`, and the two mixers into `build/gds/mixer_cg.gds` and `build/gds/mixer_cs.gds` with `layout/mixer.py` |
-| `make picture` | renders the drawn core and mixers into `doc/lnta_core.png`, `doc/mixer_cg.png` and `doc/mixer_cs.png` |
+| `make picture` | renders the drawn core, mixers and summing network into `doc/lnta_core.png`, `doc/mixer_cg.png`, `doc/mixer_cs.png` and `doc/sum_network.png` |
 | `make rc-check` | outside CI: an RC extraction of the drawn core and mixers, the resistance of each feed that carries signal, and the NF estimate on them at tt and ss_hot |
 | `make crossings` | outside CI: the shortest bench of each block at the four crossing corners, and conv, s11 and trim at the three supply-end crossings, results in `doc/design_notes.rst` |
 | `make supply-crossings` | outside CI: conv, s11 and trim alone at the supply-end crossings (ss_hot at 1.26 V, tt with bcs and with wcs resistors) |
