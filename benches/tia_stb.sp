@@ -2,7 +2,11 @@
 
 .include spice/mixer_cg.spice
 .include spice/mixer_cs.spice
+.include spice/tia_cg_ota.spice
+.include spice/tia_cs_ota.spice
+.include spice/tia_cg_network.spice
 .include spice/tia_cg.spice
+.include spice/tia_cs_network.spice
 .include spice/tia_cs.spice
 .include spice/sum_network.spice
 .include spice/bias.spice

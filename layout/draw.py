@@ -30,10 +30,19 @@ technology.load(os.path.join(KIT, "tech", "sg13g2.lyt"))
 db.Technology.register_technology(technology)
 
 
-class Canvas:
-    """One top cell and the drawing calls that put shapes into it."""
+def grid(value):
+    return int(round(value * 200)) * 5
+
+
+def um(value):
+    return value / 1000
+
+
+class Drawing:
+    """One top cell drawn in um, with the kit's PCells placed into it."""
 
     def __init__(self, name):
+        self.name = name
         self.layout = db.Layout()
         self.layout.technology_name = technology.name
         self.layout.dbu = 0.001
@@ -42,6 +51,7 @@ class Canvas:
     def rect(self, layer, x1, y1, x2, y2):
         box = db.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
         self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
+        return box
 
     def label(self, layer, text, x, y):
         self.top.shapes(self.layout.layer(LAYERS[layer][0], 25)).insert(db.Text(text, db.Trans(grid(x), grid(y))))
@@ -87,13 +97,11 @@ class Canvas:
         region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
         return sorted((box.bbox() for box in region.merged().each()), key=lambda box: (box.left, box.bottom))
 
-    def write(self, path):
-        self.layout.write(path)
+    def resistor(self, w, l, x, y):
+        """An upright rppd unit. Returns its lower and upper Metal1 heads."""
+        self.place("rppd", dict(w=f"{w}u", l=f"{l}u", b=0), x, y)
+        return (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13), (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
 
-
-def grid(value):
-    return int(round(value * 200)) * 5
-
-
-def um(value):
-    return value / 1000
+    def write(self, folder):
+        os.makedirs(folder, exist_ok=True)
+        self.layout.write(os.path.join(folder, f"{self.name}.gds"))

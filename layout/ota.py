@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Canvas, um  # noqa: E402
+from draw import Drawing, um  # noqa: E402
 
 # CELL SIZES
 # The sizes of the two OTA netlists, in fingers and um.
@@ -25,7 +25,7 @@ class Ota:
     """
 
     def __init__(self, name):
-        self.canvas = Canvas(name)
+        self.canvas = Drawing(name)
         self.pins = []  # net, y1, y2, x1, x2 of Metal2 that a riser may land on
         self.drops = []  # net, x1, x2, top of a Metal5 drop from a cap
 
@@ -303,4 +303,4 @@ def draw(name, size):
 folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
 os.makedirs(folder, exist_ok=True)
 for name, size in CELLS.items():
-    draw(name, size).canvas.write(os.path.join(folder, f"{name}.gds"))
+    draw(name, size).canvas.write(folder)
