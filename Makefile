@@ -1,6 +1,7 @@
 CONFIG := signoff/golnt.toml
 CORE_CONFIG := signoff/lnta_core.toml
 MIXER_CONFIG := signoff/mixers.toml
+BASEBAND_CONFIG := signoff/baseband.toml
 CHECKS := checks/golnt_checks.toml
 CORNER ?= tt
 BENCHES := s11 conv trim tia_stb startup core_op model agreement
@@ -74,7 +75,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# The three configurations run one after the other, CHECK_JOBS simulations at a time. CPU time per
+# The four configurations run one after the other, CHECK_JOBS simulations at a time. CPU time per
 # run grows with the number of runs at once on this machine (conv at tt: 168 s alone, 186 s with
 # four at once, about 280 s with eight), so CI keeps four to hold its CPU minutes near what a
 # 2-core machine spends. The pending list is printed whatever the verdicts, and the verdicts
@@ -86,6 +87,7 @@ check: test extracted $(MODEL)
 	signoff run $(CONFIG) -j $(CHECK_JOBS) || status=1; \
 	signoff run $(CORE_CONFIG) -j $(CHECK_JOBS) || status=1; \
 	signoff run $(MIXER_CONFIG) -j $(CHECK_JOBS) || status=1; \
+	signoff run $(BASEBAND_CONFIG) -j $(CHECK_JOBS) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # Release run, outside CI and not part of make check: every configuration in signoff/ with
@@ -202,14 +204,15 @@ folding: extracted
 two-tone: extracted
 	signoff sim $(CHECKS) two_tone --corner tt --out build/two_tone
 
-# Outside CI: an RC extraction of the drawn core and mixers (RC_DRAWN), the resistance of each feed that carries
-# uncancelled signal, and the NF estimate on that netlist at RC_CORNERS, two runs at a time.
+# Outside CI: an RC extraction of every drawn cell, the resistance of each feed that carries
+# uncancelled signal in the cells that golnt.feeds lists (RC_DRAWN), and the NF estimate and
+# cancellation offset on that netlist at RC_CORNERS, two runs at a time.
 # The trim bench exits 1 while the nf rows miss, so its exit code is only listed.
 rc-check: layout $(MODEL)
 	@mkdir -p build/rc_check
-	signoff extract checks/drawn_rc.toml $(RC_DRAWN) --to build/rc_check/magic
-	@for cell in $(RC_DRAWN); do \
-		$(PYTHON) -m golnt.feeds build/rc_check/magic/$$cell.spice && \
+	signoff extract checks/drawn_rc.toml $(DRAWN) --to build/rc_check/magic
+	@for cell in $(RC_DRAWN); do $(PYTHON) -m golnt.feeds build/rc_check/magic/$$cell.spice || exit 1; done
+	@for cell in $(DRAWN); do \
 		$(PYTHON) -m golnt.merge build/rc_check/magic/$$cell.spice build/rc_check/$$cell.spice || exit 1; \
 	done
 	@for corner in $(RC_CORNERS); do echo $$corner; done | \

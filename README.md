@@ -11,12 +11,14 @@ drain while the CS stage inverts, so the difference cancels it and adds the
 two signal paths.
 
 ```
-              +---------------- lnta_core -----------------+
- 50 ohm       |  lnta_cg (Mn, Mp, Rbn, Rbp) ---------------|-- cg_rf -- mixer -- tia_cg (R1) --+
- rf_in -------|                                            |            lo_p/lo_n              +-- sum_network -- bb_p/bb_n
-              |  coupling_bank -- lnta_cs (4 x lnta_cs_unit)|-- cs_rf -- mixer -- tia_cs (R2) --+    (1 pF, 10 kohm)
-              +--------------------------------------------+            lo_p/lo_n   trim[2:0]
- iref -- bias (mirrors) -- CG and CS gate replicas, OTA bias, vcm         range_h -- coupling_bank, tia_cg, tia_cs
+              +---------------- lnta_core* ----------------+
+ 50 ohm       |  lnta_cg (Mn, Mp, Rbn, Rbp) ---------------|-- cg_rf -- mixer_cg* -- tia_cg (tia_cg_ota*, tia_cg_network*) --+
+ rf_in -------|                                            |            lo_p/lo_n                                           +-- sum_network* -- bb_p/bb_n
+              |  coupling_bank -- lnta_cs (4 x lnta_cs_unit)|-- cs_rf -- mixer_cs* -- tia_cs (tia_cs_ota*, tia_cs_network*) --+    (1 pF, 10 kohm)
+              +--------------------------------------------+            lo_p/lo_n                            trim[2:0]
+ iref -- bias (mirrors) -- CG and CS gate replicas, OTA bias, vcm         range_h -- coupling_bank, tia_cg_network, tia_cs_network
+
+ * drawn cell: every golnt bench simulates its extracted netlist
 ```
 
 The range bit and the trim code are static pins that drive switch gates
