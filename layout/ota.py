@@ -8,7 +8,7 @@ from draw import Drawing, um  # noqa: E402
 # The sizes of the two OTA netlists, in fingers and um.
 CELLS = {
     "tia_cg_ota": dict(ntail=64, npair=128, nout=24, cside=60, lzero=2),
-    "tia_cs_ota": dict(ntail=88, npair=176, nout=24, cside=70, lzero=2),
+    "tia_cs_ota": dict(ntail=88, npair=176, nout=24, cside=70, lzero=3),
 }
 PORTS = ["inp", "inn", "outp", "outn", "sense_p", "sense_n", "vcm", "ib", "vdd", "vss"]
 PITCH = 1.0  # riser grid on Metal3

@@ -28,8 +28,8 @@ Xn_out_p outp x1p vss vss sg13_lv_nmos w=48u l=0.2u ng=12        ; Vgs near 0.49
 Xn_out_n outn x1n vss vss sg13_lv_nmos w=48u l=0.2u ng=12
 
 * MILLER COMPENSATION
-Xrz_p x1p zp vss rppd w=2u l=2u                     ; near 300 ohm, about 2/gm2
-Xrz_n x1n zn vss rppd w=2u l=2u
+Xrz_p x1p zp vss rppd w=2u l=3u                     ; near 450 ohm, puts the zero in the left half plane against the drawn pair drain capacitance
+Xrz_n x1n zn vss rppd w=2u l=3u
 Xcc_p zp outp cap_cmim w=70u l=70u
 Xcc_n zn outn cap_cmim w=70u l=70u
 
