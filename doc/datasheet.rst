@@ -22,10 +22,12 @@ production trim below.
 
 The LNTA core (CG stage, CS units, bias resistors and coupling bank) is
 drawn by ``layout/lnta_core.py``, and the two mixers by ``layout/mixer.py``.
-Every golnt testbench simulates their extracted netlists. The two TIA OTAs are
-drawn by ``layout/ota.py`` and pass DRC and LVS, but the benches still
-simulate them, the TIA feedback networks, the summing network and the bias
-mirrors as schematics.
+Every golnt testbench simulates their extracted netlists. The two TIA OTAs
+(``layout/ota.py``), the two TIA feedback networks (``layout/network.py``)
+and the summing network (``layout/sum_network.py``) are drawn too, and the
+stability bench judges both phase-margin rows on their extracted netlists
+(``signoff/baseband.toml``). The other golnt benches still simulate the
+baseband and the bias mirrors as schematics.
 
 .. figure:: lnta_core.png
    :width: 60%

@@ -18,7 +18,7 @@ two signal paths.
               +--------------------------------------------+            lo_p/lo_n                            trim[2:0]
  iref -- bias (mirrors) -- CG and CS gate replicas, OTA bias, vcm         range_h -- coupling_bank, tia_cg_network, tia_cs_network
 
- * drawn cell: every golnt bench simulates its extracted netlist
+ * drawn cell: signoff/golnt.toml simulates the extracted core and mixers, signoff/baseband.toml the extracted baseband
 ```
 
 The range bit and the trim code are static pins that drive switch gates
