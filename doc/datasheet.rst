@@ -173,15 +173,15 @@ NF estimates (see Noise figure).
 Supply power counts the vdd pin alone, without the reference current and
 the LO drive. It is judged at tt, and conv prints it at the other corners
 as well: 14.98 mW at ss_hot, 13.34 mW at ss_cold and 17.30 mW at ff_cold
-(conv, whole CI run of commit 942b3b4). Range L conversion gain is 21.12,
-19.69, 21.56 and 20.97 dB at tt, ss_hot, ss_cold and ff_cold (conv, the
+(conv, whole CI run of commit ad62a3c). Range L conversion gain is 20.96,
+19.59, 21.44 and 20.90 dB at tt, ss_hot, ss_cold and ff_cold (conv, the
 same run).
 
 S11 is worst in range H with the 2 GHz LO at every corner. The s11 bench
 takes it from the pin phasors of a tone 10 MHz above a running LO, and
 from an .ac sweep with the LO held, and prints the worse of the two.
 
-.. list-table:: S11 with the LO running (dB), s11 bench, make release on commit 942b3b4 (the figures of its whole CI run)
+.. list-table:: S11 with the LO running (dB), s11 bench, whole CI run of commit ad62a3c
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -193,33 +193,33 @@ from an .ac sweep with the LO held, and prints the worse of the two.
      - L, 1 GHz
      - L, 2 GHz
    * - tt
-     - -14.81
+     - -14.80
      - -14.18
-     - -10.64
+     - -10.65
      - -15.78
      - -16.99
      - -14.73
    * - ss_hot
-     - -15.21
+     - -15.20
      - -14.14
-     - -10.41
+     - -10.42
      - -16.20
-     - -16.88
-     - -14.30
+     - -16.87
+     - -14.31
    * - ss_cold
-     - -15.26
+     - -15.25
      - -14.30
-     - -10.57
-     - -16.30
+     - -10.59
+     - -16.29
      - -17.16
      - -14.57
    * - ff_cold
      - -14.25
-     - -14.02
+     - -14.00
      - -10.87
-     - -15.41
+     - -15.42
      - -17.02
-     - -15.19
+     - -15.18
 
 Production trim
 ---------------
@@ -233,7 +233,7 @@ exact cancellation, and a positive offset means the CS path is too
 strong. ``make trim-record`` runs the bench at the four corners and on the
 eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``. The record in the repository was made on commit ad46b6f, with the schematic mixers and their wire estimates, so its figures lie 0.01 to 0.05 dB below those of the CI run above.
 
-.. list-table:: Trim by corner, trim bench, extracted core and mixers, whole CI run of commit 942b3b4
+.. list-table:: Trim by corner, trim bench, extracted core and mixers, whole CI run of commit ad62a3c
    :header-rows: 1
    :widths: 16 10 18 18 19 19
 
@@ -245,33 +245,33 @@ eight fixed-seed mismatch samples at tt, and writes ``doc/trim_record.csv``. The
      - Offset after trim (%)
    * - tt
      - 0
-     - 4.604
-     - 4.59
-     - -11.2
-     - -16.2
+     - 4.596
+     - 4.585
+     - -12.8
+     - -17.6
    * - ss_hot
-     - 1
-     - 5.503
-     - 5.501
-     - -23.5
-     - -26.2
+     - 2
+     - 5.497
+     - 5.497
+     - -25.2
+     - -26.6
    * - ss_cold
      - 0
-     - 4.105
-     - 4.093
-     - -14.1
-     - -18.6
+     - 4.099
+     - 4.089
+     - -15.5
+     - -19.9
    * - ff_cold
      - 0
-     - 4.099
-     - 4.073
-     - +1.7
-     - -4.7
+     - 4.081
+     - 4.058
+     - -1.2
+     - -7.3
 
-The eight mismatch samples at tt give estimates of 4.534 to 4.674 dB
-after trim (the same run). The trim buys at most 0.026 dB (ff_cold), because the estimate is flat within a few hundredths
+The eight mismatch samples at tt give estimates of 4.529 to 4.669 dB
+after trim (the same run). The trim buys at most 0.023 dB (ff_cold), because the estimate is flat within a few hundredths
 of a dB over 10% of offset. The search therefore does not steer the offset
-to zero, and the offset spread between corners (-23.5% to +1.7% at code 3)
+to zero, and the offset spread between corners (-25.2% to -1.2% at code 3)
 is wider than the code range.
 
 Noise figure
@@ -289,11 +289,11 @@ noise folded through the mixer-node capacitance is the node's
 charge-sampling noise. The mixer-input shunts of the baseband part are
 noiseless loads.
 
-The nf row (5.0 dB or less after trim) is met at tt (4.590 dB), ss_cold
-(4.093 dB) and ff_cold (4.073 dB), and the eight mismatch samples at tt
-read 4.534 to 4.674 dB. It is not met at ss_hot, where the estimate is
-5.501 dB. The estimate is worst with the 2 GHz LO at every corner (trim,
-whole CI run of commit 942b3b4). The breakdown below is from the schematic
+The nf row (5.0 dB or less after trim) is met at tt (4.585 dB), ss_cold
+(4.089 dB) and ff_cold (4.058 dB), and the eight mismatch samples at tt
+read 4.529 to 4.669 dB. It is not met at ss_hot, where the estimate is
+5.497 dB. The estimate is worst with the 2 GHz LO at every corner (trim,
+whole CI run of commit ad62a3c). The breakdown below is from the schematic
 core of commit 476417e, before the CS bias was taken off the supply, at
 ss_hot, a 2 GHz LO and the trimmed code 1 (``make breakdown``), where the
 estimate is 5.235 dB, F = 3.34. The drawn core adds about 0.2
@@ -323,7 +323,7 @@ of F.
      - 0.17
 
 The row needs F = 3.16 at ss_hot, against 3.55 on the extracted core and
-mixers (5.501 dB), so 0.39 of F has to go. Three recorded attempts took the estimate at ss_hot
+mixers (5.497 dB), so 0.39 of F has to go. Three recorded attempts took the estimate at ss_hot
 from 6.465 dB (first LNTA pass) through 5.786 dB (second sizing pass) to
 5.472 dB (merged pass), counting the switch noise once on the way (0.33 dB
 at ss_hot on its own). What is left is held by the other rows: Rbn and Rbp

@@ -899,6 +899,47 @@ about 0.03 dB.
    RC, RC                      4.772  5.700      0 / 3
    ==========================  =====  =========  ==================
 
+Drawn baseband
+--------------
+
+The baseband is five leaf cells that meet at the OTA output pins, where
+the stability bench breaks each loop: ``tia_cg_ota`` and ``tia_cs_ota``
+(``layout/ota.py``), ``tia_cg_network`` and ``tia_cs_network``
+(``layout/network.py``) and ``sum_network`` (``layout/sum_network.py``).
+Every cell passes DRC and LVS through ``signoff/baseband.toml``, which also
+judges both phase-margin rows on the extracted baseband with the drawn core
+and mixers.
+
+.. table:: Drawn baseband cells (signoff run signoff/baseband.toml, drc and lvs)
+
+   ==============  ===========  ==========================================
+   Cell            Area (um2)   Matching
+   ==============  ===========  ==========================================
+   tia_cg_ota      30444        pair a b b a with end dummies, loads and
+                                output devices interleaved alike
+   tia_cs_ota      37849        as tia_cg_ota
+   tia_cg_network  54962        R1 units of one width, p and n alternating,
+                                end dummies
+   tia_cs_network  93274        as tia_cg_network, trim switches on the
+                                virtual-ground side
+   sum_network     345          eight 1 kohm units, A B C D D C B A
+   ==============  ===========  ==========================================
+
+Schematic units. The resistors were rewritten as the drawn units, and the
+10 pF baseband caps as two MIMs each, because one MIM may not exceed
+5625 um2 (MIM.g). R1 moved by +0.34%, R1l by -0.17%, the trim shunts by
+-0.28% to +0.31% and each summing resistor by +0.07%. conv at tt moved by
+0.04 dB or less (33.61 and 21.08 dB against 33.61 and 21.12 dB).
+
+Zero resistor of tia_cs_ota. On the first drawing the stability bench gave
+53.92 degrees of differential margin for tia_cs at ss_hot in range L, code 0,
+against 56.35 degrees on the schematic, with 180 to 196 fF between each
+pair drain and the tail in the extraction. The zero resistor went from
+2 to 3 um (near 450 ohm), which moves the zero into the left half plane, and
+the same case reads 64.61 degrees (tia_stb, signoff/baseband.toml, ss_hot,
+circuit of 85ace63). The least margin at ss_hot is then 56.52 degrees, in
+range H, as on the schematic.
+
 Benches
 -------
 

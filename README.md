@@ -57,65 +57,67 @@ synthesised logic, so there is no RTL, logic bench or digital flow.
 ## Results
 
 The table below is the last whole CI run: `.ci/run` in a clean clone of
-commit 942b3b4 with an empty HOME on 2026-12-24. It ran the three
+commit ad62a3c with an empty HOME on 2026-12-24. It ran the four
 configurations one after the other, four simulations at a time, and took
-713 s of wall time on 8 cores and 39.8 CPU minutes (2331 s user, 59 s sys,
+1074 s of wall time on 8 cores and 59.6 CPU minutes (3491 s user, 84 s sys,
 from `time`), inside the 180 CPU minutes that let CI fit its 120 minutes on
-a 2-core machine. The drop from 166.5 CPU minutes (d0432d7) comes from
-joining the extracted fingers into one instance each (design notes,
-Simulation time). `signoff/lnta_core.toml` and `signoff/mixers.toml` signed
-off (DRC 0 and LVS match on the core and both mixers, S11 -10.41 to
--15.13 dB, range-H conversion gain 32.01 to 34.1 dB with the LO running,
-and the open gate-strap and open LO-gate faults caught). `signoff/golnt.toml`
-ended open, on the nf row at ss_hot that the pending list holds, with its
-five planted faults caught. The table was made from that run's values with
-`python3 -m golnt.results`. signoff's own table calls every figure of a
-models configuration schematic, so the Source column says what each bench
-simulated: the extracted LNTA core and mixers with schematic TIAs and bias
-(tia_stb included, whose TIAs see the core through the mixers), the
-schematic alone (core_op, which holds the core's schematic apart), or the
-model, fitted in the same run on the extracted core and mixers. NF figures
-are estimates (see below).
+a 2-core machine. Two RC trim runs outside CI shared the machine for most of
+it, which raises the CPU time of each run; the run of 942b3b4, alone on the
+machine, took 39.8 CPU minutes. `signoff/lnta_core.toml`,
+`signoff/mixers.toml` and `signoff/baseband.toml` signed off (DRC 0 and LVS
+match on all eight drawn cells, S11 -10.42 to -15.18 dB, range-H conversion
+gain 31.93 to 34.07 dB with the LO running, TIA phase margins on the
+extracted baseband of at least 56.52 degrees differential and 64.32 degrees
+common mode, and the open gate-strap, open LO-gate and open Miller-cap
+faults caught). `signoff/golnt.toml` ended open, on the nf row at ss_hot
+that the pending list holds, with its five planted faults caught. The table
+was made from that run's values with `python3 -m golnt.results`. signoff's
+own table calls every figure of a models configuration schematic, so the
+Source column says what each bench simulated: the extracted LNTA core and
+mixers with schematic TIAs and bias (tia_stb included, whose TIAs see the
+core through the mixers), the schematic alone (core_op, which holds the
+core's schematic apart), or the model, fitted in the same run on the
+extracted core and mixers. NF figures are estimates (see below).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| s11 | at most -10 dB | -10.64 | -10.41 | -10.57 | -10.87 | extracted core and mixers |
-| conversion_gain_tt | at least 24 dB | 33.61 |  |  |  | extracted core and mixers |
-| conversion_gain | at least 24 dB | 33.61 | 32.01 | 33.76 | 34.1 | extracted core and mixers |
-| gain_step | 11 to 15 dB | 12.5 | 12.32 | 12.2 | 13.13 | extracted core and mixers |
+| s11 | at most -10 dB | -10.65 | -10.42 | -10.59 | -10.87 | extracted core and mixers |
+| conversion_gain_tt | at least 24 dB | 33.51 |  |  |  | extracted core and mixers |
+| conversion_gain | at least 24 dB | 33.51 | 31.93 | 33.69 | 34.07 | extracted core and mixers |
+| gain_step | 11 to 15 dB | 12.55 | 12.34 | 12.25 | 13.17 | extracted core and mixers |
 | power | at most 16 mW | 15.65 |  |  |  | extracted core and mixers |
-| nf (estimate) | at most 5 dB | 4.59 | 5.501 | 4.093 | 4.073 | extracted core and mixers |
-| nf_mismatch (estimate) | at most 5 dB | 4.674 |  |  |  | extracted core and mixers |
-| iip3_l | at least -6 dBm | -1.894 | -2.361 | -2.282 | -0.6444 | model, fitted on the extracted core and mixers |
-| model_agreement | at most 1 dB | 0.7101 | 0.7041 | 0.7663 | 0.9151 | model against the extracted core and mixers |
-| tia_pm_dm | at least 55 deg | 63.68 | 56.35 | 69.63 | 63.41 | extracted core and mixers |
-| tia_pm_cm | at least 55 deg | 75.96 | 70.83 | 79.56 | 72.7 | extracted core and mixers |
-| startup | at most 30 mV | 0.0006685 | 0.001031 | 0.008582 | 2.1e-05 | extracted core and mixers |
+| nf (estimate) | at most 5 dB | 4.585 | 5.497 | 4.089 | 4.058 | extracted core and mixers |
+| nf_mismatch (estimate) | at most 5 dB | 4.669 |  |  |  | extracted core and mixers |
+| iip3_l | at least -6 dBm | -1.896 | -2.393 | -2.338 | -0.6886 | model, fitted on the extracted core and mixers |
+| model_agreement | at most 1 dB | 0.7448 | 0.7154 | 0.7918 | 0.9446 | model against the extracted core and mixers |
+| tia_pm_dm | at least 55 deg | 63.66 | 57.74 | 69.54 | 63.69 | extracted core and mixers |
+| tia_pm_cm | at least 55 deg | 76.04 | 71.81 | 79.56 | 73.43 | extracted core and mixers |
+| startup | at most 30 mV | 0.0006684 | 0.001031 | 0.008582 | 2.099e-05 | extracted core and mixers |
 | cg_headroom | at least 100 mV | 235.5 | 169 | 117.5 | 223.6 | schematic |
 | restart | at most 30 mV | 0.005267 | 0.004982 | 0.04744 | 0.0003618 | extracted core and mixers |
-| tia_im3_agreement | at most 2 dB | 1.027 | 1.1 | 0.9076 | 0.6956 | model against the extracted core and mixers |
+| tia_im3_agreement | at most 2 dB | 1.021 | 1.1 | 0.9081 | 0.685 | model against the extracted core and mixers |
 
 Rows that are not met are listed with their reasons in `signoff/pending`.
 The NF estimate meets 5.0 dB at tt, ss_cold and ff_cold and in all 8
-mismatch samples at tt (4.534 to 4.674 dB), and misses it at ss_hot
-(5.501 dB). The drawn mixers cost 0.03 to 0.04 dB of it against their
+mismatch samples at tt (4.529 to 4.669 dB), and misses it at ss_hot
+(5.497 dB). The drawn mixers cost 0.03 to 0.04 dB of it against their
 schematics with estimated wiring (design notes, Drawn mixers). The stretch
 rows (S11 of -14 dB, NF of 4.0 dB) are not met. The three attempts at the
 ss_hot figure, with the noise breakdown, are recorded in `doc/nf_ss_hot/`
 (NF at ss_hot, attempts 1 to 3). The pending list also holds one figure of
-a check outside CI (the folding check) and the drawn baseband, whose limits
-are copied but which is not built yet.
+a check outside CI (the folding check) and the drawn baseband in
+`signoff/golnt.toml`, which still simulates its schematics.
 
 At a release (`make release`) golnt is expected to end SIGNOFF OPEN on the
 nf row alone. The ss_hot part of that row is out of reach, and the locked
 limits name its three recorded attempts, so the row stands printed as
-unmet, now at 5.501 dB. At 1.14 V and 85 C every share of the noise factor
+unmet, now at 5.497 dB. At 1.14 V and 85 C every share of the noise factor
 that is left is held by another row (CG headroom, the 16 mW power row, S11
 and the tia_cg phase margin), and taking each as far as its row allows
-stops near 5.3 dB. `signoff/lnta_core.toml` and `signoff/mixers.toml` have
-no open row. The release run (`make release` on commit 942b3b4, the circuit
-of the table, 467 s of wall time and 49.9 CPU minutes) ended with these
-verdicts:
+stops near 5.3 dB. `signoff/lnta_core.toml`, `signoff/mixers.toml` and
+`signoff/baseband.toml` have no open row. The last release run (`make
+release` on commit 942b3b4, before the baseband was drawn, 467 s of wall
+time and 49.9 CPU minutes) ended with these verdicts:
 
 ```
 signoff/golnt.toml: SIGNOFF OPEN golnt (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -125,15 +127,16 @@ signoff/mixers.toml: SIGNOFF PASS mixers: 6 passed; not applicable: lef, rebuilt
 
 Its spec group failed on the nf row alone (5.501 dB at ss_hot), which
 signoff printed as unmet and recorded as out of reach with the three
-records, and its five planted faults were caught. Its figures are those of
-the CI run to the printed digits.
+records, and its five planted faults were caught. Its figures were those of
+the CI run of 942b3b4 to the printed digits. No release run was made on
+the drawn baseband.
 
 | Trim, same run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| code chosen (3 is nominal) | 0 | 1 | 0 | 0 |
-| NF estimate at code 3, dB | 4.604 | 5.503 | 4.105 | 4.099 |
-| cancellation offset at code 3 | -11.2% | -23.5% | -14.1% | +1.7% |
-| cancellation offset after trim | -16.2% | -26.2% | -18.6% | -4.7% |
+| code chosen (3 is nominal) | 0 | 2 | 0 | 0 |
+| NF estimate at code 3, dB | 4.596 | 5.497 | 4.099 | 4.081 |
+| cancellation offset at code 3 | -12.8% | -25.2% | -15.5% | -1.2% |
+| cancellation offset after trim | -17.6% | -26.6% | -19.9% | -7.3% |
 
 The trim picks the lowest NF estimate, which at these corners lies within
 0.03 dB of the NF at code 3, so the chosen code need not bring the offset
@@ -248,7 +251,7 @@ failed is on the pending list `signoff/pending`.
 | `make` | draws the LNTA core, then runs every bench once at the typical corner through `signoff sim`, prints its figures and ends with a line naming the rows that miss (`CORNER=ss_hot make` for another corner); it fails only when a bench gives no figure, since `make check` is the gate |
 | `make layout` | draws the LNTA core with `layout/lnta_core.py`, the two mixers with `layout/mixer.py`, the two TIA OTAs with `layout/ota.py`, the two TIA networks with `layout/network.py` and the summing network with `layout/sum_network.py`, each into `build/gds/CELL.gds` |
 | `make picture` | renders the drawn core, mixers, CS-path OTA and summing network into `doc/lnta_core.png`, `doc/mixer_cg.png`, `doc/mixer_cs.png`, `doc/tia_cs_ota.png` and `doc/sum_network.png` |
-| `make rc-check` | outside CI: an RC extraction of the drawn core and mixers, the resistance of each feed that carries signal, and the NF estimate on them at tt and ss_hot |
+| `make rc-check` | outside CI: an RC extraction of every drawn cell, the resistance of each feed that carries signal in the core and mixers, and the NF estimate and cancellation offset on that netlist at tt and ss_hot |
 | `make crossings` | outside CI: the shortest bench of each block at the four crossing corners, and conv, s11 and trim at the three supply-end crossings, results in `doc/design_notes.rst` |
 | `make supply-crossings` | outside CI: conv, s11 and trim alone at the supply-end crossings (ss_hot at 1.26 V, tt with bcs and with wcs resistors) |
 | `make supply-sweep` | outside CI: CS current and gm per unit of the schematic bias and CS stage at vdd 1.14, 1.20 and 1.26 V, at tt and ss_hot |
@@ -260,7 +263,7 @@ failed is on the pending list `signoff/pending`.
 | `make trim-record` | outside CI: the trim bench at every corner and with the 8 mismatch samples, written to `doc/trim_record.csv` |
 | `make plots` | outside CI: the datasheet curves in `doc/` (needs matplotlib) |
 | `make results-table` | the datasheet's results table from a run's values (`VALUES=`, `RUN=`) |
-| `make check` | the test command: pytest, the drawn core and mixers, then `signoff run` whole on `signoff/golnt.toml`, `signoff/lnta_core.toml` and `signoff/mixers.toml`, then the pending list |
+| `make check` | the test command: pytest, the drawn cells, then `signoff run` whole on `signoff/golnt.toml`, `signoff/lnta_core.toml`, `signoff/mixers.toml` and `signoff/baseband.toml`, then the pending list |
 | `make release` | outside CI, not called by `make check`: the drawn core and the model, then `signoff run --release` on each configuration in `signoff/`, side by side, with a log each in `build/release/`. It prints each verdict line and fails on FAIL, ERROR or a missing verdict (about 20 minutes) |
 
 `.ci/run` installs what the checks use and calls `make check`.
