@@ -291,13 +291,14 @@ noiseless loads.
 
 The nf row (5.0 dB or less after trim) is met at tt (4.585 dB), ss_cold
 (4.089 dB) and ff_cold (4.058 dB), and the eight mismatch samples at tt
-read 4.529 to 4.669 dB. It is not met at ss_hot, where the estimate is
-5.497 dB. The estimate is worst with the 2 GHz LO at every corner (trim,
-whole CI run of commit ad62a3c). The breakdown below is from the schematic
-core of commit 476417e, before the CS bias was taken off the supply, at
-ss_hot, a 2 GHz LO and the trimmed code 1 (``make breakdown``), where the
-estimate is 5.235 dB, F = 3.34. The drawn core adds about 0.2
-of F.
+read 4.529 to 4.669 dB. It is not met at 1.14 V and 85 C, where the
+estimate is 5.497 dB at ss_hot and 5.146 dB with ff devices
+(``make crossings`` on the circuit of commit 476417e). The estimate is
+worst with the 2 GHz LO at every corner (trim, whole CI run of commit
+ad62a3c). The breakdown below is from the schematic core of commit 476417e,
+before the CS bias was taken off the supply, at ss_hot, a 2 GHz LO and the
+trimmed code 1 (``make breakdown``), where the estimate is 5.235 dB,
+F = 3.34. The drawn core adds about 0.2 of F.
 
 .. list-table:: Noise factor by device group, ss_hot, 2 GHz LO
    :header-rows: 1
@@ -395,9 +396,8 @@ slopes 1 and 3.
    ff_cold  -0.66        -0.061              -0.171
    =======  ===========  ==================  ==================
 
-The results table's iip3_l figures come from the earlier model, whose TIA
-terms came from DC sweeps under a tanh limit, and read about 11 dB
-optimistic. The table above replaces them until the next whole CI run.
+The results table's iip3_l row comes from the same model, in the whole CI
+run of commit ad62a3c.
 
 .. figure:: im3_l.png
 

@@ -99,14 +99,16 @@ extracted core and mixers. NF figures are estimates (see below).
 
 Rows that are not met are listed with their reasons in `signoff/pending`.
 The NF estimate meets 5.0 dB at tt, ss_cold and ff_cold and in all 8
-mismatch samples at tt (4.529 to 4.669 dB), and misses it at ss_hot
-(5.497 dB). The drawn mixers cost 0.03 to 0.04 dB of it against their
-schematics with estimated wiring (design notes, Drawn mixers). The stretch
-rows (S11 of -14 dB, NF of 4.0 dB) are not met. The three attempts at the
-ss_hot figure, with the noise breakdown, are recorded in `doc/nf_ss_hot/`
-(NF at ss_hot, attempts 1 to 3). The pending list also holds one figure of
-a check outside CI (the folding check) and the drawn baseband in
-`signoff/golnt.toml`, which still simulates its schematics.
+mismatch samples at tt (4.529 to 4.669 dB). It misses 5.0 dB at 1.14 V and
+85 C, with 5.497 dB at ss_hot and 5.146 dB with ff devices
+(`make crossings` on the circuit of commit 476417e). The drawn mixers cost
+0.03 to 0.04 dB of it against their schematics with estimated wiring
+(design notes, Drawn mixers). The stretch rows (S11 of -14 dB, NF of
+4.0 dB) are not met. The three attempts at the ss_hot figure, with the
+noise breakdown, are recorded in `doc/nf_ss_hot/` (NF at ss_hot, attempts
+1 to 3). The pending list also holds one figure of a check outside CI (the
+folding check) and the drawn baseband in `signoff/golnt.toml`, which still
+simulates its schematics.
 
 At a release (`make release`) golnt is expected to end SIGNOFF OPEN on the
 nf row alone. The ss_hot part of that row is out of reach, and the locked
