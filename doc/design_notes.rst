@@ -728,6 +728,11 @@ so a top plate is reached only through TopVia2 from TopMetal2. TopMetal2
 over a 70 um plate is combed into 4 um straps, because a sheet wider than
 30 um needs slits (Slt.c.TM2). Stacked rppd segments are spaced 0.3 um, so
 that their pSD and EXTBlock merge instead of failing pSD.b and EXTB.b.
+Every part of each N+ active outside the NWell lies within 20 um of a
+substrate tie, as LU.b is written. The kit's deck flags only an active that
+lies wholly beyond 20 um, so the sign-off DRC passes an active that is only
+partly out of reach. The range switch, 21.6 um above the substrate rail and
+17.6 um long, has a tie at each end.
 
 Redrawn core. The core was redrawn after the review of the drawn core
 (design review, cases 20 to 23). The CS rows sit under the middle column of

@@ -541,9 +541,12 @@ rect("m2", switch.x1, switch.gate_y[0], bank_right + 6.0, switch.gate_y[1])
 label("m2", "vsw", switch.x1 + 1, sum(switch.gate_y) / 2)
 stack("m2", "tm1", TRUNK[0] + 0.3, switch.lower_y[0] - 0.6, TRUNK[1] - 0.3, switch.lower_y[1] + 0.1)
 
-# A substrate tie beside the switch, which sits over 20 um above the rail (LU.b).
-tap("ptap1", 126.0, y_cs_ntap, 1.0, switch.y2 - y_cs_ntap)
-rect("m1", 126.0, 0.5, 127.0, switch.y2)
+# The switch sits over 20 um above the rail and is 17.6 um long, so a substrate tie stands at each
+# end of it: every part of its N+ active is then within 20 um of a tie (LU.b).
+x_tie_sw = round(switch.x2 + 0.8, 2)
+for x in (126.0, x_tie_sw):
+    tap("ptap1", x, y_cs_ntap, 1.0, switch.y2 - y_cs_ntap)
+    rect("m1", x, 0.5, x + 1.0, switch.y2)
 
 y_bar = (y_sw + 6.0, y_sw + 8.0)  # TopMetal1 alone: a wider or doubled bar adds 5 to 11 fF
 rect("tm1", switch.x1 - 0.3, y_bar[0], bank_right + 2.0, y_bar[1])
