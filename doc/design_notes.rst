@@ -757,7 +757,12 @@ mean finger sees 1.42 ohm on gn and 2.21 ohm on gp (29.6 and 15.6 ohm on
 cc70773). The circuit of 476417e shows the same feeds and 1.06 ohm from the
 rf_in pin to the 34 switch fingers. The drawing of 08c8b56, with Moffset
 and Roffset moved out of the core, gives every feed of the table to the
-printed digits (make rc-check, commit 1ef62ee).
+printed digits (make rc-check, commit 1ef62ee). The drawing of 9126c61,
+with a substrate tie at each end of the range switch, gives the same feeds
+as that of f620631 to the printed digits (golnt.feeds on the RC extraction
+through checks/drawn_rc.toml). The trim bench of make rc-check, which now
+simulates every drawn cell in RC, did not finish within 20 minutes at tt or
+ss_hot on that drawing, so no RC noise figure stands for it.
 
 .. table:: Feeds of the RC-extracted core (make rc-check)
 
